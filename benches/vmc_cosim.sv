@@ -12,63 +12,77 @@ module vmc_cosim #(
     parameter logic [12:0] PRESET_FINE_I = 13'd4096,
     parameter logic [1:0]  PRESET_GEAR   = 2'd3,
     parameter logic [3:0]  PRESET_N      = 4'd10,
-    parameter bit          HOLD          = 1'b0,
+    // 0 cold start, 1 track from the preset, 2 hold the preset
+    parameter int          MODE          = 0,
     parameter string       LOG_FILE      = "cosim.log"
 ) (
-    input  logic [2:0]  din,
+    input  logic [3:0]  din,
     output logic [31:0] dout_101_70,
     output logic [31:0] dout_69_38,
     output logic [31:0] dout_37_6,
     output logic [5:0]  dout_5_0
 );
 
+    generate
+        if (MODE < 0 || MODE > 2) begin : g_mode_error
+            $error("MODE must be 0, 1 or 2");
+        end
+    endgenerate
+
     logic [101:0] dout;
+    logic [15:0]  reg_rdata;
+    logic         en_bias;
+    logic         en_ring;
+    logic [3:0]   band;
+    logic [4:0]   x;
+    logic [7:0]   y;
+    logic [6:0]   fine_ib;
+    logic [62:0]  fine_it;
+    logic [6:0]   fine_p;
+    logic         fine_k;
+    logic [3:0]   n;
+    logic         locked;
+    logic         lost;
+    logic         cal_fail;
 
-    logic [3:0]  band;
-    logic [4:0]  x;
-    logic [7:0]  y;
-    logic [6:0]  fine_ib;
-    logic [62:0] fine_it;
-    logic [6:0]  fine_p;
-    logic        fine_k;
-    logic [3:0]  n;
-    logic        locked;
-    logic        lost;
-
-    // Hold the preset while rst_n is low
+    // The preset codes are the reset values, so they hold while rst_n is low
     vmc_ctrl #(
-        .RESET_BAND   (PRESET_BAND),
-        .RESET_X      (PRESET_X),
-        .RESET_Y      (PRESET_Y),
-        .RESET_FINE_I (PRESET_FINE_I),
-        .RESET_GEAR   (PRESET_GEAR),
-        .RESET_N      (PRESET_N)
+        .RESET_MANUAL  (MODE != 0),
+        .RESET_HOLD    (MODE == 2),
+        .RESET_ENABLED (MODE != 0),
+        .RESET_N       (PRESET_N),
+        .RESET_BAND    (PRESET_BAND),
+        .RESET_X       (PRESET_X),
+        .RESET_Y       (PRESET_Y),
+        .RESET_FINE_I  (PRESET_FINE_I),
+        .RESET_GEAR    (PRESET_GEAR)
     ) ctrl (
-        .clk_ref       (din[0]),
-        .rst_n         (din[1]),
-        .early         (din[2]),
-        .hold          (HOLD),
-        .preset_en     (!din[1]),
-        .preset_band   (PRESET_BAND),
-        .preset_x      (PRESET_X),
-        .preset_y      (PRESET_Y),
-        .preset_fine_i (PRESET_FINE_I),
-        .preset_gear   (PRESET_GEAR),
-        .preset_n      (PRESET_N),
-        .band          (band),
-        .x             (x),
-        .y             (y),
-        .fine_ib       (fine_ib),
-        .fine_it       (fine_it),
-        .fine_p        (fine_p),
-        .fine_k        (fine_k),
-        .n             (n),
-        .locked        (locked),
-        .lost          (lost)
+        .clk_ref   (din[0]),
+        .rst_n     (din[1]),
+        .early     (din[2]),
+        .clk_div   (din[3]),
+        .reg_en    (1'b0),
+        .reg_we    (1'b0),
+        .reg_addr  (6'd0),
+        .reg_wdata (16'd0),
+        .reg_rdata (reg_rdata),
+        .en_bias   (en_bias),
+        .en_ring   (en_ring),
+        .band      (band),
+        .x         (x),
+        .y         (y),
+        .fine_ib   (fine_ib),
+        .fine_it   (fine_it),
+        .fine_p    (fine_p),
+        .fine_k    (fine_k),
+        .n         (n),
+        .locked    (locked),
+        .lost      (lost),
+        .cal_fail  (cal_fail)
     );
 
     // Pack the outputs
-    assign dout = {1'b1, 1'b1, n, locked, fine_k, fine_p, fine_it, fine_ib, y, x, band};
+    assign dout = {en_ring, en_bias, n, locked, fine_k, fine_p, fine_it, fine_ib, y, x, band};
     assign {dout_101_70, dout_69_38, dout_37_6, dout_5_0} = dout;
 
     // Log every reference cycle

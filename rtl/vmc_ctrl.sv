@@ -1,33 +1,38 @@
 // vibmatrixclock control logic
 
 module vmc_ctrl #(
-    // Kick scale per band, unsigned with 5 fractional bits (32 = 1.0)
-    parameter logic [127:0] BAND_SCALE   = {16{8'd32}},
+    parameter logic         RESET_MANUAL  = 1'b0,
+    parameter logic         RESET_HOLD    = 1'b0,
+    // Start with both enables on and skip the start-up wait
+    parameter logic         RESET_ENABLED = 1'b0,
+    parameter logic [3:0]   RESET_N       = 4'd10,
+    parameter logic [3:0]   RESET_BAND    = 4'd8,
+    parameter logic [4:0]   RESET_X       = 5'b11111,
+    parameter logic [7:0]   RESET_Y       = 8'b00111111,
+    parameter logic [12:0]  RESET_FINE_I  = 13'd4096,
+    parameter logic [1:0]   RESET_GEAR    = 2'd0,
     // Per gear, gear 0 in the low bits
-    parameter logic [27:0]  GEAR_KICK    = {7'd1, 7'd4, 7'd16, 7'd64},
-    parameter logic [31:0]  INT_RATIO    = {8'd32, 8'd32, 8'd32, 8'd32},
-    parameter logic [27:0]  RUN_LIMIT    = vmc_lock_limits::RUN_LIMIT,
-    parameter logic [51:0]  MOVE_LIMIT   = vmc_lock_limits::MOVE_LIMIT,
-    parameter logic [3:0]   RESET_BAND   = 4'd8,
-    parameter logic [4:0]   RESET_X      = 5'b11111,
-    parameter logic [7:0]   RESET_Y      = 8'b00111111,
-    parameter logic [12:0]  RESET_FINE_I = 13'd4096,
-    parameter logic [1:0]   RESET_GEAR   = 2'd0,
-    parameter logic [3:0]   RESET_N      = 4'd10
+    parameter logic [27:0]  GEAR_KICK     = {7'd1, 7'd4, 7'd16, 7'd64},
+    parameter logic [31:0]  INT_RATIO     = {8'd32, 8'd32, 8'd32, 8'd32},
+    parameter logic [27:0]  BACKOFF_RUN   = {7'd16, 7'd12, 7'd48, 7'd127},
+    parameter logic [27:0]  RUN_LIMIT     = vmc_lock_limits::RUN_LIMIT,
+    parameter logic [51:0]  MOVE_LIMIT    = vmc_lock_limits::MOVE_LIMIT,
+    parameter logic [127:0] BAND_SCALE    = vmc_band_table::BAND_SCALE,
+    parameter int           BIAS_CYCLES   = 50
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic        early,
-    input  logic        hold,
+    input  logic        clk_div,
 
-    input  logic        preset_en,
-    input  logic [3:0]  preset_band,
-    input  logic [4:0]  preset_x,
-    input  logic [7:0]  preset_y,
-    input  logic [12:0] preset_fine_i,
-    input  logic [1:0]  preset_gear,
-    input  logic [3:0]  preset_n,
+    input  logic        reg_en,
+    input  logic        reg_we,
+    input  logic [5:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    output logic [15:0] reg_rdata,
 
+    output logic        en_bias,
+    output logic        en_ring,
     output logic [3:0]  band,
     output logic [4:0]  x,
     output logic [7:0]  y,
@@ -37,72 +42,200 @@ module vmc_ctrl #(
     output logic        fine_k,
     output logic [3:0]  n,
     output logic        locked,
-    output logic        lost
+    output logic        lost,
+    output logic        cal_fail
 );
 
-    logic        early_q;
-    logic        decision_valid;
-    logic [1:0]  gear;
-    logic [20:0] fine_acc;
-    logic        fine_at_end;
-    logic        gear_advance;
+    logic         manual;
+    logic         hold;
+    logic         restart;
+    logic [3:0]   preset_band;
+    logic [4:0]   preset_x;
+    logic [7:0]   preset_y;
+    logic [12:0]  preset_fine_i;
+    logic [1:0]   preset_gear;
+    logic [27:0]  gear_kick;
+    logic [31:0]  int_ratio;
+    logic [27:0]  backoff_run;
+    logic [127:0] band_scale_table;
 
-    // Coarse codes
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
-            band <= RESET_BAND;
-            x    <= RESET_X;
-            y    <= RESET_Y;
-            n    <= RESET_N;
-        end else if (preset_en) begin
-            band <= preset_band;
-            x    <= preset_x;
-            y    <= preset_y;
-            n    <= preset_n;
-        end
-    end
+    logic         ready;
+    logic [3:0]   state;
+    logic         count_start;
+    logic [7:0]   count_window;
+    logic         count_abort;
+    logic         count_busy;
+    logic         count_done;
+    logic [8:0]   count;
+    logic         count_timed_out;
 
-    vmc_loop_filter #(
+    logic         track;
+    logic         load;
+    logic [12:0]  load_fine_i;
+    logic [1:0]   load_gear;
+    logic         early_q;
+    logic         update;
+    logic [1:0]   gear;
+    logic [20:0]  fine_acc;
+    logic         fine_at_end;
+    logic         gear_advance;
+    logic         gear_backoff;
+    logic         final_indication;
+
+    vmc_regs #(
+        .RESET_MANUAL (RESET_MANUAL),
+        .RESET_HOLD   (RESET_HOLD),
+        .RESET_N      (RESET_N),
+        .RESET_BAND   (RESET_BAND),
+        .RESET_X      (RESET_X),
+        .RESET_Y      (RESET_Y),
+        .RESET_FINE_I (RESET_FINE_I),
+        .RESET_GEAR   (RESET_GEAR),
         .GEAR_KICK    (GEAR_KICK),
         .INT_RATIO    (INT_RATIO),
+        .BACKOFF_RUN  (BACKOFF_RUN),
+        .BAND_SCALE   (BAND_SCALE)
+    ) regs (
+        .clk              (clk_ref),
+        .rst_n            (rst_n),
+        .reg_en           (reg_en),
+        .reg_we           (reg_we),
+        .reg_addr         (reg_addr),
+        .reg_wdata        (reg_wdata),
+        .reg_rdata        (reg_rdata),
+        .manual           (manual),
+        .hold             (hold),
+        .restart          (restart),
+        .n                (n),
+        .preset_band      (preset_band),
+        .preset_x         (preset_x),
+        .preset_y         (preset_y),
+        .preset_fine_i    (preset_fine_i),
+        .preset_gear      (preset_gear),
+        .gear_kick        (gear_kick),
+        .int_ratio        (int_ratio),
+        .backoff_run      (backoff_run),
+        .band_scale_table (band_scale_table),
+        .locked           (locked),
+        .lost             (lost),
+        .cal_fail         (cal_fail),
+        .gear             (gear),
+        .en_bias          (en_bias),
+        .en_ring          (en_ring),
+        .state            (state),
+        .band             (band),
+        .x                (x),
+        .y                (y),
+        .fine_i           (fine_acc[20:8]),
+        .fine_p           (fine_p),
+        .fine_k           (fine_k),
+        .count            (count)
+    );
+
+    vmc_sequencer #(
+        .BIAS_CYCLES   (BIAS_CYCLES),
+        .RESET_ENABLED (RESET_ENABLED)
+    ) sequencer (
+        .clk     (clk_ref),
+        .rst_n   (rst_n),
+        .en_bias (en_bias),
+        .en_ring (en_ring),
+        .ready   (ready)
+    );
+
+    vmc_freq_counter freq_counter (
+        .clk_ref   (clk_ref),
+        .rst_n     (rst_n),
+        .clk_div   (clk_div),
+        .start     (count_start),
+        .window    (count_window),
+        .abort     (count_abort),
+        .busy      (count_busy),
+        .done      (count_done),
+        .count     (count),
+        .timed_out (count_timed_out)
+    );
+
+    vmc_search #(
+        .RESET_BAND (RESET_BAND),
+        .RESET_X    (RESET_X),
+        .RESET_Y    (RESET_Y)
+    ) search (
+        .clk              (clk_ref),
+        .rst_n            (rst_n),
+        .ready            (ready),
+        .restart          (restart),
+        .manual           (manual),
+        .hold             (hold),
+        .preset_band      (preset_band),
+        .preset_x         (preset_x),
+        .preset_y         (preset_y),
+        .preset_fine_i    (preset_fine_i),
+        .preset_gear      (preset_gear),
+        .band_scale_table (band_scale_table),
+        .count_start      (count_start),
+        .count_window     (count_window),
+        .count_abort      (count_abort),
+        .count_done       (count_done),
+        .count            (count),
+        .track            (track),
+        .load             (load),
+        .load_fine_i      (load_fine_i),
+        .load_gear        (load_gear),
+        .fine_at_end      (fine_at_end),
+        .final_indication (final_indication),
+        .band             (band),
+        .x                (x),
+        .y                (y),
+        .locked           (locked),
+        .lost             (lost),
+        .cal_fail         (cal_fail),
+        .state            (state)
+    );
+
+    vmc_loop_filter #(
         .RESET_FINE_I (RESET_FINE_I),
         .RESET_GEAR   (RESET_GEAR)
     ) loop_filter (
-        .clk            (clk_ref),
-        .rst_n          (rst_n),
-        .early          (early),
-        .hold           (hold),
-        .preset_en      (preset_en),
-        .preset_fine_i  (preset_fine_i),
-        .preset_gear    (preset_gear),
-        .band_scale     (BAND_SCALE[band * 8 +: 8]),
-        .gear_advance   (gear_advance),
-        .early_q        (early_q),
-        .decision_valid (decision_valid),
-        .gear           (gear),
-        .fine_acc       (fine_acc),
-        .fine_at_end    (fine_at_end),
-        .fine_ib        (fine_ib),
-        .fine_it        (fine_it),
-        .fine_p         (fine_p),
-        .fine_k         (fine_k)
+        .clk          (clk_ref),
+        .rst_n        (rst_n),
+        .early        (early),
+        .track        (track),
+        .hold         (hold),
+        .load         (load),
+        .load_fine_i  (load_fine_i),
+        .load_gear    (load_gear),
+        .gear_kick    (gear_kick),
+        .int_ratio    (int_ratio),
+        .band_scale   (band_scale_table[band * 8 +: 8]),
+        .gear_advance (gear_advance),
+        .gear_backoff (gear_backoff),
+        .early_q      (early_q),
+        .update       (update),
+        .gear         (gear),
+        .fine_acc     (fine_acc),
+        .fine_at_end  (fine_at_end),
+        .fine_ib      (fine_ib),
+        .fine_it      (fine_it),
+        .fine_p       (fine_p),
+        .fine_k       (fine_k)
     );
 
     vmc_lock_detect #(
         .RUN_LIMIT  (RUN_LIMIT),
         .MOVE_LIMIT (MOVE_LIMIT)
     ) lock_detect (
-        .clk          (clk_ref),
-        .rst_n        (rst_n),
-        .clear        (preset_en),
-        .enable       (decision_valid && !hold && !preset_en),
-        .early_q      (early_q),
-        .gear         (gear),
-        .fine_i       (fine_acc[20:8]),
-        .fine_at_end  (fine_at_end),
-        .gear_advance (gear_advance),
-        .locked       (locked),
-        .lost         (lost)
+        .clk              (clk_ref),
+        .rst_n            (rst_n),
+        .clear            (load),
+        .enable           (update),
+        .early_q          (early_q),
+        .gear             (gear),
+        .fine_i           (fine_acc[20:8]),
+        .backoff_run      (backoff_run),
+        .gear_advance     (gear_advance),
+        .gear_backoff     (gear_backoff),
+        .final_indication (final_indication)
     );
 
 endmodule

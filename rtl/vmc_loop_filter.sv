@@ -1,26 +1,30 @@
 // Bang-bang loop filter
 
 module vmc_loop_filter #(
-    // Per gear, gear 0 in the low bits
-    parameter logic [27:0] GEAR_KICK    = {7'd1, 7'd4, 7'd16, 7'd64},
-    // Integral step over kick, unsigned with 8 fractional bits (32 = 1/8)
-    parameter logic [31:0] INT_RATIO    = {8'd32, 8'd32, 8'd32, 8'd32},
     parameter logic [12:0] RESET_FINE_I = 13'd4096,
     parameter logic [1:0]  RESET_GEAR   = 2'd0
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        early,
+    input  logic        track,
     input  logic        hold,
-    input  logic        preset_en,
-    input  logic [12:0] preset_fine_i,
-    input  logic [1:0]  preset_gear,
+
+    input  logic        load,
+    input  logic [12:0] load_fine_i,
+    input  logic [1:0]  load_gear,
+
+    // Per gear, gear 0 in the low bits
+    input  logic [27:0] gear_kick,
+    // Integral step over kick, unsigned with 8 fractional bits (32 = 1/8)
+    input  logic [31:0] int_ratio,
     // Kick scale of the current band, unsigned with 5 fractional bits
     input  logic [7:0]  band_scale,
     input  logic        gear_advance,
+    input  logic        gear_backoff,
 
     output logic        early_q,
-    output logic        decision_valid,
+    output logic        update,
     output logic [1:0]  gear,
     output logic [20:0] fine_acc,
     output logic        fine_at_end,
@@ -34,22 +38,13 @@ module vmc_loop_filter #(
     localparam logic [6:0]  P_MID   = 7'd64;
     localparam logic [20:0] ACC_MAX = {13'h1fff, 8'hff};
 
-    // Reject an integral ratio above 1/8
-    generate
-        for (genvar g = 0; g < 4; g++) begin : g_ratio_check
-            if (INT_RATIO[g * 8 +: 8] > 8'd32) begin : g_ratio_error
-                $error("INT_RATIO above 1/8 in gear %0d", g);
-            end
-        end
-    endgenerate
+    logic decision_valid;
 
     // Scale kick by band
-    function automatic logic [6:0] kick_of(input logic [1:0] g, input logic [7:0] scale);
-        logic [14:0] product;
+    function automatic logic [6:0] kick_of(input logic [1:0] g, input logic [6:0] kick, input logic [7:0] scale);
         logic [14:0] rounded;
         if (g == 2'd3) return 7'd1;
-        product = GEAR_KICK[g * 7 +: 7] * scale;
-        rounded = (product + 15'd16) >> 5;
+        rounded = (kick * scale + 15'd16) >> 5;
         if (rounded == 15'd0) return 7'd1;
         if (rounded > 15'd64) return 7'd64;
         return rounded[6:0];
@@ -66,9 +61,7 @@ module vmc_loop_filter #(
     endfunction
 
     // Twice the mean of fine_p plus the fine_k cell (2 units), in units
-    function automatic logic [8:0] mean2_of(input logic [1:0] g, input logic [7:0] scale);
-        logic [6:0] kick;
-        kick = kick_of(g, scale);
+    function automatic logic [8:0] mean2_of(input logic [1:0] g, input logic [6:0] kick);
         if (g == 2'd3) return 9'd130;
         return {2'b0, p_early_of(kick)} + {2'b0, p_late_of(kick)} + 9'd4;
     endfunction
@@ -78,7 +71,7 @@ module vmc_loop_filter #(
         if (!rst_n) begin
             early_q        <= 1'b0;
             decision_valid <= 1'b0;
-        end else if (preset_en) begin
+        end else if (load || !track) begin
             early_q        <= 1'b0;
             decision_valid <= 1'b0;
         end else begin
@@ -89,26 +82,27 @@ module vmc_loop_filter #(
 
     // Next state of both paths
     logic [6:0]         kick;
+    logic [6:0]         kick_next;
     logic [14:0]        step;
     logic [1:0]         gear_next;
     logic signed [10:0] mean_shift;
     logic signed [22:0] acc_sum;
     logic [20:0]        acc_next;
-    logic               update;
 
     always_comb begin
-        update    = decision_valid && !hold && !preset_en;
-        kick      = kick_of(gear, band_scale);
-        step      = kick * INT_RATIO[gear * 8 +: 8];
-        gear_next = gear;
+        update    = decision_valid && track && !hold && !load;
+        kick      = kick_of(gear, gear_kick[gear * 7 +: 7], band_scale);
+        step      = kick * int_ratio[gear * 8 +: 8];
 
-        // Shift fine_i by the drop of the proportional mean on a gear change
-        mean_shift = '0;
-        if (gear_advance && gear != 2'd3) begin
-            gear_next  = gear + 2'd1;
-            mean_shift = $signed({2'b0, mean2_of(gear, band_scale)})
-                       - $signed({2'b0, mean2_of(gear_next, band_scale)});
-        end
+        gear_next = gear;
+        if (gear_advance && gear != 2'd3)
+            gear_next = gear + 2'd1;
+        else if (gear_backoff && gear != 2'd0)
+            gear_next = gear - 2'd1;
+
+        // Shift fine_i by the change of the proportional mean on a gear change
+        kick_next  = kick_of(gear_next, gear_kick[gear_next * 7 +: 7], band_scale);
+        mean_shift = $signed({2'b0, mean2_of(gear, kick)}) - $signed({2'b0, mean2_of(gear_next, kick_next)});
 
         acc_sum = $signed({2'b0, fine_acc})
                 + (early_q ? $signed({8'b0, step}) : -$signed({8'b0, step}))
@@ -132,11 +126,11 @@ module vmc_loop_filter #(
             fine_p      <= P_MID;
             fine_k      <= 1'b1;
             fine_at_end <= 1'b0;
-        end else if (preset_en) begin
-            gear        <= preset_gear;
-            fine_acc    <= {preset_fine_i, 8'h00};
-            fine_ib     <= preset_fine_i[6:0];
-            fine_it     <= (63'd1 << preset_fine_i[12:7]) - 63'd1;
+        end else if (load) begin
+            gear        <= load_gear;
+            fine_acc    <= {load_fine_i, 8'h00};
+            fine_ib     <= load_fine_i[6:0];
+            fine_it     <= (63'd1 << load_fine_i[12:7]) - 63'd1;
             fine_p      <= P_MID;
             fine_k      <= 1'b1;
             fine_at_end <= 1'b0;

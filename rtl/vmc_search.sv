@@ -1,0 +1,286 @@
+// Band and code search, lock supervision
+
+module vmc_search #(
+    parameter int         BAND_WINDOW   = 32,
+    parameter int         BAND_PASS     = 31,
+    parameter int         CODE_WINDOW   = 64,
+    parameter int         TRACK_WINDOW  = 128,
+    // fine_i during the search, in 1/1024 of the period (102 is 10.0 %)
+    parameter int         SEARCH_POINT  = 102,
+    // fine_i kept free toward slower codes beyond one count, in 1/1024 of the period (21 is 2.05 %)
+    parameter int         RESERVE       = 21,
+    parameter int         PULL_IN_LIMIT = 2048,
+    parameter logic [3:0] RESET_BAND    = 4'd8,
+    parameter logic [4:0] RESET_X       = 5'b11111,
+    parameter logic [7:0] RESET_Y       = 8'b00111111
+) (
+    input  logic         clk,
+    input  logic         rst_n,
+    input  logic         ready,
+    input  logic         restart,
+    input  logic         manual,
+    input  logic         hold,
+
+    input  logic [3:0]   preset_band,
+    input  logic [4:0]   preset_x,
+    input  logic [7:0]   preset_y,
+    input  logic [12:0]  preset_fine_i,
+    input  logic [1:0]   preset_gear,
+    input  logic [127:0] band_scale_table,
+
+    output logic         count_start,
+    output logic [7:0]   count_window,
+    output logic         count_abort,
+    input  logic         count_done,
+    input  logic [8:0]   count,
+
+    output logic         track,
+    output logic         load,
+    output logic [12:0]  load_fine_i,
+    output logic [1:0]   load_gear,
+    input  logic         fine_at_end,
+    input  logic         final_indication,
+
+    output logic [3:0]   band,
+    output logic [4:0]   x,
+    output logic [7:0]   y,
+    output logic         locked,
+    output logic         lost,
+    output logic         cal_fail,
+    output logic [3:0]   state
+);
+
+    localparam logic [3:0] START    = 4'd0;
+    localparam logic [3:0] BAND     = 4'd1;
+    localparam logic [3:0] CODE     = 4'd2;
+    localparam logic [3:0] PRESET   = 4'd3;
+    localparam logic [3:0] PULL_IN  = 4'd4;
+    localparam logic [3:0] LOCKED   = 4'd5;
+    localparam logic [3:0] CAL_FAIL = 4'd6;
+
+    localparam logic [4:0]  X_FULL    = 5'b11111;
+    localparam logic [3:0]  Y_FIRST   = 4'd4;
+    localparam logic [3:0]  Y_NONE    = 4'd9;
+    localparam logic [12:0] FINE_MAX  = 13'h1fff;
+    localparam int          PULL_BITS = $clog2(PULL_IN_LIMIT + 1);
+
+    logic [1:0]           band_bit;
+    logic [3:0]           y_low;
+    logic [3:0]           y_high;
+    logic [8:0]           best_count;
+    logic                 count_valid;
+    logic                 count_ok;
+    logic [PULL_BITS-1:0] pull_in_cycles;
+
+    function automatic logic [7:0] y_code(input logic [3:0] count_y);
+        return (count_y >= 4'd8) ? 8'hff : (8'd1 << count_y) - 8'd1;
+    endfunction
+
+    function automatic logic [7:0] scale_of(input logic [3:0] b);
+        return band_scale_table[b * 8 +: 8];
+    endfunction
+
+    // fine_i of a trial
+    function automatic logic [12:0] search_fine(input logic [3:0] b);
+        logic [15:0] point;
+        point = SEARCH_POINT * scale_of(b);
+        return (point > 16'(FINE_MAX)) ? FINE_MAX : point[12:0];
+    endfunction
+
+    // Fine preset from the count error at W = 64, 16 units of scale a count
+    logic [8:0]         excess_full;
+    logic [5:0]         excess;
+    logic [7:0]         scale;
+    logic [17:0]        preset_move;
+    logic [31:0]        reserve_units;
+    logic [20:0]        preset;
+    logic               preset_fits;
+    logic [3:0]         band_trial;
+    logic [3:0]         band_chosen;
+    logic [3:0]         y_mid;
+    logic               band_pass;
+    logic               code_pass;
+    logic [3:0]         y_low_next;
+    logic [3:0]         y_high_next;
+    logic [8:0]         best_next;
+    logic               track_miss;
+
+    always_comb begin
+        scale         = scale_of(band);
+        excess_full   = best_count - 9'(CODE_WINDOW);
+        excess        = (excess_full > 9'd63) ? 6'd63 : excess_full[5:0];
+        preset_move   = {excess, 4'b0} * scale;
+        preset        = {8'b0, search_fine(band)} + {3'b0, preset_move};
+        reserve_units = (RESERVE + 1024 / CODE_WINDOW) * scale;
+        preset_fits   = {11'b0, preset} + reserve_units <= 32'(FINE_MAX);
+
+        band_pass   = count >= 9'(BAND_PASS);
+        band_chosen = band_pass ? band : band & ~(4'd1 << band_bit);
+        band_trial  = band_chosen | (4'd1 << (band_bit - 2'd1));
+
+        y_mid       = 4'(({1'b0, y_low} + {1'b0, y_high}) >> 1);
+        code_pass   = count >= 9'(CODE_WINDOW);
+        y_low_next  = code_pass ? y_low : y_mid + 4'd1;
+        y_high_next = code_pass ? y_mid : y_high;
+        best_next   = code_pass ? count : best_count;
+
+        count_ok   = count >= 9'(TRACK_WINDOW - 1) && count <= 9'(TRACK_WINDOW + 1);
+        track_miss = count_done && !count_ok;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state          <= START;
+            band           <= RESET_BAND;
+            x              <= RESET_X;
+            y              <= RESET_Y;
+            band_bit       <= 2'd3;
+            y_low          <= Y_FIRST;
+            y_high         <= Y_NONE;
+            best_count     <= '0;
+            count_valid    <= 1'b0;
+            pull_in_cycles <= '0;
+            count_start    <= 1'b0;
+            count_window   <= 8'(BAND_WINDOW);
+            count_abort    <= 1'b0;
+            load           <= 1'b0;
+            load_fine_i    <= '0;
+            load_gear      <= '0;
+            track          <= 1'b0;
+            locked         <= 1'b0;
+            lost           <= 1'b0;
+            cal_fail       <= 1'b0;
+        end else begin
+            count_start <= 1'b0;
+            count_abort <= 1'b0;
+            load        <= 1'b0;
+
+            if (restart) begin
+                state       <= START;
+                track       <= 1'b0;
+                count_abort <= 1'b1;
+                locked      <= 1'b0;
+                lost        <= 1'b0;
+                cal_fail    <= 1'b0;
+            end else begin
+                case (state)
+                    // Wait for the sequencer, then search or apply the preset
+                    START: if (ready) begin
+                        count_start <= 1'b1;
+                        load        <= 1'b1;
+                        load_gear   <= 2'd0;
+                        if (manual) begin
+                            state          <= PULL_IN;
+                            band           <= preset_band;
+                            x              <= preset_x;
+                            y              <= preset_y;
+                            load_fine_i    <= preset_fine_i;
+                            load_gear      <= preset_gear;
+                            count_window   <= 8'(TRACK_WINDOW);
+                            count_valid    <= 1'b0;
+                            pull_in_cycles <= '0;
+                            track          <= 1'b1;
+                        end else begin
+                            state        <= BAND;
+                            band_bit     <= 2'd3;
+                            band         <= 4'b1000;
+                            x            <= X_FULL;
+                            y            <= y_code(4'd6);
+                            load_fine_i  <= search_fine(4'b1000);
+                            count_window <= 8'(BAND_WINDOW);
+                        end
+                    end
+
+                    // Keep each band bit whose count reaches the pass mark
+                    BAND: if (count_done) begin
+                        count_start <= 1'b1;
+                        load        <= 1'b1;
+                        if (band_bit == 2'd0) begin
+                            state        <= CODE;
+                            band         <= band_chosen;
+                            y_low        <= Y_FIRST;
+                            y_high       <= Y_NONE;
+                            y            <= y_code(4'd6);
+                            load_fine_i  <= search_fine(band_chosen);
+                            count_window <= 8'(CODE_WINDOW);
+                        end else begin
+                            band_bit    <= band_bit - 2'd1;
+                            band        <= band_trial;
+                            load_fine_i <= search_fine(band_trial);
+                        end
+                    end
+
+                    // Find the fewest y columns that reach the target
+                    CODE: if (count_done) begin
+                        y_low      <= y_low_next;
+                        y_high     <= y_high_next;
+                        best_count <= best_next;
+                        if (y_low_next != y_high_next) begin
+                            y           <= y_code(4'(({1'b0, y_low_next} + {1'b0, y_high_next}) >> 1));
+                            count_start <= 1'b1;
+                        end else if (y_high_next == Y_NONE) begin
+                            state    <= CAL_FAIL;
+                            cal_fail <= 1'b1;
+                        end else begin
+                            state <= PRESET;
+                            y     <= y_code(y_high_next);
+                        end
+                    end
+
+                    // Apply the fine preset and start tracking
+                    PRESET: begin
+                        if (preset_fits) begin
+                            state          <= PULL_IN;
+                            load           <= 1'b1;
+                            load_fine_i    <= preset[12:0];
+                            load_gear      <= 2'd0;
+                            count_start    <= 1'b1;
+                            count_window   <= 8'(TRACK_WINDOW);
+                            count_valid    <= 1'b0;
+                            pull_in_cycles <= '0;
+                            track          <= 1'b1;
+                        end else begin
+                            state    <= CAL_FAIL;
+                            cal_fail <= 1'b1;
+                        end
+                    end
+
+                    PULL_IN: begin
+                        if (count_done) begin
+                            count_start <= 1'b1;
+                            count_valid <= 1'b1;
+                        end
+                        if (!hold) begin
+                            pull_in_cycles <= pull_in_cycles + 1'b1;
+                            if (final_indication && count_valid && count_ok) begin
+                                state  <= LOCKED;
+                                locked <= 1'b1;
+                            end else if (fine_at_end || pull_in_cycles == PULL_BITS'(PULL_IN_LIMIT - 1)) begin
+                                state    <= CAL_FAIL;
+                                track    <= 1'b0;
+                                cal_fail <= 1'b1;
+                            end
+                        end
+                    end
+
+                    // Loss of lock reruns the search
+                    LOCKED: begin
+                        if (count_done)
+                            count_start <= 1'b1;
+                        if (!hold && (track_miss || fine_at_end)) begin
+                            state       <= START;
+                            track       <= 1'b0;
+                            locked      <= 1'b0;
+                            lost        <= 1'b1;
+                            count_abort <= 1'b1;
+                            count_start <= 1'b0;
+                        end
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+endmodule
