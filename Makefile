@@ -27,8 +27,9 @@ decks: venv netlists
 rtl: venv
 	$(PYTHON) rtl/lock_thresholds.py --check rtl/vmc_lock_limits.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/vmc_cosim.vvp -s vmc_cosim rtl/vmc_lock_limits.sv rtl/vmc_loop_filter.sv \
-		rtl/vmc_lock_detect.sv rtl/vmc_ctrl.sv benches/vmc_cosim.sv
+	iverilog -g2012 -o build/rtl/vmc_cosim.vvp -s vmc_cosim rtl/vmc_lock_limits.sv rtl/vmc_band_table.sv \
+		rtl/vmc_sync2.sv rtl/vmc_freq_counter.sv rtl/vmc_sequencer.sv rtl/vmc_lock_detect.sv rtl/vmc_loop_filter.sv \
+		rtl/vmc_search.sv rtl/vmc_regs.sv rtl/vmc_ctrl.sv benches/vmc_cosim.sv
 	yosys -q -p "read_slang rtl/*.sv; synth -top vmc_ctrl; check -assert" -l build/rtl/synth.log
 
 # Regenerate the sizing tables from the kit's models

@@ -100,7 +100,7 @@ class Tracking:
         self.last_decision = False
         self.run_too_long = False
         self.window_start = 0
-        self.armed = False
+        self.armed = True
 
         # Lock supervision
         self.locked = False

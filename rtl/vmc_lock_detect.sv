@@ -57,8 +57,8 @@ module vmc_lock_detect #(
                          && streak_next > backoff_run[gear * 7 +: 7];
     end
 
-    // Window, run and streak. Back-off is armed in a gear entered by a back-off, and in
-    // gear 3 once it indicates lock, so the transient after each advance never trips it.
+    // Window, run and streak. Back-off is armed from a preset, in a gear entered by a back-off
+    // and in gear 3 once it indicates lock, so the transient after an advance never trips it.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             window_count  <= '0;
@@ -75,7 +75,7 @@ module vmc_lock_detect #(
             last_decision <= 1'b0;
             run_too_long  <= 1'b0;
             window_start  <= '0;
-            armed         <= 1'b0;
+            armed         <= 1'b1;
         end else if (enable) begin
             run_length    <= run_next;
             last_decision <= early_q;

@@ -60,10 +60,11 @@ module vmc_loop_filter #(
         return (kick > P_MID) ? 7'd0 : P_MID - kick;
     endfunction
 
-    // Twice the mean of fine_p plus the fine_k cell (2 units), in units
+    // Twice the mean of fine_p plus the fine_k cell (2 units), in units. The early code
+    // clips at 127 only for the 64-unit kick, which takes half a unit off the mean.
     function automatic logic [8:0] mean2_of(input logic [1:0] g, input logic [6:0] kick);
         if (g == 2'd3) return 9'd130;
-        return {2'b0, p_early_of(kick)} + {2'b0, p_late_of(kick)} + 9'd4;
+        return (kick == 7'd64) ? 9'd131 : 9'd132;
     endfunction
 
     // Register the decision

@@ -80,17 +80,12 @@ module vmc_search #(
         return band_scale_table[b * 8 +: 8];
     endfunction
 
-    // fine_i of a trial
-    function automatic logic [12:0] search_fine(input logic [3:0] b);
-        logic [15:0] point;
-        point = SEARCH_POINT * scale_of(b);
-        return (point > 16'(FINE_MAX)) ? FINE_MAX : point[12:0];
-    endfunction
-
-    // Fine preset from the count error at W = 64, 16 units of scale a count
+    logic [3:0]         point_band;
+    logic [7:0]         scale;
+    logic [15:0]        point_full;
+    logic [12:0]        point;
     logic [8:0]         excess_full;
     logic [5:0]         excess;
-    logic [7:0]         scale;
     logic [17:0]        preset_move;
     logic [31:0]        reserve_units;
     logic [20:0]        preset;
@@ -106,17 +101,27 @@ module vmc_search #(
     logic               track_miss;
 
     always_comb begin
-        scale         = scale_of(band);
-        excess_full   = best_count - 9'(CODE_WINDOW);
-        excess        = (excess_full > 9'd63) ? 6'd63 : excess_full[5:0];
-        preset_move   = {excess, 4'b0} * scale;
-        preset        = {8'b0, search_fine(band)} + {3'b0, preset_move};
-        reserve_units = (RESERVE + 1024 / CODE_WINDOW) * scale;
-        preset_fits   = {11'b0, preset} + reserve_units <= 32'(FINE_MAX);
-
         band_pass   = count >= 9'(BAND_PASS);
         band_chosen = band_pass ? band : band & ~(4'd1 << band_bit);
         band_trial  = band_chosen | (4'd1 << (band_bit - 2'd1));
+
+        // fine_i of the band about to be measured, or of the chosen band at the preset
+        case (state)
+            START:   point_band = 4'b1000;
+            BAND:    point_band = (band_bit == 2'd0) ? band_chosen : band_trial;
+            default: point_band = band;
+        endcase
+        scale      = scale_of(point_band);
+        point_full = SEARCH_POINT * scale;
+        point      = (point_full > 16'(FINE_MAX)) ? FINE_MAX : point_full[12:0];
+
+        // Fine preset from the count error at W = 64, 16 units of scale a count
+        excess_full   = best_count - 9'(CODE_WINDOW);
+        excess        = (excess_full > 9'd63) ? 6'd63 : excess_full[5:0];
+        preset_move   = {excess, 4'b0} * scale;
+        preset        = {8'b0, point} + {3'b0, preset_move};
+        reserve_units = (RESERVE + 1024 / CODE_WINDOW) * scale;
+        preset_fits   = {11'b0, preset} + reserve_units <= 32'(FINE_MAX);
 
         y_mid       = 4'(({1'b0, y_low} + {1'b0, y_high}) >> 1);
         code_pass   = count >= 9'(CODE_WINDOW);
@@ -186,7 +191,7 @@ module vmc_search #(
                             band         <= 4'b1000;
                             x            <= X_FULL;
                             y            <= y_code(4'd6);
-                            load_fine_i  <= search_fine(4'b1000);
+                            load_fine_i  <= point;
                             count_window <= 8'(BAND_WINDOW);
                         end
                     end
@@ -201,12 +206,12 @@ module vmc_search #(
                             y_low        <= Y_FIRST;
                             y_high       <= Y_NONE;
                             y            <= y_code(4'd6);
-                            load_fine_i  <= search_fine(band_chosen);
+                            load_fine_i  <= point;
                             count_window <= 8'(CODE_WINDOW);
                         end else begin
                             band_bit    <= band_bit - 2'd1;
                             band        <= band_trial;
-                            load_fine_i <= search_fine(band_trial);
+                            load_fine_i <= point;
                         end
                     end
 

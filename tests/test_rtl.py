@@ -9,14 +9,20 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH_DIR = ROOT / "tests" / "rtl"
-# Icarus needs the package ahead of its users
+# Icarus needs the packages ahead of their users
 RTL = [ROOT / "rtl" / name for name in (
-    "vmc_lock_limits.sv", "vmc_loop_filter.sv", "vmc_lock_detect.sv", "vmc_ctrl.sv")]
+    "vmc_lock_limits.sv", "vmc_band_table.sv", "vmc_sync2.sv", "vmc_freq_counter.sv", "vmc_sequencer.sv",
+    "vmc_lock_detect.sv", "vmc_loop_filter.sv", "vmc_search.sv", "vmc_regs.sv", "vmc_ctrl.sv")]
 WRAPPER = ROOT / "benches" / "vmc_cosim.sv"
 
 BENCHES = {
-    "tb_loop_filter": RTL,
-    "tb_lock": RTL,
+    "tb_sequencer": [ROOT / "rtl" / "vmc_sequencer.sv"],
+    "tb_counter": [ROOT / "rtl" / "vmc_sync2.sv", ROOT / "rtl" / "vmc_freq_counter.sv"],
+    "tb_loop_filter": [ROOT / "rtl" / "vmc_loop_filter.sv"],
+    "tb_regs": [ROOT / "rtl" / "vmc_band_table.sv", ROOT / "rtl" / "vmc_regs.sv"],
+    "tb_reset": RTL + [WRAPPER],
+    "tb_search": RTL,
+    "tb_track": RTL,
     "tb_cosim": RTL + [WRAPPER],
 }
 
@@ -40,6 +46,8 @@ def test_bench(bench, tmp_path):
     summary = re.findall(r"^(\d+) passed, (\d+) failed$", result.stdout, re.MULTILINE)
     assert summary, "no summary line"
     passed, failed = (int(count) for count in summary[-1])
+    for miss in re.findall(r"^.*MISS.*$", result.stdout, re.MULTILINE):
+        print("listed miss:", miss.strip())
     assert result.returncode == 0 and failed == 0 and passed > 0
 
 
@@ -54,26 +62,29 @@ def test_synthesis_without_latches(tmp_path):
               "select -assert-none t:$dlatch t:$_DLATCH_* t:$_DLATCH_*_; stat")
     result = run(["yosys", "-p", script], ROOT)
     assert result.returncode == 0, result.stderr
-    cells = re.findall(r"^\s+(\d+) cells$", result.stdout, re.MULTILINE)
-    assert cells, "no cell count in the yosys report"
-    print("vmc_ctrl cells:", cells[-1])
+    report = result.stdout.split("Printing statistics")[-1]
+    cells = re.findall(r"^\s+(\d+) cells$", report, re.MULTILINE)
+    flops = re.findall(r"^\s+(\d+)\s+\$_DFF\w*$", report, re.MULTILINE)
+    assert cells and flops, "no cell count in the yosys report"
+    print("vmc_ctrl cells:", cells[-1], "flip-flops:", sum(int(count) for count in flops))
 
 
 DECK = """* vmc_cosim smoke run
 vclk clk_ref 0 pulse(0 1.8 10n 100p 100p 9.9n 20n)
+vdiv clk_div 0 pulse(0 1.8 3n 100p 100p 9.9n 20n)
 vrst rst_n 0 pwl(0 0 45n 0 45.1n 1.8)
 vear early 0 pulse(0 1.8 82n 100p 100p 19.9n 60n)
 .model to_digital adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p
 .model to_analog dac_bridge out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=50p t_fall=50p
 .model ctrl d_cosim simulation="ivlng" sim_args=["vmc_cosim.vvp"] delay=300p
-aadc [early rst_n clk_ref] [din2 din1 din0] to_digital
-actrl [din2 din1 din0] [{pins}] ctrl
+aadc [clk_div early rst_n clk_ref] [din3 din2 din1 din0] to_digital
+actrl [din3 din2 din1 din0] [{pins}] ctrl
 adac [d94 d93 d87 d0 d2 d101] [fine_k fine_p6 fine_p0 band0 band2 en_ring] to_analog
 .control
 set num_threads=1
 tran 10p 200n 0 10p
 meas tran fine_k_fall when v(fine_k)=0.9 fall=1
-meas tran fine_k_rise when v(fine_k)=0.9 rise=1 td=100n
+meas tran fine_k_rise when v(fine_k)=0.9 rise=1 td=140n
 meas tran fine_p6_level find v(fine_p6) at=150n
 meas tran fine_p0_level find v(fine_p0) at=150n
 meas tran band0_level find v(band0) at=150n
@@ -87,7 +98,7 @@ meas tran en_ring_level find v(en_ring) at=150n
 def test_wrapper_in_ngspice(tmp_path):
     vvp = tmp_path / "vmc_cosim.vvp"
     compiled = run(["iverilog", "-g2012", "-o", vvp, "-s", "vmc_cosim",
-                    "-Pvmc_cosim.PRESET_BAND=5", *RTL, WRAPPER], tmp_path)
+                    "-Pvmc_cosim.PRESET_BAND=5", "-Pvmc_cosim.MODE=1", *RTL, WRAPPER], tmp_path)
     assert compiled.returncode == 0, compiled.stderr
 
     pins = " ".join(f"d{bit}" for bit in range(101, -1, -1))
@@ -97,10 +108,11 @@ def test_wrapper_in_ngspice(tmp_path):
     figures = dict(re.findall(r"^(\w+)\s+=\s+([-+.\deE]+)", result.stdout, re.MULTILINE))
     print(figures)
 
-    # First late decision registered at 50 ns moves fine_k at 70 ns plus the 300 ps delay
-    assert abs(float(figures["fine_k_fall"]) - 70.35e-9) < 0.2e-9
-    # Early from 82 ns is registered at 90 ns and applied at 110 ns
-    assert abs(float(figures["fine_k_rise"]) - 110.35e-9) < 0.2e-9
+    # The preset loads at 70 ns, early from 82 ns is registered at 90 ns and applied at 110 ns, so the
+    # late registered at 110 ns clears fine_k at 130 ns plus the 300 ps delay
+    assert abs(float(figures["fine_k_fall"]) - 130.35e-9) < 0.2e-9
+    # Early from 142 ns is registered at 150 ns and applied at 170 ns
+    assert abs(float(figures["fine_k_rise"]) - 170.35e-9) < 0.2e-9
     assert float(figures["fine_p6_level"]) > 1.7 and float(figures["fine_p0_level"]) < 0.1
     assert float(figures["band0_level"]) > 1.7 and float(figures["band2_level"]) > 1.7
     assert float(figures["en_ring_level"]) > 1.7
