@@ -32,7 +32,7 @@ module vmc_freq_counter #(
     logic                  gate_last;
     logic [8:0]            div_count;
 
-    // Reset release in the divider domain
+    // Synchronise the reset release
     vmc_sync2 reset_sync (
         .clk   (clk_div),
         .rst_n (rst_n),
@@ -40,7 +40,7 @@ module vmc_freq_counter #(
         .q     (div_rst_n)
     );
 
-    // Gate into the divider domain, acknowledge back
+    // Pass the gate over and back
     vmc_sync2 gate_to_div (
         .clk   (clk_div),
         .rst_n (div_rst_n),
@@ -71,7 +71,7 @@ module vmc_freq_counter #(
         end
     end
 
-    // Window and handshake in the reference domain
+    // Time the window and the handshake
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             state     <= IDLE;

@@ -42,7 +42,7 @@ module vmc_lock_detect #(
     always_comb begin
         same = run_length != '0 && early_q == last_decision;
 
-        // Run of equal decisions, and the same run since the last gear change
+        // Count the run, and the streak since the last gear change
         run_next    = !same ? 7'd1 : (run_length == RUN_MAX) ? run_length : run_length + 7'd1;
         streak_next = (!same || streak == '0) ? 7'd1 : (streak == RUN_MAX) ? streak : streak + 7'd1;
 
@@ -57,8 +57,8 @@ module vmc_lock_detect #(
                          && streak_next > backoff_run[gear * 7 +: 7];
     end
 
-    // Window, run and streak. Back-off is armed from a preset, in a gear entered by a back-off
-    // and in gear 3 once it indicates lock, so the transient after an advance never trips it.
+    // Track the window, run and streak. The back-off is armed from a preset, in a gear entered
+    // by a back-off and in gear 3 once it indicates lock, so the transient after an advance never trips it.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             window_count  <= '0;

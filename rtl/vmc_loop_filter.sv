@@ -81,7 +81,7 @@ module vmc_loop_filter #(
         end
     end
 
-    // Next state of both paths
+    // Compute both paths
     logic [6:0]         kick;
     logic [6:0]         kick_next;
     logic [14:0]        step;

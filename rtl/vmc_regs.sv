@@ -104,7 +104,7 @@ module vmc_regs #(
         scale_legal = reg_wdata[7:0] != 8'd0 && reg_wdata[15:8] != 8'd0;
     end
 
-    // Writes
+    // Apply writes
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             manual           <= RESET_MANUAL;
@@ -171,7 +171,7 @@ module vmc_regs #(
         end
     end
 
-    // Reads, one cycle after the strobe
+    // Register reads one cycle after the strobe
     logic [15:0] read_value;
 
     always_comb begin

@@ -105,7 +105,7 @@ module vmc_search #(
         band_chosen = band_pass ? band : band & ~(4'd1 << band_bit);
         band_trial  = band_chosen | (4'd1 << (band_bit - 2'd1));
 
-        // fine_i of the band about to be measured, or of the chosen band at the preset
+        // Set fine_i for the band measured next, or for the chosen band at the preset
         case (state)
             START:   point_band = 4'b1000;
             BAND:    point_band = (band_bit == 2'd0) ? band_chosen : band_trial;
@@ -115,7 +115,7 @@ module vmc_search #(
         point_full = SEARCH_POINT * scale;
         point      = (point_full > 16'(FINE_MAX)) ? FINE_MAX : point_full[12:0];
 
-        // Fine preset from the count error at W = 64, 16 units of scale a count
+        // Preset fine_i from the count error at W = 64, 16 scale units a count
         excess_full   = best_count - 9'(CODE_WINDOW);
         excess        = (excess_full > 9'd63) ? 6'd63 : excess_full[5:0];
         preset_move   = {excess, 4'b0} * scale;
@@ -250,6 +250,7 @@ module vmc_search #(
                         end
                     end
 
+                    // Lock once gear 3 indicates it and the count agrees
                     PULL_IN: begin
                         if (count_done) begin
                             count_start <= 1'b1;
@@ -261,14 +262,16 @@ module vmc_search #(
                                 state  <= LOCKED;
                                 locked <= 1'b1;
                             end else if (fine_at_end || pull_in_cycles == PULL_BITS'(PULL_IN_LIMIT - 1)) begin
-                                state    <= CAL_FAIL;
-                                track    <= 1'b0;
-                                cal_fail <= 1'b1;
+                                state       <= CAL_FAIL;
+                                track       <= 1'b0;
+                                cal_fail    <= 1'b1;
+                                count_abort <= 1'b1;
+                                count_start <= 1'b0;
                             end
                         end
                     end
 
-                    // Loss of lock reruns the search
+                    // Rerun the search on loss of lock
                     LOCKED: begin
                         if (count_done)
                             count_start <= 1'b1;

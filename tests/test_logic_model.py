@@ -236,14 +236,22 @@ def test_large_step_slips_cycles(corner):
     assert wraps >= 2 and lost_at is not None and lost_at < 300
 
 
-@pytest.mark.parametrize("noise_ps", [0.0, 1.0, 2.0])
+@pytest.mark.parametrize("noise_ps", [0.0, 1.0, 2.0, 3.0])
 @pytest.mark.parametrize("corner", sorted(UNITS))
 def test_settled_final_gear_never_backs_off(corner, noise_ps):
-    records, twin = settle_and_step(UNITS[corner], 0, noise_ps, seed=3, settle=20000, after=0, offset=0.37)
-    spread = [time_error for time_error, _ in records[2000:]]
-    print(f"{corner}, {noise_ps} ps rms: {twin.backoffs} back-offs in 20000 cycles, "
+    unit = UNITS[corner]
+    twin = logic.Tracking(fine_i=4096, gear=3, band_scale=round(1 / (1024 * unit)))
+    plant = Plant(unit, 4096 + 65.37, noise_ps=noise_ps, seed=3)
+    codes, spread, longest = twin.codes(), [], 0
+    for cycle in range(20000):
+        early, time_error, count = plant.step(codes.units)
+        codes = twin.step(early, count)
+        if cycle >= 2000:
+            spread.append(time_error)
+            longest = max(longest, twin.streak)
+    print(f"{corner}, {noise_ps} ps rms: longest run {longest}, {twin.backoffs} back-offs in 20000 cycles, "
           f"time error {min(spread):.1f} to {max(spread):.1f} ps")
-    assert twin.backoffs == 0 and twin.locked
+    assert twin.backoffs == 0 and codes.locked and longest <= logic.BACKOFF_RUN[3]
 
 
 def test_lock_from_gear_0():
