@@ -1,9 +1,4 @@
-"""Bit-true twin of the tracking part of vmc_ctrl.
-
-One call of Tracking.step() is one rising edge of the reference clock. The decision passed to step() is the
-one the detector presents after the falling edge before that rising edge, so it is registered by this call and
-acts on the codes at the next call (loop delay D = 2).
-"""
+"""Tracking twin of vmc_ctrl."""
 
 import dataclasses
 import re
@@ -141,7 +136,12 @@ class Tracking:
                      self.locked, self.lost, self.cal_fail)
 
     def step(self, early, count=None, hold=False):
-        """One rising edge. count is the count of a 128-cycle window whose done pulse precedes this edge."""
+        """One rising edge of the reference clock, returning the codes after it.
+
+        early is the decision presented after the falling edge before this rising edge, so this call registers
+        it and the next call acts on it (loop delay D = 2). count is the count of a 128-cycle window whose done
+        pulse precedes this edge, or None, and hold is the HOLD bit during the cycle before the edge.
+        """
         if not self.tracking:
             return self.codes()
         update = self.decision_valid and not hold

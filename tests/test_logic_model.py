@@ -1,4 +1,4 @@
-"""The tracking twin against the RTL, and the tracking loop on a simple sampled plant."""
+"""Tracking twin tests."""
 
 import math
 import random
