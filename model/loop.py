@@ -110,14 +110,17 @@ def run(plant, logic, cycles, kick=math.nan, code_delay=0.0):
     early, units, gear, locked = [], [], [], []
     retimed = plant.sample(-1)
     for k in range(cycles):
-        # Sample, then clock the logic
-        decision = plant.sample(k)
-        noise[k] = plant.detector.last_noise
+        # Clock the logic
         codes = logic.step(retimed)
         try:
             plant.apply(k, codes, code_delay)
         except PlantError as error:
             raise LoopError(f"cycle {k}: {error}") from error
+
+        # Sample after the codes are in force, so that a div edge between the reference edge and a late
+        # sampling instant is timed with the new codes, as the recorded time error is
+        decision = plant.sample(k)
+        noise[k] = plant.detector.last_noise
         retimed = decision
 
         # Record the cycle

@@ -83,6 +83,12 @@ def test_run_records_codes():
     assert np.all(np.diff(record.time_error) > 0)
 
 
+def test_detector_input_decides():
+    print("checking that every decision is early exactly when the detector input is negative")
+    record = loop.sampled_loop(StepLaw(), CODE, final_gear(), 500, noise=3 * PS, offset=2 * PS)
+    np.testing.assert_array_equal(record.early, (record.detector_input < 0).astype(int))
+
+
 def test_run_without_step_fails():
     with pytest.raises(LoopError):
         loop.sampled_loop(StepLaw(), CODE, object(), 10)
