@@ -64,8 +64,8 @@ def _finite(name, value):
 class Ring:
     """The ring's rising edges, with its phase advancing at the frequency of the codes in force.
 
-    The frequency is the inverse of the law's period at the base code with the fine fields in force,
-    times scale, and from step_time on it is multiplied by 1 + frequency_step. A code change takes
+    The period is the law's period at the base code with the fine fields in force, times scale, and
+    from step_time on the frequency is multiplied by 1 + frequency_step. A code change takes
     effect at its own time, also inside a period. Each period gets an independent Gaussian term of rms
     jitter (seconds), drawn in order from a generator seeded with seed, so a period that is computed
     again after a code change keeps its draw. Rising edge 0 is at start.
