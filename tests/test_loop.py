@@ -266,7 +266,7 @@ def predict(share, **changes):
 
 @pytest.mark.parametrize("corner", list(UNITS))
 def test_phase_step_faults_caught(corner):
-    print(f"checking that each wrong loop misses the prediction by well over 20 % at {corner}")
+    print(f"checking that each wrong loop misses the prediction by over 25 % at {corner}")
     nominal = predict(UNITS[corner])
     assert loop.phase_step_error_pct(nominal, predict(UNITS[corner]), 20 * PS) == 0
     for name, changes in {"double kick": {"kick": 2}, "swapped sign": {"sign": -1},
