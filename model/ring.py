@@ -1,7 +1,9 @@
 # Ring period law
 
 import dataclasses
+import json
 import math
+from pathlib import Path
 from typing import NamedTuple, Optional
 
 import numpy as np
@@ -17,6 +19,8 @@ FINE_I_TOP = 8191
 LOCK_FINE_I = 4096
 SCALE_UNITS_PER_PERIOD = 1024
 SCALE_LIMITS = (1, 255)
+
+CORNERS = Path(__file__).resolve().parent / "corners.json"
 
 BETA_BOUNDS = (1e-4, 2.0)
 BETA_GRID = 60
@@ -280,3 +284,12 @@ def search_code(law, frequency, x=5, y_range=(4, 8), search_y=6, fine_p=64, fine
     if not 0 <= fine_i <= FINE_I_TOP:
         raise RingLawError(f"{frequency / 1e6:g} MHz needs fine_i {fine_i:.0f} in band {band} at y = {y}")
     return Code(band=band, x=x, y=y, fine_i=int(round(fine_i)), fine_p=fine_p, fine_k=fine_k), fine_i
+
+
+def corner_laws(path=CORNERS):
+    """The fitted law of every corner in the generated corner file."""
+    try:
+        corners = json.loads(Path(path).read_text())["corners"]
+        return {name: RingLaw.from_dict(entry["law"]) for name, entry in corners.items()}
+    except (KeyError, TypeError, ValueError) as error:
+        raise RingLawError(f"{path}: no law for every corner: {error}") from error
