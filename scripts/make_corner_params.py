@@ -42,9 +42,14 @@ def read_fit(path):
     return corner, law, record, path
 
 
-def corner_entry(law, record):
+def corner_entry(law, record, path):
     code, fine_i = ring.search_code(law, TARGET_HZ)
+    try:
+        path = path.resolve().relative_to(ROOT)
+    except ValueError:
+        path = path.resolve()
     return {"run": f"ring fit bench in {record['run']} at commit {record['commit']}",
+            "fit_file": str(path),
             "drivers": record["drivers"],
             "period_law_error_pct": round(record["period_law_error_pct"], 4),
             "held_out": [step["name"] for step in record["steps"] if step["role"] == "held out"],
@@ -75,7 +80,7 @@ def main():
         corner, law, record, found = read_fit(path)
         if corner in fits:
             raise SystemExit(f"make_corner_params: two fits for {corner}")
-        fits[corner] = (law, record)
+        fits[corner] = (law, record, found)
         print(f"make_corner_params: {corner} from {found}, period law within {record['period_law_error_pct']:.2f} %", flush=True)
     wanted = corner_names()
     if sorted(fits) != sorted(wanted):
