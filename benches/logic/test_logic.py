@@ -102,11 +102,11 @@ def stated_reserve_pct(dut):
     return 100 * unsigned(dut.search.RESERVE) / 1024
 
 
-def lock_run(case, loop, records, ratio, corner, since=None, limit_us=LOCK_LIMIT_US):
+def lock_run(case, loop, records, ratio, label="lock", limit_us=LOCK_LIMIT_US):
     """Check a lock held to the end of records and the locked code; return the lock edge or None."""
     law = loop.ring.law
     reserve = stated_reserve_pct(loop.dut)
-    start = records[0].edge if since is None else since
+    start = records[0].edge
     final = records[-1]
     result = summarise(law, ratio, 0.0, [record.locked for record in records], 0, final.codes(), final.status())
     first = next((index for index, record in enumerate(records) if record.locked), None)
@@ -132,7 +132,7 @@ def lock_run(case, loop, records, ratio, corner, since=None, limit_us=LOCK_LIMIT
                "final gear holds fine_p at 64 and kicks with fine_k")
     peak = max(abs(record.time_error) for record in tail) * 1e12
     case.check(peak <= SETTLED_PS, f"time error within {SETTLED_PS:g} ps over the last {SETTLED_CYCLES} cycles ({peak:.1f} ps)")
-    case.figure(f"{corner} N = {ratio}: lock {lock_us:.2f} us, band {final.band} x {final.x} y {final.y} "
+    case.figure(f"{label} {lock_us:.2f} us at N = {ratio}, band {final.band} x {final.x} y {final.y} "
                 f"fine_i {final.fine_i}, headroom {result.headroom_pct:.2f} %, reserve {result.reserve_pct:.2f} %, "
                 f"settled time error {peak:.1f} ps")
     return lock_edge
@@ -157,7 +157,7 @@ async def cold_start_case(dut, case, corner, ratio):
     loop = ClosedLoop(dut, LAWS[corner])
     records = await cold_start(loop, ratio, cycles=COLD_CYCLES, scale_table=SCALE_TABLE)
     case.check(not any(record.lost for record in records), "no loss of lock")
-    lock_run(case, loop, records, ratio, corner)
+    lock_run(case, loop, records, ratio)
 
 
 @cocotb.test()
@@ -188,7 +188,7 @@ async def small_step_case(dut, case, corner):
     recovered = outside[-1] + 1 if outside else 0
     case.check(recovered < len(records) - SETTLED_CYCLES, "recovered before the end of the run")
     gears = sorted({record.gear for record in records})
-    case.figure(f"{corner}: peak time error {peak * 1e12:.1f} ps against a settled band of {band * 1e12:.1f} ps, "
+    case.figure(f"peak time error {peak * 1e12:.1f} ps against a settled band of {band * 1e12:.1f} ps, "
                 f"recovery {recovered} cycles ({us(recovered):.2f} us), gears used {gears}")
 
 
@@ -213,12 +213,12 @@ async def large_step_case(dut, case, corner):
                f"loss declared by the frequency counter (count {before.count}, fine_i at an end {before.fine_at_end})")
     states = {record.state for record in records[lost:]}
     case.check(BAND in states and CODE in states, "search run again")
-    case.figure(f"{corner}: loss declared {lost} cycles ({us(lost):.2f} us) after the step, count {before.count}")
+    case.figure(f"loss declared {lost} cycles ({us(lost):.2f} us) after the step, count {before.count}")
 
-    relock = lock_run(case, loop, records[lost:], 10, corner)
+    relock = lock_run(case, loop, records[lost:], 10, "relock")
     case.check(records[-1].lost == 1, "lost still set after the relock")
     if relock is not None:
-        case.figure(f"{corner}: relocked {relock - records[lost].edge} cycles after the loss")
+        case.figure(f"relocked {relock - records[lost].edge} cycles after the loss")
 
 
 @cocotb.test()
@@ -236,7 +236,7 @@ async def ratio_write_case(dut, case):
     case.check(not records[0].locked, "locked cleared by the write")
     case.check(BAND in {record.state for record in records}, "search run again")
     case.check(not records[-1].lost, "lost clear after a restart by a write")
-    lock_run(case, loop, records, 8, "tt")
+    lock_run(case, loop, records, 8)
 
 
 @cocotb.test()
@@ -268,7 +268,7 @@ async def reset_case(dut, case):
     case.check(not records[0].en_ring and any(record.en_ring for record in records), "start-up sequence runs again")
     case.check([STATE_NAMES[state] for state in dict.fromkeys(record.state for record in records)][:3]
                == ["START", "BAND", "CODE"], "search starts again from the band search")
-    lock_run(case, loop, records, 10, "tt")
+    lock_run(case, loop, records, 10)
 
 
 @cocotb.test()
@@ -295,7 +295,7 @@ async def unreachable_case(dut, case):
     await loop.run(COLD_CYCLES)
     records = loop.records[write_edge:]
     case.check(not records[0].cal_fail, "cal_fail cleared by a ratio write")
-    lock_run(case, loop, records, 8, "ss_hot, slowed")
+    lock_run(case, loop, records, 8)
 
 
 @cocotb.test()
