@@ -1,0 +1,374 @@
+# Noise estimate tests
+
+import math
+
+import numpy as np
+import pytest
+
+from model import noise
+from model.noise import NoiseError
+
+F0 = 500e6
+PERIOD = 1 / F0
+F_REF = 50e6
+GRID = np.logspace(3, 10, 71)
+PHASES = np.arange(24) / 24
+
+
+def approx(expected, rel=1e-9, abs=0.0):
+    """pytest.approx without its default absolute tolerance, which would pass any two values in seconds or A^2/Hz."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
+def flat_isf(value, count=24):
+    return noise.ISF(np.arange(count) / count, np.full(count, value))
+
+
+def rows(psd_of_phase, spectrum=None):
+    """PSD rows over GRID for each of PHASES: the phase's level times a spectrum (flat if none)."""
+    shape = np.ones_like(GRID) if spectrum is None else spectrum
+    return np.array([psd_of_phase(phase) * shape for phase in PHASES])
+
+
+def ring(isf, white, flicker, stages=5):
+    return noise.Ring(isf, PHASES, white, flicker, GRID, PERIOD, stages)
+
+
+# Conversions
+
+def test_white_period_jitter_gives_known_phase_noise():
+    sigma = 100e-15
+    expected = F0 ** 3 * sigma ** 2 / 1e12
+    assert noise.white_phase_noise(1e6, sigma, F0)[0] == approx(expected, rel=1e-12)
+    assert noise.white_period_jitter(1e6, expected, F0) == approx(sigma, rel=1e-12)
+    assert noise.white_phase_noise(2e6, sigma, F0)[0] == approx(expected / 4, rel=1e-12)
+
+
+def test_time_and_phase_noise_convert_both_ways():
+    level = 1e-12
+    times = noise.time_psd(level, F0)
+    assert times == approx(2 * level / (2 * math.pi * F0) ** 2, rel=1e-12)
+    assert noise.phase_noise(times, F0) == approx(level, rel=1e-12)
+
+
+def test_reference_profile_floor():
+    expected = 2 * 10 ** -15.5 / (2 * math.pi * F_REF) ** 2
+    assert noise.reference_time_psd([1e6], F_REF)[0] == approx(expected, rel=1e-9)
+    assert noise.reference_time_psd([1e3], F_REF)[0] == approx(expected * 10 ** 3, rel=1e-9)
+
+
+def test_reference_profile_must_cover_the_offsets():
+    with pytest.raises(NoiseError):
+        noise.reference_time_psd([10.0], F_REF)
+    with pytest.raises(NoiseError):
+        noise.reference_time_psd([1e6], F_REF, ((1e3, -120.0),))
+
+
+# Integration
+
+def test_flat_spectrum_gives_known_rms():
+    level = 1e-30
+    f = np.logspace(3, 9, 61)
+    assert noise.band_rms(f, np.full_like(f, level)) == approx(math.sqrt(level * (25e6 - 10e3)), rel=1e-12)
+
+
+def test_power_law_spectrum_gives_known_rms():
+    f = np.logspace(3, 9, 7)
+    a = 1e-18
+    expected = math.sqrt(a * (1 / 10e3 - 1 / 25e6))
+    assert noise.band_rms(f, a / f ** 2) == approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("f, psd", [(np.logspace(5, 9, 5), np.ones(5)), (np.logspace(3, 7, 5), np.ones(5)),
+                                    (np.logspace(3, 9, 7), np.ones(6)), (np.logspace(3, 9, 7), -np.ones(7)),
+                                    (np.logspace(3, 9, 7), np.full(7, np.nan)), (np.logspace(9, 3, 7), np.ones(7))])
+def test_band_rms_refuses_bad_spectra(f, psd):
+    with pytest.raises(NoiseError):
+        noise.band_rms(f, psd)
+
+
+# ISF
+
+def test_isf_dc_rms_peak_and_sign():
+    phases = np.arange(40) / 40
+    values = 1e2 * np.cos(2 * np.pi * phases) + 20
+    isf = noise.ISF(phases, values)
+    assert isf.dc == approx(20, rel=1e-9)
+    assert isf.rms == approx(math.sqrt(1e4 / 2 + 400), rel=2e-3)
+    assert isf.peak == approx(120)
+    gamma = isf.normalized(PERIOD, 1e-12)
+    assert gamma[0] == approx(-2 * math.pi * 120 * 1e-12 / PERIOD)
+    assert isf.at([0.25, 1.25]) == approx([20, 20], abs=1e-9)
+
+
+@pytest.mark.parametrize("phases, values", [([0, 0.25, 0.5], [1, 2, 3]), ([0, 0.25, 0.5, 1.0], [1, 2, 3, 4]),
+                                            ([0, 0.1, 0.2, 0.3], [1, 2, 3, 4]), ([0, 0.25, 0.5, 0.75], [1, np.nan, 3, 4]),
+                                            ([0, 0.25, 0.25, 0.75], [1, 2, 3, 4]), ([0, 0.25, 0.5], [1, 2])])
+def test_isf_refuses_bad_samples(phases, values):
+    with pytest.raises(NoiseError):
+        noise.ISF(phases, values)
+
+
+def test_cycle_mean_weights_uneven_phases():
+    phases = np.array([0.0, 0.1, 0.5])
+    assert noise.cycle_mean(phases, np.array([1.0, 1.0, 1.0])) == approx(1.0)
+    assert noise.cycle_mean(phases, np.array([0.0, 0.0, 1.0])) == approx(0.45)
+
+
+# Ring by source
+
+def test_known_isf_and_white_current_give_known_jitter():
+    h, level = 50.0, 1e-22
+    model = ring(flat_isf(h), {"m1": rows(lambda phase: level)}, {"m1": rows(lambda phase: 0.0)})
+    sigma = math.sqrt(5 * PERIOD * h * h * level / 2)
+    assert model.period_jitter() == approx(sigma, rel=1e-9)
+    assert model.white_phase_noise([1e6])[0] == approx(F0 ** 3 * sigma ** 2 / 1e12, rel=1e-6)
+    single = ring(flat_isf(h), {"m1": rows(lambda phase: level)}, {"m1": rows(lambda phase: 0.0)}, stages=1)
+    assert model.period_jitter() ** 2 == approx(5 * single.period_jitter() ** 2, rel=1e-9)
+
+
+def test_white_jitter_uses_the_isf_rms():
+    h = 80.0
+    isf = noise.ISF(PHASES, h * np.cos(2 * np.pi * PHASES))
+    model = ring(isf, {"m1": rows(lambda phase: 1e-22)}, {"m1": rows(lambda phase: 0.0)})
+    assert model.period_jitter() ** 2 == approx(5 * PERIOD * h * h / 2 * 1e-22 / 2, rel=1e-9)
+    assert isf.rms ** 2 == approx(h * h / 2, rel=2e-2)
+
+
+def test_flicker_goes_through_the_isf_dc():
+    h, k = 40.0, 1e-14
+    flicker = {"m1": rows(lambda phase: 1.0, k / GRID)}
+    model = ring(flat_isf(h), {"m1": rows(lambda phase: 0.0)}, flicker)
+    f = np.array([1e4, 1e6])
+    assert model.flicker_phase_noise(f) == approx(5 * F0 ** 2 * h * h * k / (2 * f ** 3), rel=1e-6)
+
+    # A symmetric ISF leaves only the flicker near the carrier, through the ISF's power
+    isf = noise.ISF(PHASES, h * np.cos(2 * np.pi * PHASES))
+    symmetric = ring(isf, {"m1": rows(lambda phase: 0.0)}, flicker).flicker_phase_noise(f)
+    assert symmetric == approx(5 * F0 ** 2 * (h * h / 2) * (k / F0) / (2 * f ** 2), rel=1e-6)
+
+
+def test_flicker_of_two_devices_adds_in_power():
+    # One device in each half cycle, the ISF of opposite sign in each: the halves must not cancel
+    h, k = 40.0, 1e-14
+    isf = noise.ISF(PHASES, np.where(PHASES < 0.5, h, -h))
+    first = rows(lambda phase: 1.0 if phase < 0.5 else 0.0, k / GRID)
+    second = rows(lambda phase: 0.0 if phase < 0.5 else 1.0, k / GRID)
+    zero = rows(lambda phase: 0.0)
+    split = ring(isf, {"m1": zero}, {"m1": first, "m2": second}).flicker_phase_noise([1e5])[0]
+    merged = ring(isf, {"m1": zero}, {"m1": first + second}).flicker_phase_noise([1e5])[0]
+    assert merged < 0.05 * split
+    mean = noise.cycle_mean(PHASES, np.where(PHASES < 0.5, h, 0.0))
+    carrier = 2 * (h * h / 2 - mean ** 2) * k / F0
+    assert mean == approx(h / 2)
+    assert split == approx(5 * F0 ** 2 * (2 * mean ** 2 * k / 1e5 + carrier) / (2 * 1e10), rel=1e-6)
+
+
+def test_supply_with_flat_isf():
+    h, level = -36.0, 2e-18
+    supply = noise.Supply(noise.ISF(np.arange(8) / 8 + 0.01, np.full(8, h)), np.full(GRID.size, level), GRID)
+    assert supply.phase_noise([1e6], F0)[0] == approx(F0 ** 2 * h * h * level / 2e12, rel=1e-9)
+
+
+def test_ring_refuses_bad_inputs():
+    good = rows(lambda phase: 1e-22)
+    with pytest.raises(NoiseError):
+        ring(flat_isf(1.0), {"m1": good[:, :10]}, {"m1": good})
+    with pytest.raises(NoiseError):
+        ring(flat_isf(1.0), {"m1": -good}, {"m1": good})
+    with pytest.raises(NoiseError):
+        ring(flat_isf(1.0), {}, {"m1": good})
+    with pytest.raises(NoiseError):
+        noise.Ring(flat_isf(1.0), PHASES, {"m1": good}, {"m1": good}, GRID, -PERIOD)
+    with pytest.raises(NoiseError):
+        ring(flat_isf(1.0), {"m1": good}, {"m1": good}).white_phase_noise([1e11])
+
+
+# Detector and loop
+
+def test_detector_time_noise():
+    variance, slopes = (300e-6) ** 2, (60e9, 15e9)
+    detector = noise.Detector(variance, np.zeros(GRID.size), GRID, slopes)
+    assert detector.rms() == approx(math.sqrt(variance * (1 / 60e9 ** 2 + 1 / 15e9 ** 2)))
+    expected = 2 * variance / F_REF * (1 / 60e9 ** 2 + 1 / 15e9 ** 2)
+    assert detector.time_psd([1e6], F_REF)[0] == approx(expected, rel=1e-9)
+    swapped = noise.Detector(variance, np.zeros(GRID.size), GRID, slopes[::-1])
+    assert swapped.rms() == approx(detector.rms())
+    with pytest.raises(NoiseError):
+        noise.Detector(variance, np.zeros(GRID.size), GRID, (60e9, 0.0))
+    with pytest.raises(NoiseError):
+        noise.Detector(variance, np.zeros(GRID.size - 1), GRID, slopes)
+
+
+def test_stand_in_loop_and_closed_loop():
+    low, high = noise.stand_in_loop(3e6)
+    assert abs(low(3e6)) ** 2 == approx(0.5)
+    assert abs(high(3e6)) ** 2 == approx(0.5)
+    f = np.array([1e3, 3e6, 1e9])
+    out = noise.closed_loop(f, np.full(3, 2.0), np.full(3, 1.0), low, high)
+    assert out[1] == approx(1.5)
+    assert out[0] == approx(1.0, rel=1e-3)
+    assert out[2] == approx(2.0, rel=1e-3)
+
+
+def test_swapped_loop_transfers_fail():
+    low, high = noise.stand_in_loop(3e6)
+    with pytest.raises(NoiseError):
+        noise.closed_loop(np.array([1e3, 1e6]), np.ones(2), np.ones(2), high, low)
+
+
+# Kicks
+
+def synthetic_lanes(shifts, kicks, period=2e-9, count=60, drift=3e-13):
+    lanes = []
+    for offset in (0.0, 0.3, 0.55):
+        n = np.arange(count)
+        t = 10e-9 + offset * period + n * period + drift * (n / count) ** 2
+        lanes.append(t + sum(shift * (t > kick) for shift, kick in zip(shifts, kicks)))
+    return lanes
+
+
+def test_kick_shifts_recovers_known_shifts():
+    kicks = np.array([20.3e-9, 30.7e-9, 41.1e-9, 55.9e-9])
+    shifts = np.array([1.2e-12, -0.5e-12, 0.2e-12, -2.0e-12])
+    found, residual = noise.kick_shifts(synthetic_lanes(shifts, kicks), kicks, 2e-9, degree=4)
+    assert found == approx(shifts, rel=0, abs=1e-15)
+    assert residual < 1e-15
+
+
+def test_kick_phases_are_measured_from_the_reference_edge():
+    edges = 1e-9 + 2e-9 * np.arange(10)
+    assert noise.kick_phases(edges, [5.5e-9, 8.9e-9]) == approx([0.25, 0.95])
+    with pytest.raises(NoiseError):
+        noise.kick_phases(edges, [1.5e-9])
+
+
+@pytest.mark.parametrize("kicks, settle", [([20e-9, 10e-9], 1e-9), ([20e-9, 21e-9], 2e-9), ([20e-9, 20.5e-9], 0.1e-9)])
+def test_kick_shifts_refuses_bad_schedules(kicks, settle):
+    with pytest.raises(NoiseError):
+        noise.kick_shifts(synthetic_lanes([0, 0], [20e-9, 30e-9]), kicks, settle)
+
+
+def test_kick_shifts_refuses_a_missing_edge():
+    lanes = synthetic_lanes([1e-12], [30e-9])
+    lanes[1] = np.delete(lanes[1], 20)
+    with pytest.raises(NoiseError):
+        noise.kick_shifts(lanes, [30e-9], 2e-9)
+
+
+def test_edge_times_beat_linear_interpolation():
+    t = np.arange(0, 20e-9, 20e-12)
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * t / 2e-9 + 0.3)
+    rising = noise.edge_times(t, v, 0.9, "rise")
+    falling = noise.edge_times(t, v, 0.9, "fall")
+    exact_rise = (np.arange(1, 11) - 0.3 / (2 * np.pi)) * 2e-9
+    assert rising == approx(exact_rise[:rising.size], abs=1e-16)
+    assert rising - falling[:rising.size] == approx(np.full(rising.size, 1e-9), abs=1e-16)
+    with pytest.raises(NoiseError):
+        noise.edge_times(t, v, 0.9, "up")
+
+
+# Noise plots
+
+def plot(extra=None):
+    frequency = np.logspace(3, 6, 4)
+    white, flicker = np.full(4, 2e-11), 1e-8 / np.sqrt(frequency)
+    vectors = {"frequency": frequency, "inoise_spectrum": np.ones(4),
+               "onoise.m.x1.mn.msky130": np.sqrt(white ** 2 + flicker ** 2),
+               "onoise.m.x1.mn.msky130.id": white, "onoise.m.x1.mn.msky130.1overf": flicker,
+               "onoise_r.x1.r1": np.full(4, 1e-11), "onoise_r.x1.r1_thermal": np.full(4, 1e-11),
+               "onoise_r.x1.r1_1overf": np.zeros(4)}
+    vectors["onoise_spectrum"] = np.sqrt(white ** 2 + flicker ** 2 + 1e-22)
+    vectors |= extra or {}
+    return vectors
+
+
+def test_noise_parts_split_white_and_flicker():
+    frequency, white, flicker = noise.noise_parts(plot())
+    assert sorted(white) == ["m.x1.mn.msky130", "r.x1.r1"]
+    assert white["m.x1.mn.msky130"] == approx(np.full(4, 4e-22))
+    assert flicker["m.x1.mn.msky130"] == approx(1e-16 / frequency)
+    assert flicker["r.x1.r1"] == approx(np.zeros(4))
+
+
+@pytest.mark.parametrize("extra", [{"onoise.m.x1.mn.msky130.id": np.full(4, np.nan)},
+                                   {"onoise_r.x1.r1_thermal": np.full(4, -1e-11)},
+                                   {"onoise_spectrum": np.ones(4)},
+                                   {"onoise.m.x1.mn.msky130.1overf": np.ones(3)}])
+def test_noise_parts_refuses_bad_densities(extra):
+    with pytest.raises(NoiseError):
+        noise.noise_parts(plot(extra))
+
+
+def test_noise_parts_needs_the_spectrum():
+    vectors = plot()
+    del vectors["onoise_spectrum"]
+    with pytest.raises(NoiseError):
+        noise.noise_parts(vectors)
+
+
+def write_raw(path, names, values, flags="real"):
+    header = ["Title: test", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {values.shape[0]}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + values.astype("<f8").tobytes())
+
+
+def test_raw_file_reads_back(tmp_path):
+    values = np.array([[1e3, 1e-9], [1e4, 2e-9], [1e5, 3e-9]])
+    write_raw(tmp_path / "a.raw", ["frequency", "onoise_spectrum"], values)
+    vectors = noise.read_raw(tmp_path / "a.raw")
+    assert vectors["onoise_spectrum"] == approx([1e-9, 2e-9, 3e-9])
+
+
+def test_raw_file_garbled_fails(tmp_path):
+    values = np.array([[1e3, 1e-9], [1e4, 2e-9], [1e5, 3e-9]])
+    write_raw(tmp_path / "short.raw", ["frequency", "onoise_spectrum"], values[:, :1].repeat(2, axis=1)[:2])
+    text = (tmp_path / "short.raw").read_bytes().replace(b"No. Points: 2", b"No. Points: 3")
+    (tmp_path / "short.raw").write_bytes(text)
+    (tmp_path / "text.raw").write_text("Title: x\nNo. Variables: 2\nValues:\n")
+    write_raw(tmp_path / "complex.raw", ["frequency", "onoise_spectrum"], values, flags="complex")
+    for name in ("short.raw", "text.raw", "complex.raw"):
+        with pytest.raises(NoiseError):
+            noise.read_raw(tmp_path / name)
+    with pytest.raises(FileNotFoundError):
+        noise.read_raw(tmp_path / "missing.raw")
+
+
+# Jitter law
+
+def test_sigma_tp_from_the_jitter_law():
+    beta, sigma = 0.08, 100e-15
+    factor = (1 + 8 * beta) * (1 - (1 - 1 / (1 + 6 * beta) ** 2))
+    assert noise.jitter_law_factor(5, 6, beta) == approx(factor)
+    assert noise.fit_sigma_tp(sigma, 5, 6, beta) == approx(sigma / math.sqrt(factor))
+    assert noise.jitter_law_factor(0, 0, beta) == approx(1 + 8 * beta)
+    assert noise.jitter_law_factor(3, 6, beta) > noise.jitter_law_factor(5, 6, beta)
+
+
+@pytest.mark.parametrize("args", [(100e-15, 6, 6, 0.08), (100e-15, 5, 9, 0.08), (100e-15, 5, 6, 0.0),
+                                  (0.0, 5, 6, 0.08), (float("nan"), 5, 6, 0.08), (100e-15, 5.0, 6, 0.08)])
+def test_sigma_tp_refuses_bad_inputs(args):
+    with pytest.raises(NoiseError):
+        noise.fit_sigma_tp(*args)
+
+
+# Whole estimate
+
+def test_estimate_combines_the_sources():
+    h = 60.0
+    model = ring(flat_isf(h), {"m1": rows(lambda phase: 1e-22)}, {"m1": rows(lambda phase: 1.0, 1e-16 / GRID)})
+    supply = noise.Supply(noise.ISF(np.arange(4) / 4, np.full(4, -30.0)), 1e-24 + 1e-14 / GRID, GRID)
+    detector = noise.Detector(1e-8, np.zeros(GRID.size), GRID, (60e9, 15e9))
+    low, high = noise.stand_in_loop(3e6)
+    result = noise.estimate(model, supply, detector, F0, F_REF, low, high)
+    assert "estimate" in result["note"]
+    curves = {name: np.array(values, dtype=float) for name, values in result["phase_noise_dbc_hz"].items()}
+    assert set(curves) == set(noise.SOURCES) | {"total", "closed loop"}
+    f = np.array(result["frequency_hz"])
+    one = np.argmin(abs(f - 1e6))
+    assert 10 ** (curves["total"][one] / 10) == approx(sum(10 ** (curves[name][one] / 10) for name in noise.SOURCES
+                                                                  if not math.isnan(curves[name][one])), rel=1e-9)
+    output = noise.time_psd(10 ** (curves["closed loop"] / 10), F0)
+    assert result["figures"]["rj_ps"] == approx(noise.band_rms(f, output) * 1e12, rel=1e-6)
+    assert result["figures"]["ring_only_rj_ps"] <= result["figures"]["rj_ps"]
