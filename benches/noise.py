@@ -1,0 +1,490 @@
+# Noise estimate bench
+
+import json
+import math
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import plldeck  # noqa: E402
+from model import noise, waveform  # noqa: E402
+
+ROOT = plldeck.ROOT
+RING_NODES = ["ring", "xdco.n1", "xdco.n2", "xdco.n3", "xdco.n4"]
+KICKED_STAGE = 2
+KICKED_NODE = "xdco.n3"
+STEP = 20e-12
+WARM_UP = 14e-9
+PRE_RUN_CYCLES = 4
+FIRST_KICK = 1
+RING_PHASES = 20
+PHASE_STRIDE = 17
+SUPPLY_PHASES = 4
+SUPPLY_EVERY = 5
+RING_CHARGE = 20e-15
+SUPPLY_CHARGE = 100e-15
+KICK_EDGE = 10e-12
+RING_PAIR = 2
+RING_GAP = 1.5
+SUPPLY_PAIR = 3
+SUPPLY_GAP = 3.0
+RING_SETTLE = 1.0
+SUPPLY_SETTLE = 2.5
+EVEN_LIMIT = 0.1
+RESIDUAL_LIMIT = 20e-15
+BIAS_POINTS = 24
+NOISE_SWEEP = "dec 5 1e3 1e10"
+AC_PROBE = 1e8
+VBP_TOLERANCE = 0.02
+DETECTOR_STEP = 10e-12
+DETECTOR_STOP = 26e-9
+DEVELOPMENT_CODES = {"tt": plldeck.Code(band=4, fine_i=4000), "ss_hot": plldeck.Code(band=2, fine_i=4096),
+                     "ff_cold": plldeck.Code(band=7, fine_i=4096)}
+DEVELOPMENT_BANDWIDTH = 3e6
+DEVELOPMENT_BETA = 0.08
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"noise: {', '.join(missing)} not set; run this bench through signoff")
+    return {name[8:].lower(): os.environ[name] for name in names}
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(folder, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    return plldeck.run_ngspice(folder / "deck.sp", folder / "run.log")
+
+
+# Ring netlist pieces
+
+def dco_ports():
+    text = (ROOT / "spice" / "vmc_dco.spice").read_text()
+    words = next(line for line in text.splitlines() if line.startswith(".subckt vmc_dco ")).split()
+    if words[2:6] != ["vring", "vdd", "vss", "out"]:
+        raise RuntimeError(f"vmc_dco ports begin {words[2:6]}")
+    return words[6:]
+
+
+def stage_nets(index):
+    """The nets of stage index inside vmc_dco, input and output first."""
+    text = (ROOT / "spice" / "vmc_dco.spice").read_text()
+    match = re.search(rf"(?m)^X{index} (.*) vmc_stage$", text)
+    if not match:
+        raise RuntimeError(f"vmc_dco has no stage X{index}")
+    return match[1].split()
+
+
+def control_level(net, code):
+    """The rail that a control net of vmc_dco sits at for one code: 'hi', '0', or the net itself for supplies."""
+    if net in ("vring", "vdd"):
+        return net
+    if net == "vss":
+        return "0"
+    return "hi" if plldeck.levels(code)[net] else "0"
+
+
+def ring_deck(settings, code, stop, kicks=()):
+    """Bias, header, ring and output buffer, every control line from its rail through 100 ohm, as the osc bench."""
+    ports = dco_ports()
+    levels = plldeck.levels(code)
+    lines = ["ring with charge kicks", f'.include "{settings["header"]}"', f'.include "{settings["netlist"]}"',
+             f'.include "{ROOT / "spice" / "vmc_dco.spice"}"',
+             "vdd vdd 0 {vdd}", "ven en_source 0 {vdd}", "ren en_source en 1k",
+             "xbias vdd 0 en vbp vmc_bias", "xheader vdd 0 vbp en vring vmc_header",
+             f"xdco vring vdd 0 ring {' '.join(ports)} vmc_dco",
+             "xbuffer ring clk vdd 0 vmc_outbuf", "cload clk 0 120f"]
+    for port in ports:
+        lines += [f"v_{port} s_{port} 0 {'{vdd}' if levels[port] else 0}", f"r_{port} s_{port} {port} 100"]
+
+    # Inject each kick as a triangle of current into its node
+    for name, node in (("iring", KICKED_NODE), ("isupply", "vring")):
+        chosen = [(time, charge) for time, charge, target in kicks if target == node]
+        if chosen:
+            points = ["0 0"]
+            for time, charge in chosen:
+                peak = charge / KICK_EDGE
+                points += [f"{time:.6e} 0", f"{time + KICK_EDGE:.6e} {peak:.6e}", f"{time + 2 * KICK_EDGE:.6e} 0"]
+            lines.append(f"{name} 0 {node} pwl({' '.join(points)})")
+
+    saved = " ".join(f"v({node})" for node in RING_NODES + ["vring", "vbp"])
+    lines += ["* Start the ring with one edge in flight",
+              ".ic v(ring)=0 v(xdco.n1)={vdd} v(xdco.n2)=0 v(xdco.n3)={vdd} v(xdco.n4)=0",
+              f".save {saved}", f".tran {STEP:.3e} {stop:.6e}", ".control", "run",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata wave.txt {saved}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def lanes(wave, start, levels):
+    """Rising and falling edges of every ring node after start, at each node's own mid level."""
+    found = {}
+    for node in RING_NODES:
+        for edge in ("rise", "fall"):
+            times = noise.edge_times(wave["time"], wave[f"v({node})"], levels[node], edge)
+            found[(node, edge)] = times[times > start]
+    return found
+
+
+# Impulse sensitivity
+
+def schedule(reference, period):
+    """Kick times, charges and nodes, each phase kicked once with each sign.
+
+    Both kicks of a pair are whole cycles apart, so they share a phase, and the pairs step round the cycle by
+    PHASE_STRIDE of RING_PHASES so that the gap to the next pair stays short. vring is kicked between them.
+    """
+    plan = []
+    for index in range(RING_PHASES):
+        plan.append((index * PHASE_STRIDE % RING_PHASES / RING_PHASES, RING_CHARGE, KICKED_NODE))
+        if index % SUPPLY_EVERY == SUPPLY_EVERY - 1:
+            plan.append(((index // SUPPLY_EVERY + 0.5) / SUPPLY_PHASES, SUPPLY_CHARGE, "vring"))
+
+    # Place each pair at its phase after the gap, its opposite kick whole cycles later
+    kicks, earliest = [], reference + FIRST_KICK * period
+    for phase, charge, node in plan:
+        pair, gap = (SUPPLY_PAIR, SUPPLY_GAP) if node == "vring" else (RING_PAIR, RING_GAP)
+        time = reference + (math.ceil((earliest - reference) / period - phase) + phase) * period
+        kicks += [(time, charge, node), (time + pair * period, -charge, node)]
+        earliest = time + (pair + gap) * period
+    return kicks
+
+
+def isf_run(settings, code, folder):
+    """Measure the kicked node's and vring's sensitivity in one transient, after a short run that finds the period."""
+
+    # Find the period and the phase of the unkicked ring
+    pre = folder / "isf_pre"
+    run(pre, ring_deck(settings, code, WARM_UP + PRE_RUN_CYCLES * 2.4e-9))
+    wave = waveform.read_wrdata(pre / "wave.txt", [f"v({node})" for node in RING_NODES])
+    tail = wave["time"] > WARM_UP / 2
+    level = 0.5 * (wave[f"v({KICKED_NODE})"][tail].max() + wave[f"v({KICKED_NODE})"][tail].min())
+    rising = noise.edge_times(wave["time"], wave[f"v({KICKED_NODE})"], level, "rise")
+    rising = rising[rising > WARM_UP - 4e-9]
+    period = float(np.median(np.diff(rising)))
+    reference = float(rising[-1])
+    print(f"noise: ring at band {code.band} x {code.x} y {code.y} fine_i {code.fine_i} runs at {1e-6 / period:.2f} MHz "
+          f"({period * 1e12:.1f} ps)", flush=True)
+
+    # Kick it
+    kicks = schedule(reference, period)
+    stop = kicks[-1][0] + (SUPPLY_SETTLE + 1) * period
+    ring_count = sum(node == KICKED_NODE for _, _, node in kicks)
+    print(f"noise: {len(kicks)} kicks in one transient of {stop * 1e9:.0f} ns: {ring_count} of +-{RING_CHARGE * 1e15:.0f} fC "
+          f"into the node driven by stage {KICKED_STAGE}, {len(kicks) - ring_count} of +-{SUPPLY_CHARGE * 1e15:.0f} fC into vring",
+          flush=True)
+    main = folder / "isf"
+    run(main, ring_deck(settings, code, stop, kicks))
+    wave = waveform.read_wrdata(main / "wave.txt", [f"v({node})" for node in RING_NODES + ["vring", "vbp"]])
+
+    # Fit the shift each kick leaves
+    times = np.array([time for time, _, _ in kicks])
+    calm = (wave["time"] > WARM_UP / 2) & (wave["time"] < times[0])
+    levels = {node: 0.5 * (wave[f"v({node})"][calm].max() + wave[f"v({node})"][calm].min()) for node in RING_NODES}
+    edges = lanes(wave, WARM_UP - 2 * period, levels)
+    settle = np.array([(SUPPLY_SETTLE if node == "vring" else RING_SETTLE) * period for _, _, node in kicks])
+    shifts, residual = noise.kick_shifts(list(edges.values()), times, settle)
+    if residual > RESIDUAL_LIMIT:
+        raise RuntimeError(f"the kick fit leaves {residual * 1e15:.1f} fs rms, more than {RESIDUAL_LIMIT * 1e15:.0f} fs")
+    phases = noise.kick_phases(edges[(KICKED_NODE, "rise")], times)
+
+    # Keep the odd part of each pair
+    # A kick's breakpoints shift the integration grid, which moves the ring by up to 0.1 ps whatever the kick's
+    # sign at a 20 ps step. The odd part of a pair cancels that, and the even part bounds it with any nonlinearity.
+    first = np.arange(0, len(kicks), 2)
+    charges = np.array([charge for _, charge, _ in kicks])
+    odd = (shifts[first] - shifts[first + 1]) / 2
+    even = (shifts[first] + shifts[first + 1]) / 2
+    sensitivity = odd / charges[first]
+    apart = np.mod(phases[first + 1] - phases[first] + 0.5, 1) - 0.5
+    pair_phases = np.mod(phases[first] + apart / 2, 1)
+    on_ring = np.array([kicks[index][2] == KICKED_NODE for index in first])
+    ring_isf = noise.ISF(pair_phases[on_ring], sensitivity[on_ring])
+    supply_isf = noise.ISF(pair_phases[~on_ring], sensitivity[~on_ring], max_gap=0.3)
+    spread = float(np.max(np.abs(apart)))
+    even_share = float(np.max(np.abs(even[on_ring])) / np.max(np.abs(odd[on_ring])))
+    print(f"noise: kick fit residual {residual * 1e15:.1f} fs rms; the kicks of a pair differ by at most {spread:.4f} cycle; "
+          f"the even part of a ring pair is at most {even_share * 100:.1f} % of the largest shift", flush=True)
+    if even_share > EVEN_LIMIT:
+        raise RuntimeError(f"the kicks' even part reaches {even_share * 100:.1f} % of the largest shift, so the kicks are "
+                           "not small or the time step is too coarse")
+
+    # Take the bias points over one unkicked cycle
+    last = rising_before(edges[(KICKED_NODE, "rise")], times[0])
+    bias_phases = np.arange(BIAS_POINTS) / BIAS_POINTS
+    bias_times = last - period + bias_phases * period
+    bias = {node: np.interp(bias_times, wave["time"], wave[f"v({node})"]) for node in ("xdco.n2", "xdco.n3", "xdco.n4", "vring")}
+    swing = float(wave[f"v({KICKED_NODE})"][calm].max() - wave[f"v({KICKED_NODE})"][calm].min())
+    return {"period": period, "ring_isf": ring_isf, "supply_isf": supply_isf, "even_share": even_share,
+            "residual": residual, "bias_phases": bias_phases, "bias": bias, "swing": swing,
+            "vring": float(np.mean(wave["v(vring)"][calm])), "vbp": float(np.mean(wave["v(vbp)"][calm])),
+            "kicks": [{"time_s": float(time), "charge_c": float(charge), "node": node, "phase": float(phase),
+                       "shift_s": float(shift)} for (time, charge, node), phase, shift in zip(kicks, phases, shifts)]}
+
+
+def rising_before(edges, time):
+    earlier = edges[edges < time]
+    if earlier.size < 2:
+        raise RuntimeError("no whole unkicked cycle before the first kick")
+    return float(earlier[-1])
+
+
+# Device noise
+
+def noise_deck(settings, title, lines, runs, extra=()):
+    """A deck that runs .noise once for each setting of its sources and writes each spectrum as a binary raw file.
+
+    The sparse solver is chosen because KLU breaks .noise.
+    """
+    body = [title, f'.include "{settings["header"]}"', f'.include "{settings["netlist"]}"', *extra, ".option sparse",
+            *lines, ".control", "set filetype=binary"]
+    for index, (alters, command, after) in enumerate(runs):
+        body += [f"alter {name} dc = {value:.6f}" for name, value in alters.items()]
+        body += [command, "setplot previous", f"write noise{index}.raw", *after]
+    body += [".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def read_parts(folder, index):
+    path = folder / f"noise{index}.raw"
+    vectors = noise.read_raw(path)
+    parts = noise.noise_parts(vectors, str(path))
+    path.unlink()
+    return vectors, parts
+
+
+def stage_noise(settings, code, bias, folder):
+    """The noise current that stage KICKED_STAGE's own devices put into its output, at each bias point.
+
+    The stage's input and output, the next stage's output and vring are held at the transient's voltages; the output
+    is held through a zero-volt source whose current a noiseless CCVS turns into the noise output. The next stage
+    loads the node as in the ring.
+    """
+    nets = stage_nets(KICKED_STAGE)
+    load = stage_nets(KICKED_STAGE + 1)
+    controls = lambda row: " ".join(control_level(net, code) for net in row[2:])
+    lines = ["vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", f"vring vring 0 dc {bias['vring'][0]:.6f}",
+             f"vin in 0 dc {bias['xdco.n2'][0]:.6f} ac 1", f"vhold hold 0 dc {bias['xdco.n3'][0]:.6f}",
+             "vsense hold out 0", "hsense sense 0 vsense 1", f"vnext next 0 dc {bias['xdco.n4'][0]:.6f}",
+             f"xstage in out {controls(nets)} vmc_stage", f"xload out next {controls(load)} vmc_stage"]
+    runs = []
+    for index in range(len(bias["vring"])):
+        alters = {"vring": bias["vring"][index], "vin": bias["xdco.n2"][index], "vhold": bias["xdco.n3"][index],
+                  "vnext": bias["xdco.n4"][index]}
+        probe = ["alter vin ac = 0", "alter vhold ac = 1", f"ac lin 1 {AC_PROBE:g} {AC_PROBE:g}",
+                 f"let cnode = abs(imag(i(vsense))) / (2 * pi * {AC_PROBE:g})", f"echo cnode_{index} = $&cnode",
+                 "alter vin ac = 1", "alter vhold ac = 0"]
+        runs.append((alters, f"noise v(sense) vin {NOISE_SWEEP} 1", probe))
+    log = run(folder, noise_deck(settings, "stage noise at the cycle's bias points", lines, runs))
+
+    # Collect each device's white and flicker parts over the cycle
+    white, flicker, capacitance = {}, {}, []
+    for index in range(len(runs)):
+        try:
+            _, (frequency, part_white, part_flicker) = read_parts(folder, index)
+        except noise.NoiseError as error:
+            point = ", ".join(f"{name} {value:.3f} V" for name, value in runs[index][0].items())
+            raise noise.NoiseError(f"bias point {index} ({point}): {error}") from None
+        for stacked, part in ((white, part_white), (flicker, part_flicker)):
+            for device, psd in part.items():
+                stacked.setdefault(device, []).append(psd)
+        match = re.search(rf"(?m)^cnode_{index} = (\S+)", log)
+        if not match:
+            raise RuntimeError(f"no node capacitance printed at bias point {index}")
+        capacitance.append(float(match[1]))
+    if any(len(rows) != len(runs) for kind in (white, flicker) for rows in kind.values()):
+        raise RuntimeError("the stage's devices differ from one bias point to the next")
+    stack = lambda parts: {device: np.array(rows) for device, rows in parts.items()}
+    return frequency, stack(white), stack(flicker), np.array(capacitance)
+
+
+def supply_noise(settings, vring, vbp, folder):
+    """The bias and header's noise current into vring, held at its mean voltage in the ring."""
+    lines = ["vdd vdd 0 {vdd}", "ven en 0 {vdd}", "xbias vdd 0 en vbp vmc_bias", "xheader vdd 0 vbp en out vmc_header",
+             f"vhold hold 0 dc {vring:.6f} ac 1", "vsense hold out 0", "hsense sense 0 vsense 1"]
+    runs = [({}, f"noise v(sense) vhold {NOISE_SWEEP} 1", ["op", "echo vbp_op = $&v(vbp)"])]
+    log = run(folder, noise_deck(settings, "header and bias noise into vring", lines, runs))
+
+    # Check that the bias sits where it sat in the ring run
+    match = re.search(r"(?m)^vbp_op = (\S+)", log)
+    if not match:
+        raise RuntimeError("the supply deck printed no vbp")
+    if abs(float(match[1]) - vbp) > VBP_TOLERANCE:
+        raise RuntimeError(f"vbp is {float(match[1]):.3f} V in the noise deck and {vbp:.3f} V in the ring run")
+    _, (frequency, white, flicker) = read_parts(folder, 0)
+    return frequency, sum(white.values()) + sum(flicker.values())
+
+
+def detector_noise(settings, folder):
+    """The pin edges at the detector, and the input-referred noise of its input chain at the switching point."""
+    vdd = float(settings["vdd"])
+    ratio = plldeck.levels(plldeck.Code(band=0, n=10))
+    divider = " ".join("hi" if ratio[f"n{bit}"] else "0" for bit in range(4))
+
+    # Edges: ref from its pin driver, div from the divider clocked by the output buffer
+    lines = ["detector pin edges", f'.include "{settings["header"]}"', f'.include "{settings["netlist"]}"',
+             f'.include "{ROOT / "spice" / "vmc_bbpd.spice"}"', "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}",
+             *plldeck.reference_source(2e-9),
+             "vclock clock_source 0 pulse(0 {vdd} 0.5n 100p 100p 0.9n 2n)", "rclock clock_source clock 100",
+             "xbuffer clock clk vdd 0 vmc_outbuf", "cload clk 0 100f",
+             f"xdivider clk {divider} div vdd 0 vmc_div", "cwire div 0 15f",
+             "xdetector ref div early vdd 0 vmc_bbpd", "cearly early 0 5f",
+             f".ic {plldeck.divider_start('xdivider')}", f".tran {DETECTOR_STEP:.3e} {DETECTOR_STOP:.6e}",
+             ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata wave.txt v(ref) v(div)", ".endc", ".end"]
+    run(folder / "edges", "\n".join(lines) + "\n")
+    wave = waveform.read_wrdata(folder / "edges" / "wave.txt", ["v(ref)", "v(div)"])
+
+    # Switching point and noise of the first inverter
+    chain = ["vdd vdd 0 {vdd}", "vpin pin 0 dc {vdd/2} ac 1", "xchain pin clk data vdd 0 vmc_bbpd_chain"]
+    sweep = [f"dc vpin 0 {vdd} 1m", "let gap = v(xchain.a) - v(pin)", "meas dc trip when gap=0", "echo trip = $&trip"]
+    log = run(folder / "trip", "\n".join(["detector switching point", f'.include "{settings["header"]}"',
+                                            f'.include "{settings["netlist"]}"', f'.include "{ROOT / "spice" / "vmc_bbpd.spice"}"',
+                                            *chain, ".control", *sweep, ".endc", ".end"]) + "\n")
+    match = re.search(r"(?m)^trip = (\S+)", log)
+    if not match or not 0 < float(match[1]) < vdd:
+        raise RuntimeError("the detector's switching point was not found")
+    trip = float(match[1])
+    runs = [({"vpin": trip}, f"noise v(xchain.a) vpin {NOISE_SWEEP} 1", [])]
+    log = run(folder / "noise", noise_deck(settings, "detector input noise at its switching point", chain, runs,
+                                           [f'.include "{ROOT / "spice" / "vmc_bbpd.spice"}"']))
+    vectors, (frequency, white, flicker) = read_parts(folder / "noise", 0)
+    white, flicker = sum(white.values()), sum(flicker.values())
+
+    # Refer the output noise to the pin by the low-frequency gain, keeping the inverter's own bandwidth
+    gain = float(vectors["onoise_spectrum"][0] / vectors["inoise_spectrum"][0])
+    variance = noise.band_rms(frequency, white, frequency[0], frequency[-1]) ** 2 / gain ** 2
+    slopes = [pin_slope(wave, name, trip) for name in ("v(ref)", "v(div)")]
+    print(f"noise: detector switching point {trip:.3f} V, gain {gain:.1f}, white {math.sqrt(variance) * 1e6:.1f} uV rms "
+          f"at the pin, ref slope {slopes[0] * 1e-9:.1f} V/ns, div slope {slopes[1] * 1e-9:.1f} V/ns", flush=True)
+    return noise.Detector(variance, flicker / gain ** 2, frequency, tuple(slopes)), trip
+
+
+def pin_slope(wave, name, level):
+    """Mean slope (V/s) of a pin's rising edges where they cross level, from a cubic through four samples."""
+    t, v = wave["time"], wave[name]
+    index = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    index = index[(t[index] > 5e-9) & (index >= 1) & (index + 2 < t.size)]
+    if index.size < 1:
+        raise RuntimeError(f"{name} has no rising edge through {level:.3f} V")
+    slopes = []
+    for i in index:
+        cubic = np.polynomial.Polynomial.fit(t[i - 1:i + 3], v[i - 1:i + 3], 3)
+        crossing = t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+        slopes.append(cubic.deriv()(crossing))
+    return float(np.mean(slopes))
+
+
+# Whole estimate
+
+def estimate(settings, code, low_pass, high_pass, beta, f_ref=1 / plldeck.REFERENCE_PERIOD, ratio=10, loop_note=""):
+    """Run every simulation of the noise estimate at this corner and return its result, also written as phase_noise.json.
+
+    code is the 500 MHz code at this corner, low_pass and high_pass the loop's transfers (functions of the offset in
+    Hz) from the reference's time noise and from the free ring's, and beta the fitted matrix ratio.
+    """
+    folder = Path(settings["dir"]) / "noise"
+    started = cpu_seconds()
+
+    # Sensitivities and bias points
+    isf = isf_run(settings, code, folder)
+    isf_seconds = cpu_seconds() - started
+    period = isf["period"]
+    ring_isf, supply_isf = isf["ring_isf"], isf["supply_isf"]
+
+    # Device noise
+    frequency, white, flicker, capacitance = stage_noise(settings, code, isf["bias"], folder / "stage")
+    supply_frequency, supply_psd = supply_noise(settings, isf["vring"], isf["vbp"], folder / "supply")
+    detector, trip = detector_noise(settings, folder / "detector")
+    total_seconds = cpu_seconds() - started
+
+    # Phase noise by source and the closed loop
+    ring = noise.Ring(ring_isf, isf["bias_phases"], white, flicker, frequency, period)
+    supply = noise.Supply(supply_isf, supply_psd, supply_frequency)
+    result = noise.estimate(ring, supply, detector, ratio * f_ref, f_ref, low_pass, high_pass)
+    sigma_t = ring.period_jitter()
+    q_max = float(np.mean(capacitance)) * isf["swing"]
+    gamma = noise.ISF(ring_isf.phases, ring_isf.normalized(period, q_max))
+    figures = result["figures"]
+    figures |= {"sigma_tp_fs": noise.fit_sigma_tp(sigma_t, code.x, code.y, beta) * 1e15,
+                "isf_peak_ps_per_fc": ring_isf.peak * 1e-3, "isf_rms_ps_per_fc": ring_isf.rms * 1e-3,
+                "isf_dc_ps_per_fc": ring_isf.dc * 1e-3, "gamma_peak": gamma.peak, "gamma_rms": gamma.rms, "gamma_dc": gamma.dc,
+                "vring_isf_rms_ps_per_fc": supply_isf.rms * 1e-3, "vring_isf_dc_ps_per_fc": supply_isf.dc * 1e-3,
+                "even_pct": isf["even_share"] * 100, "kick_fit_residual_fs": isf["residual"] * 1e15,
+                "node_capacitance_ff": float(np.mean(capacitance)) * 1e15, "swing_v": isf["swing"],
+                "isf_cpu_min": isf_seconds / 60, "noise_cpu_min": total_seconds / 60}
+
+    # Record the PSDs at a few points
+    at = lambda grid, values, offset: float(np.exp(np.interp(np.log(offset), np.log(grid), np.log(values))))
+    stage_white, stage_flicker = sum(white.values()), sum(flicker.values())
+    psd = {"bias_phase": isf["bias_phases"].tolist(),
+           "stage_white_carrier_a2_hz": [at(frequency, row, 1 / period) for row in stage_white],
+           "stage_flicker_1mhz_a2_hz": [at(frequency, row, 1e6) for row in stage_flicker],
+           "supply_1mhz_a2_hz": at(supply_frequency, supply_psd, 1e6),
+           "supply_carrier_a2_hz": at(supply_frequency, supply_psd, 1 / period),
+           "detector_white_rms_v": math.sqrt(detector.white_variance),
+           "detector_flicker_1mhz_v2_hz": at(detector.noise_frequency, detector.flicker, 1e6),
+           "detector_slopes_v_per_s": list(detector.slopes), "detector_trip_v": trip}
+    result |= {"corner": settings["corner"], "code": {"band": code.band, "x": code.x, "y": code.y, "fine_i": code.fine_i},
+               "loop": loop_note, "beta": beta, "psd": psd,
+               "isf": {"phase": ring_isf.phases.tolist(), "ps_per_fc": (ring_isf.values * 1e-3).tolist(),
+                       "gamma": gamma.values.tolist(), "vring_phase": supply_isf.phases.tolist(),
+                       "vring_ps_per_fc": (supply_isf.values * 1e-3).tolist()},
+               "kicks": isf["kicks"]}
+    (Path(settings["dir"]) / "phase_noise.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def report(result):
+    figures, psd = result["figures"], result["psd"]
+    print(f"noise: {result['note']}", flush=True)
+    for line in result["assumptions"]:
+        print(f"noise: {line}", flush=True)
+    print(f"noise: loop {result['loop']}", flush=True)
+    print(f"noise: ISF of the kicked node: peak {figures['isf_peak_ps_per_fc']:.4f}, rms {figures['isf_rms_ps_per_fc']:.4f}, "
+          f"DC {figures['isf_dc_ps_per_fc']:+.4f} ps/fC; Gamma peak {figures['gamma_peak']:.3f}, rms {figures['gamma_rms']:.3f}, "
+          f"DC {figures['gamma_dc']:+.4f} with q_max {figures['node_capacitance_ff']:.0f} fF x {figures['swing_v']:.3f} V", flush=True)
+    table = ", ".join(f"{phase:.3f} {value:+.4f}" for phase, value in zip(result["isf"]["phase"], result["isf"]["ps_per_fc"]))
+    print(f"noise: ISF by phase (cycles after the node's rising edge, ps/fC): {table}", flush=True)
+    print(f"noise: vring ISF rms {figures['vring_isf_rms_ps_per_fc']:.5f}, DC {figures['vring_isf_dc_ps_per_fc']:+.5f} ps/fC; "
+          f"even part of the pairs within {figures['even_pct']:.2f} % of the largest shift; fit residual {figures['kick_fit_residual_fs']:.1f} fs",
+          flush=True)
+    white = np.array(psd["stage_white_carrier_a2_hz"])
+    flicker = np.array(psd["stage_flicker_1mhz_a2_hz"])
+    print(f"noise: stage noise into its node over the cycle, white {white.min():.3g} to {white.max():.3g} A^2/Hz "
+          f"at the carrier, flicker {flicker.min():.3g} to {flicker.max():.3g} A^2/Hz at 1 MHz", flush=True)
+    print(f"noise: header and bias into vring {psd['supply_1mhz_a2_hz']:.3g} A^2/Hz at 1 MHz, "
+          f"{psd['supply_carrier_a2_hz']:.3g} A^2/Hz at the carrier; detector {figures['detector_rms_fs']:.2f} fs rms a decision",
+          flush=True)
+    print(f"noise: free-running ring at {figures['ring_frequency_mhz']:.1f} MHz: {figures['free_running_1mhz_dbc_hz']:.1f} dBc/Hz "
+          f"at 1 MHz, {figures['free_running_10mhz_dbc_hz']:.1f} dBc/Hz at 10 MHz, white period jitter "
+          f"{figures['period_jitter_white_fs']:.1f} fs", flush=True)
+    print(f"noise: CPU {figures['isf_cpu_min']:.2f} min for the kick runs, {figures['noise_cpu_min']:.2f} min in all", flush=True)
+    for name in ("rj_ps", "ring_only_rj_ps", "input_only_rj_ps", "period_jitter_white_fs", "sigma_tp_fs",
+                 "free_running_1mhz_dbc_hz", "free_running_10mhz_dbc_hz", "isf_rms_ps_per_fc", "noise_cpu_min"):
+        print(f"{name} = {figures[name]:.4g}")
+
+
+def main():
+    settings = environment()
+    code = DEVELOPMENT_CODES.get(settings["corner"])
+    if code is None:
+        raise SystemExit(f"noise: no development code for corner {settings['corner']}")
+    low_pass, high_pass = noise.stand_in_loop(DEVELOPMENT_BANDWIDTH)
+    note = f"first-order stand-in of {DEVELOPMENT_BANDWIDTH / 1e6:g} MHz bandwidth, not the bang-bang loop"
+    report(estimate(settings, code, low_pass, high_pass, DEVELOPMENT_BETA, loop_note=note))
+
+
+if __name__ == "__main__":
+    main()
