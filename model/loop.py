@@ -17,6 +17,8 @@ KICK = 1.0
 INTEGRAL = 1 / 8
 DELAY = 2
 BANDWIDTH_POINTS = 4000
+TRACK_WINDOW = 128
+COUNT_GAP = 6
 
 # The step leaves another frequency residue, and the noiseless limit cycle of the final gear reaches up
 # to about three kicks further for some residues (5 to 9 kicks span) than for none.
@@ -92,14 +94,46 @@ def build_plant(law, code, ratio=RATIO, ref_period=REF_PERIOD, initial_error=0.0
                  phase_step=phase_step, phase_step_cycle=phase_step_cycle)
 
 
-def run(plant, logic, cycles, kick=math.nan, code_delay=0.0):
+class FrequencyCounter:
+    """The logic's frequency counter in tracking, in back-to-back windows from reference edge 0.
+
+    A window counts the divider's rising edges after its first reference edge up to its last, window
+    cycles later. Its count reaches the logic gap cycles after the window closes, and the next window
+    opens then.
+    """
+
+    def __init__(self, window=TRACK_WINDOW, gap=COUNT_GAP):
+        if not isinstance(window, int) or not isinstance(gap, int) or window < 1 or gap < 0:
+            raise LoopError(f"counter window {window!r} and gap {gap!r} must be whole cycles, the window positive")
+        self.window = window
+        self.gap = gap
+        self.start = 0
+        self.pending = None
+        self.counts = []
+
+    def tick(self, plant, k):
+        """The count handed to the logic at reference edge k, or None."""
+        if k == self.start + self.window:
+            divisions = [math.floor(math.floor(plant.ring.phase(plant.reference_edge(edge))) / plant.divider.ratio)
+                         for edge in (self.start, k)]
+            self.pending = (k + self.gap, divisions[1] - divisions[0])
+        if self.pending is None or k != self.pending[0]:
+            return None
+        count = self.pending[1]
+        self.counts.append(count)
+        self.pending = None
+        self.start = k
+        return count
+
+
+def run(plant, logic, cycles, kick=math.nan, code_delay=0.0, counter=None):
     """Close the loop for cycles reference edges.
 
     At edge k the detector samples div, and the logic is clocked with the decision of edge k - 1, which
     the retime flop presented after the falling edge between them. The logic registers it before use,
     so a decision moves the codes at the second rising edge after the one that sampled it (D = 2).
     kick is the time error that one unit moves in a cycle, kept with the record. The codes leave the
-    logic code_delay after the edge.
+    logic code_delay after the edge. With a counter, the logic is clocked as step(early, count).
     """
     if not callable(getattr(logic, "step", None)):
         raise LoopError(f"logic {logic!r} has no step(early)")
@@ -111,7 +145,7 @@ def run(plant, logic, cycles, kick=math.nan, code_delay=0.0):
     retimed = plant.sample(-1)
     for k in range(cycles):
         # Clock the logic
-        codes = logic.step(retimed)
+        codes = logic.step(retimed) if counter is None else logic.step(retimed, counter.tick(plant, k))
         try:
             plant.apply(k, codes, code_delay)
         except PlantError as error:
@@ -142,10 +176,10 @@ def run(plant, logic, cycles, kick=math.nan, code_delay=0.0):
     )
 
 
-def sampled_loop(law, code, logic, cycles, code_delay=0.0, **disturbances):
+def sampled_loop(law, code, logic, cycles, code_delay=0.0, counter=None, **disturbances):
     """Build the plant around code (see build_plant for the disturbances) and run the loop."""
     plant = build_plant(law, code, **disturbances)
-    return run(plant, logic, cycles, plant.ref_period * unit_share(law, code), code_delay)
+    return run(plant, logic, cycles, plant.ref_period * unit_share(law, code), code_delay, counter)
 
 
 def _flag(codes, name):

@@ -309,3 +309,41 @@ def test_phase_step_error_garbled_fails(measured, predicted, step):
 def test_prediction_garbled_fails(gear, initial):
     with pytest.raises(LoopError):
         loop.predict_phase_step(StepLaw(), CODE, gear, 10, initial, 0.0, 60, lambda code, gear: final_gear(code, gear))
+
+
+# Frequency counter
+
+class CountRecorder(Held):
+    """Held codes, keeping each count that reaches the logic with its edge."""
+
+    def __init__(self, codes):
+        super().__init__(codes)
+        self.edge = 0
+        self.counts = []
+
+    def step(self, early, count=None):
+        if count is not None:
+            self.counts.append((self.edge, count))
+        self.edge += 1
+        return self.codes
+
+
+@pytest.mark.parametrize("error", [0.02, -0.02, 0.0])
+def test_counter_counts_divider_edges(error):
+    print(f"checking the counter's windows with the ring {error * 100:+.0f} % off frequency")
+    logic = CountRecorder({"fine_i": CODE.fine_i, "fine_p": 64, "fine_k": 1})
+    counter = loop.FrequencyCounter()
+    loop.sampled_loop(StepLaw(), CODE, logic, 1000, counter=counter, frequency_error_units=error / UNITS["tt"],
+                      initial_error=0.3 * T_REF)
+    edges = [edge for edge, _ in logic.counts]
+    counts = np.array([count for _, count in logic.counts])
+    print(f"counts {counts.tolist()} at edges {edges}")
+    assert edges == [134 * index for index in range(1, len(edges) + 1)]
+    assert counts.tolist() == counter.counts
+    assert np.all(np.abs(counts - 128 * (1 + error)) < 1)
+
+
+def test_counter_refuses_bad_windows():
+    for window, gap in ((0, 6), (128, -1), (128.0, 6)):
+        with pytest.raises(LoopError):
+            loop.FrequencyCounter(window, gap)
