@@ -1,8 +1,8 @@
 # Noise estimate bench
 
+import dataclasses
 import json
 import math
-import os
 import re
 import resource
 import sys
@@ -37,25 +37,21 @@ SUPPLY_GAP = 3.0
 RING_SETTLE = 1.0
 SUPPLY_SETTLE = 2.5
 EVEN_LIMIT = 0.1
-RESIDUAL_LIMIT = 20e-15
+
+# The fit's residual is the solver's own timing noise on the edges, which grows as the edges get faster, so it is
+# bounded against the largest shift that it must resolve
+RESIDUAL_SHARE = 0.01
 BIAS_POINTS = 24
 NOISE_SWEEP = "dec 5 1e3 1e10"
 AC_PROBE = 1e8
 VBP_TOLERANCE = 0.02
 DETECTOR_STEP = 10e-12
 DETECTOR_STOP = 26e-9
-DEVELOPMENT_CODES = {"tt": plldeck.Code(band=4, fine_i=4000), "ss_hot": plldeck.Code(band=2, fine_i=4096),
-                     "ff_cold": plldeck.Code(band=7, fine_i=4096)}
-DEVELOPMENT_BANDWIDTH = 3e6
-DEVELOPMENT_BETA = 0.08
+PROBE_RESISTANCE = 1e12
 
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"noise: {', '.join(missing)} not set; run this bench through signoff")
-    return {name[8:].lower(): os.environ[name] for name in names}
+# The estimate reads the stage's noise at offsets up to 1 GHz and at the carrier, so a substitute's share is
+# judged up to there
+SHARE_TOP = 1e9
 
 
 def cpu_seconds():
@@ -196,8 +192,6 @@ def isf_run(settings, code, folder):
     edges = lanes(wave, WARM_UP - 2 * period, levels)
     settle = np.array([(SUPPLY_SETTLE if node == "vring" else RING_SETTLE) * period for _, _, node in kicks])
     shifts, residual = noise.kick_shifts(list(edges.values()), times, settle)
-    if residual > RESIDUAL_LIMIT:
-        raise RuntimeError(f"the kick fit leaves {residual * 1e15:.1f} fs rms, more than {RESIDUAL_LIMIT * 1e15:.0f} fs")
     phases = noise.kick_phases(edges[(KICKED_NODE, "rise")], times)
 
     # Keep the odd part of each pair
@@ -214,9 +208,14 @@ def isf_run(settings, code, folder):
     ring_isf = noise.ISF(pair_phases[on_ring], sensitivity[on_ring])
     supply_isf = noise.ISF(pair_phases[~on_ring], sensitivity[~on_ring], max_gap=0.3)
     spread = float(np.max(np.abs(apart)))
-    even_share = float(np.max(np.abs(even[on_ring])) / np.max(np.abs(odd[on_ring])))
-    print(f"noise: kick fit residual {residual * 1e15:.1f} fs rms; the kicks of a pair differ by at most {spread:.4f} cycle; "
+    largest = float(np.max(np.abs(odd[on_ring])))
+    even_share = float(np.max(np.abs(even[on_ring]))) / largest
+    print(f"noise: kick fit residual {residual * 1e15:.1f} fs rms, {residual / largest * 100:.2f} % of the largest shift "
+          f"({largest * 1e12:.3f} ps); the kicks of a pair differ by at most {spread:.4f} cycle; "
           f"the even part of a ring pair is at most {even_share * 100:.1f} % of the largest shift", flush=True)
+    if residual > RESIDUAL_SHARE * largest:
+        raise RuntimeError(f"the kick fit leaves {residual * 1e15:.1f} fs rms, more than {RESIDUAL_SHARE * 100:g} % of the "
+                           f"largest shift ({largest * 1e12:.3f} ps)")
     if even_share > EVEN_LIMIT:
         raise RuntimeError(f"the kicks' even part reaches {even_share * 100:.1f} % of the largest shift, so the kicks are "
                            "not small or the time step is too coarse")
@@ -265,12 +264,96 @@ def read_parts(folder, index):
     return vectors, parts
 
 
+def subcircuits(text):
+    """{name: (ports, body lines)} of every .subckt in a netlist, in lower case."""
+    found, current = {}, None
+    for line in text.lower().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            current = words[1]
+            found[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[:1] == [".ends"]:
+            current = None
+        elif current and words:
+            found[current][1].append(line)
+    return found
+
+
+def device_terminals(device, top_lines, netlist):
+    """Drain and source nets, as the top level names them, of a kit MOS device named by its .noise path.
+
+    The path is m.<instance>...<instance>.<model>, each instance a line of the level above, the last one a
+    kit device whose first and third nodes are its drain and source. An inner net is named by its instances.
+    """
+    path = device.lower().split(".")
+    if len(path) < 3 or path[0] != "m":
+        raise noise.NoiseError(f"{device} is not a MOS device inside a subcircuit")
+    cells = subcircuits(netlist)
+    lines, nets, prefix = [line.lower() for line in top_lines], {}, ""
+    for depth, instance in enumerate(path[1:-1]):
+        line = next((line for line in lines if line.split()[:1] == [instance]), None)
+        if line is None:
+            raise noise.NoiseError(f"no instance {instance} on the way to {device}")
+        words = [word for word in line.split()[1:] if "=" not in word]
+        model, nodes = words[-1], [nets.get(node, node if node == "0" else prefix + node) for node in words[:-1]]
+        if model not in cells:
+            if depth != len(path) - 3 or len(nodes) != 4:
+                raise noise.NoiseError(f"{instance} on the way to {device} is neither a subcircuit of ours nor a MOS device")
+            return nodes[0], nodes[2]
+        ports, lines = cells[model]
+        nets, prefix = dict(zip(ports, nodes)), prefix + instance + "."
+    raise noise.NoiseError(f"{device} does not end in a kit device")
+
+
+def substitutes_for(settings, lines, runs, failing, folder):
+    """Channel noise substitutes at the failing bias points: {index: ({device: PSD}, {device: (gds, vds)})}.
+
+    Each failing point runs again with a probe resistor across each failing device, whose thermal noise carries the
+    transfer of a current across the device, and each device's gds and V_ds are read from that point's operating point.
+    """
+    devices = sorted({device for bad in failing.values() for device in bad})
+    netlist = Path(settings["netlist"]).read_text()
+    probes = [f"rprobe{index} {' '.join(device_terminals(device, lines, netlist))} {PROBE_RESISTANCE:g}"
+              for index, device in enumerate(devices)]
+    rerun, points = [], sorted(failing)
+    for point in points:
+        after = []
+        for index, device in enumerate(devices):
+            if device in failing[point]:
+                after += [f"let gds{index} = @{device}[gds]", f"echo gds_{point}_{index} = $&gds{index}",
+                          f"let vds{index} = @{device}[vds]", f"echo vds_{point}_{index} = $&vds{index}"]
+        rerun.append((runs[point][0], runs[point][1], after))
+    log = run(folder, noise_deck(settings, "stage noise with probes across the failing devices", lines + probes, rerun))
+
+    # Take each probe's thermal noise and each device's operating point
+    found = {}
+    for order, point in enumerate(points):
+        vectors = noise.read_raw(folder / f"noise{order}.raw")
+        psds, bias = {}, {}
+        for index, device in enumerate(devices):
+            if device not in failing[point]:
+                continue
+            values = [re.search(rf"(?m)^{name}_{point}_{index} = (\S+)", log) for name in ("gds", "vds")]
+            if not all(values):
+                raise RuntimeError(f"no operating point printed for {device} at bias point {point}")
+            gds, vds = (float(value[1]) for value in values)
+            probe = vectors.get(f"onoise_rprobe{index}_thermal")
+            if probe is None:
+                raise RuntimeError(f"no thermal noise of the probe across {device} at bias point {point}")
+            psds[device] = noise.thermal_substitute(np.asarray(probe) ** 2, PROBE_RESISTANCE, gds)
+            bias[device] = (gds, vds)
+        found[point] = (psds, bias)
+    return found
+
+
 def stage_noise(settings, code, bias, folder):
     """The noise current that stage KICKED_STAGE's own devices put into its output, at each bias point.
 
     The stage's input and output, the next stage's output and vring are held at the transient's voltages; the output
     is held through a zero-volt source whose current a noiseless CCVS turns into the noise output. The next stage
-    loads the node as in the ring.
+    loads the node as in the ring. A device whose channel noise the kit gives as negative or not a number gets
+    4kT gds from its own operating point instead, and its share of the node's noise must stay within
+    noise.SUBSTITUTE_LIMIT.
     """
     nets = stage_nets(KICKED_STAGE)
     load = stage_nets(KICKED_STAGE + 1)
@@ -289,25 +372,56 @@ def stage_noise(settings, code, bias, folder):
         runs.append((alters, f"noise v(sense) vin {NOISE_SWEEP} 1", probe))
     log = run(folder, noise_deck(settings, "stage noise at the cycle's bias points", lines, runs))
 
-    # Collect each device's white and flicker parts over the cycle
-    white, flicker, capacitance = {}, {}, []
+    # Read every bias point, keeping those with a channel noise that is not a number
+    spectra, failing, capacitance = {}, {}, []
     for index in range(len(runs)):
-        try:
-            _, (frequency, part_white, part_flicker) = read_parts(folder, index)
-        except noise.NoiseError as error:
-            point = ", ".join(f"{name} {value:.3f} V" for name, value in runs[index][0].items())
-            raise noise.NoiseError(f"bias point {index} ({point}): {error}") from None
-        for stacked, part in ((white, part_white), (flicker, part_flicker)):
-            for device, psd in part.items():
-                stacked.setdefault(device, []).append(psd)
+        path = folder / f"noise{index}.raw"
+        vectors = noise.read_raw(path)
+        bad = noise.bad_generators(vectors)
+        if bad:
+            failing[index] = bad
+            spectra[index] = vectors
+        else:
+            spectra[index] = noise.noise_parts(vectors, str(path))
+        path.unlink()
         match = re.search(rf"(?m)^cnode_{index} = (\S+)", log)
         if not match:
             raise RuntimeError(f"no node capacitance printed at bias point {index}")
         capacitance.append(float(match[1]))
+
+    # Put 4kT gds in place of each channel noise that is not a number
+    substitutions = []
+    if failing:
+        found = substitutes_for(settings, lines, runs, failing, folder / "substitute")
+        for index, (psds, operating) in found.items():
+            point = ", ".join(f"{name} {value:.3f} V" for name, value in runs[index][0].items())
+            try:
+                spectra[index] = noise.noise_parts(spectra[index], f"bias point {index}", psds)
+            except noise.NoiseError as error:
+                raise noise.NoiseError(f"bias point {index} ({point}): {error}") from None
+            frequency, white, flicker = spectra[index]
+            for device, (share, at) in noise.substitute_shares(frequency, white, flicker, psds, SHARE_TOP).items():
+                gds, vds = operating[device]
+                print(f"noise: bias point {index} ({point}): the kit gives {device} a channel noise that is negative or "
+                      f"not a number; 4kT gds with gds {gds * 1e3:.3f} mS at V_ds {vds * 1e3:.3f} mV stands in, "
+                      f"at most {share * 100:.3f} % of the node's noise (at {at:.3g} Hz)", flush=True)
+                substitutions.append({"bias_point": index, "device": device, "gds_s": gds, "vds_v": vds,
+                                      "largest_share": share, "at_hz": at})
+                if share > noise.SUBSTITUTE_LIMIT:
+                    raise noise.NoiseError(f"the substitute for {device} at bias point {index} is {share * 100:.1f} % of the "
+                                           f"node's noise, more than {noise.SUBSTITUTE_LIMIT * 100:.0f} %")
+
+    # Collect each device's white and flicker parts over the cycle
+    white, flicker = {}, {}
+    for index in range(len(runs)):
+        frequency, part_white, part_flicker = spectra[index]
+        for stacked, part in ((white, part_white), (flicker, part_flicker)):
+            for device, psd in part.items():
+                stacked.setdefault(device, []).append(psd)
     if any(len(rows) != len(runs) for kind in (white, flicker) for rows in kind.values()):
         raise RuntimeError("the stage's devices differ from one bias point to the next")
     stack = lambda parts: {device: np.array(rows) for device, rows in parts.items()}
-    return frequency, stack(white), stack(flicker), np.array(capacitance)
+    return frequency, stack(white), stack(flicker), np.array(capacitance), substitutions
 
 
 def supply_noise(settings, vring, vbp, folder):
@@ -388,11 +502,24 @@ def pin_slope(wave, name, level):
 
 # Whole estimate
 
-def estimate(settings, code, low_pass, high_pass, beta, f_ref=1 / plldeck.REFERENCE_PERIOD, ratio=10, loop_note=""):
-    """Run every simulation of the noise estimate at this corner and return its result, also written as phase_noise.json.
+@dataclasses.dataclass
+class Measured:
+    """What the simulations of the estimate give at one code, before the loop is closed."""
+    code: plldeck.Code
+    ring: noise.Ring
+    supply: noise.Supply
+    detector: noise.Detector
+    trip: float
+    isf: dict
+    capacitance: np.ndarray
+    substitutions: list
+    isf_seconds: float
 
-    code is the 500 MHz code at this corner, low_pass and high_pass the loop's transfers (functions of the offset in
-    Hz) from the reference's time noise and from the free ring's, and beta the fitted matrix ratio.
+
+def simulate(settings, code, detector=None):
+    """Run the kick runs and every .noise of the estimate at code, the 500 MHz code at this corner.
+
+    detector is the (Detector, switching point) of detector_noise when it has been run already.
     """
     folder = Path(settings["dir"]) / "noise"
     started = cpu_seconds()
@@ -400,44 +527,51 @@ def estimate(settings, code, low_pass, high_pass, beta, f_ref=1 / plldeck.REFERE
     # Sensitivities and bias points
     isf = isf_run(settings, code, folder)
     isf_seconds = cpu_seconds() - started
-    period = isf["period"]
-    ring_isf, supply_isf = isf["ring_isf"], isf["supply_isf"]
 
     # Device noise
-    frequency, white, flicker, capacitance = stage_noise(settings, code, isf["bias"], folder / "stage")
+    frequency, white, flicker, capacitance, substitutions = stage_noise(settings, code, isf["bias"], folder / "stage")
     supply_frequency, supply_psd = supply_noise(settings, isf["vring"], isf["vbp"], folder / "supply")
-    detector, trip = detector_noise(settings, folder / "detector")
-    total_seconds = cpu_seconds() - started
+    detector, trip = detector if detector is not None else detector_noise(settings, folder / "detector")
 
-    # Phase noise by source and the closed loop
-    ring = noise.Ring(ring_isf, isf["bias_phases"], white, flicker, frequency, period)
-    supply = noise.Supply(supply_isf, supply_psd, supply_frequency)
-    result = noise.estimate(ring, supply, detector, ratio * f_ref, f_ref, low_pass, high_pass)
-    sigma_t = ring.period_jitter()
-    q_max = float(np.mean(capacitance)) * isf["swing"]
+    ring = noise.Ring(isf["ring_isf"], isf["bias_phases"], white, flicker, frequency, isf["period"])
+    supply = noise.Supply(isf["supply_isf"], supply_psd, supply_frequency)
+    return Measured(code, ring, supply, detector, trip, isf, capacitance, substitutions, isf_seconds)
+
+
+def finish(settings, measured, parts, low_pass, high_pass, beta, f_out, loop_note):
+    """The estimate through the loop's transfers, with the ISF and PSD records, also written as phase_noise.json.
+
+    parts are the sources of measured (noise.sources), low_pass and high_pass the loop's transfers (functions of
+    the offset in Hz) from the reference's time noise and from the free ring's, and beta the fitted matrix ratio.
+    """
+    code, ring, isf = measured.code, measured.ring, measured.isf
+    period, ring_isf, supply_isf = isf["period"], isf["ring_isf"], isf["supply_isf"]
+    result = noise.close(parts, f_out, low_pass, high_pass)
+    q_max = float(np.mean(measured.capacitance)) * isf["swing"]
     gamma = noise.ISF(ring_isf.phases, ring_isf.normalized(period, q_max))
-    figures = result["figures"]
-    figures |= {"sigma_tp_fs": noise.fit_sigma_tp(sigma_t, code.x, code.y, beta) * 1e15,
-                "isf_peak_ps_per_fc": ring_isf.peak * 1e-3, "isf_rms_ps_per_fc": ring_isf.rms * 1e-3,
-                "isf_dc_ps_per_fc": ring_isf.dc * 1e-3, "gamma_peak": gamma.peak, "gamma_rms": gamma.rms, "gamma_dc": gamma.dc,
-                "vring_isf_rms_ps_per_fc": supply_isf.rms * 1e-3, "vring_isf_dc_ps_per_fc": supply_isf.dc * 1e-3,
-                "even_pct": isf["even_share"] * 100, "kick_fit_residual_fs": isf["residual"] * 1e15,
-                "node_capacitance_ff": float(np.mean(capacitance)) * 1e15, "swing_v": isf["swing"],
-                "isf_cpu_min": isf_seconds / 60, "noise_cpu_min": total_seconds / 60}
+    result["figures"] |= {"sigma_tp_fs": noise.fit_sigma_tp(ring.period_jitter(), code.x, code.y, beta) * 1e15,
+                          "isf_peak_ps_per_fc": ring_isf.peak * 1e-3, "isf_rms_ps_per_fc": ring_isf.rms * 1e-3,
+                          "isf_dc_ps_per_fc": ring_isf.dc * 1e-3, "gamma_peak": gamma.peak, "gamma_rms": gamma.rms,
+                          "gamma_dc": gamma.dc, "vring_isf_rms_ps_per_fc": supply_isf.rms * 1e-3,
+                          "vring_isf_dc_ps_per_fc": supply_isf.dc * 1e-3, "even_pct": isf["even_share"] * 100,
+                          "kick_fit_residual_fs": isf["residual"] * 1e15,
+                          "node_capacitance_ff": float(np.mean(measured.capacitance)) * 1e15, "swing_v": isf["swing"],
+                          "isf_cpu_min": measured.isf_seconds / 60}
 
     # Record the PSDs at a few points
     at = lambda grid, values, offset: float(np.exp(np.interp(np.log(offset), np.log(grid), np.log(values))))
-    stage_white, stage_flicker = sum(white.values()), sum(flicker.values())
+    frequency, detector, supply = ring.noise_frequency, measured.detector, measured.supply
+    stage_white, stage_flicker = sum(ring.white.values()), sum(ring.flicker.values())
     psd = {"bias_phase": isf["bias_phases"].tolist(),
            "stage_white_carrier_a2_hz": [at(frequency, row, 1 / period) for row in stage_white],
            "stage_flicker_1mhz_a2_hz": [at(frequency, row, 1e6) for row in stage_flicker],
-           "supply_1mhz_a2_hz": at(supply_frequency, supply_psd, 1e6),
-           "supply_carrier_a2_hz": at(supply_frequency, supply_psd, 1 / period),
+           "supply_1mhz_a2_hz": at(supply.noise_frequency, supply.psd, 1e6),
+           "supply_carrier_a2_hz": at(supply.noise_frequency, supply.psd, 1 / period),
            "detector_white_rms_v": math.sqrt(detector.white_variance),
            "detector_flicker_1mhz_v2_hz": at(detector.noise_frequency, detector.flicker, 1e6),
-           "detector_slopes_v_per_s": list(detector.slopes), "detector_trip_v": trip}
+           "detector_slopes_v_per_s": list(detector.slopes), "detector_trip_v": measured.trip}
     result |= {"corner": settings["corner"], "code": {"band": code.band, "x": code.x, "y": code.y, "fine_i": code.fine_i},
-               "loop": loop_note, "beta": beta, "psd": psd,
+               "loop": loop_note, "beta": beta, "psd": psd, "substitutions": measured.substitutions,
                "isf": {"phase": ring_isf.phases.tolist(), "ps_per_fc": (ring_isf.values * 1e-3).tolist(),
                        "gamma": gamma.values.tolist(), "vring_phase": supply_isf.phases.tolist(),
                        "vring_ps_per_fc": (supply_isf.values * 1e-3).tolist()},
@@ -469,22 +603,5 @@ def report(result):
           flush=True)
     print(f"noise: free-running ring at {figures['ring_frequency_mhz']:.1f} MHz: {figures['free_running_1mhz_dbc_hz']:.1f} dBc/Hz "
           f"at 1 MHz, {figures['free_running_10mhz_dbc_hz']:.1f} dBc/Hz at 10 MHz, white period jitter "
-          f"{figures['period_jitter_white_fs']:.1f} fs", flush=True)
-    print(f"noise: CPU {figures['isf_cpu_min']:.2f} min for the kick runs, {figures['noise_cpu_min']:.2f} min in all", flush=True)
-    for name in ("rj_ps", "ring_only_rj_ps", "input_only_rj_ps", "period_jitter_white_fs", "sigma_tp_fs",
-                 "free_running_1mhz_dbc_hz", "free_running_10mhz_dbc_hz", "isf_rms_ps_per_fc", "noise_cpu_min"):
-        print(f"{name} = {figures[name]:.4g}")
-
-
-def main():
-    settings = environment()
-    code = DEVELOPMENT_CODES.get(settings["corner"])
-    if code is None:
-        raise SystemExit(f"noise: no development code for corner {settings['corner']}")
-    low_pass, high_pass = noise.stand_in_loop(DEVELOPMENT_BANDWIDTH)
-    note = f"first-order stand-in of {DEVELOPMENT_BANDWIDTH / 1e6:g} MHz bandwidth, not the bang-bang loop"
-    report(estimate(settings, code, low_pass, high_pass, DEVELOPMENT_BETA, loop_note=note))
-
-
-if __name__ == "__main__":
-    main()
+          f"{figures['period_jitter_white_fs']:.1f} fs, sigma_TP {figures['sigma_tp_fs']:.1f} fs", flush=True)
+    print(f"noise: {len(result['substitutions'])} channel noise substitutes in the stage", flush=True)

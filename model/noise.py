@@ -15,6 +15,8 @@ ESTIMATE_NOTE = ("estimate: the ring's part from .noise at the cycle's bias poin
 BAND = (10e3, 25e6)
 STAGES = 5
 FLICKER = "1overf"
+SUBSTITUTED = "id"
+SUBSTITUTE_LIMIT = 0.10
 
 # Reference: a 50 MHz crystal oscillator, offsets in Hz and L in dBc/Hz
 REFERENCE_PROFILE = ((1e2, -100.0), (1e3, -125.0), (1e4, -145.0), (1e5, -155.0), (1e10, -155.0))
@@ -62,45 +64,128 @@ def read_raw(path):
     return dict(zip(names, values.T.copy()))
 
 
-def noise_parts(vectors, source="noise plot"):
+def _generators(vectors):
+    """The generator names of a .noise plot in sorted order, each device's total ahead of its generators."""
+    return sorted(name for name in vectors if name.startswith("onoise") and name not in ("onoise_spectrum", "onoise_total"))
+
+
+def _leaves(names):
+    # A device's total is followed in sorted order by its generators, after a dot (MOS) or an underscore (resistors).
+    return [name for index, name in enumerate(names)
+            if not (index + 1 < len(names) and names[index + 1].startswith((name + ".", name + "_")))]
+
+
+def _device(name, totals):
+    device = next((total for total in (name.rsplit(".", 1)[0], name.rsplit("_", 1)[0]) if total in totals), name)
+    return device[len("onoise") + 1:]
+
+
+def bad_generators(vectors):
+    """{device: [generator]} of every generator whose density is negative or not a number somewhere."""
+    names = _generators(vectors)
+    leaves = _leaves(names)
+    totals = set(names) - set(leaves)
+    found = {}
+    for name in leaves:
+        density = np.asarray(vectors[name], dtype=float)
+        if np.any(~np.isfinite(density)) or np.any(density < 0):
+            device = _device(name, totals)
+            found.setdefault(device, []).append(name[len("onoise") + 2 + len(device):])
+    return found
+
+
+def thermal_substitute(probe_psd, probe_resistance, gds):
+    """A device's channel noise 4kT gds (gamma = 1 at V_ds = 0) at the output, as PSD over frequency.
+
+    probe_psd is the output PSD of the thermal noise 4kT/R of a probe resistor R placed across the device's
+    drain and source in the same run, so it carries the transfer of a current across the device, and the
+    temperature cancels.
+    """
+    probe_psd = np.asarray(probe_psd, dtype=float)
+    if probe_psd.ndim != 1 or probe_psd.size < 2:
+        raise NoiseError("the probe's PSD must be a spectrum")
+    _psd(probe_psd, "the probe's PSD")
+    for name, value in (("probe resistance", probe_resistance), ("gds", gds)):
+        if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value) and value > 0):
+            raise NoiseError(f"{name} = {value!r} must be a positive number")
+    return probe_psd * probe_resistance * gds
+
+
+def noise_parts(vectors, source="noise plot", substitutes=None):
     """Frequency and each device's white and flicker PSD (V^2/Hz at the output) of a .noise plot.
 
     ngspice lists every generator of every device as a density in V/sqrt(Hz), under the device's total. Generators
     named 1overf are flicker and all others white. A density that is negative or not a number raises, because the
-    kit's models can give a device negative thermal noise.
+    kit's models can give a device negative thermal noise, unless substitutes (device to white PSD) replaces that
+    device's channel noise (generator SUBSTITUTED), when that is its only such generator. ngspice's total keeps the
+    negative value, so at such a point the other generators must add up to at least the total.
     """
+    substitutes = substitutes or {}
     if "frequency" not in vectors or "onoise_spectrum" not in vectors:
         raise NoiseError(f"{source}: no frequency or onoise_spectrum vector")
     frequency = np.asarray(vectors["frequency"], dtype=float)
     if np.any(~np.isfinite(frequency)) or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise NoiseError(f"{source}: frequency is not positive and increasing")
 
-    # Check every density
-    names = sorted(name for name in vectors if name.startswith("onoise") and name not in ("onoise_spectrum", "onoise_total"))
+    # Check every density, and that each bad one has its substitute
+    names = _generators(vectors)
     for name in names + ["onoise_spectrum"]:
-        density = np.asarray(vectors[name], dtype=float)
-        if density.shape != frequency.shape or np.any(~np.isfinite(density)) or np.any(density < 0):
-            raise NoiseError(f"{source}: {name} is negative or not a number, or has the wrong length")
+        if np.shape(vectors[name]) != frequency.shape:
+            raise NoiseError(f"{source}: {name} has the wrong length")
+    bad = bad_generators(vectors)
+    for device, generators in bad.items():
+        if device not in substitutes or generators != [SUBSTITUTED]:
+            raise NoiseError(f"{source}: {', '.join(generators)} of {device} is negative or not a number")
+    for device, psd in substitutes.items():
+        if device not in bad:
+            raise NoiseError(f"{source}: a substitute is given for {device}, whose noise is a number")
+        if np.shape(psd) != frequency.shape:
+            raise NoiseError(f"{source}: the substitute for {device} has the wrong length")
+        _psd(psd, f"the substitute for {device}")
+    spectrum = np.asarray(vectors["onoise_spectrum"], dtype=float)
+    if np.any(~np.isfinite(spectrum)) or np.any(spectrum < 0):
+        raise NoiseError(f"{source}: onoise_spectrum is negative or not a number")
 
     # Keep the generators
-    # A device's total is followed in sorted order by its generators, after a dot (MOS) or an underscore (resistors).
-    leaves = [name for index, name in enumerate(names)
-              if not (index + 1 < len(names) and names[index + 1].startswith((name + ".", name + "_")))]
+    leaves = _leaves(names)
     if not leaves:
         raise NoiseError(f"{source}: no noise generator is listed (run noise with a points-per-summary value)")
     totals = set(names) - set(leaves)
     white, flicker = {}, {}
     for name in leaves:
         kind = flicker if name.endswith(("." + FLICKER, "_" + FLICKER)) else white
-        device = next((total for total in (name.rsplit(".", 1)[0], name.rsplit("_", 1)[0]) if total in totals), name)
-        device = device[len("onoise") + 1:]
+        device = _device(name, totals)
+        if device in substitutes and name.endswith("." + SUBSTITUTED):
+            continue
         kind[device] = kind.get(device, 0) + np.asarray(vectors[name], dtype=float) ** 2
 
     # Check the sum against the total
     summed = sum(white.values(), np.zeros_like(frequency)) + sum(flicker.values(), np.zeros_like(frequency))
-    if not np.allclose(summed, np.asarray(vectors["onoise_spectrum"], dtype=float) ** 2, rtol=1e-6, atol=0):
+    if substitutes:
+        if np.any(summed < spectrum ** 2 * (1 - 1e-6)):
+            raise NoiseError(f"{source}: the total holds more than the generators that are numbers")
+    elif not np.allclose(summed, spectrum ** 2, rtol=1e-6, atol=0):
         raise NoiseError(f"{source}: the generators do not add up to onoise_spectrum")
+    for device, psd in substitutes.items():
+        white[device] = white.get(device, 0) + np.asarray(psd, dtype=float)
     return frequency, white, flicker
+
+
+def substitute_shares(frequency, white, flicker, substitutes, top):
+    """(largest share, its frequency) of each substitute in the node's whole noise, over frequencies up to top."""
+    frequency = _frequency(frequency, "noise")
+    keep = frequency <= top
+    if not np.any(keep):
+        raise NoiseError(f"no noise frequency at or below {top:g} Hz")
+    total = sum(white.values(), np.zeros_like(frequency)) + sum(flicker.values(), np.zeros_like(frequency))
+    shares = {}
+    for device, psd in substitutes.items():
+        share = np.asarray(psd, dtype=float)[keep] / np.where(total[keep] > 0, total[keep], np.inf)
+        if np.any(~np.isfinite(share)) or np.any(share < 0) or np.any(share > 1 + 1e-9):
+            raise NoiseError(f"the substitute for {device} is not part of the node's noise")
+        worst = int(np.argmax(share))
+        shares[device] = (float(share[worst]), float(frequency[keep][worst]))
+    return shares
 
 
 # Kicks and the ISF
@@ -528,46 +613,98 @@ def fit_sigma_tp(sigma_t, x, y, beta):
 SOURCES = ("ring white", "ring flicker", "supply", "reference", "detector")
 
 
-def estimate(ring, supply, detector, f_out, f_ref, low_pass, high_pass, frequency=None,
-             reference_profile=REFERENCE_PROFILE, band=BAND):
+@dataclasses.dataclass
+class Sources:
+    """Every source over the offsets f: the free ring's parts as L(f) at its own frequency, the inputs as time PSDs."""
+    f: np.ndarray
+    ring_parts: dict
+    inputs: dict
+    ring: Ring
+    detector: Detector
+    f_ref: float
+
+    @property
+    def ring_time(self):
+        return sum(time_psd(value, self.ring.frequency) for value in self.ring_parts.values())
+
+    @property
+    def input_time(self):
+        return sum(self.inputs.values())
+
+
+def sources(ring, supply, detector, f_ref, frequency=None, reference_profile=REFERENCE_PROFILE):
+    """The free-running ring's parts and the reference and detector's time noise, before the loop closes.
+
+    The detector's time noise is sampled, so it is kept up to half the reference rate.
+    """
+    if not f_ref > 0:
+        raise NoiseError("the reference frequency must be positive")
+    f = _frequency(np.logspace(3, 9, 121) if frequency is None else frequency, "offset")
+    ring_parts = {"ring white": ring.white_phase_noise(f), "ring flicker": ring.flicker_phase_noise(f),
+                  "supply": supply.phase_noise(f, ring.frequency)}
+    inputs = {"reference": reference_time_psd(f, f_ref, reference_profile),
+              "detector": np.where(f <= f_ref / 2, detector.time_psd(f, f_ref), 0.0)}
+    return Sources(f, ring_parts, inputs, ring, detector, f_ref)
+
+
+def close(parts, f_out, low_pass, high_pass, band=BAND):
     """Phase noise by source, the closed loop and the random jitter over the band, all as an estimate.
 
     The ring's sources are its free-running noise. The reference and detector are time noise, shown as the phase
     noise that they would give at f_out if the loop followed them exactly.
     """
-    if not (f_out > 0 and f_ref > 0):
-        raise NoiseError("the output and reference frequencies must be positive")
-    f = _frequency(np.logspace(3, 9, 121) if frequency is None else frequency, "offset")
-
-    # Free-running ring, in time
-    ring_parts = {"ring white": ring.white_phase_noise(f), "ring flicker": ring.flicker_phase_noise(f),
-                  "supply": supply.phase_noise(f, ring.frequency)}
-    ring_time = sum(time_psd(value, ring.frequency) for value in ring_parts.values())
-
-    # Reference and detector, in time, up to half the reference rate
-    inputs = {"reference": reference_time_psd(f, f_ref, reference_profile),
-              "detector": np.where(f <= f_ref / 2, detector.time_psd(f, f_ref), 0.0)}
-    input_time = sum(inputs.values())
+    if not f_out > 0:
+        raise NoiseError("the output frequency must be positive")
+    f, ring_time, input_time = parts.f, parts.ring_time, parts.input_time
 
     # Close the loop
     output_time = closed_loop(f, ring_time, input_time, low_pass, high_pass)
-    curves = {name: phase_noise(time_psd(value, ring.frequency), f_out) for name, value in ring_parts.items()}
-    curves |= {name: phase_noise(value, f_out) for name, value in inputs.items()}
+    curves = {name: phase_noise(time_psd(value, parts.ring.frequency), f_out) for name, value in parts.ring_parts.items()}
+    curves |= {name: phase_noise(value, f_out) for name, value in parts.inputs.items()}
     curves["total"] = sum(curves[name] for name in SOURCES)
     curves["closed loop"] = phase_noise(output_time, f_out)
 
     # Figures
-    free = sum(ring_parts.values())
+    free = sum(parts.ring_parts.values())
     free_at = lambda offset: float(10 * np.log10(_interpolate(f, free, np.array([offset]))[0]))
     figures = {"rj_ps": band_rms(f, output_time, *band) * 1e12,
                "ring_only_rj_ps": band_rms(f, np.abs(high_pass(f)) ** 2 * ring_time, *band) * 1e12,
                "input_only_rj_ps": band_rms(f, np.abs(low_pass(f)) ** 2 * input_time, *band) * 1e12,
                "free_running_1mhz_dbc_hz": free_at(1e6), "free_running_10mhz_dbc_hz": free_at(10e6),
-               "period_jitter_white_fs": ring.period_jitter() * 1e15, "detector_rms_fs": detector.rms() * 1e15,
-               "ring_frequency_mhz": ring.frequency / 1e6}
+               "period_jitter_white_fs": parts.ring.period_jitter() * 1e15, "detector_rms_fs": parts.detector.rms() * 1e15,
+               "ring_frequency_mhz": parts.ring.frequency / 1e6,
+               "detector_random_ps": detector_error_rms(parts, high_pass) * 1e12}
+    figures |= {f"rj_{name.replace(' ', '_')}_ps": value * 1e12 for name, value in by_source(parts, low_pass, high_pass, band).items()}
     return {"note": ESTIMATE_NOTE, "assumptions": [REFERENCE_NOTE, DETECTOR_NOTE], "band_hz": list(band),
             "frequency_hz": f.tolist(), "phase_noise_dbc_hz": {name: _db(value) for name, value in curves.items()},
             "figures": figures}
+
+
+def estimate(ring, supply, detector, f_out, f_ref, low_pass, high_pass, frequency=None,
+             reference_profile=REFERENCE_PROFILE, band=BAND):
+    """Phase noise by source through the closed loop, and the random jitter over the band (see sources and close)."""
+    return close(sources(ring, supply, detector, f_ref, frequency, reference_profile), f_out, low_pass, high_pass, band)
+
+
+def by_source(parts, low_pass, high_pass, band=BAND):
+    """Each source's own random jitter (s) at the output over the band: the ring's parts through the high pass,
+    the inputs through the low pass."""
+    f = parts.f
+    high, low = np.abs(high_pass(f)) ** 2, np.abs(low_pass(f)) ** 2
+    found = {name: band_rms(f, high * time_psd(value, parts.ring.frequency), *band) for name, value in parts.ring_parts.items()}
+    found |= {name: band_rms(f, low * value, *band) for name, value in parts.inputs.items()}
+    return found
+
+
+def detector_error_rms(parts, high_pass):
+    """rms (s) of the random time error at the detector's input, from the lowest offset to half the reference rate.
+
+    The loop leaves the difference of the ring's time noise and the inputs' at the detector through the high pass,
+    and the detector sees it sampled, so nothing above half the reference rate is counted.
+    """
+    f = parts.f
+    error = np.abs(high_pass(f)) ** 2 * (parts.ring_time + parts.input_time)
+    return band_rms(f, error, f[0], parts.f_ref / 2)
 
 
 # Checks

@@ -307,6 +307,77 @@ def test_noise_parts_needs_the_spectrum():
         noise.noise_parts(vectors)
 
 
+# Substitute for a channel noise that the kit gives as not a number
+
+BOLTZMANN = 1.380649e-23
+
+
+def nan_plot(missing=-1e-30):
+    """plot() with the MOS channel noise not a number, and a total that holds its negative value."""
+    vectors = plot({"onoise.m.x1.mn.msky130.id": np.full(4, np.nan)})
+    flicker = 1e-8 / np.sqrt(vectors["frequency"])
+    vectors["onoise_spectrum"] = np.sqrt(flicker ** 2 + 1e-22 + missing)
+    return vectors
+
+
+def test_thermal_substitute_known():
+    print("checking 4kT gds carried by the probe's own transfer")
+    temperature, resistance, gds, transfer = 233.15, 1e12, 0.03, np.array([2.5, 1.0, 0.1])
+    probe = 4 * BOLTZMANN * temperature / resistance * transfer
+    expected = 4 * BOLTZMANN * temperature * gds * transfer
+    assert noise.thermal_substitute(probe, resistance, gds) == approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("probe, resistance, gds", [([1e-30, np.nan], 1e12, 0.03), ([1e-30, 1e-30], 1e12, -0.03),
+                                                    ([1e-30, 1e-30], 0.0, 0.03), ([1e-30, -1e-30], 1e12, 0.03),
+                                                    ([1e-30], 1e12, 0.03), ([1e-30, 1e-30], 1e12, float("nan"))])
+def test_thermal_substitute_refuses_bad_inputs(probe, resistance, gds):
+    with pytest.raises(NoiseError):
+        noise.thermal_substitute(probe, resistance, gds)
+
+
+def test_noise_parts_take_a_substitute():
+    print("checking that a substitute takes the place of a channel noise that is not a number")
+    vectors = nan_plot()
+    assert noise.bad_generators(vectors) == {"m.x1.mn.msky130": ["id"]}
+    substitute = np.full(4, 3e-22)
+    frequency, white, flicker = noise.noise_parts(vectors, substitutes={"m.x1.mn.msky130": substitute})
+    assert white["m.x1.mn.msky130"] == approx(substitute)
+    assert white["r.x1.r1"] == approx(np.full(4, 1e-22))
+    assert flicker["m.x1.mn.msky130"] == approx(1e-16 / frequency)
+
+
+@pytest.mark.parametrize("change", ["other device", "flicker", "positive missing", "length"])
+def test_noise_parts_refuse_a_wrong_substitute(change):
+    vectors, substitutes = nan_plot(), {"m.x1.mn.msky130": np.full(4, 3e-22)}
+    if change == "other device":
+        substitutes = {"r.x1.r1": np.full(4, 3e-22)}
+    elif change == "flicker":
+        vectors["onoise.m.x1.mn.msky130.1overf"] = np.full(4, np.nan)
+    elif change == "positive missing":
+        vectors = nan_plot(missing=1e-24)
+    else:
+        substitutes = {"m.x1.mn.msky130": np.full(3, 3e-22)}
+    with pytest.raises(NoiseError):
+        noise.noise_parts(vectors, substitutes=substitutes)
+
+
+def test_substitute_shares_known():
+    print("checking the substitute's largest share of the node's noise, and its frequency")
+    frequency = np.array([1e3, 1e6, 1e9, 1e10])
+    substitute = np.array([1e-24, 1e-23, 3e-22, 9e-22])
+    white = {"a": np.full(4, 1e-22), "b": substitute}
+    flicker = {"a": np.array([1e-18, 1e-21, 0.0, 0.0])}
+    shares = noise.substitute_shares(frequency, white, flicker, {"b": substitute}, 1e9)
+    assert shares["b"][0] == approx(0.75)
+    assert shares["b"][1] == 1e9
+    assert noise.substitute_shares(frequency, white, flicker, {"b": substitute}, 2e10)["b"][0] == approx(0.9)
+    with pytest.raises(NoiseError):
+        noise.substitute_shares(frequency, white, flicker, {"b": substitute}, 10.0)
+    with pytest.raises(NoiseError):
+        noise.substitute_shares(frequency, {"a": np.full(4, 1e-22)}, flicker, {"b": substitute}, 1e9)
+
+
 def write_raw(path, names, values, flags="real"):
     header = ["Title: test", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
               f"No. Variables: {len(names)}", f"No. Points: {values.shape[0]}", "Variables:"]
@@ -372,3 +443,72 @@ def test_estimate_combines_the_sources():
     output = noise.time_psd(10 ** (curves["closed loop"] / 10), F0)
     assert result["figures"]["rj_ps"] == approx(noise.band_rms(f, output) * 1e12, rel=1e-6)
     assert result["figures"]["ring_only_rj_ps"] <= result["figures"]["rj_ps"]
+
+
+def test_detector_error_through_the_high_pass():
+    print("checking the random time error at the detector: ring and inputs through the high pass, up to f_ref / 2")
+    f = np.logspace(3, 9, 121)
+    level = 1e-30
+    model = ring(flat_isf(60.0), {"m1": rows(lambda phase: 1e-22)}, {"m1": rows(lambda phase: 1.0, 1e-16 / GRID)})
+    detector = noise.Detector(1e-8, np.zeros(GRID.size), GRID, (60e9, 15e9))
+    parts = noise.Sources(f, {"ring white": noise.phase_noise(np.full(f.size, level), model.frequency)},
+                          {"reference": np.zeros(f.size), "detector": np.zeros(f.size)}, model, detector, F_REF)
+    assert parts.ring_time == approx(np.full(f.size, level), rel=1e-9)
+    flat = noise.detector_error_rms(parts, lambda offsets: np.ones_like(offsets))
+    assert flat == approx(math.sqrt(level * (F_REF / 2 - 1e3)), rel=1e-9)
+
+    # Move the noise to the input, which the high pass must take just as the ring's
+    moved = noise.Sources(f, {"ring white": np.zeros(f.size)}, {"reference": np.full(f.size, level), "detector": np.zeros(f.size)},
+                          model, detector, F_REF)
+    low, high = noise.stand_in_loop(3e6)
+    expected = noise.band_rms(f, np.abs(high(f)) ** 2 * level, 1e3, F_REF / 2)
+    assert noise.detector_error_rms(moved, high) == approx(expected, rel=1e-9)
+    assert noise.detector_error_rms(moved, high) > 2 * noise.band_rms(f, np.abs(low(f)) ** 2 * level, 1e3, F_REF / 2)
+
+
+def test_jitter_by_source_adds_up():
+    model = ring(flat_isf(60.0), {"m1": rows(lambda phase: 1e-22)}, {"m1": rows(lambda phase: 1.0, 1e-16 / GRID)})
+    supply = noise.Supply(noise.ISF(np.arange(4) / 4, np.full(4, -30.0)), 1e-24 + 1e-14 / GRID, GRID)
+    detector = noise.Detector(1e-8, np.zeros(GRID.size), GRID, (60e9, 15e9))
+    low, high = noise.stand_in_loop(3e6)
+    figures = noise.estimate(model, supply, detector, F0, F_REF, low, high)["figures"]
+    parts = [figures[f"rj_{name.replace(' ', '_')}_ps"] for name in noise.SOURCES]
+    print(f"rj {figures['rj_ps']:.4f} ps from sources {', '.join(f'{part:.4f}' for part in parts)} ps")
+    assert math.sqrt(sum(part ** 2 for part in parts)) == approx(figures["rj_ps"], rel=1e-3)
+    assert figures["rj_ring_white_ps"] > 0 and figures["rj_ring_flicker_ps"] > 0
+
+
+# Probe placement
+
+NETLIST = """* cells
+.subckt vmc_stage_tristate in out vring vdd vss x y
+XTM out sel nbot vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15
+XTN nbot in vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15
+.ends vmc_stage_tristate
+.subckt vmc_stage in out vring vdd vss x y0 band1
+XT0 in out vring vdd vss x y0 vmc_stage_tristate
+XBS1 out band1 bot1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9
+XBC1 vss bot1 vss vss sky130_fd_pr__nfet_01v8 w=36 l=2
+XDB4 fb4 vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+.ends vmc_stage
+"""
+TOP = ["vhold hold 0 dc 0.8", "xstage in out vring vdd 0 hi hi 0 vmc_stage"]
+
+
+@pytest.mark.parametrize("device, terminals", [("m.xstage.xbs1.msky130_fd_pr__nfet_01v8", ("out", "xstage.bot1")),
+                                               ("m.xstage.xt0.xtn.msky130_fd_pr__nfet_01v8", ("xstage.xt0.nbot", "0")),
+                                               ("m.xstage.xt0.xtm.msky130_fd_pr__nfet_01v8", ("out", "xstage.xt0.nbot"))])
+def test_device_terminals_follow_the_hierarchy(device, terminals):
+    from benches import noise as noise_bench
+
+    print(f"checking the drain and source of {device}")
+    assert noise_bench.device_terminals(device, TOP, NETLIST) == terminals
+
+
+@pytest.mark.parametrize("device", ["m.xstage.xbs9.msky130_fd_pr__nfet_01v8", "m.xstage.xdb4.msky130_fd_pr__cap_mim_m3_1",
+                                    "r.xstage.r1", "m.xstage.msky130_fd_pr__nfet_01v8", "m.xnone.xbs1.msky130"])
+def test_device_terminals_refuse_other_devices(device):
+    from benches import noise as noise_bench
+
+    with pytest.raises(NoiseError):
+        noise_bench.device_terminals(device, TOP, NETLIST)
