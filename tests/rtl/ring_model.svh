@@ -43,22 +43,41 @@ function automatic logic [127:0] fitted_scale();
     return table_value;
 endfunction
 
-// Divider, one period at the codes of its rising edge
+// Divider. Its phase advances at the frequency of the codes in force, and the codes can change
+// only just after a rising edge of ref, so the schedule is updated there.
 logic clk_div = 1'b0;
 real  div_rise = 0.0;
 real  half;
+real  half_left = 1.0;
+real  next_ref = 0.0;
+real  to_edge;
+real  to_codes;
+
+always @(posedge clk_ref)
+    next_ref = $realtime + 20.0;
 
 always begin
     if (en_ring !== 1'b1 || en_bias !== 1'b1 || ring_dead) begin
-        clk_div = 1'b0;
+        clk_div   = 1'b0;
+        half_left = 1.0;
         @(posedge clk_ref);
+        #0.002;
     end else begin
-        half = divider_period() / 2.0;
-        clk_div  = 1'b1;
-        div_rise = $realtime;
-        #(half);
-        clk_div = 1'b0;
-        #(half);
+        half     = divider_period() / 2.0;
+        to_edge  = half_left * half;
+        to_codes = next_ref + 0.002 - $realtime;
+        if (to_codes <= 0.0)
+            to_codes = 20.0;
+        if (to_edge <= to_codes) begin
+            #(to_edge);
+            clk_div   = !clk_div;
+            half_left = 1.0;
+            if (clk_div)
+                div_rise = $realtime;
+        end else begin
+            #(to_codes);
+            half_left = half_left - to_codes / half;
+        end
     end
 end
 
