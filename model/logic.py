@@ -9,6 +9,7 @@ LIMITS = ROOT / "rtl" / "vmc_lock_limits.sv"
 
 FRAC = 8
 P_MID = 64
+P_KICK_MAX = 63
 ACC_MAX = (8192 << FRAC) - 1
 FINE_MAX = 8191
 WINDOW = 32
@@ -17,20 +18,35 @@ TRACK_WINDOW = 128
 PULL_IN_LIMIT = 2048
 
 # Reset values of the gear table, gear 0 first
-GEAR_KICK = (64, 16, 4, 1)
+GEAR_KICK = (512, 64, 8, 1)
 INT_RATIO = (32, 32, 32, 32)
-BACKOFF_RUN = (127, 48, 12, 16)
+BACKOFF_RUN = (127, 48, 12, 20)
 
 
 class LogicError(ValueError):
     pass
 
 
+@dataclasses.dataclass(frozen=True)
+class LockLimits:
+    """Lock thresholds of the generated package, gear 0 first.
+
+    The move limit of a gear is ceil(kick move_ratio / 32) + move_extra units for the gear's kick in units.
+    """
+
+    run_limit: tuple
+    move_ratio: tuple
+    move_extra: int
+
+    def move_limit(self, gear, kick):
+        return (kick * self.move_ratio[gear] + 31) // 32 + self.move_extra
+
+
 def lock_limits(path=LIMITS):
-    """RUN_LIMIT and MOVE_LIMIT of the generated package, gear 0 first."""
+    """The lock thresholds of the generated package."""
     text = Path(path).read_text()
     tables = {}
-    for name, width in (("RUN_LIMIT", 7), ("MOVE_LIMIT", 13)):
+    for name, width in (("RUN_LIMIT", 7), ("MOVE_RATIO", 8)):
         match = re.search(rf"{name}\s*=\s*\{{([^}}]*)\}}", text)
         if not match:
             raise LogicError(f"{path}: no {name}")
@@ -38,12 +54,24 @@ def lock_limits(path=LIMITS):
         if len(values) != 4:
             raise LogicError(f"{path}: {name} has {len(values)} entries, not 4")
         tables[name] = tuple(int(value) for value in reversed(values))
-    return tables["RUN_LIMIT"], tables["MOVE_LIMIT"]
+    match = re.search(r"MOVE_EXTRA\s*=\s*\d+'d(\d+)\s*;", text)
+    if not match:
+        raise LogicError(f"{path}: no MOVE_EXTRA")
+    return LockLimits(tables["RUN_LIMIT"], tables["MOVE_RATIO"], int(match[1]))
+
+
+def scaled_kick(gear, gear_kick, band_scale):
+    """Kick of a gear in fine units: gear 3 one unit, gears 1 and 2 on fine_p at most 63, gear 0 on fine_i."""
+    if gear == 3:
+        return 1
+    rounded = max((gear_kick * band_scale + 16) >> 5, 1)
+    return rounded if gear == 0 else min(rounded, P_KICK_MAX)
 
 
 @dataclasses.dataclass(frozen=True)
 class Codes:
     fine_i: int
+    integral: int
     fraction: int
     fine_p: int
     fine_k: int
@@ -62,7 +90,8 @@ class Tracking:
     """Loop filter, lock indication, gear back-off and the lock flags, from a preset onward.
 
     The state after construction is the state right after the edge that loads the preset. band_scale is the
-    band's entry of the scale table (fine units per 1/1024 of the period).
+    band's entry of the scale table (fine units per 1/1024 of the period). fine_i is the code on the ring,
+    which in gear 0 carries the kick on top of the integral path.
     """
 
     def __init__(self, fine_i=4096, gear=0, band_scale=32, gear_kick=GEAR_KICK, int_ratio=INT_RATIO,
@@ -73,15 +102,18 @@ class Tracking:
             raise LogicError(f"band scale {band_scale} outside 1..255")
         if any(ratio > 32 for ratio in int_ratio):
             raise LogicError("integral ratio above 1/8")
+        if any(not 0 <= kick <= 1023 for kick in gear_kick):
+            raise LogicError("gear kick outside 0..1023")
         self.band_scale = band_scale
         self.gear_kick = tuple(gear_kick)
         self.int_ratio = tuple(int_ratio)
         self.backoff_run = tuple(backoff_run)
-        self.run_limit, self.move_limit = limits or lock_limits()
+        self.limits = limits or lock_limits()
 
         # Loop filter
         self.gear = gear
         self.acc = fine_i << FRAC
+        self.fine_i = fine_i
         self.fine_p = P_MID
         self.fine_k = 1
         self.fine_at_end = False
@@ -93,9 +125,10 @@ class Tracking:
         self.run_length = 0
         self.streak = 0
         self.last_decision = False
-        self.run_too_long = False
         self.window_start = 0
         self.armed = True
+        self.pending = False
+        self.last_run = 0
 
         # Lock supervision
         self.locked = False
@@ -106,33 +139,20 @@ class Tracking:
         self.pull_in_cycles = 1
         self.backoffs = 0
 
-    # Proportional path
     def kick(self, gear):
-        if gear == 3:
-            return 1
-        rounded = (self.gear_kick[gear] * self.band_scale + 16) >> 5
-        return min(max(rounded, 1), 64)
+        return scaled_kick(gear, self.gear_kick[gear], self.band_scale)
 
     @staticmethod
-    def p_early(kick):
-        return min(P_MID + kick, 127)
-
-    @staticmethod
-    def p_late(kick):
-        return 0 if kick > P_MID else P_MID - kick
-
-    def mean2(self, gear):
-        if gear == 3:
-            return 130
-        kick = self.kick(gear)
-        return self.p_early(kick) + self.p_late(kick) + 4
+    def mean2(gear):
+        """Twice the mean of fine_p plus the fine_k cell, in units."""
+        return 130 if gear == 3 else 132
 
     @property
     def tracking(self):
         return not (self.lost or self.cal_fail)
 
     def codes(self):
-        return Codes(self.acc >> FRAC, self.acc & 0xFF, self.fine_p, self.fine_k, self.gear,
+        return Codes(self.fine_i, self.acc >> FRAC, self.acc & 0xFF, self.fine_p, self.fine_k, self.gear,
                      self.locked, self.lost, self.cal_fail)
 
     def step(self, early, count=None, hold=False):
@@ -146,19 +166,24 @@ class Tracking:
             return self.codes()
         update = self.decision_valid and not hold
         gear = self.gear
-        fine_i = self.acc >> FRAC
+        integral = self.acc >> FRAC
+        kick = self.kick(gear)
 
         # Lock indication, run and streak
         same = self.run_length != 0 and self.early_q == self.last_decision
         run_next = 1 if not same else min(self.run_length + 1, RUN_MAX)
         streak_next = 1 if (not same or self.streak == 0) else min(self.streak + 1, RUN_MAX)
-        run_over = run_next > self.run_limit[gear]
-        window_end = update and self.window_count == WINDOW - 1
-        indication = (window_end and not self.run_too_long and not run_over
-                      and abs(fine_i - self.window_start) < self.move_limit[gear])
-        advance = indication and gear != 3
+        run_over = run_next > self.limits.run_limit[gear]
+        window_full = update and not self.pending and self.window_count == WINDOW - 1
+        indication = (window_full and not run_over
+                      and abs(integral - self.window_start) < self.limits.move_limit(gear, kick))
         final_indication = indication and gear == 3
-        backoff = (update and self.armed and not indication and gear != 0
+
+        # Hold an advance until the middle of a run, judged by the run before it
+        last_run = self.run_length if not same and self.run_length != 0 else self.last_run
+        held = gear != 3 and (indication or (update and self.pending))
+        advance = held and run_next == max((last_run + 1) >> 1, 1)
+        backoff = (update and self.armed and not held and gear != 0
                    and streak_next > self.backoff_run[gear])
 
         # Lock flags, from the state before this edge and the count that is done
@@ -178,7 +203,6 @@ class Tracking:
             self.count_ok = count_ok
 
         if update:
-            kick = self.kick(gear)
             step = kick * self.int_ratio[gear]
             gear_next = gear + 1 if advance else gear - 1 if backoff else gear
             shift = self.mean2(gear) - self.mean2(gear_next)
@@ -187,30 +211,35 @@ class Tracking:
 
             # Detector state
             self.run_length = run_next
+            self.last_run = last_run
             self.last_decision = self.early_q
+            self.pending = held and not advance and not run_over
             if backoff:
-                self.window_count = 0
-                self.run_too_long = False
                 self.streak = 0
                 self.armed = True
                 self.backoffs += 1
             else:
                 self.armed = (self.armed or final_indication) and not advance
-                if self.window_count == 0:
-                    self.window_start = fine_i
-                self.run_too_long = not window_end and (self.run_too_long or run_over)
-                self.window_count = (self.window_count + 1) % WINDOW
                 self.streak = 0 if advance else streak_next
+            if self.window_count == 0:
+                self.window_start = integral
+            if advance or backoff or run_over or window_full or held:
+                self.window_count = 0
+            else:
+                self.window_count += 1
 
-            # Codes
+            # Codes, with the kick of the gear that took the decision
             self.gear = gear_next
             self.acc = acc
             self.fine_at_end = (acc >> FRAC) in (0, FINE_MAX)
-            if gear == 3:
-                self.fine_p, self.fine_k = P_MID, int(self.early_q)
+            self.fine_i = acc >> FRAC
+            self.fine_p, self.fine_k = P_MID, 1
+            if gear == 0:
+                self.fine_i = min(max(self.fine_i + (kick if self.early_q else -kick), 0), FINE_MAX)
+            elif gear == 3:
+                self.fine_k = int(self.early_q)
             else:
-                self.fine_p = self.p_early(kick) if self.early_q else self.p_late(kick)
-                self.fine_k = 1
+                self.fine_p = P_MID + kick if self.early_q else P_MID - kick
 
         # Register the decision
         self.early_q = bool(early)

@@ -5,41 +5,47 @@ import argparse
 import math
 import sys
 
-GEAR_KICK = (64, 16, 4, 1)
+GEAR_KICK = (512, 64, 8, 1)
 INT_RATIO = (32, 32, 32, 32)
 FRAC = 8
 WINDOW = 32
 P_MID = 64
+P_KICK_MAX = 63
 FINE_START = 4096
+FINE_MAX = 8191
 RESIDUE = 1.0
 OFFSETS = (0.0, 0.25, 0.5, 0.75)
+# Band scales from band 0 at ss_hot to band 15 at ff_cold, with room either side
+SCALES = (8, 16, 24, 32, 40, 48, 64)
 CYCLES = 4000
 SETTLE = 1000
 TABLE = "vmc_lock_limits.sv"
 
 
-def proportional(gear, early):
+def kick_of(gear, scale):
     if gear == 3:
-        return P_MID, int(early)
-    kick = GEAR_KICK[gear]
-    if early:
-        return min(P_MID + kick, 127), 1
-    return max(P_MID - kick, 0), 1
+        return 1
+    rounded = max((GEAR_KICK[gear] * scale + 16) >> 5, 1)
+    return rounded if gear == 0 else min(rounded, P_KICK_MAX)
 
 
-def mean_capacitance(gear):
-    p_early, k_early = proportional(gear, True)
-    p_late, k_late = proportional(gear, False)
-    return (p_early + p_late) / 2 + (k_early + k_late)
+def codes(gear, kick, early, integral):
+    """fine_i, fine_p and fine_k for a registered decision."""
+    if gear == 0:
+        return min(max(integral + (kick if early else -kick), 0), FINE_MAX), P_MID, 1
+    if gear == 3:
+        return integral, P_MID, int(early)
+    return integral, P_MID + kick if early else P_MID - kick, 1
 
 
-def run_loop(gear, offset):
+def run_loop(gear, scale, offset):
     """Iterate the loop in one gear with D = 2, as the logic times it."""
-    kick = 1 if gear == 3 else min(GEAR_KICK[gear], 64)
+    kick = kick_of(gear, scale)
     step = kick * INT_RATIO[gear]
     acc = FINE_START << FRAC
-    fine_p, fine_k = P_MID, 1
-    target = FINE_START + mean_capacitance(gear) + RESIDUE + offset
+    fine_i, fine_p, fine_k = FINE_START, P_MID, 1
+    mean = 1 if gear == 3 else 2
+    target = FINE_START + P_MID + mean + RESIDUE + offset
 
     time_error = 0.0
     early_q = False
@@ -47,20 +53,19 @@ def run_loop(gear, offset):
     decisions, fine_codes = [], []
     for _ in range(CYCLES):
         # Time error over the last cycle, sampled at this edge
-        capacitance = (acc >> FRAC) + fine_p + 2 * fine_k
-        time_error += capacitance - target
+        time_error += fine_i + fine_p + 2 * fine_k - target
         sampled = time_error < 0
 
         # Codes from the decision registered one edge earlier
         acc += step if early_q else -step
         acc = min(max(acc, 0), (8192 << FRAC) - 1)
-        fine_p, fine_k = proportional(gear, early_q)
+        fine_i, fine_p, fine_k = codes(gear, kick, early_q, acc >> FRAC)
         decisions.append(early_q)
         fine_codes.append(acc >> FRAC)
 
         early_q = decision
         decision = sampled
-    return decisions[SETTLE:], fine_codes[SETTLE:]
+    return kick, decisions[SETTLE:], fine_codes[SETTLE:]
 
 
 def runs_of(decisions):
@@ -81,40 +86,45 @@ def window_moves(fine_codes):
 
 
 def thresholds():
+    move_extra = math.ceil(RESIDUE) + 1
     rows = []
     for gear in range(4):
-        longest_run, period, move = 0, 0.0, 0
-        for offset in OFFSETS:
-            decisions, fine_codes = run_loop(gear, offset)
-            runs = runs_of(decisions)
-            if len(runs) < 10:
-                sys.exit(f"gear {gear}: no limit cycle in {CYCLES} cycles")
-            longest_run = max(longest_run, max(runs))
-            period = max(period, 2 * sum(runs) / len(runs))
-            move = max(move, max(window_moves(fine_codes)))
+        longest_run, period, ratio, worst = 0, 0.0, 0, None
+        for scale in SCALES:
+            for offset in OFFSETS:
+                kick, decisions, fine_codes = run_loop(gear, scale, offset)
+                runs = runs_of(decisions)
+                if len(runs) < 10:
+                    sys.exit(f"gear {gear}, scale {scale}: no limit cycle in {CYCLES} cycles")
+                longest_run = max(longest_run, max(runs))
+                period = max(period, 2 * sum(runs) / len(runs))
+                move = max(window_moves(fine_codes))
+                if math.ceil(32 * move / kick) > ratio:
+                    ratio, worst = math.ceil(32 * move / kick), (scale, kick, move)
         run_limit = math.ceil(period / 2) + 2
         if run_limit < longest_run:
             sys.exit(f"gear {gear}: run limit {run_limit} below longest run {longest_run}")
-        move_limit = move + math.ceil(RESIDUE) + 1
-        rows.append((gear, period, longest_run, run_limit, move, move_limit))
-        print(f"gear {gear}: kick {GEAR_KICK[gear]}, period {period:.2f} cycles, "
-              f"longest run {longest_run}, run limit {run_limit}, "
-              f"largest move {move}, move limit {move_limit}")
-    return rows
+        rows.append((gear, run_limit, ratio))
+        scale, kick, move = worst
+        print(f"gear {gear}: kick {GEAR_KICK[gear]}, period up to {period:.2f} cycles, longest run {longest_run}, "
+              f"run limit {run_limit}, largest move {move} units of a {kick}-unit kick (scale {scale}), "
+              f"move limit ceil({ratio}/32 kick) + {move_extra}")
+    return rows, move_extra
 
 
-def package(rows):
-    run = ", ".join(f"7'd{r[3]}" for r in reversed(rows))
-    move = ", ".join(f"13'd{r[5]}" for r in reversed(rows))
+def package(rows, move_extra):
+    run = ", ".join(f"7'd{row[1]}" for row in reversed(rows))
+    ratio = ", ".join(f"8'd{row[2]}" for row in reversed(rows))
     return (
         "// Lock thresholds per gear\n"
         "// Generated by rtl/lock_thresholds.py, do not edit\n"
         "\n"
         "package vmc_lock_limits;\n"
         "\n"
-        "    // Gear 0 in the low bits\n"
+        "    // Gear 0 in the low bits. The move limit is ceil(kick MOVE_RATIO / 32) + MOVE_EXTRA units.\n"
         f"    localparam logic [27:0] RUN_LIMIT  = {{{run}}};\n"
-        f"    localparam logic [51:0] MOVE_LIMIT = {{{move}}};\n"
+        f"    localparam logic [31:0] MOVE_RATIO = {{{ratio}}};\n"
+        f"    localparam logic [3:0]  MOVE_EXTRA = 4'd{move_extra};\n"
         "\n"
         "endpackage\n"
     )
@@ -126,9 +136,8 @@ def main():
     parser.add_argument("--check", metavar="PATH", help="fail if the table differs")
     args = parser.parse_args()
 
-    print(f"iterating the noiseless loop, D = 2, residue {RESIDUE} unit, "
-          f"offsets {OFFSETS}")
-    text = package(thresholds())
+    print(f"iterating the noiseless loop, D = 2, residue {RESIDUE} unit, offsets {OFFSETS}, band scales {SCALES}")
+    text = package(*thresholds())
     if args.write:
         with open(args.write, "w") as table:
             table.write(text)

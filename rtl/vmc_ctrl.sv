@@ -12,11 +12,12 @@ module vmc_ctrl #(
     parameter logic [12:0]  RESET_FINE_I  = 13'd4096,
     parameter logic [1:0]   RESET_GEAR    = 2'd0,
     // Per gear, gear 0 in the low bits
-    parameter logic [27:0]  GEAR_KICK     = {7'd1, 7'd4, 7'd16, 7'd64},
-    parameter logic [31:0]  INT_RATIO     = {8'd32, 8'd32, 8'd32, 8'd32},
-    parameter logic [27:0]  BACKOFF_RUN   = {7'd16, 7'd12, 7'd48, 7'd127},
+    parameter logic [39:0]  GEAR_KICK     = {10'd1, 10'd8, 10'd64, 10'd512},
+    parameter logic [23:0]  INT_RATIO     = {6'd32, 6'd32, 6'd32, 6'd32},
+    parameter logic [27:0]  BACKOFF_RUN   = {7'd20, 7'd12, 7'd48, 7'd127},
     parameter logic [27:0]  RUN_LIMIT     = vmc_lock_limits::RUN_LIMIT,
-    parameter logic [51:0]  MOVE_LIMIT    = vmc_lock_limits::MOVE_LIMIT,
+    parameter logic [31:0]  MOVE_RATIO    = vmc_lock_limits::MOVE_RATIO,
+    parameter logic [3:0]   MOVE_EXTRA    = vmc_lock_limits::MOVE_EXTRA,
     parameter logic [127:0] BAND_SCALE    = vmc_band_table::BAND_SCALE,
     parameter int           BIAS_CYCLES   = 50
 ) (
@@ -54,8 +55,8 @@ module vmc_ctrl #(
     logic [7:0]   preset_y;
     logic [12:0]  preset_fine_i;
     logic [1:0]   preset_gear;
-    logic [27:0]  gear_kick;
-    logic [31:0]  int_ratio;
+    logic [39:0]  gear_kick;
+    logic [23:0]  int_ratio;
     logic [27:0]  backoff_run;
     logic [127:0] band_scale_table;
 
@@ -76,6 +77,7 @@ module vmc_ctrl #(
     logic         early_q;
     logic         update;
     logic [1:0]   gear;
+    logic [12:0]  kick;
     logic [20:0]  fine_acc;
     logic         fine_at_end;
     logic         gear_advance;
@@ -176,6 +178,7 @@ module vmc_ctrl #(
         .count_start      (count_start),
         .count_window     (count_window),
         .count_abort      (count_abort),
+        .count_busy       (count_busy),
         .count_done       (count_done),
         .count            (count),
         .track            (track),
@@ -213,6 +216,7 @@ module vmc_ctrl #(
         .early_q      (early_q),
         .update       (update),
         .gear         (gear),
+        .kick         (kick),
         .fine_acc     (fine_acc),
         .fine_at_end  (fine_at_end),
         .fine_ib      (fine_ib),
@@ -223,7 +227,8 @@ module vmc_ctrl #(
 
     vmc_lock_detect #(
         .RUN_LIMIT  (RUN_LIMIT),
-        .MOVE_LIMIT (MOVE_LIMIT)
+        .MOVE_RATIO (MOVE_RATIO),
+        .MOVE_EXTRA (MOVE_EXTRA)
     ) lock_detect (
         .clk              (clk_ref),
         .rst_n            (rst_n),
@@ -231,6 +236,7 @@ module vmc_ctrl #(
         .enable           (update),
         .early_q          (early_q),
         .gear             (gear),
+        .kick             (kick),
         .fine_i           (fine_acc[20:8]),
         .backoff_run      (backoff_run),
         .gear_advance     (gear_advance),

@@ -17,12 +17,13 @@ module vmc_freq_counter #(
     output logic       timed_out
 );
 
-    typedef enum logic [1:0] {IDLE, ARM, RUN, STOP} state_t;
+    typedef enum logic [2:0] {IDLE, ARM, RUN, STOP, FLUSH} state_t;
 
     localparam int TIMER_BITS = (TIMEOUT > 256) ? $clog2(TIMEOUT) : 8;
 
     state_t                state;
     logic [TIMER_BITS-1:0] timer;
+    logic [7:0]            length;
     logic                  gate;
     logic                  seen;
     logic                  ack_sync;
@@ -76,6 +77,7 @@ module vmc_freq_counter #(
         if (!rst_n) begin
             state     <= IDLE;
             timer     <= '0;
+            length    <= '0;
             gate      <= 1'b0;
             seen      <= 1'b0;
             ack_last  <= 1'b0;
@@ -86,13 +88,20 @@ module vmc_freq_counter #(
             ack_last <= ack_sync;
             done     <= 1'b0;
 
+            // Hold the gate low after an abort until the divider domain has seen it fall, so that the
+            // next window can never run on from the aborted one
             if (abort) begin
-                state <= IDLE;
                 gate  <= 1'b0;
+                timer <= TIMER_BITS'(TIMEOUT - 1);
+                if (state == RUN || state == STOP)
+                    state <= FLUSH;
+                else
+                    state <= IDLE;
             end else begin
                 case (state)
                     IDLE: if (start) begin
-                        seen  <= 1'b0;
+                        seen   <= 1'b0;
+                        length <= window;
                         if (ack_sync) begin
                             state <= ARM;
                             timer <= TIMER_BITS'(TIMEOUT - 1);
@@ -107,7 +116,7 @@ module vmc_freq_counter #(
                     ARM: if (!ack_sync || timer == '0) begin
                         state <= RUN;
                         gate  <= 1'b1;
-                        timer <= TIMER_BITS'(window - 8'd1);
+                        timer <= TIMER_BITS'(length - 8'd1);
                     end else begin
                         timer <= timer - 1'b1;
                     end
@@ -142,6 +151,15 @@ module vmc_freq_counter #(
                         end else begin
                             timer <= timer - 1'b1;
                         end
+                    end
+
+                    FLUSH: begin
+                        if (ack_sync && !ack_last)
+                            seen <= 1'b1;
+                        if ((seen && !ack_sync) || timer == '0)
+                            state <= IDLE;
+                        else
+                            timer <= timer - 1'b1;
                     end
 
                     default: state <= IDLE;

@@ -3,8 +3,9 @@
 
 package vmc_lock_limits;
 
-    // Gear 0 in the low bits
-    localparam logic [27:0] RUN_LIMIT  = {7'd9, 7'd8, 7'd9, 7'd9};
-    localparam logic [51:0] MOVE_LIMIT = {13'd3, 13'd5, 13'd16, 13'd58};
+    // Gear 0 in the low bits. The move limit is ceil(kick MOVE_RATIO / 32) + MOVE_EXTRA units.
+    localparam logic [27:0] RUN_LIMIT  = {7'd9, 7'd9, 7'd9, 7'd9};
+    localparam logic [31:0] MOVE_RATIO = {8'd32, 8'd32, 8'd28, 8'd28};
+    localparam logic [3:0]  MOVE_EXTRA = 4'd2;
 
 endpackage

@@ -15,9 +15,9 @@ module vmc_loop_filter #(
     input  logic [1:0]  load_gear,
 
     // Per gear, gear 0 in the low bits
-    input  logic [27:0] gear_kick,
-    // Integral step over kick, unsigned with 8 fractional bits (32 = 1/8)
-    input  logic [31:0] int_ratio,
+    input  logic [39:0] gear_kick,
+    // Integral step in 1/256 of the kick (32 = 1/8)
+    input  logic [23:0] int_ratio,
     // Kick scale of the current band, unsigned with 5 fractional bits
     input  logic [7:0]  band_scale,
     input  logic        gear_advance,
@@ -26,6 +26,7 @@ module vmc_loop_filter #(
     output logic        early_q,
     output logic        update,
     output logic [1:0]  gear,
+    output logic [12:0] kick,
     output logic [20:0] fine_acc,
     output logic        fine_at_end,
     output logic [6:0]  fine_ib,
@@ -34,37 +35,22 @@ module vmc_loop_filter #(
     output logic        fine_k
 );
 
-    localparam int          FRAC    = 8;
-    localparam logic [6:0]  P_MID   = 7'd64;
-    localparam logic [20:0] ACC_MAX = {13'h1fff, 8'hff};
+    localparam int          FRAC       = 8;
+    localparam logic [6:0]  P_MID      = 7'd64;
+    localparam logic [12:0] P_KICK_MAX = 13'd63;
+    localparam logic [12:0] FINE_MAX   = 13'h1fff;
+    localparam logic [20:0] ACC_MAX    = {FINE_MAX, 8'hff};
 
     logic decision_valid;
 
-    // Scale kick by band
-    function automatic logic [6:0] kick_of(input logic [1:0] g, input logic [6:0] kick, input logic [7:0] scale);
-        logic [14:0] rounded;
-        if (g == 2'd3) return 7'd1;
-        rounded = (kick * scale + 15'd16) >> 5;
-        if (rounded == 15'd0) return 7'd1;
-        if (rounded > 15'd64) return 7'd64;
-        return rounded[6:0];
-    endfunction
-
-    function automatic logic [6:0] p_early_of(input logic [6:0] kick);
-        logic [7:0] sum;
-        sum = P_MID + kick;
-        return (sum > 8'd127) ? 7'd127 : sum[6:0];
-    endfunction
-
-    function automatic logic [6:0] p_late_of(input logic [6:0] kick);
-        return (kick > P_MID) ? 7'd0 : P_MID - kick;
-    endfunction
-
-    // Twice the mean of fine_p plus the fine_k cell (2 units), in units. The early code
-    // clips at 127 only for the 64-unit kick, which takes half a unit off the mean.
-    function automatic logic [8:0] mean2_of(input logic [1:0] g, input logic [6:0] kick);
-        if (g == 2'd3) return 9'd130;
-        return (kick == 7'd64) ? 9'd131 : 9'd132;
+    // Scale kick by band. Gear 0 kicks fine_i, gears 1 and 2 swing fine_p symmetrically about 64.
+    function automatic logic [12:0] kick_of(input logic [1:0] g, input logic [9:0] table_kick, input logic [7:0] scale);
+        logic [17:0] rounded;
+        if (g == 2'd3) return 13'd1;
+        rounded = (table_kick * scale + 18'd16) >> 5;
+        if (rounded == 18'd0) return 13'd1;
+        if (g != 2'd0 && rounded > 18'(P_KICK_MAX)) return P_KICK_MAX;
+        return rounded[12:0];
     endfunction
 
     // Register the decision
@@ -82,18 +68,20 @@ module vmc_loop_filter #(
     end
 
     // Compute both paths
-    logic [6:0]         kick;
-    logic [6:0]         kick_next;
-    logic [14:0]        step;
+    logic [20:0]        step;
     logic [1:0]         gear_next;
-    logic signed [10:0] mean_shift;
+    logic signed [9:0]  mean_shift;
     logic signed [22:0] acc_sum;
     logic [20:0]        acc_next;
+    logic [13:0]        fine_up;
+    logic [12:0]        fine_next;
+
+    // Keep these outside the block below, which reads the gear change they lead to
+    assign update = decision_valid && track && !hold && !load;
+    assign kick   = kick_of(gear, gear_kick[gear * 10 +: 10], band_scale);
 
     always_comb begin
-        update    = decision_valid && track && !hold && !load;
-        kick      = kick_of(gear, gear_kick[gear * 7 +: 7], band_scale);
-        step      = kick * int_ratio[gear * 8 +: 8];
+        step      = kick * int_ratio[gear * 6 +: 6];
 
         gear_next = gear;
         if (gear_advance && gear != 2'd3)
@@ -101,13 +89,17 @@ module vmc_loop_filter #(
         else if (gear_backoff && gear != 2'd0)
             gear_next = gear - 2'd1;
 
-        // Shift fine_i by the change of the proportional mean on a gear change
-        kick_next  = kick_of(gear_next, gear_kick[gear_next * 7 +: 7], band_scale);
-        mean_shift = $signed({2'b0, mean2_of(gear, kick)}) - $signed({2'b0, mean2_of(gear_next, kick_next)});
+        // Keep the mean period across a change to or from gear 3, whose fine_k cell averages one unit, not two
+        if (gear_next == 2'd3 && gear != 2'd3)
+            mean_shift = 10'sd256;
+        else if (gear == 2'd3 && gear_next != 2'd3)
+            mean_shift = -10'sd256;
+        else
+            mean_shift = '0;
 
         acc_sum = $signed({2'b0, fine_acc})
-                + (early_q ? $signed({8'b0, step}) : -$signed({8'b0, step}))
-                + (23'(mean_shift) <<< (FRAC - 1));
+                + (early_q ? $signed({2'b0, step}) : -$signed({2'b0, step}))
+                + 23'(mean_shift);
 
         if (acc_sum < 0)
             acc_next = '0;
@@ -115,6 +107,16 @@ module vmc_loop_filter #(
             acc_next = ACC_MAX;
         else
             acc_next = acc_sum[20:0];
+
+        // Add the gear-0 kick to fine_i, clipped at both ends
+        fine_up   = {1'b0, acc_next[20:FRAC]} + {1'b0, kick};
+        fine_next = acc_next[20:FRAC];
+        if (gear == 2'd0) begin
+            if (early_q)
+                fine_next = fine_up[13] ? FINE_MAX : fine_up[12:0];
+            else
+                fine_next = (acc_next[20:FRAC] < kick) ? '0 : acc_next[20:FRAC] - kick;
+        end
     end
 
     // Apply the codes
@@ -138,16 +140,15 @@ module vmc_loop_filter #(
         end else if (update) begin
             gear        <= gear_next;
             fine_acc    <= acc_next;
-            fine_ib     <= acc_next[FRAC +: 7];
-            fine_it     <= (63'd1 << acc_next[20:15]) - 63'd1;
-            fine_at_end <= acc_next[20:FRAC] == 13'd0 || acc_next[20:FRAC] == 13'h1fff;
-            if (gear == 2'd3) begin
-                fine_p <= P_MID;
+            fine_ib     <= fine_next[6:0];
+            fine_it     <= (63'd1 << fine_next[12:7]) - 63'd1;
+            fine_at_end <= acc_next[20:FRAC] == 13'd0 || acc_next[20:FRAC] == FINE_MAX;
+            fine_p      <= P_MID;
+            fine_k      <= 1'b1;
+            if (gear == 2'd3)
                 fine_k <= early_q;
-            end else begin
-                fine_p <= early_q ? p_early_of(kick) : p_late_of(kick);
-                fine_k <= 1'b1;
-            end
+            else if (gear != 2'd0)
+                fine_p <= early_q ? P_MID + kick[6:0] : P_MID - kick[6:0];
         end
     end
 

@@ -10,9 +10,9 @@ module vmc_regs #(
     parameter logic [12:0]  RESET_FINE_I  = 13'd4096,
     parameter logic [1:0]   RESET_GEAR    = 2'd0,
     // Per gear, gear 0 in the low bits
-    parameter logic [27:0]  GEAR_KICK     = {7'd1, 7'd4, 7'd16, 7'd64},
-    parameter logic [31:0]  INT_RATIO     = {8'd32, 8'd32, 8'd32, 8'd32},
-    parameter logic [27:0]  BACKOFF_RUN   = {7'd16, 7'd12, 7'd48, 7'd127},
+    parameter logic [39:0]  GEAR_KICK     = {10'd1, 10'd8, 10'd64, 10'd512},
+    parameter logic [23:0]  INT_RATIO     = {6'd32, 6'd32, 6'd32, 6'd32},
+    parameter logic [27:0]  BACKOFF_RUN   = {7'd20, 7'd12, 7'd48, 7'd127},
     parameter logic [127:0] BAND_SCALE    = vmc_band_table::BAND_SCALE
 ) (
     input  logic         clk,
@@ -32,8 +32,8 @@ module vmc_regs #(
     output logic [7:0]   preset_y,
     output logic [12:0]  preset_fine_i,
     output logic [1:0]   preset_gear,
-    output logic [27:0]  gear_kick,
-    output logic [31:0]  int_ratio,
+    output logic [39:0]  gear_kick,
+    output logic [23:0]  int_ratio,
     output logic [27:0]  backoff_run,
     output logic [127:0] band_scale_table,
 
@@ -70,7 +70,7 @@ module vmc_regs #(
     localparam logic [5:0] CODE_FINE_P   = 6'h24;
     localparam logic [5:0] LAST_COUNT    = 6'h25;
 
-    localparam logic [7:0] RATIO_MAX = 8'd32;
+    localparam logic [5:0] RATIO_MAX = 6'd32;
 
     // Reject reset values that a write would refuse
     generate
@@ -78,7 +78,7 @@ module vmc_regs #(
             $error("RESET_N outside 6..12");
         end
         for (genvar g = 0; g < 4; g++) begin : g_ratio_check
-            if (INT_RATIO[g * 8 +: 8] > RATIO_MAX) begin : g_ratio_error
+            if (INT_RATIO[g * 6 +: 6] > RATIO_MAX) begin : g_ratio_error
                 $error("INT_RATIO above 1/8 in gear %0d", g);
             end
         end
@@ -100,7 +100,7 @@ module vmc_regs #(
         write       = reg_en && reg_we;
         read        = reg_en && !reg_we;
         n_legal     = reg_wdata[3:0] >= 4'd6 && reg_wdata[3:0] <= 4'd12 && reg_wdata[15:4] == '0;
-        ratio_legal = reg_wdata[15:8] <= RATIO_MAX;
+        ratio_legal = reg_wdata[15:10] <= RATIO_MAX;
         scale_legal = reg_wdata[7:0] != 8'd0 && reg_wdata[15:8] != 8'd0;
     end
 
@@ -151,8 +151,8 @@ module vmc_regs #(
                     default: begin
                         if (reg_addr[5:2] == GEAR_BASE[5:2]) begin
                             if (ratio_legal) begin
-                                gear_kick[reg_addr[1:0] * 7 +: 7] <= reg_wdata[6:0];
-                                int_ratio[reg_addr[1:0] * 8 +: 8] <= reg_wdata[15:8];
+                                gear_kick[reg_addr[1:0] * 10 +: 10] <= reg_wdata[9:0];
+                                int_ratio[reg_addr[1:0] * 6 +: 6]   <= reg_wdata[15:10];
                             end else begin
                                 error <= 1'b1;
                             end
@@ -192,7 +192,7 @@ module vmc_regs #(
             LAST_COUNT:    read_value = {7'b0, count};
             default: begin
                 if (reg_addr[5:2] == GEAR_BASE[5:2])
-                    read_value = {int_ratio[reg_addr[1:0] * 8 +: 8], 1'b0, gear_kick[reg_addr[1:0] * 7 +: 7]};
+                    read_value = {int_ratio[reg_addr[1:0] * 6 +: 6], gear_kick[reg_addr[1:0] * 10 +: 10]};
                 if (reg_addr[5:2] == BACKOFF_BASE[5:2])
                     read_value = {9'b0, backoff_run[reg_addr[1:0] * 7 +: 7]};
                 if (reg_addr[5:3] == SCALE_BASE[5:3])

@@ -31,6 +31,7 @@ module vmc_search #(
     output logic         count_start,
     output logic [7:0]   count_window,
     output logic         count_abort,
+    input  logic         count_busy,
     input  logic         count_done,
     input  logic [8:0]   count,
 
@@ -53,7 +54,6 @@ module vmc_search #(
     localparam logic [3:0] START    = 4'd0;
     localparam logic [3:0] BAND     = 4'd1;
     localparam logic [3:0] CODE     = 4'd2;
-    localparam logic [3:0] PRESET   = 4'd3;
     localparam logic [3:0] PULL_IN  = 4'd4;
     localparam logic [3:0] LOCKED   = 4'd5;
     localparam logic [3:0] CAL_FAIL = 4'd6;
@@ -69,7 +69,6 @@ module vmc_search #(
     logic [3:0]           y_high;
     logic [8:0]           best_count;
     logic                 count_valid;
-    logic                 count_ok;
     logic [PULL_BITS-1:0] pull_in_cycles;
 
     function automatic logic [7:0] y_code(input logic [3:0] count_y);
@@ -80,25 +79,36 @@ module vmc_search #(
         return band_scale_table[b * 8 +: 8];
     endfunction
 
-    logic [3:0]         point_band;
-    logic [7:0]         scale;
-    logic [15:0]        point_full;
-    logic [12:0]        point;
-    logic [8:0]         excess_full;
-    logic [5:0]         excess;
-    logic [17:0]        preset_move;
-    logic [31:0]        reserve_units;
-    logic [20:0]        preset;
-    logic               preset_fits;
-    logic [3:0]         band_trial;
-    logic [3:0]         band_chosen;
-    logic [3:0]         y_mid;
-    logic               band_pass;
-    logic               code_pass;
-    logic [3:0]         y_low_next;
-    logic [3:0]         y_high_next;
-    logic [8:0]         best_next;
-    logic               track_miss;
+    logic [3:0]  point_band;
+    logic [7:0]  scale;
+    logic [15:0] point_full;
+    logic [12:0] point;
+    logic [3:0]  band_trial;
+    logic [3:0]  band_chosen;
+    logic        band_pass;
+    logic [3:0]  y_mid;
+    logic        code_pass;
+    logic [3:0]  y_low_next;
+    logic [3:0]  y_high_next;
+    logic [8:0]  best_next;
+    logic        code_more;
+    logic [8:0]  excess_full;
+    logic [5:0]  excess;
+    logic [17:0] preset_move;
+    logic [31:0] reserve_units;
+    logic [20:0] preset;
+    logic        preset_fits;
+    logic        count_ok;
+    logic        starting;
+    logic        begin_search;
+    logic        begin_manual;
+    logic        band_window;
+    logic        code_window;
+    logic        code_preset;
+    logic        pull_in_lock;
+    logic        pull_in_fail;
+    logic        loss;
+    logic        track_window;
 
     always_comb begin
         band_pass   = count >= 9'(BAND_PASS);
@@ -112,25 +122,49 @@ module vmc_search #(
             default: point_band = band;
         endcase
         scale      = scale_of(point_band);
-        point_full = SEARCH_POINT * scale;
+        point_full = 16'(SEARCH_POINT * scale);
         point      = (point_full > 16'(FINE_MAX)) ? FINE_MAX : point_full[12:0];
-
-        // Preset fine_i from the count error at W = 64, 16 scale units a count
-        excess_full   = best_count - 9'(CODE_WINDOW);
-        excess        = (excess_full > 9'd63) ? 6'd63 : excess_full[5:0];
-        preset_move   = {excess, 4'b0} * scale;
-        preset        = {8'b0, point} + {3'b0, preset_move};
-        reserve_units = (RESERVE + 1024 / CODE_WINDOW) * scale;
-        preset_fits   = {11'b0, preset} + reserve_units <= 32'(FINE_MAX);
 
         y_mid       = 4'(({1'b0, y_low} + {1'b0, y_high}) >> 1);
         code_pass   = count >= 9'(CODE_WINDOW);
         y_low_next  = code_pass ? y_low : y_mid + 4'd1;
         y_high_next = code_pass ? y_mid : y_high;
         best_next   = code_pass ? count : best_count;
+        code_more   = y_low_next != y_high_next;
 
-        count_ok   = count >= 9'(TRACK_WINDOW - 1) && count <= 9'(TRACK_WINDOW + 1);
-        track_miss = count_done && !count_ok;
+        // Preset fine_i from the count error at W = 64, 16 scale units a count
+        excess_full   = best_next - 9'(CODE_WINDOW);
+        excess        = (excess_full > 9'd63) ? 6'd63 : excess_full[5:0];
+        preset_move   = {excess, 4'b0} * scale;
+        preset        = {8'b0, point} + {3'b0, preset_move};
+        reserve_units = (RESERVE + 1024 / CODE_WINDOW) * scale;
+        preset_fits   = {11'b0, preset} + reserve_units <= 32'(FINE_MAX);
+
+        count_ok = count >= 9'(TRACK_WINDOW - 1) && count <= 9'(TRACK_WINDOW + 1);
+
+        // Decide this cycle's step
+        starting     = state == START && ready && !count_busy && !count_abort;
+        begin_search = starting && !manual;
+        begin_manual = starting && manual;
+        band_window  = state == BAND && count_done;
+        code_window  = state == CODE && count_done && code_more;
+        code_preset  = state == CODE && count_done && !code_more && y_high_next != Y_NONE && preset_fits;
+        pull_in_lock = state == PULL_IN && !hold && final_indication && count_valid && count_ok;
+        pull_in_fail = state == PULL_IN && !hold && !pull_in_lock
+                     && (fine_at_end || pull_in_cycles == PULL_BITS'(PULL_IN_LIMIT - 1));
+        loss         = state == LOCKED && !hold && ((count_done && !count_ok) || fine_at_end);
+        track_window = (state == PULL_IN || state == LOCKED) && count_done && !pull_in_fail && !loss;
+
+        // Open the next window at the same edge as the codes it measures. The gate reaches the
+        // divider domain two divider edges later, long after the codes have settled.
+        count_start  = !restart && (begin_search || begin_manual || band_window || code_window || code_preset
+                                    || track_window);
+        if (begin_search || (band_window && band_bit != 2'd0))
+            count_window = 8'(BAND_WINDOW);
+        else if (band_window || code_window)
+            count_window = 8'(CODE_WINDOW);
+        else
+            count_window = 8'(TRACK_WINDOW);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -145,8 +179,6 @@ module vmc_search #(
             best_count     <= '0;
             count_valid    <= 1'b0;
             pull_in_cycles <= '0;
-            count_start    <= 1'b0;
-            count_window   <= 8'(BAND_WINDOW);
             count_abort    <= 1'b0;
             load           <= 1'b0;
             load_fine_i    <= '0;
@@ -156,7 +188,6 @@ module vmc_search #(
             lost           <= 1'b0;
             cal_fail       <= 1'b0;
         end else begin
-            count_start <= 1'b0;
             count_abort <= 1'b0;
             load        <= 1'b0;
 
@@ -170,10 +201,9 @@ module vmc_search #(
             end else begin
                 case (state)
                     // Wait for the sequencer, then search or apply the preset
-                    START: if (ready) begin
-                        count_start <= 1'b1;
-                        load        <= 1'b1;
-                        load_gear   <= 2'd0;
+                    START: if (starting) begin
+                        load      <= 1'b1;
+                        load_gear <= 2'd0;
                         if (manual) begin
                             state          <= PULL_IN;
                             band           <= preset_band;
@@ -181,33 +211,29 @@ module vmc_search #(
                             y              <= preset_y;
                             load_fine_i    <= preset_fine_i;
                             load_gear      <= preset_gear;
-                            count_window   <= 8'(TRACK_WINDOW);
                             count_valid    <= 1'b0;
                             pull_in_cycles <= '0;
                             track          <= 1'b1;
                         end else begin
-                            state        <= BAND;
-                            band_bit     <= 2'd3;
-                            band         <= 4'b1000;
-                            x            <= X_FULL;
-                            y            <= y_code(4'd6);
-                            load_fine_i  <= point;
-                            count_window <= 8'(BAND_WINDOW);
+                            state       <= BAND;
+                            band_bit    <= 2'd3;
+                            band        <= 4'b1000;
+                            x           <= X_FULL;
+                            y           <= y_code(4'd6);
+                            load_fine_i <= point;
                         end
                     end
 
                     // Keep each band bit whose count reaches the pass mark
                     BAND: if (count_done) begin
-                        count_start <= 1'b1;
-                        load        <= 1'b1;
+                        load <= 1'b1;
                         if (band_bit == 2'd0) begin
-                            state        <= CODE;
-                            band         <= band_chosen;
-                            y_low        <= Y_FIRST;
-                            y_high       <= Y_NONE;
-                            y            <= y_code(4'd6);
-                            load_fine_i  <= point;
-                            count_window <= 8'(CODE_WINDOW);
+                            state       <= CODE;
+                            band        <= band_chosen;
+                            y_low       <= Y_FIRST;
+                            y_high      <= Y_NONE;
+                            y           <= y_code(4'd6);
+                            load_fine_i <= point;
                         end else begin
                             band_bit    <= band_bit - 2'd1;
                             band        <= band_trial;
@@ -215,32 +241,19 @@ module vmc_search #(
                         end
                     end
 
-                    // Find the fewest y columns that reach the target
+                    // Find the fewest y columns that reach the target, then apply the fine preset
                     CODE: if (count_done) begin
                         y_low      <= y_low_next;
                         y_high     <= y_high_next;
                         best_count <= best_next;
-                        if (y_low_next != y_high_next) begin
-                            y           <= y_code(4'(({1'b0, y_low_next} + {1'b0, y_high_next}) >> 1));
-                            count_start <= 1'b1;
-                        end else if (y_high_next == Y_NONE) begin
-                            state    <= CAL_FAIL;
-                            cal_fail <= 1'b1;
-                        end else begin
-                            state <= PRESET;
-                            y     <= y_code(y_high_next);
-                        end
-                    end
-
-                    // Apply the fine preset and start tracking
-                    PRESET: begin
-                        if (preset_fits) begin
+                        if (code_more) begin
+                            y <= y_code(4'(({1'b0, y_low_next} + {1'b0, y_high_next}) >> 1));
+                        end else if (code_preset) begin
                             state          <= PULL_IN;
+                            y              <= y_code(y_high_next);
                             load           <= 1'b1;
                             load_fine_i    <= preset[12:0];
                             load_gear      <= 2'd0;
-                            count_start    <= 1'b1;
-                            count_window   <= 8'(TRACK_WINDOW);
                             count_valid    <= 1'b0;
                             pull_in_cycles <= '0;
                             track          <= 1'b1;
@@ -252,37 +265,28 @@ module vmc_search #(
 
                     // Lock once gear 3 indicates it and the count agrees
                     PULL_IN: begin
-                        if (count_done) begin
-                            count_start <= 1'b1;
+                        if (count_done)
                             count_valid <= 1'b1;
-                        end
-                        if (!hold) begin
+                        if (!hold)
                             pull_in_cycles <= pull_in_cycles + 1'b1;
-                            if (final_indication && count_valid && count_ok) begin
-                                state  <= LOCKED;
-                                locked <= 1'b1;
-                            end else if (fine_at_end || pull_in_cycles == PULL_BITS'(PULL_IN_LIMIT - 1)) begin
-                                state       <= CAL_FAIL;
-                                track       <= 1'b0;
-                                cal_fail    <= 1'b1;
-                                count_abort <= 1'b1;
-                                count_start <= 1'b0;
-                            end
+                        if (pull_in_lock) begin
+                            state  <= LOCKED;
+                            locked <= 1'b1;
+                        end else if (pull_in_fail) begin
+                            state       <= CAL_FAIL;
+                            track       <= 1'b0;
+                            cal_fail    <= 1'b1;
+                            count_abort <= 1'b1;
                         end
                     end
 
                     // Rerun the search on loss of lock
-                    LOCKED: begin
-                        if (count_done)
-                            count_start <= 1'b1;
-                        if (!hold && (track_miss || fine_at_end)) begin
-                            state       <= START;
-                            track       <= 1'b0;
-                            locked      <= 1'b0;
-                            lost        <= 1'b1;
-                            count_abort <= 1'b1;
-                            count_start <= 1'b0;
-                        end
+                    LOCKED: if (loss) begin
+                        state       <= START;
+                        track       <= 1'b0;
+                        locked      <= 1'b0;
+                        lost        <= 1'b1;
+                        count_abort <= 1'b1;
                     end
 
                     default: ;

@@ -2,8 +2,10 @@
 
 import math
 import random
+import statistics
 import re
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -18,8 +20,8 @@ RTL = [ROOT / "rtl" / name for name in (
 T_REF_PS = 20000.0
 # Unit share of the period at the 500 MHz code of each corner, from the schematic
 UNITS = {"ss_hot": 4.23e-5, "tt": 3.29e-5, "ff_cold": 2.45e-5}
-FIELDS = ("cycle", "early", "load", "hold", "done", "count", "gear", "fine_i", "fraction", "fine_p", "fine_k",
-          "locked", "lost", "cal_fail")
+FIELDS = ("cycle", "early", "load", "hold", "done", "count", "gear", "fine_i", "integral", "fraction", "fine_p",
+          "fine_k", "locked", "lost", "cal_fail")
 
 
 # Decision sequences, one symbol a cycle: bit 0 early, bit 1 hold
@@ -50,7 +52,8 @@ def sequence_lock_backoff():
 
 def sequence_final_gear_random():
     rng = random.Random(23)
-    symbols = biased(rng, 0.5, 800) + biased(rng, 0.7, 800) + biased(rng, 0.3, 800) + alternate(400)
+    symbols = biased(rng, 0.5, 800) + run_of(1, 30) + alternate(200) + biased(rng, 0.7, 800) + biased(rng, 0.3, 800)
+    symbols += alternate(400)
     return dict(symbols=symbols, fine_i=2000, gear=3, scale=40)
 
 
@@ -59,7 +62,7 @@ def sequence_count_miss():
 
 
 def sequence_stuck():
-    return dict(symbols=run_of(1, 700), fine_i=6000, gear=0, scale=32)
+    return dict(symbols=run_of(1, 700), fine_i=2000, gear=0, scale=8)
 
 
 SEQUENCES = {
@@ -118,10 +121,10 @@ def test_twin_matches_rtl(name, replay_bench, tmp_path):
     compared, gears, backoffs = 0, {first["gear"]}, 0
     for row in rows[start + 1:]:
         codes = twin.step(row["early"], row["count"] if row["done"] else None, hold=bool(row["hold"]))
-        expected = (row["fine_i"], row["fraction"], row["fine_p"], row["fine_k"], row["gear"],
+        expected = (row["fine_i"], row["integral"], row["fraction"], row["fine_p"], row["fine_k"], row["gear"],
                     bool(row["locked"]), bool(row["lost"]), bool(row["cal_fail"]))
-        got = (codes.fine_i, codes.fraction, codes.fine_p, codes.fine_k, codes.gear, codes.locked, codes.lost,
-               codes.cal_fail)
+        got = (codes.fine_i, codes.integral, codes.fraction, codes.fine_p, codes.fine_k, codes.gear, codes.locked,
+               codes.lost, codes.cal_fail)
         assert got == expected, f"cycle {row['cycle']}: twin {got}, RTL {expected}"
         compared += 1
         gears.add(codes.gear)
@@ -156,12 +159,22 @@ class Plant:
         self.window_start = 2
         self.window_phase = None
         self.pending = None
+        self.sample = self.detect()
 
-    def step(self, units):
-        """Advance one reference cycle; returns the decision and a finished count (or None)."""
-        self.time_error += T_REF_PS * self.unit * (units - self.lock_units)
+    def detect(self):
         wrapped = (self.time_error + T_REF_PS / 2) % T_REF_PS - T_REF_PS / 2
         early = wrapped + (self.rng.gauss(0.0, self.noise) if self.noise else 0.0) < 0.0
+        return early, wrapped
+
+    def step(self, units):
+        """Run one reference cycle on the fine units set at this edge.
+
+        Returns the decision sampled at this edge, which the logic registers at the next edge, the wrapped time
+        error at this edge in ps, and a count that is done before the next edge (or None).
+        """
+        early, wrapped = self.sample
+        self.time_error += T_REF_PS * self.unit * (units - self.lock_units)
+        self.sample = self.detect()
         phase = self.cycle - self.time_error / T_REF_PS
         count = None
         if self.cycle == self.window_start:
@@ -270,11 +283,86 @@ def test_lock_from_gear_0():
     assert codes.locked and [gear for _, gear in gears] == [0, 1, 2, 3] and twin.backoffs == 0
 
 
+# Cold start: the fine preset comes at most SEARCH_CYCLES after the bias wait (checked by tb_search), and lock
+# is due within 15 us
+BIAS_CYCLES = 50
+LOCK_BUDGET = 750
+PRESET_ERROR = 0.015
+
+
+def search_cycles(path=BENCH_DIR / "tb_search.sv"):
+    match = re.search(r"localparam int\s+SEARCH_CYCLES\s*=\s*(\d+);", Path(path).read_text())
+    if not match:
+        raise AssertionError(f"{path}: no SEARCH_CYCLES")
+    return int(match[1])
+
+
+def cold_start(unit, error, time_error_ps, offset, noise_ps=0.0, seed=1, limit=1500):
+    """Cycles from the fine preset to lock with the ring `error` fast, or None."""
+    twin = logic.Tracking(fine_i=4096, gear=0, band_scale=round(1 / (1024 * unit)))
+    plant = Plant(unit, 4096 + 66 + offset + error / unit, time_error_ps=time_error_ps, noise_ps=noise_ps, seed=seed)
+    codes = twin.codes()
+    for cycle in range(1, limit):
+        early, _, count = plant.step(codes.units)
+        codes = twin.step(early, count)
+        if codes.locked or codes.cal_fail:
+            break
+    return cycle if codes.locked else None
+
+
+@pytest.mark.parametrize("noise_ps", [0.0, 1.0])
+@pytest.mark.parametrize("corner", sorted(UNITS))
+def test_cold_start_lock_time(corner, noise_ps):
+    unit = UNITS[corner]
+    rng = random.Random(17)
+    print(f"{corner}: 200 starts with the ring {100 * PRESET_ERROR} % fast and 200 slow at the fine preset, "
+          f"random phase, detector noise {noise_ps} ps rms")
+    preset_cycles = BIAS_CYCLES + search_cycles()
+    times, misses = [], []
+    for sign in (1, -1):
+        for start in range(200):
+            time_error, offset = rng.uniform(-T_REF_PS / 2, T_REF_PS / 2), rng.random()
+            cycles = cold_start(unit, sign * PRESET_ERROR, time_error, offset, noise_ps, seed=start)
+            if cycles is None or preset_cycles + cycles > LOCK_BUDGET:
+                misses.append((sign, round(time_error), cycles))
+            times.append(LOCK_BUDGET if cycles is None else cycles)
+    times.sort()
+    print(f"  after the preset: median {statistics.median(times):.0f}, 95th percentile {times[int(0.95 * len(times))]}, "
+          f"worst {times[-1]} cycles; from the reset release at most {preset_cycles + times[-1]} cycles")
+    for miss in misses:
+        print("  listed miss (sign, time error in ps, cycles):", miss)
+    assert len(misses) <= len(times) // 100
+
+
+def test_advance_waits_for_middle_of_run():
+    # Runs of four decisions in gear 1: the window indicates lock, then the advance waits for the second decision
+    twin = logic.Tracking(fine_i=4000, gear=1, band_scale=32)
+    symbols = [1, 1, 1, 1, 0, 0, 0, 0] * 12
+    history = []
+    for symbol in symbols:
+        twin.step(symbol)
+        history.append((twin.gear, twin.run_length, twin.pending))
+    change = next(index for index, (gear, _, _) in enumerate(history) if gear == 2)
+    assert history[change][1] == 2 and any(pending for _, _, pending in history[:change])
+
+
+def test_window_restarts_after_long_run():
+    # A run of 12 decisions in gear 2 restarts the window, which then indicates 32 decisions after the run
+    twin = logic.Tracking(fine_i=4000, gear=2, band_scale=32)
+    symbols = [1] * 12 + [0, 0, 1, 1] * 12
+    gears = []
+    for symbol in symbols:
+        gears.append(twin.step(symbol).gear)
+    first = gears.index(3)
+    # The run of 12 is registered one edge late, the window opens with its first opposite decision
+    assert 12 + 32 <= first <= 12 + 32 + 3, f"advance after {first} decisions"
+
+
 def test_hold_freezes_codes():
     twin = logic.Tracking(fine_i=3000, gear=2, band_scale=32)
     twin.step(1)
     before = twin.step(1)
-    assert before.fine_p == 68
+    assert before.fine_p == 72
     for symbol in [1, 0, 1, 1, 0] * 4:
         codes = twin.step(symbol, hold=True)
         assert (codes.fine_i, codes.fraction, codes.fine_p, codes.gear) == \
@@ -289,8 +377,8 @@ def test_defaults_match_rtl():
         assert match, f"no {name} in vmc_ctrl.sv"
         return tuple(int(value) for value in reversed(re.findall(rf"{width}'d(\d+)", match[1])))
 
-    assert table("GEAR_KICK", 7) == logic.GEAR_KICK
-    assert table("INT_RATIO", 8) == logic.INT_RATIO
+    assert table("GEAR_KICK", 10) == logic.GEAR_KICK
+    assert table("INT_RATIO", 6) == logic.INT_RATIO
     assert table("BACKOFF_RUN", 7) == logic.BACKOFF_RUN
 
 
@@ -301,11 +389,20 @@ def test_lock_limits_missing_or_garbled(tmp_path):
     garbled.write_text("localparam logic [27:0] RUN_LIMIT = {7'd9, 7'd8, 7'd9};\n")
     with pytest.raises(logic.LogicError):
         logic.lock_limits(garbled)
-    assert logic.lock_limits() == ((9, 9, 8, 9), (58, 16, 5, 3))
+    no_extra = tmp_path / "no_extra.sv"
+    no_extra.write_text("localparam logic [27:0] RUN_LIMIT = {7'd9, 7'd9, 7'd9, 7'd9};\n"
+                        "localparam logic [31:0] MOVE_RATIO = {8'd32, 8'd32, 8'd28, 8'd28};\n")
+    with pytest.raises(logic.LogicError):
+        logic.lock_limits(no_extra)
+    limits = logic.lock_limits()
+    assert limits == logic.LockLimits((9, 9, 9, 9), (28, 28, 32, 32), 2)
+    # A 480-unit gear-0 kick may move fine_i by 420 units and one residue unit
+    assert limits.move_limit(0, 480) == 422 and limits.move_limit(3, 1) == 3
+    assert limits.move_limit(1, 64) < limits.move_limit(0, 64 * 8)
 
 
 @pytest.mark.parametrize("arguments", [dict(fine_i=8192), dict(gear=4), dict(band_scale=0),
-                                       dict(int_ratio=(33, 32, 32, 32))])
+                                       dict(int_ratio=(33, 32, 32, 32)), dict(gear_kick=(1024, 64, 8, 1))])
 def test_bad_preset_raises(arguments):
     with pytest.raises(logic.LogicError):
         logic.Tracking(**arguments)

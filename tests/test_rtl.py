@@ -35,11 +35,11 @@ def run(command, cwd, timeout=300):
     return result
 
 
-@pytest.mark.parametrize("bench", sorted(BENCHES))
-def test_bench(bench, tmp_path):
+def run_bench(bench, tmp_path, parameters=()):
     vvp = tmp_path / f"{bench}.vvp"
     sources = BENCHES[bench] + [BENCH_DIR / f"{bench}.sv"]
-    compiled = run(["iverilog", "-g2012", "-I", BENCH_DIR, "-o", vvp, *sources], tmp_path)
+    options = [f"-P{bench}.{name}={value}" for name, value in parameters]
+    compiled = run(["iverilog", "-g2012", "-I", BENCH_DIR, *options, "-o", vvp, *sources], tmp_path)
     assert compiled.returncode == 0, compiled.stderr
 
     result = run(["vvp", "-n", vvp], tmp_path)
@@ -49,6 +49,15 @@ def test_bench(bench, tmp_path):
     for miss in re.findall(r"^.*MISS.*$", result.stdout, re.MULTILINE):
         print("listed miss:", miss.strip())
     assert result.returncode == 0 and failed == 0 and passed > 0
+
+
+@pytest.mark.parametrize("bench", sorted(BENCHES))
+def test_bench(bench, tmp_path):
+    run_bench(bench, tmp_path)
+
+
+def test_search_with_short_bias_wait(tmp_path):
+    run_bench("tb_search", tmp_path, [("BIAS_CYCLES", 20)])
 
 
 def test_lock_table_current(tmp_path):

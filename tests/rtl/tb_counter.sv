@@ -57,6 +57,7 @@ module tb_counter;
     endtask
 
     int  result;
+    int  cycles;
     bit  late;
     real expected;
     real ratios [4] = '{1.0, 1.02, 0.98, 1.3};
@@ -142,9 +143,33 @@ module tb_counter;
         abort = 1'b1;
         @(negedge clk_ref);
         abort = 1'b0;
-        check(!busy, "abort returns to idle");
+        for (cycles = 0; busy && cycles < 40; cycles++)
+            @(negedge clk_ref);
+        check(!busy && cycles <= 16, $sformatf("abort returns to idle after %0d cycles", cycles));
         measure(32, result, late);
         check(!timed_out && result >= 31 && result <= 33, $sformatf("window after an abort reads %0d", result));
+
+        // Abort right after the gate opens, then start again as soon as the counter is idle
+        $display("tb_counter: abort early in a window");
+        for (int period = 20; period <= 60; period += 20) begin
+            for (int delay = 0; delay < 6; delay++) begin
+                div_period = period;
+                @(negedge clk_ref);
+                window = 8'd32;
+                start  = 1'b1;
+                @(negedge clk_ref);
+                start  = 1'b0;
+                repeat (delay) @(negedge clk_ref);
+                abort = 1'b1;
+                @(negedge clk_ref);
+                abort = 1'b0;
+                while (busy) @(negedge clk_ref);
+                measure(32, result, late);
+                expected = 32.0 * 20.0 / period;
+                check(!timed_out && result > expected - 1.0 && result < expected + 1.0,
+                      $sformatf("%0d ns divider, abort after %0d cycles: next window reads %0d", period, delay, result));
+            end
+        end
 
         // Slowest divider clock (16 MHz) still reports back
         $display("tb_counter: slow divider clock");

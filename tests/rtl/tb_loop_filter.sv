@@ -14,8 +14,8 @@ module tb_loop_filter;
     logic        load = 1'b0;
     logic [12:0] load_fine_i = 13'd4096;
     logic [1:0]  load_gear = 2'd0;
-    logic [27:0] gear_kick = {7'd1, 7'd4, 7'd16, 7'd64};
-    logic [31:0] int_ratio = {8'd32, 8'd32, 8'd32, 8'd32};
+    logic [39:0] gear_kick = {10'd1, 10'd8, 10'd64, 10'd512};
+    logic [23:0] int_ratio = {6'd32, 6'd32, 6'd32, 6'd32};
     logic [7:0]  band_scale = 8'd32;
     logic        gear_advance = 1'b0;
     logic        gear_backoff = 1'b0;
@@ -23,6 +23,7 @@ module tb_loop_filter;
     logic        early_q;
     logic        update;
     logic [1:0]  gear;
+    logic [12:0] kick;
     logic [20:0] fine_acc;
     logic        fine_at_end;
     logic [6:0]  fine_ib;
@@ -55,8 +56,12 @@ module tb_loop_filter;
         @(negedge clk);
     endtask
 
-    int expected_p [4][2] = '{'{0, 127}, '{48, 80}, '{60, 68}, '{64, 64}};
+    // Codes after one acting decision from fine_i 4096 at scale 32, late then early
+    int expected_i [4][2] = '{'{3520, 4672}, '{4088, 4103}, '{4095, 4097}, '{4095, 4096}};
+    int expected_p [4][2] = '{'{64, 64}, '{1, 127}, '{56, 72}, '{64, 64}};
     int expected_k [4][2] = '{'{1, 1}, '{1, 1}, '{1, 1}, '{0, 1}};
+    int expected_kick [4] = '{512, 63, 8, 1};
+    int steps [4] = '{512 * 32, 63 * 32, 8 * 32, 32};
     int pattern [8] = '{1, 0, 0, 1, 1, 1, 0, 1};
     int acc_start;
     int acc_end;
@@ -65,7 +70,7 @@ module tb_loop_filter;
         $display("tb_loop_filter: reset");
         #3 rst_n = 1'b0;
         #1;
-        check(!has_unknown({early_q, update, gear, fine_acc, fine_at_end, fine_ib, fine_it, fine_p, fine_k}),
+        check(!has_unknown({early_q, update, gear, kick, fine_acc, fine_at_end, fine_ib, fine_it, fine_p, fine_k}),
               "no unknown output right after reset");
         check(fine_i_of() == 4096 && fine_p == 7'd64 && fine_k && gear == 2'd0, "reset codes");
         @(negedge clk);
@@ -83,8 +88,11 @@ module tb_loop_filter;
                 acc_start = fine_acc;
                 present(decision[0]);
                 present(decision[0]);
-                check(fine_p == expected_p[g][decision] && fine_k == expected_k[g][decision][0],
-                      $sformatf("gear %0d decision %0d: fine_p %0d fine_k %0d", g, decision, fine_p, fine_k));
+                check(kick == 13'(expected_kick[g]), $sformatf("gear %0d: kick %0d", g, kick));
+                check(fine_i_of() == expected_i[g][decision] && fine_p == expected_p[g][decision]
+                      && fine_k == expected_k[g][decision][0],
+                      $sformatf("gear %0d decision %0d: fine_i %0d fine_p %0d fine_k %0d", g, decision, fine_i_of(),
+                                fine_p, fine_k));
                 check((fine_acc > acc_start) == decision[0],
                       $sformatf("gear %0d decision %0d: fine_i moved the wrong way", g, decision));
             end
@@ -106,8 +114,7 @@ module tb_loop_filter;
             present(1'b1);
             acc_start = fine_acc;
             present(1'b1);
-            check(fine_acc - acc_start == 32 * (64 >> (2 * g)),
-                  $sformatf("gear %0d: step %0d/256 units", g, fine_acc - acc_start));
+            check(fine_acc - acc_start == steps[g], $sformatf("gear %0d: step %0d/256 units", g, fine_acc - acc_start));
         end
         preset(3, 127);
         present(1'b1);
@@ -120,36 +127,52 @@ module tb_loop_filter;
 
         // Table values from the register block
         $display("tb_loop_filter: programmed gear table");
-        gear_kick = {7'd1, 7'd8, 7'd16, 7'd64};
-        int_ratio = {8'd32, 8'd16, 8'd32, 8'd32};
+        gear_kick = {10'd1, 10'd16, 10'd64, 10'd512};
+        int_ratio = {6'd32, 6'd16, 6'd32, 6'd32};
         preset(2, 4096);
         present(1'b1);
         acc_start = fine_acc;
         present(1'b1);
-        check(fine_p == 7'd72 && fine_acc - acc_start == 8 * 16, "gear 2 with kick 8 and ratio 1/16");
-        gear_kick = {7'd1, 7'd4, 7'd16, 7'd64};
-        int_ratio = {8'd32, 8'd32, 8'd32, 8'd32};
+        check(fine_p == 7'd80 && fine_acc - acc_start == 16 * 16, "gear 2 with kick 16 and ratio 1/16");
+        gear_kick = {10'd1, 10'd8, 10'd64, 10'd512};
+        int_ratio = {6'd32, 6'd32, 6'd32, 6'd32};
 
-        // Band scale, with the gear-0 kick held to 64 units
+        // Band scale, with the fine_p kick held to 63 units
         $display("tb_loop_filter: band scale");
-        preset(1, 4096, 64);
-        present(1'b1);
-        present(1'b1);
-        check(fine_p == 7'd96, $sformatf("scale 64, gear 1: fine_p %0d", fine_p));
         preset(1, 4096, 16);
         present(1'b0);
         present(1'b0);
-        check(fine_p == 7'd56, $sformatf("scale 16, gear 1: fine_p %0d", fine_p));
+        check(fine_p == 7'd32, $sformatf("scale 16, gear 1: fine_p %0d", fine_p));
+        preset(1, 4096, 64);
+        present(1'b1);
+        present(1'b1);
+        check(fine_p == 7'd127, $sformatf("scale 64, gear 1: fine_p %0d", fine_p));
+        preset(2, 4096, 40);
+        present(1'b1);
+        present(1'b1);
+        check(kick == 13'd10 && fine_p == 7'd74, $sformatf("scale 40, gear 2: fine_p %0d", fine_p));
         preset(0, 4096, 40);
         present(1'b1);
         present(1'b0);
-        check(fine_p == 7'd127, $sformatf("scale 40, gear 0 early: fine_p %0d", fine_p));
+        check(kick == 13'd640 && fine_i_of() == (fine_acc >> 8) + 640 && fine_p == 7'd64,
+              $sformatf("scale 40, gear 0 early: fine_i %0d", fine_i_of()));
         present(1'b0);
-        check(fine_p == 7'd0, $sformatf("scale 40, gear 0 late: fine_p %0d", fine_p));
+        check(fine_i_of() == (fine_acc >> 8) - 640, $sformatf("scale 40, gear 0 late: fine_i %0d", fine_i_of()));
         preset(3, 4096, 64);
         present(1'b1);
         present(1'b1);
-        check(fine_p == 7'd64 && fine_k, "scale 64, final gear still kicks one unit");
+        check(kick == 13'd1 && fine_p == 7'd64 && fine_k, "scale 64, final gear still kicks one unit");
+
+        // Gear-0 kick clipped at both ends of fine_i
+        $display("tb_loop_filter: gear-0 kick at the ends");
+        preset(0, 300);
+        present(1'b0);
+        present(1'b0);
+        check(fine_i_of() == 0 && fine_acc == (300 - 64) * 256, $sformatf("clipped at 0: fine_i %0d", fine_i_of()));
+        preset(0, 7900);
+        present(1'b1);
+        present(1'b1);
+        check(fine_i_of() == 8191 && fine_acc == (7900 + 64) * 256, $sformatf("clipped at 8191: fine_i %0d", fine_i_of()));
 
         // Loop delay, counted in rising edges after the decision reaches the pin
         $display("tb_loop_filter: loop delay");
@@ -157,12 +180,12 @@ module tb_loop_filter;
         present(1'b0);
         present(1'b0);
         present(1'b0);
-        check(fine_p == 7'd48, "late before the step");
+        check(fine_p == 7'd1, "late before the step");
         #1 early = 1'b1;
         @(posedge clk);
-        #1 check(fine_p == 7'd48, "codes hold at the first rising edge after early");
+        #1 check(fine_p == 7'd1, "codes hold at the first rising edge after early");
         @(posedge clk);
-        #1 check(fine_p == 7'd80, "codes move at the second rising edge after early");
+        #1 check(fine_p == 7'd127, "codes move at the second rising edge after early");
         @(negedge clk);
 
         // Gear changes keep the mean of the period
@@ -175,7 +198,7 @@ module tb_loop_filter;
             present(1'b1);
             gear_advance = 1'b0;
             check(gear == g + 1, $sformatf("gear %0d advances", g));
-            check(fine_acc - acc_start == 32 * (64 >> (2 * g)) + (g == 0 ? -128 : g == 2 ? 256 : 0),
+            check(fine_acc - acc_start == steps[g] + (g == 2 ? 256 : 0),
                   $sformatf("gear %0d to %0d: fine_acc moved %0d/256", g, g + 1, fine_acc - acc_start));
         end
         for (int g = 3; g > 0; g--) begin
@@ -186,7 +209,7 @@ module tb_loop_filter;
             present(1'b0);
             gear_backoff = 1'b0;
             check(gear == g - 1, $sformatf("gear %0d backs off", g));
-            check(fine_acc - acc_start == -32 * (64 >> (2 * g)) + (g == 1 ? 128 : g == 3 ? -256 : 0),
+            check(fine_acc - acc_start == -steps[g] - (g == 3 ? 256 : 0),
                   $sformatf("gear %0d to %0d: fine_acc moved %0d/256", g, g - 1, fine_acc - acc_start));
         end
         preset(0, 4096);
@@ -205,7 +228,7 @@ module tb_loop_filter;
         acc_start = fine_acc;
         for (int i = 0; i < 6; i++) begin
             present(i[0]);
-            check(fine_acc == acc_start && fine_p == 7'd68 && !update, "codes frozen in hold");
+            check(fine_acc == acc_start && fine_p == 7'd72 && !update, "codes frozen in hold");
         end
         hold = 1'b0;
         track = 1'b0;

@@ -23,8 +23,8 @@ module tb_regs;
     logic [7:0]   preset_y;
     logic [12:0]  preset_fine_i;
     logic [1:0]   preset_gear;
-    logic [27:0]  gear_kick;
-    logic [31:0]  int_ratio;
+    logic [39:0]  gear_kick;
+    logic [23:0]  int_ratio;
     logic [27:0]  backoff_run;
     logic [127:0] band_scale_table;
 
@@ -79,13 +79,13 @@ module tb_regs;
         expect_read(6'h04, 16'h003f, "PRESET_Y");
         expect_read(6'h05, 16'd4096, "PRESET_FINE_I");
         expect_read(6'h06, 16'd0, "PRESET_GEAR");
-        expect_read(6'h08, {8'd32, 8'd64}, "GEAR0");
-        expect_read(6'h09, {8'd32, 8'd16}, "GEAR1");
-        expect_read(6'h0a, {8'd32, 8'd4}, "GEAR2");
-        expect_read(6'h0b, {8'd32, 8'd1}, "GEAR3");
+        expect_read(6'h08, {6'd32, 10'd512}, "GEAR0");
+        expect_read(6'h09, {6'd32, 10'd64}, "GEAR1");
+        expect_read(6'h0a, {6'd32, 10'd8}, "GEAR2");
+        expect_read(6'h0b, {6'd32, 10'd1}, "GEAR3");
         expect_read(6'h0d, 16'd48, "BACKOFF1");
         expect_read(6'h0e, 16'd12, "BACKOFF2");
-        expect_read(6'h0f, 16'd16, "BACKOFF3");
+        expect_read(6'h0f, 16'd20, "BACKOFF3");
         for (int word = 0; word < 8; word++)
             expect_read(6'h10 + word[5:0], vmc_band_table::BAND_SCALE[word * 16 +: 16], $sformatf("SCALE%0d", word));
 
@@ -122,13 +122,13 @@ module tb_regs;
 
         // Gear, back-off and band tables
         for (int g = 0; g < 4; g++) begin
-            write_reg(6'h08 + g[5:0], {8'(20 + g), 1'b0, 7'(50 + g)});
+            write_reg(6'h08 + g[5:0], {6'(20 + g), 10'(1000 + g)});
             write_reg(6'h0c + g[5:0], 16'(30 + g));
         end
         for (int g = 0; g < 4; g++) begin
-            expect_read(6'h08 + g[5:0], {8'(20 + g), 1'b0, 7'(50 + g)}, $sformatf("GEAR%0d written", g));
+            expect_read(6'h08 + g[5:0], {6'(20 + g), 10'(1000 + g)}, $sformatf("GEAR%0d written", g));
             expect_read(6'h0c + g[5:0], 16'(30 + g), $sformatf("BACKOFF%0d written", g));
-            check(gear_kick[g * 7 +: 7] == 7'(50 + g) && int_ratio[g * 8 +: 8] == 8'(20 + g)
+            check(gear_kick[g * 10 +: 10] == 10'(1000 + g) && int_ratio[g * 6 +: 6] == 6'(20 + g)
                   && backoff_run[g * 7 +: 7] == 7'(30 + g), $sformatf("gear %0d table outputs", g));
         end
         for (int word = 0; word < 8; word++)
@@ -168,13 +168,13 @@ module tb_regs;
         read_reg(6'h20, value);
         check(value == {4'b0, 4'd5, 1'b0, 1'b1, 2'd2, 1'b0, 1'b1, 1'b0, 1'b1}, "STATUS ignores other writes");
 
-        write_reg(6'h0a, {8'd33, 8'd9});
-        check(gear_kick[14 +: 7] == 7'd52 && int_ratio[16 +: 8] == 8'd22, "integral ratio above 32 refused");
+        write_reg(6'h0a, {6'd33, 10'd9});
+        check(gear_kick[20 +: 10] == 10'd1002 && int_ratio[12 +: 6] == 6'd22, "integral ratio above 32 refused");
         read_reg(6'h20, value);
         check(value[3], "ERROR set by the refused ratio of gear 2");
         write_reg(6'h20, 16'h0008);
-        write_reg(6'h0a, {8'd32, 8'd9});
-        check(gear_kick[14 +: 7] == 7'd9 && int_ratio[16 +: 8] == 8'd32, "integral ratio of 32 accepted");
+        write_reg(6'h0a, {6'd32, 10'd9});
+        check(gear_kick[20 +: 10] == 10'd9 && int_ratio[12 +: 6] == 6'd32, "integral ratio of 32 accepted");
 
         write_reg(6'h13, 16'h0500);
         write_reg(6'h14, 16'h0005);
@@ -191,7 +191,7 @@ module tb_regs;
         #3 rst_n = 1'b0;
         #1 rst_n = 1'b1;
         expect_read(6'h01, 16'd10, "N after reset");
-        expect_read(6'h0a, {8'd32, 8'd4}, "GEAR2 after reset");
+        expect_read(6'h0a, {6'd32, 10'd8}, "GEAR2 after reset");
         expect_read(6'h20, {4'b0, 4'd5, 1'b0, 1'b1, 2'd2, 1'b0, 1'b1, 1'b0, 1'b1}, "ERROR cleared by reset");
 
         finish_bench();

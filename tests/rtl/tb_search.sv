@@ -2,7 +2,9 @@
 
 `timescale 1ns/1fs
 
-module tb_search;
+module tb_search #(
+    parameter int BIAS_CYCLES = 50
+);
 
     `include "check.svh"
 
@@ -31,25 +33,33 @@ module tb_search;
     `include "ring_model.svh"
     `include "bus.svh"
 
-    vmc_ctrl dut (.*);
+    vmc_ctrl #(.BIAS_CYCLES(BIAS_CYCLES)) dut (.*);
 
     always #10 clk_ref = !clk_ref;
 
-    localparam real TAU_TT      = 1.815;
-    localparam real TAU_SS_HOT  = 2.195;
-    localparam real TAU_FF_COLD = 1.421;
-    localparam int  LIMIT       = 3000;
-    localparam int  BUDGET      = 750;
+    localparam real TAU_TT        = 1.815;
+    localparam real TAU_SS_HOT    = 2.195;
+    localparam real TAU_FF_COLD   = 1.421;
+    localparam int  LIMIT         = 3000;
+    localparam int  BUDGET        = 750;
+    // Most cycles from the end of the bias wait to the fine preset
+    localparam int  SEARCH_CYCLES = 365;
+
+    localparam logic [3:0] PULL_IN = 4'd4;
 
     int misses = 0;
+    int starts = 0;
+    int slowest = 0;
+    int slowest_preset = 0;
+    int slowest_pull_in = 0;
 
     // Reset, write the fitted table and the ratio, and follow the search
     task automatic cold_start(input string corner, input real tau, input int ratio,
-                              output int lock_cycle, output int fail_cycle);
+                              output int preset_cycle, output int lock_cycle, output int fail_cycle);
         logic [127:0] table_value;
         int cycle;
         int mark [7];
-        logic [3:0] state_last;
+        real error;
 
         ring_tau = tau;
         rst_n = 1'b1;
@@ -64,38 +74,57 @@ module tb_search;
         cycle = 18;
         foreach (mark[i])
             mark[i] = -1;
+        preset_cycle = -1;
         lock_cycle = -1;
         fail_cycle = -1;
+        error = 0.0;
         while (cycle < LIMIT && lock_cycle < 0 && fail_cycle < 0) begin
             @(posedge clk_ref);
             #1 cycle++;
             if (mark[dut.state] < 0)
                 mark[dut.state] = cycle;
+
+            // The fine preset loads one edge after the search enters pull-in
+            if (dut.state == PULL_IN && mark[PULL_IN] == cycle - 1) begin
+                preset_cycle = cycle;
+                error = 1.0 - divider_period() / 20.0;
+            end
             if (locked)
                 lock_cycle = cycle;
             if (cal_fail)
                 fail_cycle = cycle;
         end
-        $display("tb_search:   %s N = %0d: band search from %0d, code search from %0d, preset at %0d, locked at %0d, failed at %0d",
-                 corner, ratio, mark[1], mark[2], mark[3], lock_cycle, fail_cycle);
+        $display("tb_search:   %s N = %0d: band search from %0d, code search from %0d, preset at %0d with the ring %0.2f %% fast, locked at %0d, failed at %0d",
+                 corner, ratio, mark[1], mark[2], preset_cycle, 100.0 * error, lock_cycle, fail_cycle);
     endtask
 
     task automatic expect_lock(input string corner, input real tau, input int ratio);
+        int preset_cycle;
         int lock_cycle;
         int fail_cycle;
         real in_hand;
         real reserve;
 
         $display("tb_search: cold start at %s, N = %0d", corner, ratio);
-        cold_start(corner, tau, ratio, lock_cycle, fail_cycle);
+        cold_start(corner, tau, ratio, preset_cycle, lock_cycle, fail_cycle);
         check(lock_cycle > 0 && !cal_fail, $sformatf("%s N = %0d locks", corner, ratio));
         in_hand = fine_i_of() * unit_share(band, units_of());
         reserve = (8191 - fine_i_of()) * unit_share(band, units_of());
-        $display("tb_search:   band %0d, y %0d, fine_i %0d, %0.2f %% in hand, %0.2f %% reserve, lock in %0.2f us",
-                 band, $countones(y), fine_i_of(), 100.0 * in_hand, 100.0 * reserve, lock_cycle * 0.02);
+        $display("tb_search:   band %0d, y %0d, fine_i %0d, %0.2f %% in hand, %0.2f %% reserve, lock in %0.2f us, %0d cycles after the preset",
+                 band, $countones(y), fine_i_of(), 100.0 * in_hand, 100.0 * reserve, lock_cycle * 0.02,
+                 lock_cycle - preset_cycle);
+        check(preset_cycle > 0 && preset_cycle <= BIAS_CYCLES + SEARCH_CYCLES,
+              $sformatf("fine preset %0d cycles after the reset release", preset_cycle));
         check(x == 5'b11111, "matrix at x = 5");
         check(in_hand >= 0.08, $sformatf("%0.2f %% in hand toward faster codes", 100.0 * in_hand));
         check(reserve >= 0.02, $sformatf("%0.2f %% reserve toward slower codes", 100.0 * reserve));
+        starts++;
+        if (lock_cycle > slowest)
+            slowest = lock_cycle;
+        if (preset_cycle > slowest_preset)
+            slowest_preset = preset_cycle;
+        if (lock_cycle - preset_cycle > slowest_pull_in)
+            slowest_pull_in = lock_cycle - preset_cycle;
         if (lock_cycle < 0 || lock_cycle > BUDGET) begin
             misses++;
             $display("tb_search:   MISS lock in %0.2f us, above 15 us", lock_cycle * 0.02);
@@ -103,12 +132,13 @@ module tb_search;
     endtask
 
     task automatic expect_failure(input string what, input int ratio, input int limit);
+        int preset_cycle;
         int lock_cycle;
         int fail_cycle;
         int state_seen;
 
         $display("tb_search: calibration failure, %s", what);
-        cold_start(what, ring_tau, ratio, lock_cycle, fail_cycle);
+        cold_start(what, ring_tau, ratio, preset_cycle, lock_cycle, fail_cycle);
         check(fail_cycle > 0 && fail_cycle < limit, $sformatf("cal_fail within %0d cycles", limit));
         check(lock_cycle < 0, "no lock claimed");
 
@@ -130,13 +160,16 @@ module tb_search;
         #1 check(!en_bias && !en_ring && !locked && !lost && !cal_fail, "enables and flags after reset");
         rst_n = 1'b1;
 
-        expect_lock("tt", TAU_TT, 10);
-        expect_lock("ss_hot", TAU_SS_HOT, 10);
-        expect_lock("ff_cold", TAU_FF_COLD, 10);
-        expect_lock("tt", TAU_TT, 6);
-        expect_lock("tt", TAU_TT, 12);
-        expect_lock("ss_hot", TAU_SS_HOT, 12);
-        expect_lock("ff_cold", TAU_FF_COLD, 7);
+        // Every ratio at three ring speeds (N = 6 at ff_cold is beyond the reserve, below)
+        $display("tb_search: bias wait %0d cycles", BIAS_CYCLES);
+        for (int ratio = 6; ratio <= 12; ratio++) begin
+            expect_lock("tt", TAU_TT, ratio);
+            expect_lock("ss_hot", TAU_SS_HOT, ratio);
+            if (ratio != 6)
+                expect_lock("ff_cold", TAU_FF_COLD, ratio);
+        end
+        $display("tb_search: %0d cold starts, preset at most %0d cycles and lock at most %0d cycles after the reset release, at most %0d cycles from preset to lock",
+                 starts, slowest_preset, slowest, slowest_pull_in);
 
         // Ring too slow for the target even in band 0 at y = 8
         ring_tau = TAU_SS_HOT * 1.6;

@@ -117,9 +117,9 @@ module tb_twin;
         count_seen = dut.count;
         #1;
         if (started) begin
-            $fdisplay(log, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", cycle, early_seen, load_seen,
-                      hold_seen, done_seen, count_seen, dut.gear, dut.fine_acc[20:8], dut.fine_acc[7:0], fine_p,
-                      fine_k, locked, lost, cal_fail);
+            $fdisplay(log, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", cycle, early_seen, load_seen,
+                      hold_seen, done_seen, count_seen, dut.gear, fine_ib + 128 * $countones(fine_it),
+                      dut.fine_acc[20:8], dut.fine_acc[7:0], fine_p, fine_k, locked, lost, cal_fail);
             cycle++;
             if (cycle == cycles) begin
                 $fclose(log);
