@@ -396,7 +396,7 @@ def test_lock_limits_missing_or_garbled(tmp_path):
         logic.lock_limits(no_extra)
     limits = logic.lock_limits()
     assert limits == logic.LockLimits((9, 9, 9, 9), (28, 28, 32, 32), 2)
-    # A 480-unit gear-0 kick may move fine_i by 420 units and one residue unit
+    # A 480-unit gear-0 kick allows a move of 420 units, one residue unit and one for the strict comparison
     assert limits.move_limit(0, 480) == 422 and limits.move_limit(3, 1) == 3
     assert limits.move_limit(1, 64) < limits.move_limit(0, 64 * 8)
 
