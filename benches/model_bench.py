@@ -39,6 +39,9 @@ ITERATION_TOLERANCE = 1e-4
 ITERATION_LIMIT = 200
 START_BANDWIDTH = 3e6
 
+FIGURE_FORMATS = {"lock_us": ".2f", "headroom_pct": ".2f", "reserve_pct": ".2f", "cold_starts_unlocked": "d",
+                  "step_searches": "d", "bandwidth_iterations": "d", "noise_substitutes": "d"}
+
 
 class BenchError(RuntimeError):
     """A step of the bench that failed or could not be decided."""
@@ -370,10 +373,6 @@ def run(settings, record, figures):
     say("CPU minutes: " + ", ".join(f"{name.replace('_', ' ')} {seconds / 60:.2f}"
                                     for name, seconds in record["cpu_seconds"].items()))
     figures["model_cpu_min"] = (finished - started) / 60
-
-
-FIGURE_FORMATS = {"lock_us": ".2f", "headroom_pct": ".2f", "reserve_pct": ".2f", "cold_starts_unlocked": "d",
-                  "step_searches": "d", "bandwidth_iterations": "d", "noise_substitutes": "d"}
 
 
 def main(settings):

@@ -328,7 +328,9 @@ def substitutes_for(settings, lines, runs, failing, folder):
     # Take each probe's thermal noise and each device's operating point
     found = {}
     for order, point in enumerate(points):
-        vectors = noise.read_raw(folder / f"noise{order}.raw")
+        path = folder / f"noise{order}.raw"
+        vectors = noise.read_raw(path)
+        path.unlink()
         psds, bias = {}, {}
         for index, device in enumerate(devices):
             if device not in failing[point]:
@@ -374,6 +376,7 @@ def stage_noise(settings, code, bias, folder):
 
     # Read every bias point, keeping those with a channel noise that is not a number
     spectra, failing, capacitance = {}, {}, []
+    describe = lambda index: ", ".join(f"{name} {value:.3f} V" for name, value in runs[index][0].items())
     for index in range(len(runs)):
         path = folder / f"noise{index}.raw"
         vectors = noise.read_raw(path)
@@ -382,7 +385,10 @@ def stage_noise(settings, code, bias, folder):
             failing[index] = bad
             spectra[index] = vectors
         else:
-            spectra[index] = noise.noise_parts(vectors, str(path))
+            try:
+                spectra[index] = noise.noise_parts(vectors, str(path))
+            except noise.NoiseError as error:
+                raise noise.NoiseError(f"bias point {index} ({describe(index)}): {error}") from None
         path.unlink()
         match = re.search(rf"(?m)^cnode_{index} = (\S+)", log)
         if not match:
@@ -394,7 +400,7 @@ def stage_noise(settings, code, bias, folder):
     if failing:
         found = substitutes_for(settings, lines, runs, failing, folder / "substitute")
         for index, (psds, operating) in found.items():
-            point = ", ".join(f"{name} {value:.3f} V" for name, value in runs[index][0].items())
+            point = describe(index)
             try:
                 spectra[index] = noise.noise_parts(spectra[index], f"bias point {index}", psds)
             except noise.NoiseError as error:
