@@ -35,7 +35,7 @@ UNREACHABLE_HZ = 550e6
 
 RESET_WORDS = {"CTRL": 0x0000, "N": 10, "PRESET_BAND": 8, "PRESET_X": 0x1F, "PRESET_Y": 0x3F,
                "PRESET_FINE_I": 4096, "PRESET_GEAR": 0}
-GEAR_KICKS = (64, 16, 4, 1)
+GEAR_KICKS = (512, 64, 8, 1)
 RATIO_MAX = 32
 
 
@@ -348,7 +348,7 @@ async def register_case(dut, case):
         case.check(value == expected, f"{name} resets to 0x{expected:04x} (reads 0x{value:04x})")
     for gear, kick in enumerate(GEAR_KICKS):
         value = await loop.read(REGISTERS["GEAR0"] + gear)
-        case.check(value & 0x7F == kick and 0 < value >> 8 <= RATIO_MAX,
+        case.check(value & 0x3FF == kick and 0 < value >> 10 <= RATIO_MAX,
                    f"GEAR{gear} resets to a kick of {kick} and an integral ratio of at most 1/8 (0x{value:04x})")
     for word in range(8):
         value = await loop.read(REGISTERS["SCALE0"] + word)
@@ -358,7 +358,8 @@ async def register_case(dut, case):
     patterns = {"PRESET_BAND": (0xFFFF, 0x000F), "PRESET_X": (0xFFF5, 0x0015), "PRESET_Y": (0xFF5A, 0x005A),
                 "PRESET_FINE_I": (0xFFFF, 0x1FFF), "PRESET_GEAR": (0xFFFE, 0x0002), "CTRL": (0xFFFA, 0x0002)}
     for gear in range(4):
-        patterns[f"GEAR{gear}"] = (((gear + 17) << 8) | 0x80 | (3 * gear + 5), ((gear + 17) << 8) | (3 * gear + 5))
+        word = (gear + 17) << 10 | (0x2A5 ^ 0x3F << gear)
+        patterns[f"GEAR{gear}"] = (word, word)
         patterns[f"BACKOFF{gear}"] = (0xFF80 | (9 * gear + 20), 9 * gear + 20)
     for word in range(8):
         value = SCALE_TABLE[2 * word] | SCALE_TABLE[2 * word + 1] << 8
@@ -374,7 +375,7 @@ async def register_case(dut, case):
     case.check(not status & 0x8, f"no ERROR after legal writes (STATUS 0x{status:04x})")
 
     # Write refused table words
-    refused = {"GEAR1": 0x2110, "SCALE3": 0x1200, "SCALE5": 0x0012}
+    refused = {"GEAR1": (RATIO_MAX + 1) << 10 | 0x010, "SCALE3": 0x1200, "SCALE5": 0x0012}
     for name, value in refused.items():
         await loop.write(addresses[name], value)
         status = await loop.read(REGISTERS["STATUS"])
