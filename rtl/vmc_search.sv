@@ -7,8 +7,15 @@ module vmc_search #(
     parameter int         TRACK_WINDOW  = 128,
     // fine_i during the search, in 1/1024 of the period (102 is 10.0 %)
     parameter int         SEARCH_POINT  = 102,
-    // fine_i kept free toward slower codes beyond one count, in 1/1024 of the period (21 is 2.05 %)
+    // fine_i kept in hand toward faster codes, in 1/1024 of the period (82 is 8.0 %)
+    parameter int         IN_HAND       = 82,
+    // fine_i kept free toward slower codes, in 1/1024 of the period (21 is 2.05 %)
     parameter int         RESERVE       = 21,
+    // The accept check widens both margins by UNIT_SPREAD / 64, because the unit at a corner can be
+    // up to 14 % smaller than the scale table's
+    parameter int         UNIT_SPREAD   = 9,
+    // Frequency gain of one more y column near y = 6, in 1/1024 of the frequency (tt fit of the ring)
+    parameter int         Y_STEP        = 23,
     parameter int         PULL_IN_LIMIT = 2048,
     parameter logic [3:0] RESET_BAND    = 4'd8,
     parameter logic [4:0] RESET_X       = 5'b11111,
@@ -59,15 +66,16 @@ module vmc_search #(
     localparam logic [3:0] CAL_FAIL = 4'd6;
 
     localparam logic [4:0]  X_FULL    = 5'b11111;
-    localparam logic [3:0]  Y_FIRST   = 4'd4;
-    localparam logic [3:0]  Y_NONE    = 4'd9;
+    localparam logic [3:0]  Y_SEARCH  = 4'd6;
     localparam logic [12:0] FINE_MAX  = 13'h1fff;
     localparam int          PULL_BITS = $clog2(PULL_IN_LIMIT + 1);
 
     logic [1:0]           band_bit;
-    logic [3:0]           y_low;
-    logic [3:0]           y_high;
-    logic [8:0]           best_count;
+    logic                 deciding;
+    logic                 confirm;
+    logic                 switched;
+    logic signed [15:0]   offset_product;
+    logic [14:0]          gain_product;
     logic                 count_valid;
     logic [PULL_BITS-1:0] pull_in_cycles;
 
@@ -79,66 +87,94 @@ module vmc_search #(
         return band_scale_table[b * 8 +: 8];
     endfunction
 
-    logic [3:0]  point_band;
-    logic [7:0]  scale;
-    logic [15:0] point_full;
-    logic [12:0] point;
-    logic [3:0]  band_trial;
-    logic [3:0]  band_chosen;
-    logic        band_pass;
-    logic [3:0]  y_mid;
-    logic        code_pass;
-    logic [3:0]  y_low_next;
-    logic [3:0]  y_high_next;
-    logic [8:0]  best_next;
-    logic        code_more;
-    logic [8:0]  excess_full;
-    logic [5:0]  excess;
-    logic [17:0] preset_move;
-    logic [31:0] reserve_units;
-    logic [20:0] preset;
-    logic        preset_fits;
-    logic        count_ok;
-    logic        starting;
-    logic        begin_search;
-    logic        begin_manual;
-    logic        band_window;
-    logic        code_window;
-    logic        code_preset;
-    logic        pull_in_lock;
-    logic        pull_in_fail;
-    logic        loss;
-    logic        track_window;
+    // fine_i of the search, SEARCH_POINT scale units, held below the top of fine_i
+    function automatic logic [12:0] point_of(input logic [7:0] s);
+        logic [15:0] full;
+        full = 16'(SEARCH_POINT) * 16'(s);
+        return (full > 16'(FINE_MAX)) ? FINE_MAX : full[12:0];
+    endfunction
+
+    logic [7:0]         scale;
+    logic [12:0]        point;
+    logic [3:0]         band_trial;
+    logic [3:0]         band_chosen;
+    logic               band_pass;
+    logic [3:0]         window_band;
+    logic [12:0]        window_point;
+    logic [6:0]         code_count;
+    logic signed [21:0] lock_point;
+    logic signed [21:0] lock_step;
+    logic signed [21:0] centre_twice;
+    logic signed [22:0] from_centre;
+    logic signed [22:0] step_triple;
+    logic signed [21:0] low_limit;
+    logic signed [21:0] high_limit;
+    logic [2:0]         below;
+    logic [3:0]         y_pick;
+    logic signed [21:0] pick_point;
+    logic signed [21:0] pick_offset;
+    logic               pick_fits;
+    logic               pick_slow;
+    logic [3:0]         neighbour;
+    logic               neighbour_ok;
+    logic               preset_fits;
+    logic               count_ok;
+    logic               starting;
+    logic               begin_search;
+    logic               begin_manual;
+    logic               band_window;
+    logic               code_decide;
+    logic               code_confirm;
+    logic               code_switch;
+    logic               code_preset;
+    logic               code_fail;
+    logic               pull_in_lock;
+    logic               pull_in_fail;
+    logic               loss;
+    logic               track_window;
 
     always_comb begin
+        scale = scale_of(band);
+        point = point_of(scale);
+
         band_pass   = count >= 9'(BAND_PASS);
         band_chosen = band_pass ? band : band & ~(4'd1 << band_bit);
         band_trial  = band_chosen | (4'd1 << (band_bit - 2'd1));
 
-        // Set fine_i for the band measured next, or for the chosen band at the preset
-        case (state)
-            START:   point_band = 4'b1000;
-            BAND:    point_band = (band_bit == 2'd0) ? band_chosen : band_trial;
-            default: point_band = band;
+        // Hold the count at 127 for the products, because a higher count only says that the ring is far
+        // too fast
+        code_count = (count > 9'd127) ? 7'd127 : count[6:0];
+
+        // Predict the lock point of every y from the count at y = 6. One count at W = 64 is 16 scale
+        // units of fine_i, and each y column scales the count by Y_STEP / 1024.
+        lock_point   = $signed({9'b0, point}) + 22'sd16 * offset_product;
+        lock_step    = $signed(22'((Y_STEP * gain_product) >> 6));
+        centre_twice = 22'sd8191 + 22'(IN_HAND - RESERVE) * $signed({14'b0, scale});
+        low_limit    = $signed(22'((IN_HAND * (64 + UNIT_SPREAD) * scale) >> 6));
+        high_limit   = 22'sd8191 - $signed(22'((RESERVE * (64 + UNIT_SPREAD) * scale) >> 6));
+
+        // Take the y whose lock point lies nearest the middle of the free range, by comparing twice the
+        // distance from the middle with the half-way points between neighbouring y
+        from_centre = 23'(lock_point) * 23'sd2 - 23'(centre_twice);
+        step_triple = 23'(lock_step) * 23'sd3;
+        below       = 3'(from_centre < step_triple) + 3'(from_centre < 23'(lock_step))
+                    + 3'(from_centre < -23'(lock_step)) + 3'(from_centre < -step_triple);
+        y_pick      = 4'd4 + 4'(below);
+        case (y_pick)
+            4'd4:    pick_offset = -(lock_step <<< 1);
+            4'd5:    pick_offset = -lock_step;
+            4'd7:    pick_offset = lock_step;
+            4'd8:    pick_offset = lock_step <<< 1;
+            default: pick_offset = '0;
         endcase
-        scale      = scale_of(point_band);
-        point_full = 16'(SEARCH_POINT * scale);
-        point      = (point_full > 16'(FINE_MAX)) ? FINE_MAX : point_full[12:0];
+        pick_point   = lock_point + pick_offset;
+        pick_fits    = pick_point >= low_limit && pick_point <= high_limit;
+        pick_slow    = pick_point < low_limit;
+        neighbour    = pick_slow ? band - 4'd1 : band + 4'd1;
+        neighbour_ok = !switched && (pick_slow ? band != 4'd0 : band != 4'd15);
 
-        y_mid       = 4'(({1'b0, y_low} + {1'b0, y_high}) >> 1);
-        code_pass   = count >= 9'(CODE_WINDOW);
-        y_low_next  = code_pass ? y_low : y_mid + 4'd1;
-        y_high_next = code_pass ? y_mid : y_high;
-        best_next   = code_pass ? count : best_count;
-        code_more   = y_low_next != y_high_next;
-
-        // Preset fine_i from the count error at W = 64, 16 scale units a count
-        excess_full   = best_next - 9'(CODE_WINDOW);
-        excess        = (excess_full > 9'd63) ? 6'd63 : excess_full[5:0];
-        preset_move   = {excess, 4'b0} * scale;
-        preset        = {8'b0, point} + {3'b0, preset_move};
-        reserve_units = (RESERVE + 1024 / CODE_WINDOW) * scale;
-        preset_fits   = {11'b0, preset} + reserve_units <= 32'(FINE_MAX);
+        // Preset fine_i from the last count
+        preset_fits = lock_point >= 0 && lock_point <= $signed({9'b0, FINE_MAX});
 
         count_ok = count >= 9'(TRACK_WINDOW - 1) && count <= 9'(TRACK_WINDOW + 1);
 
@@ -147,21 +183,32 @@ module vmc_search #(
         begin_search = starting && !manual;
         begin_manual = starting && manual;
         band_window  = state == BAND && count_done;
-        code_window  = state == CODE && count_done && code_more;
-        code_preset  = state == CODE && count_done && !code_more && y_high_next != Y_NONE && preset_fits;
+        code_decide  = state == CODE && deciding;
+        code_confirm = code_decide && !confirm && pick_fits && y_pick != Y_SEARCH;
+        code_switch  = code_decide && !confirm && !pick_fits && neighbour_ok;
+        code_preset  = code_decide && (confirm || (pick_fits && y_pick == Y_SEARCH)) && preset_fits;
+        code_fail    = code_decide && !code_confirm && !code_switch && !code_preset;
         pull_in_lock = state == PULL_IN && !hold && final_indication && count_valid && count_ok;
         pull_in_fail = state == PULL_IN && !hold && !pull_in_lock
                      && (fine_at_end || pull_in_cycles == PULL_BITS'(PULL_IN_LIMIT - 1));
         loss         = state == LOCKED && !hold && ((count_done && !count_ok) || fine_at_end);
         track_window = (state == PULL_IN || state == LOCKED) && count_done && !pull_in_fail && !loss;
 
+        // Set fine_i for the band measured next
+        case (state)
+            START:   window_band = 4'b1000;
+            BAND:    window_band = (band_bit == 2'd0) ? band_chosen : band_trial;
+            default: window_band = code_switch ? neighbour : band;
+        endcase
+        window_point = point_of(scale_of(window_band));
+
         // Open the next window at the same edge as the codes it measures. The gate reaches the
         // divider domain two divider edges later, long after the codes have settled.
-        count_start  = !restart && (begin_search || begin_manual || band_window || code_window || code_preset
-                                    || track_window);
+        count_start  = !restart && (begin_search || begin_manual || band_window || code_confirm || code_switch
+                                    || code_preset || track_window);
         if (begin_search || (band_window && band_bit != 2'd0))
             count_window = 8'(BAND_WINDOW);
-        else if (band_window || code_window)
+        else if (band_window || code_confirm || code_switch)
             count_window = 8'(CODE_WINDOW);
         else
             count_window = 8'(TRACK_WINDOW);
@@ -174,9 +221,11 @@ module vmc_search #(
             x              <= RESET_X;
             y              <= RESET_Y;
             band_bit       <= 2'd3;
-            y_low          <= Y_FIRST;
-            y_high         <= Y_NONE;
-            best_count     <= '0;
+            deciding       <= 1'b0;
+            confirm        <= 1'b0;
+            switched       <= 1'b0;
+            offset_product <= '0;
+            gain_product   <= '0;
             count_valid    <= 1'b0;
             pull_in_cycles <= '0;
             count_abort    <= 1'b0;
@@ -190,6 +239,7 @@ module vmc_search #(
         end else begin
             count_abort <= 1'b0;
             load        <= 1'b0;
+            deciding    <= 1'b0;
 
             if (restart) begin
                 state       <= START;
@@ -217,47 +267,52 @@ module vmc_search #(
                         end else begin
                             state       <= BAND;
                             band_bit    <= 2'd3;
-                            band        <= 4'b1000;
+                            band        <= window_band;
                             x           <= X_FULL;
-                            y           <= y_code(4'd6);
-                            load_fine_i <= point;
+                            y           <= y_code(Y_SEARCH);
+                            load_fine_i <= window_point;
                         end
                     end
 
                     // Keep each band bit whose count reaches the pass mark
                     BAND: if (count_done) begin
-                        load <= 1'b1;
+                        load        <= 1'b1;
+                        band        <= window_band;
+                        load_fine_i <= window_point;
                         if (band_bit == 2'd0) begin
-                            state       <= CODE;
-                            band        <= band_chosen;
-                            y_low       <= Y_FIRST;
-                            y_high      <= Y_NONE;
-                            y           <= y_code(4'd6);
-                            load_fine_i <= point;
+                            state    <= CODE;
+                            confirm  <= 1'b0;
+                            switched <= 1'b0;
                         end else begin
-                            band_bit    <= band_bit - 2'd1;
-                            band        <= band_trial;
-                            load_fine_i <= point;
+                            band_bit <= band_bit - 2'd1;
                         end
                     end
 
-                    // Find the fewest y columns that reach the target, then apply the fine preset
-                    CODE: if (count_done) begin
-                        y_low      <= y_low_next;
-                        y_high     <= y_high_next;
-                        best_count <= best_next;
-                        if (code_more) begin
-                            y <= y_code(4'(({1'b0, y_low_next} + {1'b0, y_high_next}) >> 1));
+                    // Predict y from the count at y = 6, move once to the next band when no y can
+                    // hold the target, and preset fine_i from the count at the chosen y
+                    CODE: begin
+                        if (count_done) begin
+                            deciding       <= 1'b1;
+                            offset_product <= $signed({1'b0, scale}) * ($signed({1'b0, code_count}) - 8'sd64);
+                            gain_product   <= scale * code_count;
+                        end
+                        if (code_confirm) begin
+                            y       <= y_code(y_pick);
+                            confirm <= 1'b1;
+                        end else if (code_switch) begin
+                            band        <= neighbour;
+                            switched    <= 1'b1;
+                            load        <= 1'b1;
+                            load_fine_i <= window_point;
                         end else if (code_preset) begin
                             state          <= PULL_IN;
-                            y              <= y_code(y_high_next);
                             load           <= 1'b1;
-                            load_fine_i    <= preset[12:0];
+                            load_fine_i    <= lock_point[12:0];
                             load_gear      <= 2'd0;
                             count_valid    <= 1'b0;
                             pull_in_cycles <= '0;
                             track          <= 1'b1;
-                        end else begin
+                        end else if (code_fail) begin
                             state    <= CAL_FAIL;
                             cal_fail <= 1'b1;
                         end
