@@ -2,10 +2,11 @@
 
 // Period law at x = 5 with the band and fine units on the node capacitance.
 // The unit's share of the period depends on the band alone, as for a ratio of capacitances.
-real ring_tau     = 1.815;
+// ring_beta gives one more y column near y = 6 about 2.3 % more frequency, as the fitted rings do.
+real ring_tau     = 1.3369;
 real ring_band    = 0.11;
 real ring_unit    = 6.5e-5;
-real ring_beta    = 0.08;
+real ring_beta    = 0.026;
 real ring_factor  = 1.0;
 bit  ring_dead    = 1'b0;
 bit  detector_stuck = 1'b0;

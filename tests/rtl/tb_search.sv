@@ -37,14 +37,17 @@ module tb_search #(
 
     always #10 clk_ref = !clk_ref;
 
-    localparam real TAU_TT        = 1.815;
-    localparam real TAU_SS_HOT    = 2.195;
-    localparam real TAU_FF_COLD   = 1.421;
+    localparam real TAU_TT        = 1.3369;
+    localparam real TAU_SS_HOT    = 1.6171;
+    localparam real TAU_FF_COLD   = 1.0466;
     localparam int  LIMIT         = 3000;
-    localparam int  BUDGET        = 750;
-    // Most cycles from the end of the bias wait to the fine preset
-    localparam int  SEARCH_CYCLES = 365;
 
+    localparam int  BUDGET        = 750;
+    // Most cycles from the end of the bias wait to the fine preset, over four band windows, three code
+    // windows and three code decisions
+    localparam int  SEARCH_CYCLES = 368;
+
+    localparam logic [3:0] CODE    = 4'd2;
     localparam logic [3:0] PULL_IN = 4'd4;
 
     int misses = 0;
@@ -52,6 +55,11 @@ module tb_search #(
     int slowest = 0;
     int slowest_preset = 0;
     int slowest_pull_in = 0;
+    bit band_switched;
+
+    // Ring speeds and ratios at which the band search ends in a band that no y can hold
+    real switch_tau [3]   = '{1.316, 1.100, 1.632};
+    int  switch_ratio [3] = '{8, 10, 12};
 
     // Reset, write the fitted table and the ratio, and follow the search
     task automatic cold_start(input string corner, input real tau, input int ratio,
@@ -60,6 +68,8 @@ module tb_search #(
         int cycle;
         int mark [7];
         real error;
+        logic [3:0] code_band;
+        string moved;
 
         ring_tau = tau;
         rst_n = 1'b1;
@@ -78,11 +88,18 @@ module tb_search #(
         lock_cycle = -1;
         fail_cycle = -1;
         error = 0.0;
+        band_switched = 1'b0;
         while (cycle < LIMIT && lock_cycle < 0 && fail_cycle < 0) begin
             @(posedge clk_ref);
             #1 cycle++;
-            if (mark[dut.state] < 0)
+            if (mark[dut.state] < 0) begin
                 mark[dut.state] = cycle;
+                code_band = band;
+            end
+
+            // The code search moves to the next band when no y of its own can hold the target
+            if (dut.state == CODE && band != code_band)
+                band_switched = 1'b1;
 
             // The fine preset loads one edge after the search enters pull-in
             if (dut.state == PULL_IN && mark[PULL_IN] == cycle - 1) begin
@@ -94,8 +111,11 @@ module tb_search #(
             if (cal_fail)
                 fail_cycle = cycle;
         end
-        $display("tb_search:   %s N = %0d: band search from %0d, code search from %0d, preset at %0d with the ring %0.2f %% fast, locked at %0d, failed at %0d",
-                 corner, ratio, mark[1], mark[2], preset_cycle, 100.0 * error, lock_cycle, fail_cycle);
+        moved = "";
+        if (band_switched)
+            moved = " and a move to the next band";
+        $display("tb_search:   %s N = %0d: band search from %0d, code search from %0d%s, preset at %0d with the ring %0.2f %% fast, locked at %0d, failed at %0d",
+                 corner, ratio, mark[1], mark[2], moved, preset_cycle, 100.0 * error, lock_cycle, fail_cycle);
     endtask
 
     task automatic expect_lock(input string corner, input real tau, input int ratio);
@@ -167,6 +187,13 @@ module tb_search #(
             expect_lock("ss_hot", TAU_SS_HOT, ratio);
             if (ratio != 6)
                 expect_lock("ff_cold", TAU_FF_COLD, ratio);
+        end
+
+        // Ring speeds whose band search ends one band off, so the code search moves on
+        for (int index = 0; index < 3; index++) begin
+            expect_lock("band move", switch_tau[index], switch_ratio[index]);
+            check(band_switched, $sformatf("N = %0d with the ring at %0.3f moves to the next band", switch_ratio[index],
+                                           switch_tau[index]));
         end
         $display("tb_search: %0d cold starts, preset at most %0d cycles and lock at most %0d cycles after the reset release, at most %0d cycles from preset to lock",
                  starts, slowest_preset, slowest, slowest_pull_in);

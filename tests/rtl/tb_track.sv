@@ -61,6 +61,7 @@ module tb_track;
                                   output int recovery, output int lowest_gear, output bit searched,
                                   output bit dropped);
         real baseline;
+        real settled_ps;
         int  last_disturbed;
         baseline = 0.0;
         repeat (64) begin
@@ -68,6 +69,10 @@ module tb_track;
             #1 if (1000.0 * time_error > baseline || -1000.0 * time_error > baseline)
                 baseline = 1000.0 * (time_error < 0.0 ? -time_error : time_error);
         end
+
+        // Widen the settled band by four final-gear kicks, because the step leaves a new frequency
+        // residue whose limit cycle can peak a few kicks higher, as in the logic bench
+        settled_ps = baseline + 4000.0 * unit_share(band, units_of()) * divider_period();
         ring_factor = ring_factor / (1.0 + step);
         peak_ps = 0.0;
         lowest_gear = 3;
@@ -85,7 +90,7 @@ module tb_track;
                 searched = 1'b1;
             if (!locked)
                 dropped = 1'b1;
-            if (dut.gear != 2'd3 || 1000.0 * time_error > baseline + 1.0 || -1000.0 * time_error > baseline + 1.0)
+            if (dut.gear != 2'd3 || 1000.0 * time_error > settled_ps || -1000.0 * time_error > settled_ps)
                 last_disturbed = cycle;
         end
         recovery = last_disturbed;
@@ -101,7 +106,7 @@ module tb_track;
     bit          searched;
     bit          dropped;
     logic [15:0] value;
-    real         units [3] = '{6.5e-5, 5.1e-5, 3.9e-5};
+    real         units [3] = '{7.3e-5, 5.7e-5, 4.2e-5};
     string       names [3] = '{"ss_hot", "tt", "ff_cold"};
 
     initial begin
@@ -111,7 +116,7 @@ module tb_track;
 
         // Manual preset 30 units off the lock point, straight into final gear
         $display("tb_track: manual preset in final gear");
-        band_code = 4;
+        band_code = 5;
         y_count = 6;
         write_reg(6'h02, 16'(band_code));
         write_reg(6'h03, 16'h001f);
