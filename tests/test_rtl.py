@@ -1,5 +1,6 @@
 """Logic testbenches, thresholds, synthesis and the d_cosim wrapper."""
 
+import json
 import re
 import subprocess
 import sys
@@ -64,6 +65,31 @@ def test_lock_table_current(tmp_path):
     result = run([sys.executable, ROOT / "rtl" / "lock_thresholds.py",
                   "--check", ROOT / "rtl" / "vmc_lock_limits.sv"], tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def search_parameter(name):
+    text = (ROOT / "rtl" / "vmc_search.sv").read_text()
+    found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+    assert len(found) == 1, f"no single parameter {name} in vmc_search.sv"
+    return int(found[0])
+
+
+def test_search_constants_follow_the_fits():
+    corners = json.loads((ROOT / "model" / "corners.json").read_text())["corners"]
+    print("checking the search's y step and unit spread against the ring fits")
+
+    # One more y column at y = 6 on the tt law, in 1/1024 of the frequency
+    beta = corners["tt"]["law"]["beta"]
+    gain = (1 + 7 * beta) / (1 + 6 * beta) - 1
+    assert search_parameter("Y_STEP") == round(1024 * gain)
+
+    # Every corner's scale lies within the spread of the tt table that the logic carries
+    spread = 1 + search_parameter("UNIT_SPREAD") / 64
+    table = corners["tt"]["band_scale"]
+    for name, entry in corners.items():
+        for band, (scale, reference) in enumerate(zip(entry["band_scale"], table)):
+            ratio = max(scale / reference, reference / scale)
+            assert ratio <= spread, f"{name} band {band}: scale {scale} against {reference} in the table"
 
 
 def test_synthesis_without_latches(tmp_path):
