@@ -46,31 +46,36 @@ Every output is a flip-flop output, and a reset puts a defined value on every ou
 
 ## Start-up and search
 
-The sequencer sets `en_bias` at the first rising edge after the reset release, waits `BIAS_CYCLES` (a parameter of `vmc_ctrl`, 50 cycles or 1 us by default), sets `en_ring`, and lets the ring settle for 4 cycles before the search starts. The search then runs entirely on counts of divider edges. W is the window in reference cycles, so a count of W means that the ring is on frequency.
+The sequencer sets `en_bias` at the first rising edge after the reset release, waits `BIAS_CYCLES` (a parameter of `vmc_ctrl`, 50 cycles or 1 us by default), sets `en_ring`, and lets the ring settle for 4 cycles before the search starts. The search then runs entirely on counts of divider edges. W is the window in reference cycles, so a count of W means that the ring is on frequency. During every search window fine_i is held at the search point of the band, 102 s units, where s is the band's entry of the scale table. That is 10.0 % of the period at the table's unit.
 
-1. Band search. With x = 5 and y = 6, a binary search over the four band bits keeps each bit whose count at W = 32 reaches 31. The search therefore ends in the slowest band that is at most about 6 % slow at y = 6, which y = 8 (about 11 % faster) can still bring up to frequency.
-2. Code search. In that band, a binary search over y from 4 to 8 at W = 64 finds the fewest y columns whose count reaches 64. It takes two or three windows, and it ends in `cal_fail` when even y = 8 stays below 64.
-3. Fine preset. fine_i is set to 102 s + 16 s (c - 64), where s is the band's entry of the scale table and c the last passing count. The preset is applied together with the chosen y at the edge after the last count, and it is refused with `cal_fail` when it would leave less than 37 s units (2.05 % of the period plus one count) toward the top of fine_i.
+1. Band search. With x = 5 and y = 6, a binary search over the four band bits keeps each bit whose count at W = 32 reaches 31. The search ends in the slowest band that runs at most about 6 % slow at y = 6.
+2. Code search. One window of W = 64 at y = 6 gives the count c. A count is 16 s units of fine_i, and one more y column raises the count by `Y_STEP` / 1024 (2.25 %), so the lock point of each y from 4 to 8 is predicted as L(y) = 102 s + 16 s (c (1 + 23 (y - 6) / 1024) - 64). The search takes the y whose L lies nearest the middle of the free range, which runs from `IN_HAND` s (8.0 %) to 8191 - `RESERVE` s (2.05 % below the top).
+3. Check of the margins. The chosen y is accepted when L keeps both margins widened by `UNIT_SPREAD` / 64 (14 %), that is at least 93.5 s units toward faster codes and at least 23.9 s units toward slower codes. Otherwise no y of the band can hold the target, and the search moves once to the next band, the faster one when L fell short of the lower margin and the slower one when it passed the upper margin. It measures that band at y = 6 and chooses and checks y in the same way. A second band that fails too, or a move beyond band 0 or 15, ends in `cal_fail`.
+4. Fine preset. When the accepted y is 6, fine_i is preset from the same count to 102 s + 16 s (c - 64). Otherwise one more window of W = 64 is run at the chosen y, and the preset comes from its count. A preset outside 0 to 8191 ends in `cal_fail`.
 
-During both searches fine_i is held at 102 s, which is 10.0 % of the period at the table's unit. A passing count at W = 64 can read one count high, so the locked code keeps at least 10.0 - 1.6 = 8.4 % in hand toward faster codes. When y is above 4, the y below it failed, so the ring at the preset is fast by less than one y step (6.1 % at most). The preset check keeps at least 2.05 % toward slower codes after the count uncertainty in every case, and it accepts a full y step in band 15 while the band's fine range is at least 20 % of the period. Both margins hold at the table's unit. If the ring's unit at a corner is smaller than the table says, the margin in hand shrinks in proportion, so write the scale table from the fit at that corner when you need the margins exactly.
+The code search therefore takes one, two or three windows. After each code window the products of the count are registered in one cycle, and the next window or the preset follows in the cycle after. The preset is applied together with the chosen y and band.
+
+The margins are widened because the table carries the tt fit at every corner. On the fitted rings the scale at ss_hot is 0.89 to 0.93 times the table's and at ff_cold 1.04 to 1.14 times, so a margin that the table puts at 8 % can be 7 % at ff_cold. The y columns are only about 2.2 % apart on the fitted rings, and in band 15 at ff_cold fine_i covers 11.9 % of the period, which leaves about 2 % between the two margins. N = 6 at ff_cold can only lock there, at y = 5. A choice of the fewest columns that reach the target, or a check that adds a whole count to either margin, misses that window. Choosing y by the predicted margins keeps both margins at every ratio and corner of the fitted laws in the logic bench. The check is made on the prediction, so a count that reads one off (1.6 %) can still leave a locked code short of a margin when the target falls in such a narrow window, and the logic bench checks both margins at the locked code.
+
+`Y_STEP` comes from the tt fit of the ring's beta (0.0263). The other corners' fits give 2.12 to 2.24 % a column, close enough for the choice. If the ring's matrix changes, update `Y_STEP` with it.
 
 Each window opens at the same edge as the codes it measures, and its gate reaches the divider domain two divider edges later. A window costs W plus 5 to 7 cycles for the synchronisers and the handshake. The preset leaves the ring up to one count (1.6 %) off frequency with a random phase, and the loop then pulls in through gears 0 to 3.
 
-The cycles below count from the reset release. The search steps come from `tb_search` (RTL in Icarus with the behavioural ring described under Tests) at every ratio and three ring speeds. The pull-in comes from the twin with the simple plant of `tests/test_logic_model.py` (`test_cold_start_lock_time`), 400 starts per corner unit with the ring 1.5 % fast or slow at the preset, a random phase and 0 or 1 ps rms of detector noise, and from `tb_search`.
+The cycles below count from the reset release. The search steps come from `tb_search` (RTL in Icarus with the behavioural ring described under Tests) at every ratio, three ring speeds and three ring speeds that make the search move to the next band. The pull-in comes from the twin with the simple plant of `tests/test_logic_model.py` (`test_cold_start_lock_time`), 400 starts per corner unit with the ring 1.5 % fast or slow at the preset, a random phase and 0 or 1 ps rms of detector noise, and from `tb_search`.
 
 | Step | Bias wait 50 cycles | Bias wait 20 cycles |
 |---|---|---|
-| start-up, to the first band window | 56 | 26 |
-| band search, 4 windows of W = 32 | 148 to 153 | 148 to 153 |
-| code search, 2 or 3 windows of W = 64, and the preset | 139 or 208 | 139 or 208 |
-| fine preset, at most | 415 (8.3 us) | 385 (7.7 us) |
+| start-up, to the first band window | 56 or 57 | 26 or 27 |
+| band search, 4 windows of W = 32 | 147 to 150 | 147 to 150 |
+| code search and preset, 1, 2 or 3 windows of W = 64 | 70, 140 to 141, or 211 | 70, 140 to 141, or 211 |
+| fine preset, at most | 418 (8.4 us) | 388 (7.8 us) |
 | preset to lock, twin, median over each corner | 201 to 208 | 201 to 208 |
 | preset to lock, twin, worst | 294 | 294 |
-| preset to lock, `tb_search` (20 starts) | 141 to 245 | 141 to 245 |
-| lock, twin, worst | 709 (14.2 us) | 679 (13.6 us) |
-| lock, `tb_search`, worst | 653 (13.1 us) | 623 (12.5 us) |
+| preset to lock, `tb_search` (23 starts) | 135 to 247 | 135 to 247 |
+| lock, twin, worst | 712 (14.2 us) | 682 (13.6 us) |
+| lock, `tb_search`, worst | 634 (12.7 us) | 604 (12.1 us) |
 
-Without detector noise the twin's worst preset-to-lock time is 254 cycles at ss_hot (0.00423 %), 267 at tt (0.00329 %) and 259 at ff_cold (0.00245 %), and the medians are 201, 203 and 206. With 1 ps rms of noise the worst cases are 261, 274 and 294. Every start locks within the 750 cycles (15 us) of the specification. `tb_search` checks that every fine preset comes within `BIAS_CYCLES` plus 365 cycles, and it lists a lock later than 750 cycles as a miss without failing.
+Without detector noise the twin's worst preset-to-lock time is 254 cycles at ss_hot (0.00423 %), 267 at tt (0.00329 %) and 259 at ff_cold (0.00245 %), and the medians are 201, 203 and 206. With 1 ps rms of noise the worst cases are 261, 274 and 294. Every start locks within the 750 cycles (15 us) of the specification. `tb_search` checks that every fine preset comes within `BIAS_CYCLES` plus 368 cycles, and it lists a lock later than 750 cycles as a miss without failing.
 
 ## Frequency counter
 
@@ -125,7 +130,7 @@ A step of the ring's frequency of 0.1 % rides through without a search at every 
 | tt | 0.00329 | 30 | 417 to 559 ps | 124 to 158 cycles | 1 |
 | ff_cold | 0.00245 | 41 | 414 to 593 ps | 140 to 173 cycles | 1 |
 
-In `tb_track` the RTL with the behavioural ring rides through the same steps at three unit sizes with peaks of 421 to 592 ps and is back in final gear after 132 to 145 cycles. `locked` stays asserted through every back-off. A step of 2 % slips 8 cycles in the first 400 and is declared a loss of lock by the counter 88 cycles after the step.
+In `tb_track` the RTL with the behavioural ring rides through the same steps at three unit sizes with peaks of 490 to 605 ps, and it is back in final gear and within four final-gear kicks of its band before the step after 125 to 157 cycles. `locked` stays asserted through every back-off. In the logic bench a step of 2 % is declared a loss of lock by the counter 133 to 206 cycles after the step.
 
 ## Lock detection
 
@@ -150,7 +155,7 @@ After you change the reset values of the gear table, regenerate the package with
 
 Loss of lock has two causes: a count more than one away from 128, or the accumulator behind fine_i at 0 or 8191. Either one clears `locked`, sets `lost` and reruns the search from the band search, with both enables left on. `lost` stays set until a restart or a reset.
 
-Before the first lock, the same two events mean that the loop cannot pull in. The accumulator at an end, or 2048 cycles in pull-in without lock, ends in `cal_fail`, as do a code search that finds no y and a preset outside fine_i's range. In `cal_fail` the loop filter and the counter stop, the codes hold their last values, and nothing happens until you write `N` or set `RESTART`, or reset the logic.
+Before the first lock, the same two events mean that the loop cannot pull in. The accumulator at an end, or 2048 cycles in pull-in without lock, ends in `cal_fail`, as do a code search that finds no band and y that keep both margins, and a preset outside fine_i's range. In `cal_fail` the loop filter and the counter stop, the codes hold their last values, and nothing happens until you write `N` or set `RESTART`, or reset the logic.
 
 ## Register map
 
@@ -181,14 +186,14 @@ A write of a legal ratio to `N` restarts the loop, exactly like `RESTART`. A wri
 |---|---|---|
 | 0 | `START` | waiting for the sequencer |
 | 1 | `BAND` | band search |
-| 2 | `CODE` | code search |
+| 2 | `CODE` | code search, including a move to the next band |
 | 4 | `PULL_IN` | tracking from the preset, not locked yet |
 | 5 | `LOCKED` | tracking, `locked` set |
 | 6 | `CAL_FAIL` | calibration failed, the loop is stopped until a restart or a reset |
 
 State 3 is not used.
 
-The band scale table resets to `vmc_band_table::BAND_SCALE`. Its entry for a band is round(1 / (1024 u)), where u is the fine unit's share of the period in that band. The committed package is a placeholder written by hand from the schematic's measured units at tt (9 in band 0, 30 in band 4, rising to about 40 in band 15), until `scripts/make_corner_params.py` generates it from the fits. A table or gear word written while the loop tracks changes the kick at once, so write them in hold or before a restart.
+The band scale table resets to `vmc_band_table::BAND_SCALE`. Its entry for a band is round(1 / (1024 u)), where u is the fine unit's share of the period in that band. The committed package is generated by `scripts/make_corner_params.py` from the tt fit of the ring (22 in band 0, rising to 59 in band 15), and the logic uses it at every corner. A table or gear word written while the loop tracks changes the kick at once, so write them in hold or before a restart.
 
 ## Manual mode and hold
 
@@ -246,11 +251,11 @@ actrl [din3 din2 din1 din0] [d101 d100 ... d1 d0] ctrl
 
 ## Synthesis
 
-`yosys -p "read_slang rtl/*.sv; synth -top vmc_ctrl; check -assert"` gives 5490 generic cells, 550 of them flip-flops, with no latch. Mapped to the sky130_fd_sc_hd tt library (`sky130_fd_sc_hd__tt_025C_1v80.lib`) with `dfflibmap` and `abc`, the design has 4305 cells and 38954 um² of cell area. The gear, back-off and band tables alone hold 220 flip-flops, and the loop filter, the lock detector with its move-limit multiplier and the search take most of the rest.
+`yosys -p "read_slang rtl/*.sv; synth -top vmc_ctrl; check -assert"` gives 7313 generic cells, 560 of them flip-flops, with no latch. Mapped to the sky130_fd_sc_hd tt library (`sky130_fd_sc_hd__tt_025C_1v80.lib`) with `dfflibmap` and `abc`, the design has 5834 cells and 49157 um² of cell area. The gear, back-off and band tables alone hold 220 flip-flops. The loop filter, the lock detector with its move-limit multiplier and the search take most of the rest, and the search's prediction of the lock point of every y adds about 10000 um².
 
 ## Tests
 
-`python -m pytest tests/test_rtl.py tests/test_logic_model.py` compiles and runs the Icarus testbenches in `tests/rtl/`, checks that the threshold table is current, synthesises the design with Yosys and fails on a latch, runs the wrapper in ngspice for 200 ns, and compares the twin with the RTL. Every testbench prints its progress and ends with a line `N passed, M failed`.
+`python -m pytest tests/test_rtl.py tests/test_logic_model.py` compiles and runs the Icarus testbenches in `tests/rtl/`, checks that the threshold table is current and that `Y_STEP` and `UNIT_SPREAD` still match the ring fits in `model/corners.json`, synthesises the design with Yosys and fails on a latch, runs the wrapper in ngspice for 200 ns, and compares the twin with the RTL. Every testbench prints its progress and ends with a line `N passed, M failed`.
 
 | Testbench | Covers |
 |---|---|
@@ -259,11 +264,11 @@ actrl [din3 din2 din1 din0] [d101 d100 ... d1 d0] ctrl
 | `tb_loop_filter.sv` | kick sign, codes and kick of every gear, final kick through fine_k, integral step and its fractional bits, programmed gear table, band scale and the 63-unit hold of fine_p, the gear-0 kick clipped at both ends of fine_i, loop delay, mean shift on advance and back-off, hold, stop of tracking, both ends of fine_i |
 | `tb_regs.sv` | reset values, status words, read timing, write and read back of every table, refused ratios, integral ratios and scales, `ERROR` clear, restart pulses |
 | `tb_reset.sv` | every output of `vmc_ctrl` (cold and preset start) and of the wrapper (three modes) known right after reset without a clock edge |
-| `tb_search.sv` | cold start at three ring speeds and every ratio from 6 to 12 (20 starts, N = 6 at ff_cold is beyond the reserve) with in hand, reserve, the time to the fine preset and the lock time (listed as a miss above 15 us), `cal_fail` for a ring too slow, a ratio beyond the reserve, a detector stuck either way and a dead ring, recovery by restart and by a write of n. `test_rtl.py` runs it with the 50-cycle bias wait and again with 20 cycles. |
-| `tb_track.sv` | manual preset in final gear, 0.1 % steps at three unit sizes without a search, illegal ratio while locked, hold, 2 % step with loss of lock and a new search, write of n, loss at the end of fine_i |
+| `tb_search.sv` | cold start at three ring speeds and every ratio from 6 to 12 (20 starts, N = 6 at ff_cold is beyond this ring's range), and at three ring speeds where the search moves to the next band, with in hand, reserve, the time to the fine preset and the lock time (listed as a miss above 15 us), `cal_fail` for a ring too slow, a ratio beyond the range, a detector stuck either way and a dead ring, recovery by restart and by a write of n. `test_rtl.py` runs it with the 50-cycle bias wait and again with 20 cycles. |
+| `tb_track.sv` | manual preset in final gear, 0.1 % steps at three unit sizes without a search and the recovery into the band before the step plus four kicks, illegal ratio while locked, hold, 2 % step with loss of lock and a new search, write of n, loss at the end of fine_i |
 | `tb_cosim.sv` | wrapper bit map, preset under reset in modes 1 and 2, kick through dout[94], hold mode, enables in mode 0, log |
 | `tb_twin.sv` | replays a decision file for `test_logic_model.py` |
 
-The search testbenches use a behavioural ring in `tests/rtl/ring_model.svh`. Its period is proportional to (1 + 0.11 band + 6.5e-5 units) / (1 + 0.08 y), its speed is scaled to the schematic's f_high at each corner, and the testbench writes the scale table that a fit of it would give. The divider's phase advances at the frequency of the codes in force, so a code change acts inside a divider period as it does in the ring, and the detector samples the divider's level at the reference edge.
+The search testbenches use a behavioural ring in `tests/rtl/ring_model.svh`. Its period is proportional to (1 + 0.11 band + 6.5e-5 units) / (1 + 0.026 y), so one y column near y = 6 adds about 2.2 % of frequency as on the fitted rings. Its speed is scaled to the schematic's f_high at each corner, and the testbench writes the scale table that a fit of it would give. The divider's phase advances at the frequency of the codes in force, so a code change acts inside a divider period as it does in the ring, and the detector samples the divider's level at the reference edge.
 
 `test_logic_model.py` replays four decision sequences (lock through every gear and a cascade of back-offs, random decisions in final gear, a count miss, a stuck detector) through the RTL and the twin and compares fine_i, the accumulator with its fraction, fine_p, fine_k, the gear and the three flags at every cycle. It also runs the twin on a simple sampled plant for the cold start, the ride-through, the 2 % step, the settled limit cycle with noise and a lock from gear 0, and checks the held advance and the window restart. The plant hands each decision to the twin at the edge after the one that sampled it, so a decision moves the time error three samples later, as in the logic with D = 2.
