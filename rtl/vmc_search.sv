@@ -14,9 +14,15 @@ module vmc_search #(
     // The accept check widens both margins by UNIT_SPREAD / 64, because the unit at a corner can be
     // up to 14 % smaller than the scale table's
     parameter int         UNIT_SPREAD   = 9,
+    // A band is kept without a look at the next one when its y clears both widened margins by SPARE
+    // more, in 1/1024 of the period (16 is one count at W = 64)
+    parameter int         SPARE         = 16,
     // Frequency gain of one more y column near y = 6, in 1/1024 of the frequency (tt fit of the ring)
     parameter int         Y_STEP        = 23,
     parameter int         PULL_IN_LIMIT = 2048,
+    // Cycles that the accumulator may rest at an end of fine_i before a pull-in fails. A gear-0
+    // pull-in toward a lock point near an end overshoots into that end for up to 30 cycles.
+    parameter int         END_LIMIT     = 64,
     parameter logic [3:0] RESET_BAND    = 4'd8,
     parameter logic [4:0] RESET_X       = 5'b11111,
     parameter logic [7:0] RESET_Y       = 8'b00111111
@@ -69,15 +75,20 @@ module vmc_search #(
     localparam logic [3:0]  Y_SEARCH  = 4'd6;
     localparam logic [12:0] FINE_MAX  = 13'h1fff;
     localparam int          PULL_BITS = $clog2(PULL_IN_LIMIT + 1);
+    localparam int          END_BITS  = $clog2(END_LIMIT + 1);
 
     logic [1:0]           band_bit;
     logic                 deciding;
     logic                 confirm;
     logic                 switched;
+    logic [3:0]           first_band;
+    logic [3:0]           first_y;
+    logic                 first_fits;
     logic signed [15:0]   offset_product;
     logic [14:0]          gain_product;
     logic                 count_valid;
     logic [PULL_BITS-1:0] pull_in_cycles;
+    logic [END_BITS-1:0]  end_cycles;
 
     function automatic logic [7:0] y_code(input logic [3:0] count_y);
         return (count_y >= 4'd8) ? 8'hff : (8'd1 << count_y) - 8'd1;
@@ -114,7 +125,9 @@ module vmc_search #(
     logic signed [21:0] pick_point;
     logic signed [21:0] pick_offset;
     logic               pick_fits;
-    logic               pick_slow;
+    logic               pick_roomy;
+    logic               pick_low;
+    logic               take_here;
     logic [3:0]         neighbour;
     logic               neighbour_ok;
     logic               preset_fits;
@@ -126,6 +139,7 @@ module vmc_search #(
     logic               code_decide;
     logic               code_confirm;
     logic               code_switch;
+    logic               code_back;
     logic               code_preset;
     logic               code_fail;
     logic               pull_in_lock;
@@ -167,11 +181,16 @@ module vmc_search #(
             4'd8:    pick_offset = lock_step <<< 1;
             default: pick_offset = '0;
         endcase
-        pick_point   = lock_point + pick_offset;
-        pick_fits    = pick_point >= low_limit && pick_point <= high_limit;
-        pick_slow    = pick_point < low_limit;
-        neighbour    = pick_slow ? band - 4'd1 : band + 4'd1;
-        neighbour_ok = !switched && (pick_slow ? band != 4'd0 : band != 4'd15);
+        pick_point = lock_point + pick_offset;
+        pick_fits  = pick_point >= low_limit && pick_point <= high_limit;
+        pick_roomy = pick_point >= low_limit + 22'(SPARE) * $signed({14'b0, scale})
+                  && pick_point <= high_limit - 22'(SPARE) * $signed({14'b0, scale});
+        pick_low   = 23'(pick_point) * 23'sd2 < 23'(centre_twice);
+
+        // Look at the next band toward the short margin, once, and come back when it is no better
+        neighbour    = pick_low ? band - 4'd1 : band + 4'd1;
+        neighbour_ok = !switched && (pick_low ? band != 4'd0 : band != 4'd15);
+        take_here    = pick_roomy || (pick_fits && (switched ? !first_fits : !neighbour_ok));
 
         // Preset fine_i from the last count
         preset_fits = lock_point >= 0 && lock_point <= $signed({9'b0, FINE_MAX});
@@ -184,13 +203,15 @@ module vmc_search #(
         begin_manual = starting && manual;
         band_window  = state == BAND && count_done;
         code_decide  = state == CODE && deciding;
-        code_confirm = code_decide && !confirm && pick_fits && y_pick != Y_SEARCH;
-        code_switch  = code_decide && !confirm && !pick_fits && neighbour_ok;
-        code_preset  = code_decide && (confirm || (pick_fits && y_pick == Y_SEARCH)) && preset_fits;
-        code_fail    = code_decide && !code_confirm && !code_switch && !code_preset;
+        code_confirm = code_decide && !confirm && take_here && y_pick != Y_SEARCH;
+        code_switch  = code_decide && !confirm && !take_here && neighbour_ok;
+        code_back    = code_decide && !confirm && !take_here && switched && first_fits;
+        code_preset  = code_decide && (confirm || (take_here && y_pick == Y_SEARCH)) && preset_fits;
+        code_fail    = code_decide && !code_confirm && !code_switch && !code_back && !code_preset;
         pull_in_lock = state == PULL_IN && !hold && final_indication && count_valid && count_ok;
         pull_in_fail = state == PULL_IN && !hold && !pull_in_lock
-                     && (fine_at_end || pull_in_cycles == PULL_BITS'(PULL_IN_LIMIT - 1));
+                     && ((fine_at_end && end_cycles == END_BITS'(END_LIMIT - 1))
+                         || pull_in_cycles == PULL_BITS'(PULL_IN_LIMIT - 1));
         loss         = state == LOCKED && !hold && ((count_done && !count_ok) || fine_at_end);
         track_window = (state == PULL_IN || state == LOCKED) && count_done && !pull_in_fail && !loss;
 
@@ -198,17 +219,17 @@ module vmc_search #(
         case (state)
             START:   window_band = 4'b1000;
             BAND:    window_band = (band_bit == 2'd0) ? band_chosen : band_trial;
-            default: window_band = code_switch ? neighbour : band;
+            default: window_band = code_switch ? neighbour : code_back ? first_band : band;
         endcase
         window_point = point_of(scale_of(window_band));
 
         // Open the next window at the same edge as the codes it measures. The gate reaches the
         // divider domain two divider edges later, long after the codes have settled.
         count_start  = !restart && (begin_search || begin_manual || band_window || code_confirm || code_switch
-                                    || code_preset || track_window);
+                                    || code_back || code_preset || track_window);
         if (begin_search || (band_window && band_bit != 2'd0))
             count_window = 8'(BAND_WINDOW);
-        else if (band_window || code_confirm || code_switch)
+        else if (band_window || code_confirm || code_switch || code_back)
             count_window = 8'(CODE_WINDOW);
         else
             count_window = 8'(TRACK_WINDOW);
@@ -224,10 +245,14 @@ module vmc_search #(
             deciding       <= 1'b0;
             confirm        <= 1'b0;
             switched       <= 1'b0;
+            first_band     <= '0;
+            first_y        <= '0;
+            first_fits     <= 1'b0;
             offset_product <= '0;
             gain_product   <= '0;
             count_valid    <= 1'b0;
             pull_in_cycles <= '0;
+            end_cycles     <= '0;
             count_abort    <= 1'b0;
             load           <= 1'b0;
             load_fine_i    <= '0;
@@ -263,6 +288,7 @@ module vmc_search #(
                             load_gear      <= preset_gear;
                             count_valid    <= 1'b0;
                             pull_in_cycles <= '0;
+                            end_cycles     <= '0;
                             track          <= 1'b1;
                         end else begin
                             state       <= BAND;
@@ -288,8 +314,8 @@ module vmc_search #(
                         end
                     end
 
-                    // Predict y from the count at y = 6, move once to the next band when no y can
-                    // hold the target, and preset fine_i from the count at the chosen y
+                    // Predict y from the count at y = 6, look once at the next band when the margins
+                    // are short, and preset fine_i from the count at the chosen y
                     CODE: begin
                         if (count_done) begin
                             deciding       <= 1'b1;
@@ -300,8 +326,17 @@ module vmc_search #(
                             y       <= y_code(y_pick);
                             confirm <= 1'b1;
                         end else if (code_switch) begin
-                            band        <= neighbour;
+                            band        <= window_band;
                             switched    <= 1'b1;
+                            first_band  <= band;
+                            first_y     <= y_pick;
+                            first_fits  <= pick_fits;
+                            load        <= 1'b1;
+                            load_fine_i <= window_point;
+                        end else if (code_back) begin
+                            band        <= window_band;
+                            y           <= y_code(first_y);
+                            confirm     <= 1'b1;
                             load        <= 1'b1;
                             load_fine_i <= window_point;
                         end else if (code_preset) begin
@@ -311,6 +346,7 @@ module vmc_search #(
                             load_gear      <= 2'd0;
                             count_valid    <= 1'b0;
                             pull_in_cycles <= '0;
+                            end_cycles     <= '0;
                             track          <= 1'b1;
                         end else if (code_fail) begin
                             state    <= CAL_FAIL;
@@ -322,8 +358,10 @@ module vmc_search #(
                     PULL_IN: begin
                         if (count_done)
                             count_valid <= 1'b1;
-                        if (!hold)
+                        if (!hold) begin
                             pull_in_cycles <= pull_in_cycles + 1'b1;
+                            end_cycles     <= fine_at_end ? end_cycles + 1'b1 : '0;
+                        end
                         if (pull_in_lock) begin
                             state  <= LOCKED;
                             locked <= 1'b1;

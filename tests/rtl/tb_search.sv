@@ -57,7 +57,7 @@ module tb_search #(
     int slowest_pull_in = 0;
     bit band_switched;
 
-    // Ring speeds and ratios at which the band search ends in a band that no y can hold
+    // Ring speeds and ratios at which the band search ends in a band whose own y leaves a margin short
     real switch_tau [3]   = '{1.316, 1.100, 1.632};
     int  switch_ratio [3] = '{8, 10, 12};
 
@@ -97,7 +97,7 @@ module tb_search #(
                 code_band = band;
             end
 
-            // The code search moves to the next band when no y of its own can hold the target
+            // The code search looks at the next band when its own y leaves a margin short
             if (dut.state == CODE && band != code_band)
                 band_switched = 1'b1;
 
@@ -113,7 +113,7 @@ module tb_search #(
         end
         moved = "";
         if (band_switched)
-            moved = " and a move to the next band";
+            moved = " and a look at the next band";
         $display("tb_search:   %s N = %0d: band search from %0d, code search from %0d%s, preset at %0d with the ring %0.2f %% fast, locked at %0d, failed at %0d",
                  corner, ratio, mark[1], mark[2], moved, preset_cycle, 100.0 * error, lock_cycle, fail_cycle);
     endtask
@@ -189,10 +189,10 @@ module tb_search #(
                 expect_lock("ff_cold", TAU_FF_COLD, ratio);
         end
 
-        // Ring speeds whose band search ends one band off, so the code search moves on
+        // Ring speeds whose band search ends one band off, so the code search looks at the next band
         for (int index = 0; index < 3; index++) begin
-            expect_lock("band move", switch_tau[index], switch_ratio[index]);
-            check(band_switched, $sformatf("N = %0d with the ring at %0.3f moves to the next band", switch_ratio[index],
+            expect_lock("next band", switch_tau[index], switch_ratio[index]);
+            check(band_switched, $sformatf("N = %0d with the ring at %0.3f looks at the next band", switch_ratio[index],
                                            switch_tau[index]));
         end
         $display("tb_search: %0d cold starts, preset at most %0d cycles and lock at most %0d cycles after the reset release, at most %0d cycles from preset to lock",
