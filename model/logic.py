@@ -16,6 +16,7 @@ WINDOW = 32
 RUN_MAX = 127
 TRACK_WINDOW = 128
 PULL_IN_LIMIT = 2048
+END_LIMIT = 64
 
 # Reset values of the gear table, gear 0 first
 GEAR_KICK = (512, 64, 8, 1)
@@ -137,6 +138,7 @@ class Tracking:
         self.count_valid = False
         self.count_ok = False
         self.pull_in_cycles = 1
+        self.end_cycles = 0
         self.backoffs = 0
 
     def kick(self, gear):
@@ -195,8 +197,10 @@ class Tracking:
         elif not hold:
             if final_indication and self.count_valid and count_ok:
                 self.locked = True
-            elif self.fine_at_end or self.pull_in_cycles == PULL_IN_LIMIT - 1:
+            elif ((self.fine_at_end and self.end_cycles == END_LIMIT - 1)
+                  or self.pull_in_cycles == PULL_IN_LIMIT - 1):
                 self.cal_fail = True
+            self.end_cycles = self.end_cycles + 1 if self.fine_at_end else 0
             self.pull_in_cycles += 1
         if count is not None:
             self.count_valid = True

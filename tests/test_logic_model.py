@@ -65,11 +65,16 @@ def sequence_stuck():
     return dict(symbols=run_of(1, 700), fine_i=2000, gear=0, scale=8)
 
 
+def sequence_end_rest():
+    return dict(symbols=run_of(1, 50) + alternate(400), fine_i=7900, gear=0, scale=32)
+
+
 SEQUENCES = {
     "lock_backoff": sequence_lock_backoff,
     "final_gear_random": sequence_final_gear_random,
     "count_miss": sequence_count_miss,
     "stuck": sequence_stuck,
+    "end_rest": sequence_end_rest,
 }
 
 
@@ -142,6 +147,8 @@ def test_twin_matches_rtl(name, replay_bench, tmp_path):
         assert twin.lost
     if name == "stuck":
         assert twin.cal_fail
+    if name == "end_rest":
+        assert not twin.cal_fail
 
 
 # Simple sampled plant: the ring's period moves by `unit` of itself per fine unit, the detector samples the
@@ -356,6 +363,21 @@ def test_window_restarts_after_long_run():
     first = gears.index(3)
     # The run of 12 is registered one edge late, the window opens with its first opposite decision
     assert 12 + 32 <= first <= 12 + 32 + 3, f"advance after {first} decisions"
+
+
+def test_pull_in_fails_after_a_rest_at_an_end():
+    print(f"checking that a pull-in fails {logic.END_LIMIT} cycles after the accumulator reaches the top")
+    twin = logic.Tracking(fine_i=8000, gear=0, band_scale=32)
+    reached = failed = None
+    for cycle in range(200):
+        codes = twin.step(1)
+        if reached is None and codes.integral == logic.FINE_MAX:
+            reached = cycle
+        if codes.cal_fail:
+            failed = cycle
+            break
+    assert reached is not None and failed is not None
+    assert failed - reached == logic.END_LIMIT
 
 
 def test_hold_freezes_codes():
