@@ -50,24 +50,24 @@ The sequencer sets `en_bias` at the first rising edge after the reset release, w
 
 1. Band search. With x = 5 and y = 6, a binary search over the four band bits keeps each bit whose count at W = 32 reaches 31. The search ends in the slowest band that runs at most about 6 % slow at y = 6.
 2. Code search. One window of W = 64 at y = 6 gives the count c. A count is 16 s units of fine_i, and one more y column raises the count by `Y_STEP` / 1024 (2.25 %), so the lock point of each y from 4 to 8 is predicted as L(y) = 102 s + 16 s (c (1 + 23 (y - 6) / 1024) - 64). The search takes the y whose L lies nearest the middle of the free range, which runs from `IN_HAND` s (8.0 %) to 8191 - `RESERVE` s (2.05 % below the top).
-3. Check of the margins. The chosen y is accepted when L keeps both margins widened by `UNIT_SPREAD` / 64 (14 %), that is at least 93.5 s units toward faster codes and at least 23.9 s units toward slower codes. Otherwise no y of the band can hold the target, and the search moves once to the next band, the faster one when L fell short of the lower margin and the slower one when it passed the upper margin. It measures that band at y = 6 and chooses and checks y in the same way. A second band that fails too, or a move beyond band 0 or 15, ends in `cal_fail`.
-4. Fine preset. When the accepted y is 6, fine_i is preset from the same count to 102 s + 16 s (c - 64). Otherwise one more window of W = 64 is run at the chosen y, and the preset comes from its count. A preset outside 0 to 8191 ends in `cal_fail`.
+3. Check of the margins. The margins are widened by `UNIT_SPREAD` / 64 (14 %), to 93.5 s units toward faster codes and 23.9 s units toward slower codes. When L clears both of them by `SPARE` s more (one count), the band is kept. Otherwise the search looks once at the next band toward the short margin, the faster band when L lies below the middle and the slower band when it lies above. It measures that band at y = 6 and chooses y in the same way. It keeps the new band when its y clears the margins by `SPARE`, or when its y keeps the margins and the first band's did not. It goes back to the first band when only that band's y keeps the margins or when both keep them without `SPARE`. When neither keeps them, or when the first band's y misses them and the next band would lie beyond band 0 or 15, the search ends in `cal_fail`.
+4. Fine preset. When the kept y is 6 in the band just measured, fine_i is preset from the same count to 102 s + 16 s (c - 64). Otherwise one more window of W = 64 is run at the kept band and y, and the preset comes from its count. A preset outside 0 to 8191 ends in `cal_fail`.
 
 The code search therefore takes one, two or three windows. After each code window the products of the count are registered in one cycle, and the next window or the preset follows in the cycle after. The preset is applied together with the chosen y and band.
 
-The margins are widened because the table carries the tt fit at every corner. On the fitted rings the scale at ss_hot is 0.89 to 0.93 times the table's and at ff_cold 1.04 to 1.14 times, so a margin that the table puts at 8 % can be 7 % at ff_cold. The y columns are only about 2.2 % apart on the fitted rings, and in band 15 at ff_cold fine_i covers 11.9 % of the period, which leaves about 2 % between the two margins. N = 6 at ff_cold can only lock there, at y = 5. A choice of the fewest columns that reach the target, or a check that adds a whole count to either margin, misses that window. Choosing y by the predicted margins keeps both margins at every ratio and corner of the fitted laws in the logic bench. The check is made on the prediction, so a count that reads one off (1.6 %) can still leave a locked code short of a margin when the target falls in such a narrow window, and the logic bench checks both margins at the locked code.
+The margins are widened because the table carries the tt fit at every corner. On the fitted rings the scale at ss_hot is 0.89 to 0.93 times the table's and at ff_cold 1.04 to 1.14 times, so a margin that the table puts at 8 % can be 7 % at ff_cold. The y columns are only about 2.2 % apart on the fitted rings, and in band 15 at ff_cold fine_i covers 11.9 % of the period, which leaves about 2 % between the two margins. N = 6 at ff_cold can only lock there, at y = 5. A choice of the fewest columns that reach the target, or a check that adds a whole count to either margin, misses that window. Choosing y by the predicted margins keeps both margins at every ratio and corner of the fitted laws in the logic bench. The look at the next band moves a lock point that sits close to a margin into a band with more room, for example N = 11 at ff_cold from band 7 (8.9 % in hand) to band 6 (16.9 %). The check is made on the prediction, so a count that reads one off (1.6 %) can still leave a locked code short of a margin when the target falls in such a narrow window, and the logic bench checks both margins at the locked code.
 
 `Y_STEP` comes from the tt fit of the ring's beta (0.0263). The other corners' fits give 2.12 to 2.24 % a column, close enough for the choice. If the ring's matrix changes, update `Y_STEP` with it.
 
 Each window opens at the same edge as the codes it measures, and its gate reaches the divider domain two divider edges later. A window costs W plus 5 to 7 cycles for the synchronisers and the handshake. The preset leaves the ring up to one count (1.6 %) off frequency with a random phase, and the loop then pulls in through gears 0 to 3.
 
-The cycles below count from the reset release. The search steps come from `tb_search` (RTL in Icarus with the behavioural ring described under Tests) at every ratio, three ring speeds and three ring speeds that make the search move to the next band. The pull-in comes from the twin with the simple plant of `tests/test_logic_model.py` (`test_cold_start_lock_time`), 400 starts per corner unit with the ring 1.5 % fast or slow at the preset, a random phase and 0 or 1 ps rms of detector noise, and from `tb_search`.
+The cycles below count from the reset release. The search steps come from `tb_search` (RTL in Icarus with the behavioural ring described under Tests) at every ratio, three ring speeds and three ring speeds that make the search look at the next band. The pull-in comes from the twin with the simple plant of `tests/test_logic_model.py` (`test_cold_start_lock_time`), 400 starts per corner unit with the ring 1.5 % fast or slow at the preset, a random phase and 0 or 1 ps rms of detector noise, and from `tb_search`.
 
 | Step | Bias wait 50 cycles | Bias wait 20 cycles |
 |---|---|---|
 | start-up, to the first band window | 56 or 57 | 26 or 27 |
 | band search, 4 windows of W = 32 | 147 to 150 | 147 to 150 |
-| code search and preset, 1, 2 or 3 windows of W = 64 | 70, 140 to 141, or 211 | 70, 140 to 141, or 211 |
+| code search and preset, 1, 2 or 3 windows of W = 64 | 70, 140 to 141, or 210 to 211 | 70, 140 to 141, or 210 to 211 |
 | fine preset, at most | 418 (8.4 us) | 388 (7.8 us) |
 | preset to lock, twin, median over each corner | 201 to 208 | 201 to 208 |
 | preset to lock, twin, worst | 294 | 294 |
@@ -155,7 +155,7 @@ After you change the reset values of the gear table, regenerate the package with
 
 Loss of lock has two causes: a count more than one away from 128, or the accumulator behind fine_i at 0 or 8191. Either one clears `locked`, sets `lost` and reruns the search from the band search, with both enables left on. `lost` stays set until a restart or a reset.
 
-Before the first lock, the same two events mean that the loop cannot pull in. The accumulator at an end, or 2048 cycles in pull-in without lock, ends in `cal_fail`, as do a code search that finds no band and y that keep both margins, and a preset outside fine_i's range. In `cal_fail` the loop filter and the counter stop, the codes hold their last values, and nothing happens until you write `N` or set `RESTART`, or reset the logic.
+Before the first lock, the same two events mean that the loop cannot pull in. The accumulator resting at an end for `END_LIMIT` (64) cycles, or 2048 cycles in pull-in without lock, ends in `cal_fail`, as do a code search that finds no band and y that keep both margins, and a preset outside fine_i's range. A shorter rest at an end is not a failure, because a gear-0 pull-in toward a lock point a few percent from an end of fine_i overshoots into that end. In the model's cold starts at ff_cold with the ring 1.5 % off after the preset, the accumulator rested at the top for up to 30 cycles before the loop locked. In `cal_fail` the loop filter and the counter stop, the codes hold their last values, and nothing happens until you write `N` or set `RESTART`, or reset the logic.
 
 ## Register map
 
@@ -251,7 +251,7 @@ actrl [din3 din2 din1 din0] [d101 d100 ... d1 d0] ctrl
 
 ## Synthesis
 
-`yosys -p "read_slang rtl/*.sv; synth -top vmc_ctrl; check -assert"` gives 7313 generic cells, 560 of them flip-flops, with no latch. Mapped to the sky130_fd_sc_hd tt library (`sky130_fd_sc_hd__tt_025C_1v80.lib`) with `dfflibmap` and `abc`, the design has 5834 cells and 49157 um² of cell area. The gear, back-off and band tables alone hold 220 flip-flops. The loop filter, the lock detector with its move-limit multiplier and the search take most of the rest, and the search's prediction of the lock point of every y adds about 10000 um².
+`yosys -p "read_slang rtl/*.sv; synth -top vmc_ctrl; check -assert"` gives 7668 generic cells, 576 of them flip-flops, with no latch. Mapped to the sky130_fd_sc_hd tt library (`sky130_fd_sc_hd__tt_025C_1v80.lib`) with `dfflibmap` and `abc`, the design has 6227 cells and 50873 um² of cell area. The gear, back-off and band tables alone hold 220 flip-flops. The loop filter, the lock detector with its move-limit multiplier and the search take most of the rest, and the search's prediction of the lock point of every y takes about 12000 um².
 
 ## Tests
 
@@ -271,4 +271,4 @@ actrl [din3 din2 din1 din0] [d101 d100 ... d1 d0] ctrl
 
 The search testbenches use a behavioural ring in `tests/rtl/ring_model.svh`. Its period is proportional to (1 + 0.11 band + 6.5e-5 units) / (1 + 0.026 y), so one y column near y = 6 adds about 2.2 % of frequency as on the fitted rings. Its speed is scaled to the schematic's f_high at each corner, and the testbench writes the scale table that a fit of it would give. The divider's phase advances at the frequency of the codes in force, so a code change acts inside a divider period as it does in the ring, and the detector samples the divider's level at the reference edge.
 
-`test_logic_model.py` replays four decision sequences (lock through every gear and a cascade of back-offs, random decisions in final gear, a count miss, a stuck detector) through the RTL and the twin and compares fine_i, the accumulator with its fraction, fine_p, fine_k, the gear and the three flags at every cycle. It also runs the twin on a simple sampled plant for the cold start, the ride-through, the 2 % step, the settled limit cycle with noise and a lock from gear 0, and checks the held advance and the window restart. The plant hands each decision to the twin at the edge after the one that sampled it, so a decision moves the time error three samples later, as in the logic with D = 2.
+`test_logic_model.py` replays five decision sequences (lock through every gear and a cascade of back-offs, random decisions in final gear, a count miss, a stuck detector, a pull-in that rests 48 cycles at the top of fine_i) through the RTL and the twin and compares fine_i, the accumulator with its fraction, fine_p, fine_k, the gear and the three flags at every cycle. It also runs the twin on a simple sampled plant for the cold start, the ride-through, the 2 % step, the settled limit cycle with noise and a lock from gear 0, and checks the held advance, the window restart and the pull-in failure after `END_LIMIT` cycles at an end. The plant hands each decision to the twin at the edge after the one that sampled it, so a decision moves the time error three samples later, as in the logic with D = 2.
