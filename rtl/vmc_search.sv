@@ -21,7 +21,7 @@ module vmc_search #(
     parameter int         Y_STEP        = 23,
     parameter int         PULL_IN_LIMIT = 2048,
     // Cycles that the accumulator may rest at an end of fine_i before a pull-in fails. A gear-0
-    // pull-in toward a lock point near an end overshoots into that end for up to 30 cycles.
+    // pull-in toward a lock point near an end can overshoot into that end for tens of cycles.
     parameter int         END_LIMIT     = 64,
     parameter logic [3:0] RESET_BAND    = 4'd8,
     parameter logic [4:0] RESET_X       = 5'b11111,

@@ -155,7 +155,7 @@ After you change the reset values of the gear table, regenerate the package with
 
 Loss of lock has two causes: a count more than one away from 128, or the accumulator behind fine_i at 0 or 8191. Either one clears `locked`, sets `lost` and reruns the search from the band search, with both enables left on. `lost` stays set until a restart or a reset.
 
-Before the first lock, the same two events mean that the loop cannot pull in. The accumulator resting at an end for `END_LIMIT` (64) cycles, or 2048 cycles in pull-in without lock, ends in `cal_fail`, as do a code search that finds no band and y that keep both margins, and a preset outside fine_i's range. A shorter rest at an end is not a failure, because a gear-0 pull-in toward a lock point a few percent from an end of fine_i overshoots into that end. In the model's cold starts at ff_cold with the ring 1.5 % off after the preset, the accumulator rested at the top for up to 30 cycles before the loop locked. In `cal_fail` the loop filter and the counter stop, the codes hold their last values, and nothing happens until you write `N` or set `RESTART`, or reset the logic.
+Before the first lock, the same two events mean that the loop cannot pull in. The accumulator resting at an end for `END_LIMIT` (64) cycles, or 2048 cycles in pull-in without lock, ends in `cal_fail`, as do a code search that finds no band and y that keep both margins, and a preset outside fine_i's range. A shorter rest at an end is not a failure, because a gear-0 pull-in toward a lock point a few percent from an end of fine_i overshoots into that end. In cold starts of the logic around the ff_cold law (model), run once with the ring 1.5 % fast after the preset and 0.5 % off the law, the accumulator rested at the top for up to 30 cycles before the loop locked. In `cal_fail` the loop filter and the counter stop, the codes hold their last values, and nothing happens until you write `N` or set `RESTART`, or reset the logic.
 
 ## Register map
 
