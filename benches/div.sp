@@ -4,24 +4,27 @@
 vdd vdd 0 {vdd}
 vdiv vdiv 0 {vdd}
 
-* Run the ring at its fastest code
-* Band 0, the whole matrix on and every fine unit off. The period guess below only sizes the windows
-* of the ratio steps, and the input frequency is measured.
-.param t_ring = {vdd > 1.85 ? 0.75n : (vdd < 1.75 ? 1.3n : 1.0n)}
-vhigh high_rail 0 {vdd}
-rhigh high_rail high 100
-vlow low_rail 0 0
-rlow low_rail low 100
-ven en_source 0 {vdd}
-ren en_source en 1k
-xbias vdd 0 en vbp vmc_bias
-xheader vdd 0 vbp en vring vmc_header
-xdco vring vdd 0 ring high high high high high high high high high high high high high low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low vmc_dco
-.include $ROOT/spice/vmc_dco.spice
+* Pick the ring node's waveform at this corner
+* The clock runs at or above the ring's fastest code (906, 750 and 1157 MHz at tt, ss_hot and ff_cold),
+* with the swing and the 20 to 80 % edges of a ring node there, stretched to 0 to 100 % ramps.
+.param ff = {vdd > 1.85 ? 1 : 0}
+.param ss = {vdd < 1.75 ? 1 : 0}
+.param t_ring = {ff ? 0.85n : (ss ? 1.32n : 1.08n)}
+.param v_ring = {ff ? 1.73 : (ss ? 1.60 : 1.67)}
+.param t_rise = {ff ? 170p : (ss ? 220p : 190p)}
+.param t_fall = {ff ? 100p : (ss ? 170p : 130p)}
+.param t_high = {t_ring / 2 - (t_rise + t_fall) / 2}
 
-* Start the ring with one edge in flight: with every node set, the ring runs at its own frequency within a
-* few nanoseconds of the start
-.ic v(ring)=0 v(xdco.n1)={vdd} v(xdco.n2)=0 v(xdco.n3)={vdd} v(xdco.n4)=0
+* Drive a ring node
+* The source starts low, so the buffered clock starts high as the flops' initial state below needs.
+* 50 ohm is about the on-resistance of a stage's main inverter with its tri-state column.
+vnode node_source 0 pulse(0 {v_ring} 200p {t_rise} {t_fall} {t_high} {t_ring})
+rnode node_source ring 50
+cnode ring 0 10f   $ wire estimate
+
+* Buffer the node as in the core
+xbuf ring in vdd 0 vmc_outbuf
+cpin in 0 100f
 
 * Start the divider's flops in one consistent state with its clock high. Each TSPC flop holds y and q with
 * keepers, so with the clock still the operating point has two solutions a flop, and gmin stepping fails on them.
@@ -29,10 +32,6 @@ xdco vring vdd 0 ring high high high high high high high high high high high hig
 + v(xdut.c1)=0 v(xdut.xcount2.x)={vdd} v(xdut.xcount2.y)=0 v(xdut.c2)=0 v(xdut.xretime.x)={vdd}
 + v(xdut.xretime.y)=0 v(xdut.r)=0 v(xdut.xterminal.x)={vdd} v(xdut.xterminal.y)=0 v(xdut.tc)=0
 + v(xdut.xhalf.x)={vdd} v(xdut.xhalf.y)={vdd} v(xdut.f)=0
-
-* Buffer the ring as in the core
-xbuf ring in vdd 0 vmc_outbuf
-cpin in 0 100f
 
 * Place the divider
 xdut in n0 n1 n2 n3 out vdiv 0 vmc_div
@@ -51,7 +50,7 @@ cwire out 0 5f   $ wire estimate
 .param w10 = {10 * 10 * t_ring}
 .param w11 = {10 * 11 * t_ring}
 .param w12 = {10 * 12 * t_ring}
-.param t6 = {1n + w5}
+.param t6 = {0.5n + w5}
 .param t7 = {t6 + w6}
 .param t8 = {t7 + w7}
 .param t9 = {t8 + w8}
