@@ -1,6 +1,7 @@
 """Kick and carry bounds against the final-gear loop"""
 
 import os
+import re
 import sys
 import tomllib
 
@@ -27,12 +28,12 @@ JITTER_LIMIT_PS = 30.0
 
 
 def limits():
-    """Run and move limits of gear 3, as the logic's package has them."""
+    """Run and move limits of gear 3 for its one-unit kick, as the logic's package has them."""
     text = open(os.path.join(ROOT, "rtl", "vmc_lock_limits.sv")).read()
-    runs = text.split("RUN_LIMIT")[1].split("{")[1].split("}")[0]
-    moves = text.split("MOVE_LIMIT")[1].split("{")[1].split("}")[0]
-    run_limit = int(runs.split(",")[0].split("'d")[1])
-    move_limit = int(moves.split(",")[0].split("'d")[1])
+    values = {name: [int(word) for word in re.findall(r"'d(\d+)", body)]
+              for name, body in re.findall(r"localparam[^;]*?(\w+)\s*=\s*([^;]*);", text)}
+    run_limit = values["RUN_LIMIT"][0]
+    move_limit = -(-values["MOVE_RATIO"][0] // 32) + values["MOVE_EXTRA"][0]
     return run_limit, move_limit
 
 
