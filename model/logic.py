@@ -21,7 +21,10 @@ END_LIMIT = 64
 # Reset values of the gear table, gear 0 first
 GEAR_KICK = (512, 64, 8, 1)
 INT_RATIO = (32, 32, 32, 32)
-BACKOFF_RUN = (127, 48, 12, 20)
+BACKOFF_RUN = (127, 48, 12, 32)
+
+# Final-gear kick, half the step of the 6-unit fine_k cell
+FINE_K_UNITS = 3
 
 
 class LogicError(ValueError):
@@ -62,9 +65,9 @@ def lock_limits(path=LIMITS):
 
 
 def scaled_kick(gear, gear_kick, band_scale):
-    """Kick of a gear in fine units: gear 3 one unit, gears 1 and 2 on fine_p at most 63, gear 0 on fine_i."""
+    """Kick of a gear in fine units: gear 3 FINE_K_UNITS, gears 1 and 2 on fine_p at most 63, gear 0 on fine_i."""
     if gear == 3:
-        return 1
+        return FINE_K_UNITS
     rounded = max((gear_kick * band_scale + 16) >> 5, 1)
     return rounded if gear == 0 else min(rounded, P_KICK_MAX)
 
@@ -83,8 +86,8 @@ class Codes:
 
     @property
     def units(self):
-        """Fine units switched in: fine_i, fine_p and the 2-unit fine_k cell."""
-        return self.fine_i + self.fine_p + 2 * self.fine_k
+        """Fine units switched in: fine_i, fine_p and the fine_k cell of twice the final kick."""
+        return self.fine_i + self.fine_p + 2 * FINE_K_UNITS * self.fine_k
 
 
 class Tracking:
@@ -146,8 +149,8 @@ class Tracking:
 
     @staticmethod
     def mean2(gear):
-        """Twice the mean of fine_p plus the fine_k cell, in units."""
-        return 130 if gear == 3 else 132
+        """Twice the mean of fine_p plus the fine_k cell, in units: the cell is held on outside gear 3."""
+        return 2 * P_MID + (2 if gear == 3 else 4) * FINE_K_UNITS
 
     @property
     def tracking(self):

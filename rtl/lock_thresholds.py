@@ -6,6 +6,8 @@ import math
 import sys
 
 GEAR_KICK = (512, 64, 8, 1)
+# Final-gear kick, half the step of the 6-unit fine_k cell
+FINE_K_UNITS = 3
 INT_RATIO = (32, 32, 32, 32)
 FRAC = 8
 WINDOW = 32
@@ -24,7 +26,7 @@ TABLE = "vmc_lock_limits.sv"
 
 def kick_of(gear, scale):
     if gear == 3:
-        return 1
+        return FINE_K_UNITS
     rounded = max((GEAR_KICK[gear] * scale + 16) >> 5, 1)
     return rounded if gear == 0 else min(rounded, P_KICK_MAX)
 
@@ -44,7 +46,7 @@ def run_loop(gear, scale, offset):
     step = kick * INT_RATIO[gear]
     acc = FINE_START << FRAC
     fine_i, fine_p, fine_k = FINE_START, P_MID, 1
-    mean = 1 if gear == 3 else 2
+    mean = FINE_K_UNITS if gear == 3 else 2 * FINE_K_UNITS
     target = FINE_START + P_MID + mean + RESIDUE + offset
 
     time_error = 0.0
@@ -53,7 +55,7 @@ def run_loop(gear, scale, offset):
     decisions, fine_codes = [], []
     for _ in range(CYCLES):
         # Time error over the last cycle, sampled at this edge
-        time_error += fine_i + fine_p + 2 * fine_k - target
+        time_error += fine_i + fine_p + 2 * FINE_K_UNITS * fine_k - target
         sampled = time_error < 0
 
         # Codes from the decision registered one edge earlier
@@ -106,7 +108,7 @@ def thresholds():
             sys.exit(f"gear {gear}: run limit {run_limit} below longest run {longest_run}")
         rows.append((gear, run_limit, ratio))
         scale, kick, move = worst
-        print(f"gear {gear}: kick {GEAR_KICK[gear]}, period up to {period:.2f} cycles, longest run {longest_run}, "
+        print(f"gear {gear}: kick {kick_of(gear, 32)} units at scale 32, period up to {period:.2f} cycles, longest run {longest_run}, "
               f"run limit {run_limit}, largest move {move} units of a {kick}-unit kick (scale {scale}), "
               f"move limit ceil({ratio}/32 kick) + {move_extra}")
     return rows, move_extra

@@ -2,7 +2,9 @@
 
 module vmc_loop_filter #(
     parameter logic [12:0] RESET_FINE_I = 13'd4096,
-    parameter logic [1:0]  RESET_GEAR   = 2'd0
+    parameter logic [1:0]  RESET_GEAR   = 2'd0,
+    // Half the step of the fine_k cell, the final gear's kick in units
+    parameter int          FINE_K_UNITS = 3
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -46,7 +48,7 @@ module vmc_loop_filter #(
     // Scale kick by band. Gear 0 kicks fine_i, gears 1 and 2 swing fine_p symmetrically about 64.
     function automatic logic [12:0] kick_of(input logic [1:0] g, input logic [9:0] table_kick, input logic [7:0] scale);
         logic [17:0] rounded;
-        if (g == 2'd3) return 13'd1;
+        if (g == 2'd3) return 13'(FINE_K_UNITS);
         rounded = (table_kick * scale + 18'd16) >> 5;
         if (rounded == 18'd0) return 13'd1;
         if (g != 2'd0 && rounded > 18'(P_KICK_MAX)) return P_KICK_MAX;
@@ -70,7 +72,7 @@ module vmc_loop_filter #(
     // Compute both paths
     logic [20:0]        step;
     logic [1:0]         gear_next;
-    logic signed [9:0]  mean_shift;
+    logic signed [11:0] mean_shift;
     logic signed [22:0] acc_sum;
     logic [20:0]        acc_next;
     logic [13:0]        fine_up;
@@ -89,11 +91,11 @@ module vmc_loop_filter #(
         else if (gear_backoff && gear != 2'd0)
             gear_next = gear - 2'd1;
 
-        // Keep the mean period across a change to or from gear 3, whose fine_k cell averages one unit, not two
+        // Keep the mean period across a change to or from gear 3, where the fine_k cell averages half its units
         if (gear_next == 2'd3 && gear != 2'd3)
-            mean_shift = 10'sd256;
+            mean_shift = 12'(FINE_K_UNITS * 256);
         else if (gear == 2'd3 && gear_next != 2'd3)
-            mean_shift = -10'sd256;
+            mean_shift = -12'(FINE_K_UNITS * 256);
         else
             mean_shift = '0;
 

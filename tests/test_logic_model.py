@@ -5,6 +5,7 @@ import random
 import statistics
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -52,7 +53,7 @@ def sequence_lock_backoff():
 
 def sequence_final_gear_random():
     rng = random.Random(23)
-    symbols = biased(rng, 0.5, 800) + run_of(1, 30) + alternate(200) + biased(rng, 0.7, 800) + biased(rng, 0.3, 800)
+    symbols = biased(rng, 0.5, 800) + run_of(1, 40) + alternate(200) + biased(rng, 0.7, 800) + biased(rng, 0.3, 800)
     symbols += alternate(400)
     return dict(symbols=symbols, fine_i=2000, gear=3, scale=40)
 
@@ -200,7 +201,7 @@ def settle_and_step(unit, step_units, noise_ps=0.0, seed=1, settle=1000, after=1
     """Lock in final gear, then step the ring's lock point by step_units; returns per-cycle records."""
     scale = round(1 / (1024 * unit))
     twin = logic.Tracking(fine_i=4096, gear=3, band_scale=scale)
-    plant = Plant(unit, 4096 + 65 + offset, noise_ps=noise_ps, seed=seed)
+    plant = Plant(unit, 4096 + logic.P_MID + logic.FINE_K_UNITS + offset, noise_ps=noise_ps, seed=seed)
     codes = twin.codes()
     records = []
     for cycle in range(settle + after):
@@ -212,14 +213,14 @@ def settle_and_step(unit, step_units, noise_ps=0.0, seed=1, settle=1000, after=1
     return records, twin
 
 
-def ride_through(records, settle):
+def ride_through(records, settle, kick_ps):
     before = max(abs(time_error) for time_error, _ in records[settle - 300:settle])
     after = records[settle:]
     peak = max(abs(time_error) for time_error, _ in after)
     recovery = None
     for index in range(len(after) - 64):
         if all(codes.gear == 3 for _, codes in after[index:]) and \
-                max(abs(time_error) for time_error, _ in after[index:index + 64]) <= before + 1.0:
+                max(abs(time_error) for time_error, _ in after[index:index + 64]) <= before + kick_ps:
             recovery = index
             break
     return before, peak, recovery, min(codes.gear for _, codes in after)
@@ -236,7 +237,7 @@ def test_ride_through_small_step(corner, noise_ps):
             records, twin = settle_and_step(unit, sign * step_units, noise_ps, seed=settle, settle=settle,
                                             offset=offset)
             assert records[settle - 1][1].locked, "not locked before the step"
-            before, peak, recovery, lowest = ride_through(records, settle)
+            before, peak, recovery, lowest = ride_through(records, settle, T_REF_PS * unit * logic.FINE_K_UNITS)
             print(f"  step {sign * step_units:+d} units: settled {before:.1f} ps, peak {peak:.0f} ps, "
                   f"back in final gear and settled after {recovery} cycles, lowest gear {lowest}")
             assert all(codes.locked and not codes.lost for _, codes in records[settle:])
@@ -261,7 +262,7 @@ def test_large_step_slips_cycles(corner):
 def test_settled_final_gear_never_backs_off(corner, noise_ps):
     unit = UNITS[corner]
     twin = logic.Tracking(fine_i=4096, gear=3, band_scale=round(1 / (1024 * unit)))
-    plant = Plant(unit, 4096 + 65.37, noise_ps=noise_ps, seed=3)
+    plant = Plant(unit, 4096 + logic.P_MID + logic.FINE_K_UNITS + 0.37, noise_ps=noise_ps, seed=3)
     codes, spread, longest = twin.codes(), [], 0
     for cycle in range(20000):
         early, time_error, count = plant.step(codes.units)
@@ -277,7 +278,7 @@ def test_settled_final_gear_never_backs_off(corner, noise_ps):
 def test_lock_from_gear_0():
     unit = UNITS["tt"]
     twin = logic.Tracking(fine_i=4096 - 200, gear=0, band_scale=round(1 / (1024 * unit)))
-    plant = Plant(unit, 4096 + 65.3, time_error_ps=-3000.0)
+    plant = Plant(unit, 4096 + logic.P_MID + logic.FINE_K_UNITS + 0.3, time_error_ps=-3000.0)
     codes, gears = twin.codes(), []
     for cycle in range(3000):
         early, _, count = plant.step(codes.units)
@@ -298,16 +299,18 @@ PRESET_ERROR = 0.015
 
 
 def search_cycles(path=BENCH_DIR / "tb_search.sv"):
-    match = re.search(r"localparam int\s+SEARCH_CYCLES\s*=\s*(\d+);", Path(path).read_text())
+    match = re.search(r"localparam int\s+SEARCH_CYCLES\s*=\s*([\d\s+*()]+);", Path(path).read_text())
     if not match:
         raise AssertionError(f"{path}: no SEARCH_CYCLES")
-    return int(match[1])
+    # Work the sum of whole numbers, the only form the pattern lets through
+    return int(eval(match[1], {"__builtins__": {}}))
 
 
 def cold_start(unit, error, time_error_ps, offset, noise_ps=0.0, seed=1, limit=1500):
     """Cycles from the fine preset to lock with the ring `error` fast, or None."""
     twin = logic.Tracking(fine_i=4096, gear=0, band_scale=round(1 / (1024 * unit)))
-    plant = Plant(unit, 4096 + 66 + offset + error / unit, time_error_ps=time_error_ps, noise_ps=noise_ps, seed=seed)
+    plant = Plant(unit, 4096 + logic.P_MID + 2 * logic.FINE_K_UNITS + offset + error / unit, time_error_ps=time_error_ps,
+                  noise_ps=noise_ps, seed=seed)
     codes = twin.codes()
     for cycle in range(1, limit):
         early, _, count = plant.step(codes.units)
@@ -402,6 +405,23 @@ def test_defaults_match_rtl():
     assert table("GEAR_KICK", 10) == logic.GEAR_KICK
     assert table("INT_RATIO", 6) == logic.INT_RATIO
     assert table("BACKOFF_RUN", 7) == logic.BACKOFF_RUN
+    match = re.search(r"parameter int\s+FINE_K_UNITS\s*=\s*(\d+)", text)
+    assert match and int(match[1]) == logic.FINE_K_UNITS
+
+
+def test_fine_k_cell_matches_the_kick():
+    print("checking that the stage's fine_k cell, the ring model and the threshold script all take the twin's kick")
+    from model.ring import FINE_K_CELL
+    sys.path.insert(0, str(ROOT / "rtl"))
+    import lock_thresholds
+
+    stage = (ROOT / "spice" / "vmc_stage.spice").read_text()
+    unit = re.search(r"^XFB0 .* w=([\d.]+) ", stage, re.MULTILINE)
+    cell = re.search(r"^XFK .* w=([\d.]+) ", stage, re.MULTILINE)
+    assert unit and cell
+    assert float(cell[1]) / float(unit[1]) == pytest.approx(2 * logic.FINE_K_UNITS)
+    assert FINE_K_CELL == 2 * logic.FINE_K_UNITS == 2 * lock_thresholds.FINE_K_UNITS
+    assert logic.Tracking(gear=3).kick(3) == logic.FINE_K_UNITS
 
 
 def test_lock_limits_missing_or_garbled(tmp_path):
@@ -419,7 +439,7 @@ def test_lock_limits_missing_or_garbled(tmp_path):
     limits = logic.lock_limits()
     assert limits == logic.LockLimits((9, 9, 9, 9), (28, 28, 32, 32), 2)
     # A 480-unit gear-0 kick allows a move of 420 units, one residue unit and one for the strict comparison
-    assert limits.move_limit(0, 480) == 422 and limits.move_limit(3, 1) == 3
+    assert limits.move_limit(0, 480) == 422 and limits.move_limit(3, logic.FINE_K_UNITS) == 5
     assert limits.move_limit(1, 64) < limits.move_limit(0, 64 * 8)
 
 

@@ -25,7 +25,7 @@ function automatic int fine_i_of();
 endfunction
 
 function automatic int units_of();
-    return fine_i_of() + fine_p + 2 * fine_k;
+    return fine_i_of() + fine_p + 6 * fine_k;
 endfunction
 
 function automatic real divider_period();

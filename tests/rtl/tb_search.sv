@@ -43,9 +43,9 @@ module tb_search #(
     localparam int  LIMIT         = 3000;
 
     localparam int  BUDGET        = 750;
-    // Most cycles from the end of the bias wait to the fine preset, over four band windows, three code
-    // windows and three code decisions
-    localparam int  SEARCH_CYCLES = 368;
+    // Most cycles from the end of the bias wait to the fine preset: 7 to start, four band windows and three
+    // code windows each at its longest handshake of 7 cycles, and three code decisions
+    localparam int  SEARCH_CYCLES = 7 + 4 * (32 + 7) + 3 * (64 + 7) + 3;
 
     localparam logic [3:0] CODE    = 4'd2;
     localparam logic [3:0] PULL_IN = 4'd4;
@@ -58,7 +58,7 @@ module tb_search #(
     bit band_switched;
 
     // Ring speeds and ratios at which the band search ends in a band whose own y leaves a margin short
-    real switch_tau [3]   = '{1.316, 1.100, 1.632};
+    real switch_tau [3]   = '{1.300, 1.100, 1.632};
     int  switch_ratio [3] = '{8, 10, 12};
 
     // Reset, write the fitted table and the ratio, and follow the search

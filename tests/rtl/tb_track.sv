@@ -43,7 +43,7 @@ module tb_track;
         real units;
         units = ((2.0 * (1.0 + ring_beta * y_count) / (ring_tau * ring_factor * n / 10.0)) - 1.0
                  - ring_band * band_code) / ring_unit;
-        return $rtoi(units + 0.5) - 65;
+        return $rtoi(units + 0.5) - 67;
     endfunction
 
     // Wait for lock after a restart, or give up after a number of cycles
@@ -72,7 +72,7 @@ module tb_track;
 
         // Widen the settled band by four final-gear kicks, because the step leaves a new frequency
         // residue whose limit cycle can peak a few kicks higher, as in the logic bench
-        settled_ps = baseline + 4000.0 * unit_share(band, units_of()) * divider_period();
+        settled_ps = baseline + 12000.0 * unit_share(band, units_of()) * divider_period();
         ring_factor = ring_factor / (1.0 + step);
         peak_ps = 0.0;
         lowest_gear = 3;
