@@ -6,6 +6,7 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
+from model.logic import FINE_K_UNITS, INT_RATIO
 from model.plant import Detector, Plant, PlantError, Ring, field, fine_codes, fine_units, with_fine
 
 FINAL_GEAR = 3
@@ -13,15 +14,16 @@ UNKNOWN = -1
 P_MID = 64
 REF_PERIOD = 20e-9
 RATIO = 10
-KICK = 1.0
-INTEGRAL = 1 / 8
+# Final gear's kick and integral step in units, as the logic's reset table sets them
+KICK = float(FINE_K_UNITS)
+INTEGRAL = FINE_K_UNITS * INT_RATIO[FINAL_GEAR] / 256
 DELAY = 2
 BANDWIDTH_POINTS = 4000
 TRACK_WINDOW = 128
 COUNT_GAP = 6
 
 # The step leaves another frequency residue, and the noiseless limit cycle of the final gear reaches up
-# to about three kicks further for some residues (5 to 9 kicks span) than for none.
+# to about three kicks further for some residues than for none. Counted in final-gear kicks.
 SETTLED_MARGIN = 4
 
 
@@ -55,7 +57,7 @@ class LoopRun:
 
 def unit_share(law, code):
     """The unit's share of the period at the final gear's lock point of code (fine_p 64, fine_k half on)."""
-    units = code.fine_i + P_MID + 1
+    units = code.fine_i + P_MID + FINE_K_UNITS
     unit = law.unit(code.band, units)
     if not math.isfinite(unit) or unit <= 0:
         raise LoopError(f"law gives a unit of {unit!r} in band {code.band} at {units} units")
@@ -344,8 +346,8 @@ class StepResult:
     """Response to a step of the ring's frequency.
 
     peak_error is the largest |time error - settled mean| after the step, in seconds. The settled band
-    is the span of the time error over the window before the step, widened by SETTLED_MARGIN kicks
-    each side. recovery_cycles counts from the step to the first cycle from which the logic stays in
+    is the span of the time error over the window before the step, widened by SETTLED_MARGIN final-gear
+    kicks each side. recovery_cycles counts from the step to the first cycle from which the logic stays in
     the final gear and the time error stays in the settled band to the end of the run, and is None
     when that holds for fewer than hold cycles. slipped is set when the time error moved by half a
     reference period or more, and slips counts the whole reference periods it moved at most.
@@ -369,7 +371,7 @@ def step_response(record, step_cycle, window, hold):
         raise LoopError("the codes carry no gear, so the return to the final gear is undecided")
     before = record.time_error[step_cycle - window:step_cycle]
     mean = float(np.mean(before))
-    margin = SETTLED_MARGIN * record.kick
+    margin = SETTLED_MARGIN * KICK * record.kick
     band = (float(before.min() - margin), float(before.max() + margin))
 
     after = record.time_error[step_cycle:]

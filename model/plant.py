@@ -7,6 +7,8 @@ from collections.abc import Mapping
 
 import numpy as np
 
+from model.ring import FINE_K_CELL
+
 FINE_LIMITS = {"fine_i": 8191, "fine_p": 127, "fine_k": 1}
 DRAW_BLOCK = 4096
 
@@ -36,9 +38,9 @@ def fine_codes(codes):
 
 
 def fine_units(codes):
-    """Total fine units that a code set puts on the ring: fine_i + fine_p + 2 fine_k."""
+    """Total fine units that a code set puts on the ring: fine_i + fine_p + FINE_K_CELL fine_k."""
     fine_i, fine_p, fine_k = fine_codes(codes)
-    return fine_i + fine_p + 2 * fine_k
+    return fine_i + fine_p + FINE_K_CELL * fine_k
 
 
 def with_fine(code, fine):

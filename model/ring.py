@@ -14,6 +14,8 @@ BAND_BITS = 4
 STAGES = 5
 COLUMNS = 8
 FINE_I_TOP = 8191
+# Fine units of the fine_k cell, twice the final gear's kick
+FINE_K_CELL = 6
 
 # The band scale table is taken at the lock point of the fine bank: fine_i = 4096, fine_p = 64, fine_k = 1
 LOCK_FINE_I = 4096
@@ -50,7 +52,7 @@ class Code:
 
     @property
     def units(self):
-        return self.fine_i + self.fine_p + 2 * self.fine_k
+        return self.fine_i + self.fine_p + FINE_K_CELL * self.fine_k
 
     def to_dict(self):
         return dataclasses.asdict(self)
@@ -280,7 +282,7 @@ def search_code(law, frequency, x=5, y_range=(4, 8), search_y=6, fine_p=64, fine
               if law.period(Code(band=band, x=x, y=value, fine_p=fine_p, fine_k=fine_k)) <= target), high)
     scale = law.tau_p0 * matrix_factor(x, y, law.beta)
     weight = sum(w * bit for w, bit in zip(law.band_weights, band_bits(band)))
-    fine_i = (target / scale - 1 - weight) / law.unit_weight - fine_p - 2 * fine_k
+    fine_i = (target / scale - 1 - weight) / law.unit_weight - fine_p - FINE_K_CELL * fine_k
     if not 0 <= fine_i <= FINE_I_TOP:
         raise RingLawError(f"{frequency / 1e6:g} MHz needs fine_i {fine_i:.0f} in band {band} at y = {y}")
     return Code(band=band, x=x, y=y, fine_i=int(round(fine_i)), fine_p=fine_p, fine_k=fine_k), fine_i

@@ -2,6 +2,9 @@
 
 import dataclasses
 
+from model.logic import FINE_K_UNITS
+from model.ring import FINE_K_CELL
+
 P_MID = 64
 FRAC = 8
 ACC_MAX = (8192 << FRAC) - 1
@@ -18,13 +21,13 @@ class Code:
 
     @property
     def units(self):
-        return self.fine_i + self.fine_p + 2 * self.fine_k
+        return self.fine_i + self.fine_p + FINE_K_CELL * self.fine_k
 
 
 class StepLaw:
     """Every fine unit multiplies the period by exactly 1 + share."""
 
-    def __init__(self, period=2e-9, share=3.29e-5, units=4096 + 65):
+    def __init__(self, period=2e-9, share=3.29e-5, units=4096 + P_MID + FINE_K_UNITS):
         self.base_period = period
         self.share = share
         self.base_units = units
@@ -37,12 +40,13 @@ class StepLaw:
 
 
 class FinalGear:
-    """Final gear as the loop filter runs it: one-unit kick on fine_k, integral 32/256 a decision.
+    """Final gear as the loop filter runs it: the fine_k kick, integral 1/8 of it a decision.
 
-    kick, integral (in 1/256 unit), sign and extra_delay can be changed to make a wrong filter.
+    kick (units), integral (in 1/256 unit), sign and extra_delay can be changed to make a wrong filter. A kick
+    other than the cell's half step is made up on fine_p.
     """
 
-    def __init__(self, fine_i=4096, kick=1, integral=32, sign=1, extra_delay=0):
+    def __init__(self, fine_i=4096, kick=FINE_K_UNITS, integral=FINE_K_UNITS * 32, sign=1, extra_delay=0):
         self.acc = fine_i << FRAC
         self.kick = kick
         self.integral = integral
@@ -62,7 +66,7 @@ class FinalGear:
 
         self.acc += self.integral if registered else -self.integral
         self.acc = min(max(self.acc, 0), ACC_MAX)
-        swing = self.kick - 1 if registered else 1 - self.kick
+        swing = self.kick - FINE_K_UNITS if registered else FINE_K_UNITS - self.kick
         self.codes = {"fine_i": self.acc >> FRAC, "fine_p": P_MID + swing, "fine_k": int(registered), "gear": 3}
         return dict(self.codes)
 

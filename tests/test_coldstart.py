@@ -24,15 +24,15 @@ def run(ratio=10, start_error=0.0, lock_us=20.0, headroom=12.0):
 
 def test_headroom_known_answer():
     print("checking the headroom at fine_i 1000 on a law of 1e-4 a unit")
-    # (1 + 1066e-4) / (1 + 66e-4) - 1
-    assert coldstart.headroom_pct(PLAIN, 0, 5, 6, 1000) == pytest.approx(9.9344, abs=1e-3)
+    # (1 + 1070e-4) / (1 + 70e-4) - 1, with fine_p 64 and the 6-unit fine_k cell on
+    assert coldstart.headroom_pct(PLAIN, 0, 5, 6, 1000) == pytest.approx(9.9305, abs=1e-3)
     assert coldstart.headroom_pct(PLAIN, 0, 5, 6, 0) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_reserve_known_answer():
     print("checking the reserve at fine_i 1000 on a law of 1e-4 a unit")
-    # (1 + 8257e-4) / (1 + 1066e-4) - 1
-    assert coldstart.reserve_pct(PLAIN, 0, 5, 6, 1000) == pytest.approx(64.983, abs=1e-2)
+    # (1 + 8261e-4) / (1 + 1070e-4) - 1
+    assert coldstart.reserve_pct(PLAIN, 0, 5, 6, 1000) == pytest.approx(64.959, abs=1e-2)
     assert coldstart.reserve_pct(PLAIN, 0, 5, 6, 8191) == pytest.approx(0.0, abs=1e-12)
 
 
@@ -78,7 +78,7 @@ def test_summary_of_a_lock():
     result = coldstart.summarise(PLAIN, 10, 0.0, [0, 0, 1, 1], 1, CODES, STATUS)
     assert result.locked and result.failure is None
     assert result.lock_us == pytest.approx(1.5 * 0.02)
-    assert result.headroom_pct == pytest.approx(9.9344, abs=1e-3)
+    assert result.headroom_pct == pytest.approx(9.9305, abs=1e-3)
 
 
 def test_summary_of_failures():
@@ -175,7 +175,7 @@ def test_cold_start_moves_fine_i_with_the_start_error(tmp_path):
     assert plain.codes["band"] == fast.codes["band"] and plain.codes["y"] == fast.codes["y"]
 
     # A ring 1.5 % fast needs about 1.5 % more period from fine_i
-    share = law.unit(plain.codes["band"], plain.codes["fine_i"] + 65)
+    share = law.unit(plain.codes["band"], plain.codes["fine_i"] + 67)
     moved = fast.codes["fine_i"] - plain.codes["fine_i"]
     assert moved == pytest.approx(0.015 / share, rel=0.2)
 

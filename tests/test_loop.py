@@ -7,6 +7,7 @@ import pytest
 
 from loop_standins import Code, FinalGear, Held, StepLaw
 from model import loop
+from model.logic import FINE_K_UNITS
 from model.loop import LinearLoop, LoopError, LoopRun
 
 PS = 1e-12
@@ -20,9 +21,10 @@ def final_gear(code=CODE, gear=3, **changes):
 
 
 def settled_cycle(share=UNITS["tt"], cycles=600, window=300, **changes):
+    """Span in final-gear kicks and period in cycles of the noiseless limit cycle."""
     record = loop.sampled_loop(StepLaw(share=share), CODE, final_gear(**changes), cycles)
     span, period = loop.limit_cycle(record, window)
-    return span / record.kick, period
+    return span / (loop.KICK * record.kick), period
 
 
 # Limit cycle
@@ -43,8 +45,8 @@ def test_proportional_limit_cycle_follows_delay(extra_delay, kicks):
 
 
 def test_proportional_limit_cycle_double_kick():
-    print("checking that a two-unit kick doubles the span")
-    span, _ = settled_cycle(integral=0, kick=2)
+    print("checking that a six-unit kick doubles the span")
+    span, _ = settled_cycle(integral=0, kick=2 * FINE_K_UNITS)
     assert span == pytest.approx(10, abs=0.1)
 
 
@@ -65,20 +67,22 @@ def test_stuck_early_slows_ring():
 
 
 def test_integral_limit_cycle_in_range():
-    print("checking the noiseless final gear against frequency residues of 0 to 0.9 unit")
-    for residue in np.arange(0, 1, 0.1):
+    print("checking the noiseless final gear against frequency residues of 0 to 0.9 kick")
+    for residue in np.arange(0, 1, 0.1) * loop.KICK:
         record = loop.sampled_loop(StepLaw(), CODE, final_gear(), 2000, frequency_error_units=residue)
         span, period = loop.limit_cycle(record, 600)
-        assert 4.9 <= span / record.kick <= 9.2
+        kick = loop.KICK * record.kick
+        print(f"residue {residue:.1f} units: span {span / kick:.2f} kicks, period {period:.1f} cycles")
+        assert 4.9 <= span / kick <= 9.2
         assert 10 <= period <= 16
-        assert abs(np.mean(record.time_error[-600:])) < record.kick
+        assert abs(np.mean(record.time_error[-600:])) < kick
 
 
 def test_run_records_codes():
     print("checking the record of a held loop")
     codes = {"fine_i": 4100, "fine_p": 64, "fine_k": 1}
     record = loop.sampled_loop(StepLaw(), CODE, Held(codes), 20)
-    assert set(record.units) == {4166}
+    assert set(record.units) == {4170}
     assert set(record.gear) == {loop.UNKNOWN}
     assert np.all(np.diff(record.time_error) > 0)
 
@@ -106,7 +110,7 @@ def test_first_order_bandwidth_known():
     gain = 0.1
     unit = 1e-4
     sigma = T_REF * unit * math.sqrt(2 / math.pi) / gain
-    linear = LinearLoop(unit=unit, sigma=sigma, integral=0, delay=0)
+    linear = LinearLoop(unit=unit, sigma=sigma, kick=1.0, integral=0, delay=0)
     a = 1 - gain
     expected = math.acos((1 + a * a - 2 * gain * gain) / (2 * a)) / (2 * math.pi * T_REF)
     assert linear.bandwidth() == pytest.approx(expected, rel=1e-4)
@@ -127,7 +131,7 @@ def test_transfer_matches_time_domain():
 
 def test_transfers_at_the_ends():
     print("checking the N factor, the sign at DC and the high pass of the ring")
-    linear = LinearLoop(unit=3.29e-5, sigma=3 * PS)
+    linear = LinearLoop(unit=3.29e-5, sigma=9 * PS)
     low, high = 1e3, 24e6
     assert linear.closed_loop(low) == pytest.approx(1, abs=1e-3)
     assert linear.reference_to_output(low) == pytest.approx(10, abs=1e-2)
@@ -139,7 +143,7 @@ def test_transfers_at_the_ends():
 
 def test_sampled_step_matches_linear():
     print("checking the mean phase-step response of the noisy sampled loop against the linear loop")
-    law = StepLaw(share=1e-4)
+    law = StepLaw(share=1e-4 / loop.KICK)
     before, cycles, step = 80, 16, 4 * PS
     errors, inputs = [], []
     for seed in range(500):
@@ -149,7 +153,7 @@ def test_sampled_step_matches_linear():
         inputs.append(record.detector_input[40:before])
     errors = np.array(errors)
     measured = errors[:, 1:].mean(axis=0) - errors[:, 0].mean()
-    linear = LinearLoop(unit=1e-4, sigma=float(np.std(inputs)), integral=0)
+    linear = LinearLoop(unit=law.share, sigma=float(np.std(inputs)), integral=0)
     predicted = linear.phase_step_response(step, cycles)
     print("sampled", np.round(measured / PS, 2))
     print("linear ", np.round(predicted / PS, 2))
@@ -180,28 +184,30 @@ def test_sigma_with_large_jitter():
 
 def test_bandwidth_grows_with_unit():
     print("checking that a larger unit gives a wider loop")
-    narrow = loop.bandwidth_mhz(StepLaw(share=UNITS["ff_cold"]), CODE, final_gear(), 3 * PS)
-    wide = loop.bandwidth_mhz(StepLaw(share=UNITS["ss_hot"]), CODE, final_gear(), 3 * PS)
+    narrow = loop.bandwidth_mhz(StepLaw(share=UNITS["ff_cold"]), CODE, final_gear(), 9 * PS)
+    wide = loop.bandwidth_mhz(StepLaw(share=UNITS["ss_hot"]), CODE, final_gear(), 9 * PS)
     print(f"bandwidth {narrow:.2f} MHz at ff_cold, {wide:.2f} MHz at ss_hot")
     assert wide > 1.3 * narrow
 
 
-def test_noiseless_bandwidth_undefined():
-    print("checking that the noiseless limit cycle alone gives no stable linear loop")
+def test_noiseless_one_unit_kick_undefined():
+    print("checking that the noiseless limit cycle of a one-unit kick alone gives no stable linear loop")
     with pytest.raises(LoopError):
-        loop.bandwidth_mhz(StepLaw(), CODE, final_gear(), 0.0)
+        loop.bandwidth_mhz(StepLaw(), CODE, final_gear(kick=1, integral=32), 0.0, kick=1.0, integral=1 / 8)
 
 
 # Frequency step
 
 @pytest.mark.parametrize("step", [0.001, -0.001])
 def test_final_gear_step_peak(step):
-    print(f"checking the peak of a {step * 100:+.1f} % step against 4 c e^2 of the integral slew")
+    print(f"checking the peak of a {step * 100:+.1f} % step against c e^2 / 2i of the integral slew, with and "
+          "without the kick taken off e")
     result = loop.frequency_step_run(StepLaw(), CODE, final_gear(), step)
     units = step / UNITS["tt"]
-    expected = 4 * result.run.kick * units ** 2
-    print(f"peak {result.peak_error / PS:.0f} ps, expected about {expected / PS:.0f} ps, recovery {result.recovery_cycles}")
-    assert result.peak_error == pytest.approx(expected, rel=0.1)
+    low = result.run.kick * (abs(units) - loop.KICK) ** 2 / (2 * loop.INTEGRAL)
+    high = result.run.kick * units ** 2 / (2 * loop.INTEGRAL)
+    print(f"peak {result.peak_error / PS:.0f} ps, expected {low / PS:.0f} to {high / PS:.0f} ps, recovery {result.recovery_cycles}")
+    assert 0.9 * low < result.peak_error < 1.1 * high
     assert result.units == pytest.approx(units)
     assert not result.slipped
     assert np.sign(result.run.time_error[700]) == -np.sign(step)
@@ -219,7 +225,7 @@ def synthetic(errors_ps, gears):
     errors = np.array(errors_ps, dtype=float) * PS
     size = errors.size
     return LoopRun(time_error=errors, detector_input=errors, early=np.zeros(size, int), units=np.zeros(size, int),
-                   gear=np.array(gears), locked=np.zeros(size, int), ref_period=T_REF, kick=0.5 * PS)
+                   gear=np.array(gears), locked=np.zeros(size, int), ref_period=T_REF, kick=0.5 * PS / loop.KICK)
 
 
 @pytest.mark.parametrize("gear_back, error_back, expected", [(30, 20, 30), (20, 30, 30)])
@@ -269,7 +275,7 @@ def test_phase_step_faults_caught(corner):
     print(f"checking that each wrong loop misses the prediction by over 25 % at {corner}")
     nominal = predict(UNITS[corner])
     assert loop.phase_step_error_pct(nominal, predict(UNITS[corner]), 20 * PS) == 0
-    for name, changes in {"double kick": {"kick": 2}, "swapped sign": {"sign": -1},
+    for name, changes in {"double kick": {"kick": 2 * FINE_K_UNITS}, "swapped sign": {"sign": -1},
                           "one cycle more delay": {"extra_delay": 1}, "one cycle less delay": {"extra_delay": -1}}.items():
         error = loop.phase_step_error_pct(predict(UNITS[corner], **changes), nominal, 20 * PS)
         print(f"{name}: {error:.0f} %")
@@ -279,7 +285,7 @@ def test_phase_step_faults_caught(corner):
 def test_phase_step_prediction_starts_at_measured_error():
     predicted = predict(UNITS["tt"])
     assert predicted[0] == pytest.approx(20 * PS, abs=1e-18)
-    assert np.max(np.abs(predicted[-20:])) < 8 * T_REF * UNITS["tt"]
+    assert np.max(np.abs(predicted[-20:])) < 8 * loop.KICK * T_REF * UNITS["tt"]
 
 
 @pytest.mark.parametrize("order", ["early", "late"])

@@ -25,10 +25,12 @@ def start(ratio, error, lock_us, headroom=10.0, reserve=5.0, failure=None):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_start_in_either_order(order):
-    print(f"checking the worst lock time, headroom and reserve with the starts in order {order}")
-    starts = [start(6, 0.015, 9.5, 12.0, 4.0), start(7, -0.015, 13.25, 8.5, 9.0), start(10, 0.0, 11.0, 10.0, 6.0)][::order]
+    print(f"checking the worst lock time over every start, and headroom and reserve over the starts without a start "
+          f"error, in order {order}")
+    starts = [start(6, 0.015, 9.5, 12.0, 4.0), start(7, -0.015, 13.25, 8.5, 9.0), start(8, 0.0, 10.0, 9.0, 7.0),
+              start(10, 0.0, 11.0, 10.0, 6.0)][::order]
     lock_us, headroom, reserve, unlocked = model_bench.judge_starts(starts)
-    assert (lock_us, headroom, reserve, unlocked) == (13.25, 8.5, 4.0, [])
+    assert (lock_us, headroom, reserve, unlocked) == (13.25, 9.0, 6.0, [])
 
 
 def test_start_that_never_locks_fails_the_figures():
@@ -57,8 +59,7 @@ def test_locked_code_needs_a_lock(starts):
 
 def test_start_runs_cover_every_ratio_and_sign():
     runs = model_bench.start_runs()
-    assert sorted(runs[:-1]) == sorted((ratio, sign * 0.015) for ratio in range(6, 13) for sign in (1, -1))
-    assert runs[-1] == (10, 0.0)
+    assert sorted(runs) == sorted((ratio, sign * 0.015) for ratio in range(6, 13) for sign in (0, 1, -1))
 
 
 def test_reset_scale_table_reads_band_zero_from_the_low_byte(tmp_path):
@@ -80,7 +81,10 @@ def test_residue_puts_the_plant_on_the_law():
     print("checking that the residue leaves the law unscaled")
     law = StepLaw(period=2e-9 * 1.001)
     units = model_bench.residue_units(law, Code())
-    assert units == pytest.approx((1 / 1.001 - 1) / UNIT, rel=1e-6)
+    # The lock point is the mean of the periods with the fine_k cell off and on, half its units either side
+    half = loop.KICK
+    mean = ((1 + UNIT) ** half + (1 + UNIT) ** -half) / 2
+    assert units == pytest.approx((1 / (1.001 * mean) - 1) / UNIT, rel=1e-6)
     assert loop.anchor_scale(law, Code(), 10, 20e-9, units) == pytest.approx(1.0, rel=1e-12)
 
 
@@ -101,7 +105,7 @@ def test_step_in_lock_and_loss_of_lock(step, search):
 def test_limit_cycle_of_the_final_gear():
     cycle = model_bench.limit_cycle(StepLaw(), Code(), 33)
     print(f"limit cycle {cycle['span_s'] / PS:.2f} ps, {cycle['sigma_s'] / PS:.3f} ps rms, kick {cycle['kick_s'] / PS:.3f} ps")
-    assert cycle["kick_s"] == pytest.approx(20e-9 * UNIT)
+    assert cycle["kick_s"] == pytest.approx(loop.KICK * 20e-9 * UNIT)
     assert 2 * cycle["kick_s"] < cycle["span_s"] < 12 * cycle["kick_s"]
     assert cycle["sigma_s"] < cycle["span_s"] / 2
 
@@ -132,7 +136,7 @@ def test_bandwidth_without_noise_is_the_limit_cycle_alone():
     print("checking that silent sources leave sigma at the limit cycle's rms")
     parts = parts_of(0.0)
     random_of = lambda linear: noise.detector_error_rms(parts, model_bench.transfers(linear)[1])
-    linear, history = model_bench.solve_bandwidth(random_of, UNIT, 5 * PS, 1 / 8, 0.0)
+    linear, history = model_bench.solve_bandwidth(random_of, UNIT, 5 * PS, loop.KICK, loop.INTEGRAL, 0.0)
     assert linear.sigma == pytest.approx(5 * PS, rel=1e-12)
     assert linear.bandwidth() == pytest.approx(loop.LinearLoop(unit=UNIT, sigma=5 * PS).bandwidth(), rel=1e-9)
     assert len(history) == 1
@@ -142,7 +146,7 @@ def test_bandwidth_without_noise_is_the_limit_cycle_alone():
 def test_bandwidth_fixed_point_known(start):
     print(f"checking the fixed point of a random part that falls as sigma grows, from {start / PS:.0f} ps")
     limit_cycle, scale = 1 * PS, 16 * PS ** 2
-    linear, history = model_bench.solve_bandwidth(lambda linear: scale / linear.sigma, UNIT, limit_cycle, 1 / 8, start)
+    linear, history = model_bench.solve_bandwidth(lambda linear: scale / linear.sigma, UNIT, limit_cycle, 1.0, 1 / 8, start)
     expected = math.sqrt((limit_cycle ** 2 + math.sqrt(limit_cycle ** 4 + 4 * scale ** 2)) / 2)
     print(f"{len(history)} iterations, sigma {linear.sigma / PS:.4f} ps against {expected / PS:.4f} ps")
     assert linear.sigma == pytest.approx(expected, rel=3e-4)
@@ -154,7 +158,7 @@ def test_bandwidth_fixed_point_is_consistent():
     parts = parts_of(1e-31)
     random_of = lambda linear: noise.detector_error_rms(parts, model_bench.transfers(linear)[1])
     start = noise.detector_error_rms(parts, noise.stand_in_loop(3e6)[1])
-    linear, history = model_bench.solve_bandwidth(random_of, UNIT, 1 * PS, 1 / 8, start)
+    linear, history = model_bench.solve_bandwidth(random_of, UNIT, 1 * PS, 1.0, 1 / 8, start)
     random = random_of(linear)
     print(f"{len(history)} iterations, sigma {linear.sigma / PS:.3f} ps, bandwidth {linear.bandwidth() / 1e6:.3f} MHz, "
           f"random part of that loop {random / PS:.3f} ps")
@@ -165,9 +169,10 @@ def test_bandwidth_fixed_point_is_consistent():
 def test_bandwidth_that_does_not_converge_fails(monkeypatch):
     monkeypatch.setattr(model_bench, "ITERATION_LIMIT", 2)
     with pytest.raises(BenchError):
-        model_bench.solve_bandwidth(lambda linear: 16 * PS ** 2 / linear.sigma, UNIT, 1 * PS, 1 / 8, 30 * PS)
+        model_bench.solve_bandwidth(lambda linear: 16 * PS ** 2 / linear.sigma, UNIT, 1 * PS, loop.KICK, loop.INTEGRAL,
+                                    30 * PS)
 
 
 def test_unstable_linear_loop_fails():
     with pytest.raises(BenchError):
-        model_bench.solve_bandwidth(lambda linear: 0.0, UNIT, 0.05 * PS, 1 / 8, 0.0)
+        model_bench.solve_bandwidth(lambda linear: 0.0, UNIT, 0.05 * PS, loop.KICK, loop.INTEGRAL, 0.0)

@@ -7,7 +7,7 @@ from cocotb.triggers import ReadOnly, Timer
 from cocotb.utils import get_sim_time
 
 from model.plant import Detector, Divider, Ring
-from model.ring import Code
+from model.ring import FINE_K_CELL, Code
 
 REF_PERIOD = 20e-9
 FIRST_EDGE = 20e-9
@@ -75,7 +75,7 @@ class Cycle:
 
     @property
     def units(self):
-        return self.fine_i + self.fine_p + 2 * self.fine_k
+        return self.fine_i + self.fine_p + FINE_K_CELL * self.fine_k
 
     def codes(self):
         return {"band": self.band, "x": self.x, "y": self.y, "fine_i": self.fine_i, "fine_p": self.fine_p,

@@ -11,6 +11,7 @@ import cocotb
 from closed_loop import (BAND, CAL_FAIL, CODE, LOCKED, REF_PERIOD, REGISTERS, STATE_NAMES, ClosedLoop, cold_start,
                          unsigned)
 from model.coldstart import lock_cycle, read_laws, summarise
+from model.logic import FINE_K_UNITS
 from model.ring import Code
 
 LAWS, LAW_SOURCE = read_laws()
@@ -125,7 +126,7 @@ def lock_run(case, loop, records, ratio, label="lock", limit_us=LOCK_LIMIT_US):
     case.check(result.headroom_pct >= HEADROOM_PCT, f"at least {HEADROOM_PCT:g} % in hand toward faster codes ({result.headroom_pct:.2f} %)")
     case.check(result.reserve_pct >= reserve, f"at least {reserve:.2f} % reserve toward slower codes ({result.reserve_pct:.2f} %)")
 
-    # Check the final gear's one-unit kick
+    # Check the final gear's kick
     tail = records[-SETTLED_CYCLES:]
     case.check(all(record.gear == 3 for record in tail), "final gear over the last cycles")
     case.check(all(record.fine_p == 64 for record in tail) and {record.fine_k for record in tail} == {0, 1},
@@ -170,7 +171,7 @@ async def small_step_case(dut, case, corner):
     # Take the settled band before the step, widened by the kicks that a new frequency residue can add
     before = loop.records[-SETTLED_CYCLES:]
     final = before[-1]
-    kick = REF_PERIOD * loop.ring.law.unit(final.band, final.units)
+    kick = REF_PERIOD * FINE_K_UNITS * loop.ring.law.unit(final.band, final.units)
     band = max(abs(record.time_error) for record in before) + RESIDUE_KICKS * kick
 
     loop.step_frequency(1 + SMALL_STEP)
