@@ -86,26 +86,29 @@ def reset_scale_table(path=BAND_TABLE):
 # Cold starts
 
 def start_runs():
-    """Every ratio with both signs of the start error, and N = 10 without one, which gives the 500 MHz code."""
-    runs = [(ratio, sign * coldstart.START_ERROR) for ratio in coldstart.RATIOS for sign in (1, -1)]
-    return runs + [(RATIO, 0.0)]
+    """Every ratio without a start error and with both signs of it."""
+    return [(ratio, sign * coldstart.START_ERROR) for ratio in coldstart.RATIOS for sign in (0, 1, -1)]
 
 
 def judge_starts(starts, cycles=coldstart.COLD_START_CYCLES):
-    """lock_us, headroom_pct and reserve_pct over the starts, and the starts that did not lock.
+    """lock_us over every start, headroom_pct and reserve_pct over the starts without a start error, and the
+    starts that did not lock.
 
-    A start that never locks gives the run's length as its lock time, which is only a lower bound, so the
-    figure fails. The headroom and reserve are taken at the locked codes and are None when a start did not lock.
+    A start error stays in the ring for the whole run, so the code that such a start locks at carries the error as
+    well as the search's choice, and only the starts without one give the headroom and reserve. A start that never
+    locks gives the run's length as its lock time, which is only a lower bound, so the figure fails. The headroom
+    and reserve are None when a start did not lock or when no start ran without a start error.
     """
     if not starts:
         raise BenchError("no cold start ran")
     unlocked = [start for start in starts if not start.locked]
     length_us = cycles * REF_PERIOD * 1e6
     lock_us = length_us if unlocked else max(start.lock_us for start in starts)
+    plain = [start for start in starts if start.start_error == 0.0]
     headroom = reserve = None
-    if not unlocked:
-        headroom = min(start.headroom_pct for start in starts)
-        reserve = min(start.reserve_pct for start in starts)
+    if plain and not unlocked:
+        headroom = min(start.headroom_pct for start in plain)
+        reserve = min(start.reserve_pct for start in plain)
     return lock_us, headroom, reserve, unlocked
 
 
@@ -138,6 +141,13 @@ def twin(code, scale):
     return logic.Tracking(fine_i=code.fine_i, gear=loop.FINAL_GEAR, band_scale=scale)
 
 
+def final_gear_filter(scale):
+    """The final gear's kick and integral step in units, from the twin's reset table in a band of this scale."""
+    tracking = logic.Tracking(gear=loop.FINAL_GEAR, band_scale=scale)
+    kick = tracking.kick(loop.FINAL_GEAR)
+    return float(kick), kick * tracking.int_ratio[loop.FINAL_GEAR] / 256
+
+
 def limit_cycle(law, code, scale):
     """The noiseless final gear at code: the detector input's rms, span and period of its limit cycle."""
     tracking = twin(code, scale)
@@ -149,7 +159,8 @@ def limit_cycle(law, code, scale):
                          f"locked {tracking.locked}, lost {tracking.lost}, cal_fail {tracking.cal_fail}")
     sigma = loop.detector_sigma(record, LIMIT_CYCLE_WINDOW)
     span, period = loop.limit_cycle(record, LIMIT_CYCLE_WINDOW)
-    return {"sigma_s": sigma, "span_s": span, "period_cycles": period, "kick_s": record.kick}
+    kick, _ = final_gear_filter(scale)
+    return {"sigma_s": sigma, "span_s": span, "period_cycles": period, "kick_s": kick * record.kick}
 
 
 def step_run(law, code, scale, step):
@@ -219,7 +230,7 @@ def transfers(linear):
     return low_pass, high_pass
 
 
-def solve_bandwidth(random_of, unit, sigma_limit_cycle, integral, start_random):
+def solve_bandwidth(random_of, unit, sigma_limit_cycle, kick, integral, start_random):
     """The final gear's linear loop at the fixed point of its bandwidth and the random time error at the detector.
 
     sigma is the limit cycle's rms and the random part's rms added in power, and random_of(linear) gives the random
@@ -230,7 +241,8 @@ def solve_bandwidth(random_of, unit, sigma_limit_cycle, integral, start_random):
     sigma = math.hypot(sigma_limit_cycle, start_random)
     history = []
     for iteration in range(1, ITERATION_LIMIT + 1):
-        linear = loop.LinearLoop(unit=unit, sigma=sigma, ref_period=REF_PERIOD, ratio=RATIO, integral=integral)
+        linear = loop.LinearLoop(unit=unit, sigma=sigma, ref_period=REF_PERIOD, ratio=RATIO, kick=kick,
+                                 integral=integral)
         try:
             bandwidth = linear.bandwidth()
         except loop.LoopError as error:
@@ -298,6 +310,7 @@ def run(settings, record, figures):
         say(f"{len(unlocked)} of {len(starts)} starts did not lock within {lock_us:.0f} us, so lock_us gives the run's "
             "length and headroom_pct and reserve_pct are not given")
     else:
+        say("headroom_pct and reserve_pct come from the starts without a start error, lock_us from every start")
         figures["headroom_pct"] = headroom
         figures["reserve_pct"] = reserve
     code = locked_code(starts)
@@ -319,17 +332,18 @@ def run(settings, record, figures):
 
     # Close the loop on the noise
     parts = noise.sources(measured.ring, measured.supply, measured.detector, 1 / REF_PERIOD)
-    integral = logic.INT_RATIO[loop.FINAL_GEAR] / 256
+    kick, integral = final_gear_filter(scale)
     unit = loop.unit_share(law, code)
     start = noise.detector_error_rms(parts, noise.stand_in_loop(START_BANDWIDTH)[1])
     random_of = lambda linear: noise.detector_error_rms(parts, transfers(linear)[1])
-    linear, history = solve_bandwidth(random_of, unit, cycle["sigma_s"], integral, start)
+    linear, history = solve_bandwidth(random_of, unit, cycle["sigma_s"], kick, integral, start)
     bandwidth = linear.bandwidth()
     random = history[-1]["random_s"]
     say(f"bandwidth converged in {len(history)} iterations: the sigma that the loop's own random part gives is "
         f"within {ITERATION_TOLERANCE * 100:g} % of the sigma it was built with")
     say(f"sigma at the detector {linear.sigma * 1e12:.4f} ps: limit cycle {cycle['sigma_s'] * 1e12:.4f} ps, "
-        f"random {random * 1e12:.4f} ps; bang-bang gain {linear.gain:.4f} a cycle for a unit of {unit * 100:.5f} %")
+        f"random {random * 1e12:.4f} ps; bang-bang gain {linear.gain:.4f} a cycle for a unit of {unit * 100:.5f} %, "
+        f"kick {kick:g} units and integral step {integral:g} units a decision")
     low_pass, high_pass = transfers(linear)
     note = (f"final gear linearised at sigma {linear.sigma * 1e12:.2f} ps, bandwidth {bandwidth / 1e6:.2f} MHz "
             f"(bang-bang loop, D = {linear.delay})")
@@ -352,7 +366,7 @@ def run(settings, record, figures):
         "not a simulated jitter")
     record["bandwidth"] = {"iterations": history, "tolerance": ITERATION_TOLERANCE, "start_random_s": start,
                            "bandwidth_hz": bandwidth, "sigma_s": linear.sigma,
-                           "gain": linear.gain, "unit": unit, "integral": integral}
+                           "gain": linear.gain, "unit": unit, "kick": kick, "integral": integral}
     record["noise"] = {"run": run_name(folder / "noise"), "code": dataclasses.asdict(noise_code), "figures": noise_figures,
                        "substitutions": measured.substitutions}
     record["law"] = law.to_dict()
