@@ -128,10 +128,14 @@ def analyse(waves):
         raise WaveError(f"the 128-unit reference step is {group * 1e12:.4f} ps, not positive")
 
     # the nodes must agree, or the runs took different time steps
+    # Two runs' time grids part further the more their periods differ, so each step may spread by a share of
+    # itself, and by at least MAX_SPREAD units.
     unit = group / GROUP_UNITS
-    spread = max(cell_error / 2, carry_error) / unit
-    if spread > MAX_SPREAD:
-        raise WaveError(f"the nodes disagree by {spread:.3f} units, so the runs' time steps parted")
+    for name, size, error in (("kick", cell / 2, cell_error / 2), ("carry", carry, carry_error)):
+        allowed = max(MAX_SPREAD, MAX_SPREAD * abs(size / unit))
+        if error / unit > allowed:
+            raise WaveError(f"the nodes disagree on the {name} by {error / unit:.3f} units, more than {allowed:.3f}, "
+                            "so the runs' time steps parted")
 
     period = np.median(np.diff(found[(128, 1)][0][SETTLE_EDGES:]))
     return {

@@ -39,7 +39,7 @@ def levels(fine_i, fine_k):
     return found
 
 
-def make_runs(cell=2.2, carry=1.4, group=128.0, slip=0.0):
+def make_runs(cell=6.2, carry=1.4, group=128.0, slip=0.0):
     """The four runs of the bench, with the kick cell, carry and group given in units."""
     periods = {(128, 1): PERIOD}
     periods[(128, 0)] = PERIOD - cell * UNIT
@@ -57,9 +57,9 @@ def write_runs(folder, waves):
 
 
 def test_known_answer():
-    print("checking a 1.1-unit kick and a 1.4-unit carry")
+    print("checking a 3.1-unit kick and a 1.4-unit carry")
     result = kick_post.analyse(make_runs())
-    assert abs(result["kick_units"] - 1.1) < 0.02
+    assert abs(result["kick_units"] - 3.1) < 0.02
     assert abs(result["carry_step_units"] - 1.4) < 0.02
     assert abs(result["unit_pct"] - 100 * UNIT / PERIOD) < 1e-4
     assert abs(result["period_ps"] - PERIOD * 1e12) < 0.5
@@ -67,14 +67,14 @@ def test_known_answer():
 
 def test_factor_of_two_is_seen():
     print("checking that a cell of twice the size reads twice the kick")
-    result = kick_post.analyse(make_runs(cell=4.4))
-    assert abs(result["kick_units"] - 2.2) < 0.03
+    result = kick_post.analyse(make_runs(cell=12.4))
+    assert abs(result["kick_units"] - 6.2) < 0.03
 
 
 def test_reversed_kick_reads_negative():
     print("checking the sign of a kick that shortens the period")
-    result = kick_post.analyse(make_runs(cell=-2.2))
-    assert abs(result["kick_units"] + 1.1) < 0.02
+    result = kick_post.analyse(make_runs(cell=-6.2))
+    assert abs(result["kick_units"] + 3.1) < 0.02
 
 
 def test_reversed_carry_reads_negative():
@@ -85,8 +85,8 @@ def test_reversed_carry_reads_negative():
 
 def test_unit_follows_the_group():
     print("checking that a smaller group makes every step larger in units")
-    result = kick_post.analyse(make_runs(cell=2.2, carry=1.4, group=64.0))
-    assert abs(result["kick_units"] - 2.2) < 0.04
+    result = kick_post.analyse(make_runs(cell=6.2, carry=1.4, group=64.0))
+    assert abs(result["kick_units"] - 6.2) < 0.04
     assert abs(result["carry_step_units"] - 2.8) < 0.04
 
 
@@ -126,12 +126,19 @@ def test_parted_runs_fail():
         kick_post.analyse(make_runs(slip=0.0002))
 
 
+def test_node_spread_scales_with_the_kick():
+    print("checking that the nodes may spread by 3 % of the kick, and by 0.03 units under one unit")
+    assert abs(kick_post.analyse(make_runs(slip=4e-5))["kick_units"] - 3.1) < 0.1
+    with pytest.raises(kick_post.WaveError, match="disagree on the kick"):
+        kick_post.analyse(make_runs(cell=1.0, slip=4e-5))
+
+
 def test_files_round_trip(tmp_path, capsys):
     print("checking the figures printed from files")
     write_runs(tmp_path, make_runs())
     assert kick_post.main(["kick_post", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
-    assert "kick_units = 1.1" in printed
+    assert "kick_units = 3.1" in printed
     assert "carry_step_units = 1.4" in printed
 
 
