@@ -153,7 +153,7 @@ set wr_vecnames
 * Run each code from the same start
 * Each code gets a run of its own from the same initial state. The runs then take nearly the same time steps,
 * so the simulator's own period error (about 1.3 ps at this step) cancels between them, where a kick is about
-* 0.15 ps. Stepping the code inside one run moved the result by up to 0.3 units with the switching instant.
+* 0.2 ps. Stepping the code inside one run moved the result by up to 0.3 units with the switching instant.
 run
 let supply = v(vdd)[0]
 wrdata kick_127_1.txt v(ring) v(xdco.n1) v(xdco.n2) v(xdco.n3) v(xdco.n4) v(fk) v(fib0) v(fib1) v(fib2) v(fib3) v(fib4) v(fib5) v(fib6) v(fit0)

@@ -37,32 +37,38 @@ The ring's period follows T = Tmax - Tmax (X/5) beta Y / (1 + beta Y), with Tmax
 | `x`, `y` | 5 and 8 bits, thermometer | the tri-state matrix, Sel[i,j] = X_i AND Y_j | code search |
 | `fine_i` | 13 bits: 7 binary bits on stage 0 and 63 thermometer groups of 128 units dealt round the ring | pMOS fine units of about 0.33 fF | integral path |
 | `fine_p` | 7 bits, binary, on stage 1 | fine units | proportional path, gears 0 to 2 |
-| `fine_k` | 1 bit, a 2-unit cell on stage 2 | fine units | proportional path, final gear |
+| `fine_k` | 1 bit, a 6-unit cell on stage 2 | fine units | proportional path, final gear |
 
-In the final gear `fine_p` is held at 64 and the one-unit kick comes from `fine_k` alone, so the kick never crosses the major carry of a binary code, where a small mismatch of the 64-unit bit could cancel it. Unused slots of the identical stages are tied off, so every node carries the same load.
+In the final gear `fine_p` is held at 64 and the kick comes from `fine_k` alone. The cell holds six units, one device six unit widths wide like the binary bits, and it is toggled either side of its mean, so the kick is three units and never crosses the major carry of a binary code, where a small mismatch of the 64-unit bit could cancel it. The cell's line carries no MIM decoupling, which the stage gives only to lines of 16 units or more. In the `kick` bench at tt the kick read 3.12 units with the bench's buf_1 on the line and 3.23 units with buf_8 in a run made for this check, so the driver moves it by under 4 %. Unused slots of the identical stages are tied off, so every node carries the same load.
+
+The kick was one unit before. One unit moves the time error by only 0.49 to 0.85 ps a cycle, so once the ring's random jitter reaches a few ps the bang-bang gain collapses, and in a model study of the kick and the integral ratio (the sampled loop with the ring noise of the schematic's noise runs at the three corners) the self-consistent loop then narrowed to under 1 MHz. With three units that study kept the bandwidth above 2 MHz and the random jitter under 10 ps for any supply-noise cut of 6 dB or more, while the deterministic jitter stayed under about 20 ps (ss_hot) and the limit-cycle spur under about -38 dBc. Its linearised bandwidth then sits near 6 to 7 MHz, above the specification's 5 MHz, so `bandwidth_high` stays open. Note that a one-unit kick also lands above 5 MHz once the noise is low, because the limit cycle then sets the detector's sigma.
 
 ## Results
 
-Every figure below comes from the schematic (transistors of the kit with junction areas and estimated wire loads), from a `signoff sim` run of the named bench at the named corner on this version, unless its row says otherwise. The `loop` figures come from the two runs described under Benches. Limits are the specification's.
+Every figure below comes from the schematic (transistors of the kit with junction areas and estimated wire loads), from a `signoff sim` run of the named bench at the named corner on this version, unless its row says otherwise. Runs marked as the previous version were made with the 2-unit `fine_k` cell and the one-unit kick. The `loop` figures come from the two runs described under Benches. Limits are the specification's, and the kick rows' bounds are derived in `signoff/pll.toml`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| `tuning_low` | at most 300 MHz | 230.9 | 192.5 | 281.5 | `osc`, lines driven through 100 ohm |
-| `tuning_high` | at least 600 MHz | 903.7 | 747.0 | 1154.2 | `osc` |
-| `band_overlap` | at least 8 % | 24.1 | 26.7 | 20.3 | `osc` |
-| `fine_step` | at most 0.1 % | 0.0110 | 0.0050 | 0.0067 | `osc`, band 0 at the binary carry |
+| `tuning_low` | at most 300 MHz | 230.8 | 192.5 | 281.5 | `osc`, lines driven through 100 ohm, ss_hot and ff_cold run on the previous version |
+| `tuning_high` | at least 600 MHz | 902.4 | 747.0 | 1154.2 | `osc`, as above |
+| `band_overlap` | at least 8 % | 24.1 | 26.7 | 20.3 | `osc`, as above |
+| `fine_step` | at most 0.1 % | 0.0047 | 0.0050 | 0.0067 | `osc`, band 0 at the binary carry, as above |
+| `kick_units` | 2 to 4.5 units, mean and 3 sigma | 3.05 to 3.28 | | | `kick`, 30 fixed-seed mismatch samples |
+| `kick_units_corners` | 2 to 4.5 units | 3.12 | 3.13 | not measured | `kick`, the ff_cold run refused by its own node check (see `doc/design_notes.md`) |
+| `carry_step_units` | -5.5 to 2.75 units, mean and 3 sigma | 0.37 to 2.49 | | | `kick`, 30 fixed-seed mismatch samples |
+| `carry_step_units_corners` | -5.5 to 2.75 units | 1.44 | 0.95 | not measured | `kick`, as above |
 | `static_phase_error` | within 40 ps, mean and 3 sigma | -19.0 to +20.9 ps | | | `bbpd`, 30 fixed-seed mismatch samples, run on the previous version (detector and bench unchanged since) |
 | `static_phase_error_corners` | within 40 ps | -0.69 ps | +1.30 ps | -3.29 ps | `bbpd`, run on the previous version |
 | `divider_ratios` | 0 miscounts | 0 | 0 | 0 | `div`, ratios 5 to 12 from the ring at its fastest code |
 | `divider_duty` | at most 4 % | 0.61 | 0.56 | 0.81 | `div` |
 | `bias_start` | 1 | 1 | 1 | 1 | `bias`, 1 us and 100 us supply ramps, run on the previous version (bias and bench unchanged since) |
-| `lock_typical` | 1 | 1 | | | `loop`, settling and transistor runs |
-| `lock_every_corner` | 1 | 1 | 1 | 1 | `loop` |
-| `deterministic_jitter` | under 30 ps | 5.37 ps | 5.71 ps | 3.94 ps | `loop`, settling run (behavioural ring and divider, transistor detector) |
-| `spur` | under -30 dBc | -51.6 dBc | -48.5 dBc | -56.9 dBc | `loop`, settling run |
-| `power` | under 16 mW | 11.7 mW | | | `loop`, transistor run, without the logic |
+| `lock_typical` | 1 | 1 | | | `loop`, settling and transistor runs, previous version |
+| `lock_every_corner` | 1 | 1 | 1 | 1 | `loop`, previous version |
+| `deterministic_jitter` | under 30 ps | 5.37 ps | 5.71 ps | 3.94 ps | `loop`, settling run (behavioural ring and divider, transistor detector), previous version |
+| `spur` | under -30 dBc | -51.6 dBc | -48.5 dBc | -56.9 dBc | `loop`, settling run, previous version |
+| `power` | under 16 mW | 11.7 mW | | | `loop`, transistor run, without the logic, previous version |
 
-In the settling runs the lock flag was first set at cycle 128 (tt), 96 (ss_hot) and 160 (ff_cold) of 260, and held to the end; the time error over the last 60 cycles spanned 5.3, 5.6 and 3.8 ps peak to peak. In the transistor runs every divider cycle held ten output cycles, and no decision or code step had the wrong sign. Their time error started within 1 ps of zero and drifted by 30 to 47 ps over the ten cycles, because the ring still slows by about 0.02 % after its start (open in `signoff/pending`). The fine unit read 0.00329 % of the period at tt (band 4), 0.00423 % at ss_hot (band 2) and 0.00245 % at ff_cold (band 7), so one kick moves the time error by 0.49 to 0.85 ps.
+In the settling runs of the previous version the lock flag was first set at cycle 128 (tt), 96 (ss_hot) and 160 (ff_cold) of 260, and held to the end; the time error over the last 60 cycles spanned 5.3, 5.6 and 3.8 ps peak to peak. In the transistor runs every divider cycle held ten output cycles, and no decision or code step had the wrong sign. Their time error started within 1 ps of zero and drifted by 30 to 47 ps over the ten cycles, because the ring still slows by about 0.02 % after its start (open in `signoff/pending`). The fine unit read 0.00329 % of the period at tt (band 4), 0.00423 % at ss_hot (band 2) and 0.00245 % at ff_cold (band 7), so one unit moves the time error by 0.49 to 0.85 ps a reference cycle and the three-unit kick by 1.5 to 2.5 ps.
 
 The `osc` bench drives the control lines through 100 ohm each; the fine lines' decoupling in the stage makes the bank's capacitance nearly independent of the driver (see `doc/design_notes.md`). The rows of the loop model and of the logic's bench and flow are not built yet, and stand in `signoff/pending` with their reasons.
 
@@ -92,7 +98,7 @@ The Python packages are listed in `requirements.txt` and are installed into `.ve
 | `bias` | deck, fast and slow supply ramps | `started` |
 | `loop` | command `benches/loop.py` | `locked`, `dj_pp_ps`, `spur_dbc`, `power_mw` |
 
-The `loop` bench first measures the ring at a few codes, in its own transistor deck with the codes held on the control buffers, to choose the band and the fine code for 500 MHz at its corner, and refines the code, with the logic holding it, until it is within two fine units. The whole transistor loop would take about 2.7 CPU hours for 70 reference cycles (see `doc/design_notes.md`), so the bench then makes two runs, as the specification allows. The settling run starts in final gear from that code with a 20 ps phase step and runs 200 reference cycles to settle and 60 to measure, with a ring and divider that follow the period law fitted at that corner and with the detector and the logic real. The 20 ps step is 30 to 41 one-unit kicks, the slew and its overshoot take about 70 cycles, and the lock flag, judged over fixed windows of 32 decisions, follows up to two windows later. The transistor run holds every analog block as transistors, every control line behind a kit buffer and the logic in closed loop, and runs ten reference cycles started in lock: its first reference edge sits on a divider edge of the last preset run, which is the same deck up to the first decision. The bench runs at tt, ss_hot and ff_cold, in about 25 to 30 minutes a corner on the development machine with three such runs side by side.
+The `loop` bench first measures the ring at a few codes, in its own transistor deck with the codes held on the control buffers, to choose the band and the fine code for 500 MHz at its corner, and refines the code, with the logic holding it, until it is within two fine units. The whole transistor loop would take about 2.7 CPU hours for 70 reference cycles (see `doc/design_notes.md`), so the bench then makes two runs, as the specification allows. The settling run starts in final gear from that code with a 20 ps phase step and runs 200 reference cycles to settle and 60 to measure, with a ring and divider that follow the period law fitted at that corner and with the detector and the logic real. The 20 ps step is 8 to 14 three-unit kicks (it was 30 to 41 one-unit kicks on the previous version, whose slew and overshoot took about 70 cycles), and the lock flag, judged over fixed windows of 32 decisions, follows up to two windows later. The transistor run holds every analog block as transistors, every control line behind a kit buffer and the logic in closed loop, and runs ten reference cycles started in lock: its first reference edge sits on a divider edge of the last preset run, which is the same deck up to the first decision. The bench runs at tt, ss_hot and ff_cold, in about 25 to 30 minutes a corner on the development machine with three such runs side by side.
 
 `locked` is 1 only when the logic's lock flag is set and held over the measured cycles of the settling run, the time error stays within eight kicks of its mean there, and the transistor run shows ten output cycles in every divider cycle and a correction of the right sign. The sign is checked link by link: every decision taken at more than 3 ps of time error calls early when div leads, every code step follows the decision before it (early adds capacitance), and the calibration runs at the same corner show that added capacitance lengthens the period. `dj_pp_ps` and `spur_dbc` come from the settling run, and `power_mw` from the transistor run. The logic runs in `d_cosim`, so `power_mw` holds no logic power (1 mW is budgeted for it).
 

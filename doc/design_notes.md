@@ -53,11 +53,16 @@ The last CI run on record, of the previous version, took 6423 s (107 minutes) on
 | `loop` bench | The transistor run started 461 ps off and drifted to 799 ps in ten cycles; its ring ran 2.3 % slow for the first 40 ns and then 0.04 % fast. | d_cosim's outputs are unknown for their first few hundred picoseconds, so the enables sat at half supply, the bias parked for a moment and then slewed for about 40 ns. Apart from that, the calibration runs used a 20 ps step and the transistor run 10 ps, which moved the ring by 0.04 % (about 12 units). | The enables' buffers take vdd directly, since the logic holds both enables at 1 until the sequencer is built, and the calibration runs use the transistor run's 10 ps step. |
 | `div` bench | The first run with the divider's flops set gave no figures at ff_cold: ngspice reported an initial condition on a non-existent node for each flop's q, and signoff voids a run with such a line. | The initial conditions named the flops' port q, which ngspice knows only by the net it connects to (c0, c1, c2, r, tc, f). | The initial conditions name those nets, in the `div` deck and in the loop decks. |
 | `div` bench | The first attempt at the ff_cold operating point started the enable low and raised it at 0.5 ns. In the ring deck of the fine bank row started the same way, vring stayed near 0.42 V for about 40 ns and the ring settled only after 50 ns, too late for the `div` deck's first ratio window; the `div` run itself was stopped before it ended. | Released from an all-equal state, the ring's five nodes move together and leave that state only slowly, and the bias's start-up takes tens of nanoseconds. | Dropped: the benches keep both enables high and set every ring node (the row on the operating point). |
+| `vmc_stage`, logic | With the one-unit final-gear kick the loop model narrowed to under 1 MHz once the ring's random jitter reached a few ps. | One unit moves the time error by only 0.49 to 0.85 ps a cycle, so the bang-bang gain falls with the detector's sigma. | The `fine_k` cell holds six units and toggles either side of its mean, so the final gear kicks three units, with an integral step of 3/8 unit and a back-off after 32 equal decisions. |
+| `kick` bench | Over 30 mismatch samples at tt the carry step of fine_i read 0.35 to 2.50 units (mean and 3 sigma), over the 1.5-unit bound. | The bound had been derived for the one-unit kick. | The bounds are derived again with gear 3 of the twin for the three-unit kick (-5.5 to 2.75 units), and the 30 samples of this version read 0.37 to 2.49 units. |
+| `kick` bench | One of 30 mismatch samples at tt was refused because its nodes disagreed on the kick by 0.035 units, over the 0.03-unit check. | The time grids of the runs with the cell off and on part further the more their periods differ, and the cell's step is now three times larger. | Each step may spread by 3 % of itself, and by at least 0.03 units. |
+| `kick` bench | At ff_cold the run with fine_i 128 and `fine_k` on put two of its ten edge lanes 0.4 to 0.9 units away from the others, and the check refused the run. | The same two lanes are off against both other runs, so that run's own time steps parted. | Not fixed, so the corner rows are not measured at ff_cold. |
+| `tb_search` | The next-band case at N = 8 (ring at 1.316) no longer looked at the next band, and the next-band case at N = 12 loaded its preset at cycle 419, one over the bound of 418. | The testbench ring counts the `fine_k` cell as six units, so every code runs about 0.02 % slower and the counts and handshakes fall differently. The bound was the worst case seen, not a derived one. | The N = 8 case runs its ring at 1.300, inside the window (1.298 to 1.302) where the search looks at the next band. The bound is derived from the windows at their longest handshake, 379 cycles after the bias wait. |
 
 ## Lock at every corner, and what stays open
 
 With the fine lines decoupled, the ring started with one edge in flight and the settling run long enough for the lock indicator, the `loop` bench locks at tt, ss_hot and ff_cold (the figures and their runs are in the README's results). Three points stay open:
 
-- The fine unit at the 500 MHz code reads 0.0025 to 0.0042 % of the period (bands 7, 4 and 2 at ff_cold, tt and ss_hot), below the aim of 0.005 to 0.015 % in the architecture's period control. A node there carries an estimated 2.5 pF, most of it band capacitance, where the plan's band 0 has about 0.4 pF. The small kick keeps the limit cycle at 3.8 to 5.6 ps peak to peak, but a 20 ps step is 30 to 41 kicks and takes about 70 cycles to settle.
+- The fine unit at the 500 MHz code reads 0.0025 to 0.0042 % of the period (bands 7, 4 and 2 at ff_cold, tt and ss_hot), below the aim of 0.005 to 0.015 % in the architecture's period control. A node there carries an estimated 2.5 pF, most of it band capacitance, where the plan's band 0 has about 0.4 pF. On the previous version the one-unit kick kept the limit cycle at 3.8 to 5.6 ps peak to peak, but a 20 ps step was 30 to 41 kicks and took about 70 cycles to settle. The kick is now three units, and the model bench's noiseless final gear at tt spans 13.9 ps peak to peak.
 - The ring at a fixed code still slows by about 0.02 % over the first 100 ns after its start, so the transistor run's time error drifts by 30 to 47 ps over its ten cycles. Its cause is not found yet, and it stands in `signoff/pending`.
 - The loop model, the rest of the logic, the drawn stage and the faults are not built yet (`signoff/pending`).

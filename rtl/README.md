@@ -36,7 +36,7 @@ The tracking part (loop filter, lock indication, back-off and the lock flags) ha
 | `fine_ib` | 7 | out | the 7 binary LSBs of fine_i |
 | `fine_it` | 63 | out | thermometer groups of 128 units, fine_i = fine_ib + 128 popcount(fine_it) |
 | `fine_p` | 7 | out | proportional path, binary, 0 to 127 units |
-| `fine_k` | 1 | out | 2-unit kick cell of the final gear |
+| `fine_k` | 1 | out | 6-unit kick cell of the final gear |
 | `n` | 4 | out | divider ratio |
 | `locked` | 1 | out | loop locked |
 | `lost` | 1 | out | lock was lost since the last restart |
@@ -66,16 +66,17 @@ The cycles below count from the reset release. The search steps come from `tb_se
 | Step | Bias wait 50 cycles | Bias wait 20 cycles |
 |---|---|---|
 | start-up, to the first band window | 56 or 57 | 26 or 27 |
-| band search, 4 windows of W = 32 | 147 to 150 | 147 to 150 |
-| code search and preset, 1, 2 or 3 windows of W = 64 | 70, 140 to 141, or 210 to 211 | 70, 140 to 141, or 210 to 211 |
-| fine preset, at most | 418 (8.4 us) | 388 (7.8 us) |
-| preset to lock, twin, median over each corner | 201 to 208 | 201 to 208 |
-| preset to lock, twin, worst | 294 | 294 |
-| preset to lock, `tb_search` (23 starts) | 135 to 247 | 135 to 247 |
-| lock, twin, worst | 712 (14.2 us) | 682 (13.6 us) |
-| lock, `tb_search`, worst | 634 (12.7 us) | 604 (12.1 us) |
+| band search, 4 windows of W = 32 | 147 to 151 | 147 to 151 |
+| code search and preset, 1, 2 or 3 windows of W = 64 | about 70 (not met in `tb_search`), 140 to 141, or 211 | about 70, 140 to 141, or 211 |
+| fine preset, at most | 419 (8.4 us) | 389 (7.8 us) |
+| fine preset, bound checked by `tb_search` | 429 | 399 |
+| preset to lock, twin, median over each corner | 191 to 196 | 191 to 196 |
+| preset to lock, twin, worst | 250 | 250 |
+| preset to lock, `tb_search` (23 starts) | 139 to 225 | 139 to 225 |
+| lock, twin worst after the latest preset the bound allows | 679 (13.6 us) | 649 (13.0 us) |
+| lock, `tb_search`, worst | 631 (12.6 us) | 601 (12.0 us) |
 
-Without detector noise the twin's worst preset-to-lock time is 254 cycles at ss_hot (0.00423 %), 267 at tt (0.00329 %) and 259 at ff_cold (0.00245 %), and the medians are 201, 203 and 206. With 1 ps rms of noise the worst cases are 261, 274 and 294. Every start locks within the 750 cycles (15 us) of the specification. `tb_search` checks that every fine preset comes within `BIAS_CYCLES` plus 368 cycles, and it lists a lock later than 750 cycles as a miss without failing.
+Without detector noise the twin's worst preset-to-lock time is 239 cycles at ss_hot (0.00423 %), 249 at tt (0.00329 %) and 242 at ff_cold (0.00245 %), and the medians are 196, 191 and 195. With 1 ps rms of noise the worst cases are 240, 245 and 250. Every start locks within the 750 cycles (15 us) of the specification. `tb_search` checks that every fine preset comes within `BIAS_CYCLES` plus 379 cycles, which allows 7 cycles to start, four band windows and three code windows at their longest handshake of W + 7 cycles, and three code decisions. It lists a lock later than 750 cycles as a miss without failing.
 
 ## Frequency counter
 
@@ -93,44 +94,44 @@ The loop delay D is two reference cycles. The detector samples div at rising edg
 
 ## Proportional path and gears
 
-The kick is set by the gear and scaled by the band. `GEARg` holds the kick in 1/32768 of the period, and the band's scale s (fine units per 1/1024 of the period) turns it into round(kick s / 32) fine units, at least 1. Gear 0 kicks fine_i itself, so its kick can exceed fine_p's range. Gears 1 and 2 swing fine_p symmetrically about 64 and are held to 63 units. Gear 3 kicks exactly one unit through `fine_k`, whatever the band. The figures below are those at s = 32.
+The kick is set by the gear and scaled by the band. `GEARg` holds the kick in 1/32768 of the period, and the band's scale s (fine units per 1/1024 of the period) turns it into round(kick s / 32) fine units, at least 1. Gear 0 kicks fine_i itself, so its kick can exceed fine_p's range. Gears 1 and 2 swing fine_p symmetrically about 64 and are held to 63 units. Gear 3 kicks `FINE_K_UNITS` (3) units through `fine_k`, whatever the band. `FINE_K_UNITS` is a parameter of `vmc_ctrl` and must be half the units of the stage's `fine_k` cell. The figures below are those at s = 32.
 
 | Gear | Table kick | Path | Kick, units | Code early | Code late | fine_k | Integral step, units |
 |---|---|---|---|---|---|---|---|
 | 0 | 512 | fine_i | 512 | fine_i + 512 | fine_i - 512 | 1 | 64 |
 | 1 | 64 | fine_p | 63 | fine_p 127 | fine_p 1 | 1 | 7.875 |
 | 2 | 8 | fine_p | 8 | fine_p 72 | fine_p 56 | 1 | 1 |
-| 3 | (one unit) | fine_k | 1 | fine_k 1 | fine_k 0 | early | 0.125 |
+| 3 | (`FINE_K_UNITS`) | fine_k | 3 | fine_k 1 | fine_k 0 | early | 0.375 |
 
-Gear 0 has to close up to one count (1.6 %) of frequency error and half a divider period of phase, so its kick of 512 is 1.56 % of the period (it moves the time error by 312 ps a reference cycle). Near an end of fine_i the gear-0 code is clipped at 0 or 8191, while the accumulator is not. In gears 0 to 2 fine_p rests at 64 with the 2-unit `fine_k` cell on. In gear 3 fine_p stays at 64 while `fine_k` carries the decision, because a one-unit swing of fine_p around 64 would cross its major carry (63 is 0111111, 65 is 1000001), where a 3 % mismatch of the 64-unit bit is as large as the kick itself.
+Gear 0 has to close up to one count (1.6 %) of frequency error and half a divider period of phase, so its kick of 512 is 1.56 % of the period (it moves the time error by 312 ps a reference cycle). Near an end of fine_i the gear-0 code is clipped at 0 or 8191, while the accumulator is not. In gears 0 to 2 fine_p rests at 64 with the 6-unit `fine_k` cell on. In gear 3 fine_p stays at 64 while `fine_k` carries the decision, because a swing of fine_p around 64 would cross its major carry (63 is 0111111, 64 is 1000000), where a 3 % mismatch of the 64-unit bit is about two units, most of the kick.
 
 ## Integral path
 
-The integral path is the accumulator behind fine_i. It moves one step per decision, up for early and down for late. The step is the kick times the gear's integral ratio, in 1/256 of the kick (32 is 1/8, the default and the largest value accepted). The accumulator keeps 8 fractional bits below the fine_i LSB, so the gear 3 step of 1/8 unit moves the code by one unit every eighth equal decision. The accumulator saturates at 0 and at 8191 plus 255/256.
+The integral path is the accumulator behind fine_i. It moves one step per decision, up for early and down for late. The step is the kick times the gear's integral ratio, in 1/256 of the kick (32 is 1/8, the default and the largest value accepted). The accumulator keeps 8 fractional bits below the fine_i LSB, so the gear 3 step of 3/8 unit (96/256) carries into fine_i on every second or third equal decision. The accumulator saturates at 0 and at 8191 plus 255/256.
 
 ## Gear changes and back-off
 
-The mean capacitance of fine_p and the 2-unit `fine_k` cell is 66 units in gears 0 to 2 and 65 in gear 3, and the gear-0 kick on fine_i is symmetric. At a change to gear 3 the filter adds one unit to fine_i, and at a change from gear 3 it takes one unit away, together with the normal step of that decision. The mean period is then unchanged across every change, and only the size of the kick differs. The codes applied at the edge of a change still carry the kick of the old gear.
+The mean capacitance of fine_p and the 6-unit `fine_k` cell is 70 units in gears 0 to 2 and 67 in gear 3, and the gear-0 kick on fine_i is symmetric. At a change to gear 3 the filter adds `FINE_K_UNITS` (3) units to fine_i, and at a change from gear 3 it takes them away, together with the normal step of that decision. The mean period is then unchanged across every change, and only the size of the kick differs. The codes applied at the edge of a change still carry the kick of the old gear.
 
 A lock indication in gears 0 to 2 moves the filter to the next gear (see Lock detection for its timing). A run of equal decisions longer than the gear's back-off length moves it one gear back (gear g to g - 1) and restarts the lock window, and the normal lock indications then step it forward again. The back-off is armed after every preset, in a gear that was entered by a back-off, and in gear 3 once gear 3 has indicated lock. It is disarmed by every advance, because the time error left by the previous gear makes runs in the gear that follows that are longer than those of its settled limit cycle.
 
 | Gear | Back-off after a run longer than |
 |---|---|
-| 3 | 20 |
+| 3 | 32 |
 | 2 | 12 |
 | 1 | 48 |
 
-The lengths come from the twin with the simple plant. In settled final gear over 18000 cycles at each of the three units, the longest run was 7 decisions without noise and 11 to 17 with 1 to 3 ps rms of detector noise, and no back-off occurred (`test_settled_final_gear_never_backs_off`). The gear 1 length lets the time error return after a 0.1 % step without falling into gear 0.
+The gear 3 length comes from the model study of the three-unit kick, which compared lengths of 20, 32 and 48 in ring noise and on the 0.1 % step. The other lengths come from the twin with the simple plant. In settled final gear over 18000 cycles at each of the three units, the longest run was 6 decisions without noise and 8 to 12 with 1 to 3 ps rms of detector noise, and no back-off occurred (`test_settled_final_gear_never_backs_off`). The gear 1 length lets the time error return after a 0.1 % step without falling into gear 0.
 
-A step of the ring's frequency of 0.1 % rides through without a search at every corner. The figures below come from the twin with the simple plant, noiseless and with 1 ps rms of detector noise, both signs of the step and three phases of the limit cycle (`test_ride_through_small_step`).
+A step of the ring's frequency of 0.1 % rides through without a search at every corner. The figures below come from the twin with the simple plant, noiseless and with 1 ps rms of detector noise, both signs of the step and three phases of the limit cycle (`test_ride_through_small_step`). The loop counts as settled once it stays in final gear and within one final-gear kick of its time error before the step.
 
 | Corner | Unit, % of the period | Step, units | Peak time error | Back in final gear and settled | Lowest gear |
 |---|---|---|---|---|---|
-| ss_hot | 0.00423 | 24 | 471 to 563 ps | 128 to 171 cycles | 1 |
-| tt | 0.00329 | 30 | 417 to 559 ps | 124 to 158 cycles | 1 |
-| ff_cold | 0.00245 | 41 | 414 to 593 ps | 140 to 173 cycles | 1 |
+| ss_hot | 0.00423 | 24 | 426 to 519 ps | 129 to 165 cycles | 1 |
+| tt | 0.00329 | 30 | 472 to 559 ps | 139 to 168 cycles | 1 |
+| ff_cold | 0.00245 | 41 | 529 to 668 ps | 148 to 185 cycles | 1 |
 
-In `tb_track` the RTL with the behavioural ring rides through the same steps at three unit sizes with peaks of 490 to 605 ps, and it is back in final gear and within four final-gear kicks of its band before the step after 125 to 157 cycles. `locked` stays asserted through every back-off. In the logic bench a step of 2 % is declared a loss of lock by the counter 133 to 206 cycles after the step.
+In `tb_track` the RTL with the behavioural ring rides through the same steps at three unit sizes with peaks of 363 to 668 ps, and it is back in final gear and within four final-gear kicks of its band before the step after 142 to 164 cycles. `locked` stays asserted through every back-off. In the logic bench a step of 2 % is declared a loss of lock by the counter 133 to 206 cycles after the step.
 
 ## Lock detection
 
@@ -145,7 +146,7 @@ The move limit scales with the kick, so that it holds in every band. It is ceil(
 | 0 | 512 | up to 12.3 | 7 | 9 | 28 | 450 |
 | 1 | 63 | up to 12.5 | 7 | 9 | 28 | 58 |
 | 2 | 8 | up to 14.0 | 7 | 9 | 32 | 10 |
-| 3 | 1 | up to 14.0 | 7 | 9 | 32 | 3 |
+| 3 | 3 | up to 12.8 | 7 | 9 | 32 | 5 |
 
 After you change the reset values of the gear table, regenerate the package with `python3 rtl/lock_thresholds.py --write rtl/vmc_lock_limits.sv`. The tests run the script with `--check` and fail if the committed table is out of date. The limits are fixed at synthesis, so a gear table written through the registers runs with the limits of the reset table.
 
@@ -251,7 +252,7 @@ actrl [din3 din2 din1 din0] [d101 d100 ... d1 d0] ctrl
 
 ## Synthesis
 
-`yosys -p "read_slang rtl/*.sv; synth -top vmc_ctrl; check -assert"` gives 7668 generic cells, 576 of them flip-flops, with no latch. Mapped to the sky130_fd_sc_hd tt library (`sky130_fd_sc_hd__tt_025C_1v80.lib`) with `dfflibmap` and `abc`, the design has 6227 cells and 50873 um² of cell area. The gear, back-off and band tables alone hold 220 flip-flops. The loop filter, the lock detector with its move-limit multiplier and the search take most of the rest, and the search's prediction of the lock point of every y takes about 12000 um².
+`yosys -p "read_slang rtl/*.sv; synth -top vmc_ctrl; check -assert"` gives 7634 generic cells, 576 of them flip-flops, with no latch. Mapped to the sky130_fd_sc_hd tt library (`sky130_fd_sc_hd__tt_025C_1v80.lib`) with `dfflibmap` and `abc`, the design has 6260 cells and 50515 um² of cell area. The gear, back-off and band tables alone hold 220 flip-flops. The loop filter, the lock detector with its move-limit multiplier and the search take most of the rest, and the search's prediction of the lock point of every y takes about 12000 um².
 
 ## Tests
 
