@@ -7,9 +7,21 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+WRAPPER = ROOT / "benches" / "vmc_cosim.sv"
 GROUPS = 63
 REFERENCE_PERIOD = 20e-9
 EDGE = 50e-12
+GEAR_KICK = (64, 16, 4, 1)
+
+# d_cosim holds every output at 0 from its start until the logic's first values arrive one delay later, and
+# out_undef never applies. A short delay and bridge edge keep that gap to a few picoseconds, so the buffers
+# and the bias enable barely see it. The flip-flops' clock-to-output time moves the codes by under a
+# femtosecond of time error, so it is left out.
+LOGIC_DELAY = 1e-12
+BRIDGE_EDGE = 10e-12
+
+# Logic modes of the wrapper
+COLD, TRACK, HOLD = 0, 1, 2
 
 
 @dataclasses.dataclass(frozen=True)
@@ -77,19 +89,35 @@ def reference_source(delay, resistance=100):
             "xrefbuf ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2"]
 
 
-def run_ngspice(deck_path, log_path, timeout_minutes=60):
+@dataclasses.dataclass
+class Run:
+    log: str
+    cpu_seconds: float
+    timepoints: int | None
+    analysis_seconds: float | None
+
+
+def run_ngspice(deck_path, log_path):
     """Run one deck in batch mode with one thread; a non-zero exit or an error line raises."""
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     init = Path(deck_path).parent / ".spiceinit"
     init.write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+
+    # Reap this child alone, so two runs side by side each get their own CPU time
     with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", Path(deck_path).name], cwd=Path(deck_path).parent, stdout=log,
-                              stderr=subprocess.STDOUT, env=environment, timeout=timeout_minutes * 60)
+        child = subprocess.Popen(["ngspice", "-b", Path(deck_path).name], cwd=Path(deck_path).parent, stdout=log,
+                                 stderr=subprocess.STDOUT, env=environment)
+        _, status, usage = os.wait4(child.pid, 0)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+
     text = Path(log_path).read_text(errors="replace")
     errors = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b", line) or "aborted" in line]
-    if done.returncode != 0 or errors:
-        raise RuntimeError(f"ngspice failed on {deck_path}: {(errors or ['exit code %d' % done.returncode])[0]}")
-    return text
+    if child.returncode != 0 or errors:
+        raise RuntimeError(f"ngspice failed on {deck_path}: {(errors or ['exit code %d' % child.returncode])[0]}")
+    points = re.search(r"Transient timepoints = *([0-9]+)", text)
+    analysis = re.search(r"Total analysis time \(seconds\) = *([0-9.]+)", text)
+    return Run(text, cpu, int(points[1]) if points else None, float(analysis[1]) if analysis else None)
 
 
 # Logic in the loop
@@ -98,7 +126,7 @@ OUTPUT_BITS = 102
 
 
 def output_names():
-    """dout bit positions of the logic wrapper, as control port names (None for unused bits)."""
+    """dout bit positions of the logic wrapper, as control port names."""
     names = [f"band{bit}" for bit in range(4)] + [f"x{index}" for index in range(5)] + [f"y{index}" for index in range(8)]
     names += [f"fib{bit}" for bit in range(7)] + [f"fit{group}" for group in range(GROUPS)] + [f"fp{bit}" for bit in range(7)]
     names += ["fk", "locked"] + [f"n{bit}" for bit in range(4)] + ["en_bias", "en_ring"]
@@ -107,41 +135,87 @@ def output_names():
     return names
 
 
-def compile_logic(folder, code, gear=3, hold=False):
+def wrapper_interface():
+    """Number of d_cosim inputs of the wrapper (3 without clk_div, 4 with it) and whether it takes MODE."""
+    text = WRAPPER.read_text()
+    match = re.search(r"input\s+logic\s*\[\s*(\d+)\s*:\s*0\s*\]\s*din\b", text)
+    if not match or int(match[1]) + 1 not in (3, 4):
+        raise RuntimeError(f"{WRAPPER.name}: no din[2:0] or din[3:0] input")
+    mode = re.search(r"parameter\b[^;,)]*\bMODE\b", text) is not None
+    return int(match[1]) + 1, mode
+
+
+def logic_sources():
+    """The RTL files in an order Icarus accepts: packages first, then the modules, then the wrapper."""
+    files = sorted((ROOT / "rtl").glob("*.sv"))
+    if not files:
+        raise RuntimeError("no SystemVerilog files in rtl/")
+    packages = [path for path in files if re.search(r"(?m)^\s*package\b", path.read_text())]
+    return packages + [path for path in files if path not in packages] + [WRAPPER]
+
+
+def compile_logic(folder, code, gear=3, mode=TRACK):
     """Build the logic with the preset codes as its reset values."""
-    sources = [ROOT / "rtl" / name for name in ("vmc_lock_limits.sv", "vmc_loop_filter.sv", "vmc_lock_detect.sv", "vmc_ctrl.sv")]
-    sources.append(ROOT / "benches" / "vmc_cosim.sv")
+    inputs, has_mode = wrapper_interface()
     thermometer = lambda count, width: format((1 << count) - 1, f"0{width}b")
     parameters = {"PRESET_BAND": code.band, "PRESET_X": f"5'b{thermometer(code.x, 5)}", "PRESET_Y": f"8'b{thermometer(code.y, 8)}",
-                  "PRESET_FINE_I": code.fine_i, "PRESET_GEAR": gear, "PRESET_N": code.n, "HOLD": int(hold)}
+                  "PRESET_FINE_I": code.fine_i, "PRESET_GEAR": gear, "PRESET_N": code.n}
+    if has_mode:
+        parameters["MODE"] = mode
+    elif mode == COLD:
+        raise RuntimeError(f"{WRAPPER.name} has no MODE parameter, so it cannot start cold")
+    else:
+        parameters["HOLD"] = int(mode == HOLD)
     command = ["iverilog", "-g2012", "-o", "logic.vvp", "-s", "vmc_cosim"]
     command += [f"-Pvmc_cosim.{name}={value}" for name, value in parameters.items()]
-    done = subprocess.run(command + [str(path) for path in sources], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run(command + [str(path) for path in logic_sources()], cwd=folder, capture_output=True, text=True)
     if done.returncode != 0 or not (Path(folder) / "logic.vvp").exists():
         raise RuntimeError(f"iverilog failed: {done.stderr.strip()[:400]}")
     return "logic.vvp"
 
 
-def logic_lines(vvp, early, reset_release):
-    """The logic through d_cosim, its inputs through bridges, its outputs as logic-level nets."""
+def preset_levels(code):
+    """Level of every dout bit while the logic holds its preset, enables on."""
+    return levels(code) | {"locked": 0, "en_bias": 1, "en_ring": 1}
+
+
+def logic_lines(vvp, code, reset_release, divider="div"):
+    """The logic through d_cosim, its inputs through bridges, its outputs as logic-level nets a0 to a101.
+
+    An unknown output bit shows its preset level rather than half supply, so two bridge models are used and
+    no switch is added. With four inputs the divider reaches the logic's clk_div through its own bridge.
+    """
+    names = output_names()
+    preset = preset_levels(code)
+    inputs, _ = wrapper_interface()
+    sources = ["early", "rst_source", "ref"] if inputs == 3 else [divider, "early", "rst_source", "ref"]
+    ports = " ".join(f"din{bit}" for bit in reversed(range(inputs)))
     outputs = " ".join(f"d{bit}" for bit in reversed(range(OUTPUT_BITS)))
-    analog = " ".join(f"a{bit}" for bit in range(OUTPUT_BITS))
-    digital = " ".join(f"d{bit}" for bit in range(OUTPUT_BITS))
-    return [f"vrst rst_source 0 pwl(0 0 {reset_release:.6e} 0 {reset_release + EDGE:.6e} {{vdd}})",
-            ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-            ".model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p",
-            f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=300p',
-            f"ainputs [{early} rst_source ref] [din2 din1 din0] to_logic",
-            f"alogic [din2 din1 din0] [{outputs}] logic",
-            f"aoutputs [{digital}] [{analog}] from_logic"]
+    edges = f"t_rise={BRIDGE_EDGE:.3e} t_fall={BRIDGE_EDGE:.3e}"
+    lines = [f"vrst rst_source 0 pwl(0 0 {reset_release:.6e} 0 {reset_release + EDGE:.6e} {{vdd}})",
+             ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+             f".model from_logic_low dac_bridge out_low=0 out_high={{vdd}} out_undef=0 input_load=1f {edges}",
+             f".model from_logic_high dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd}} input_load=1f {edges}",
+             f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={LOGIC_DELAY:.3e}',
+             f"ainputs [{' '.join(sources)}] [{ports}] to_logic",
+             f"alogic [{ports}] [{outputs}] logic"]
+
+    # Bridge each output at its preset level
+    for level, suffix in ((0, "low"), (1, "high")):
+        bits = [bit for bit, name in enumerate(names) if preset[name] == level]
+        digital = " ".join(f"d{bit}" for bit in bits)
+        analog = " ".join(f"a{bit}" for bit in bits)
+        lines.append(f"aoutputs_{suffix} [{digital}] [{analog}] from_logic_{suffix}")
+    return lines
 
 
-def behavioural_deck(header, netlist, vvp, code, fit, reference_delay, div_delay, stop, wrdata):
+def behavioural_deck(header, netlist, vvp, code, fit, reference_delay, div_delay, stop, wrdata, max_step):
     """The settling run: the ring and divider follow the law fitted at this corner, the detector and logic are real.
 
     fit holds period (the ring period at the preset code), unit (the period's share per fine unit) and units (the
     preset's fine units). The ring's phase is the reference count plus an integrated deviation, so ngspice never
-    integrates a large phase with its relative tolerance.
+    integrates a large phase with its relative tolerance. The output clock is not simulated: its edges are the
+    whole cycles of the phase, which is linear between code changes.
     """
     names = output_names()
     hold = reference_delay - 1e-9
@@ -151,7 +225,7 @@ def behavioural_deck(header, netlist, vvp, code, fit, reference_delay, div_delay
     nominal = 1 / fit["period"]
     lines = ["settling run, behavioural ring and divider", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{ROOT / "spice" / "vmc_bbpd.spice"}"', "vdd vdd 0 {vdd}", *reference_source(reference_delay),
-             *logic_lines(vvp, "early", reference_delay - 2e-9),
+             *logic_lines(vvp, code, reference_delay - 2e-9),
              f".param nominal={nominal:.12e} unit={fit['unit']:.9e} preset={fit['units']:.6f} ratio={code.n}",
              f"bunits units 0 v = ({units}) / {{vdd}}",
              "* Integrate the frequency deviation in cycles",
@@ -160,23 +234,52 @@ def behavioural_deck(header, netlist, vvp, code, fit, reference_delay, div_delay
              "cdeviation deviation 0 1",
              "rdeviation deviation 0 1e12",
              f"bphase phase 0 v = nominal * (time - {div_delay:.9e}) + v(deviation)",
-             "* Shape the divider and the ring clock with edges like the TSPC divider's and the buffer's",
+             "* Shape the divider with edges like the TSPC divider's",
              "bdivider div_source 0 v = {vdd} / 2 * (1 + tanh(150 * sin(2 * pi * v(phase) / ratio)))",
              "rdivider div_source div 100",
-             "bclock clk_out 0 v = {vdd} / 2 * (1 + tanh(20 * sin(2 * pi * v(phase))))",
              "xdetector ref div early vdd 0 vmc_bbpd",
              "cearly early 0 5f",
              ".ic v(deviation)=0",
-             f".tran 10p {stop:.6e}",
+             f".tran 10p {stop:.6e} 0 {max_step:.3e}",
              ".control", "run", "set wr_singlescale", "set wr_vecnames",
-             f"wrdata {wrdata} v(clk_out) v(div) v(ref) v(deviation) v(a{names.index('locked')}) v(early)",
+             f"wrdata {wrdata} v(div) v(ref) v(deviation) v(a{names.index('locked')}) v(early)",
+             "rusage all",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-# One edge in flight on the ring: with every ring node set, the ring runs at its own frequency within a few
-# nanoseconds of the start, where with one node set it took tens of nanoseconds to settle
-RING_START = "v(xpll.ring)=0 v(xpll.xdco.n1)={vdd} v(xpll.xdco.n2)=0 v(xpll.xdco.n3)={vdd} v(xpll.xdco.n4)=0"
+def ring_start(vring=None):
+    """One edge in flight on the ring, its high nodes at the running vring when it is known.
+
+    With every ring node set the ring runs at its own frequency within a cycle. High nodes at vdd sit above
+    the running vring and draw on the header's decoupling at the start.
+    """
+    high = f"{vring:.4f}" if vring else "{vdd}"
+    supply = f"v(xpll.vring)={high} " if vring else ""
+    return f"{supply}v(xpll.ring)=0 v(xpll.xdco.n1)={high} v(xpll.xdco.n2)=0 v(xpll.xdco.n3)={high} v(xpll.xdco.n4)=0"
+
+
+def buffer_start(netlist, levels, cell="sky130_fd_sc_hd__buf_1"):
+    """Initial conditions on each control buffer's inner node, consistent with its output level.
+
+    d_cosim's outputs read 0 in the operating point, so without these the buffers of high lines start from
+    an inner node that turns their outputs low, and the enable lines dip for tens of picoseconds. The header
+    gate then takes about 20 ns to recover.
+    """
+    text = Path(netlist).read_text()
+    match = re.search(rf"(?ms)^\.subckt {cell} (.*?)$(.*?)^\.ends", text)
+    if not match:
+        raise RuntimeError(f"{netlist}: no .subckt {cell}")
+    ports = match[1].split()
+    nodes = set()
+    for line in match[2].splitlines():
+        words = line.split()
+        if words and words[0][0].lower() == "x":
+            nodes.update(words[1:5])
+    inner = sorted(nodes - set(ports))
+    if len(inner) != 1:
+        raise RuntimeError(f"{cell} has inner nodes {inner}, expected one")
+    return " ".join(f"v(xb_{name}.{inner[0]})={'0' if level else '{vdd}'}" for name, level in levels.items())
 
 
 def divider_start(prefix="xpll.xdivider"):
@@ -193,38 +296,37 @@ def divider_start(prefix="xpll.xdivider"):
     return " ".join(state)
 
 
-def transistor_deck(header, netlist, vvp, code, reference_delay, stop, wrdata, step=10e-12):
+def transistor_deck(header, netlist, vvp, code, reference_delay, reset_release, stop, wrdata, vring, step=10e-12,
+                    options=""):
     """Every analog block as transistors, every control line through a kit buffer.
 
-    With vvp, the logic runs in closed loop through d_cosim; with vvp None, each buffer's input is tied to the
-    preset level, which holds the code for an open-loop run of the same circuit without the logic's events.
+    With vvp, the logic drives every control buffer through d_cosim, the enables included; with vvp None, each
+    buffer's input is tied to the preset level, which holds the code for an open-loop run without the logic.
     The operating point starts from the preset code on every control line and with both enables high, so the
     bias and the header gate begin settled rather than from power-up.
     """
     names = output_names()
-    nets = {name: f"c_{name}" for name in names if name not in ("locked",)}
-    preset = levels(code) | {"en_bias": 1, "en_ring": 1}
+    nets = {name: f"c_{name}" for name in names if name != "locked"}
+    preset = preset_levels(code)
     start = " ".join(f"v({nets[name]})={{{'vdd' if preset[name] else 0}}}" for name in nets)
     if vvp:
-        logic = logic_lines(vvp, "early", reference_delay - 2e-9)
+        logic = logic_lines(vvp, code, reset_release)
         inputs = {name: f"a{bit}" for bit, name in enumerate(names)}
         probes = f"v(a{names.index('locked')})"
     else:
         logic = []
         inputs = {name: "high" if preset[name] else "0" for name in nets}
         probes = ""
-
-    # The logic holds both enables at 1 until the sequencer is built, so their buffers take vdd directly.
-    # d_cosim's outputs are unknown for their first few hundred picoseconds, and an enable at half supply
-    # for that long let the bias slew for about 40 ns.
-    inputs |= {"en_bias": "high", "en_ring": "high"}
     buffers = [f"xb_{name} {inputs[name]} 0 0 vdd vdd {nets[name]} sky130_fd_sc_hd__buf_1" for name in names if name in nets]
     ports = ["ref", "early", "div", "clk_out", "vdd", "0", nets["en_bias"], nets["en_ring"]] + [nets[port] for port in control_ports()]
     lines = ["transistor loop" if vvp else "transistor ring, codes held", *includes(header, netlist), "vdd vdd 0 {vdd}", "vhigh high 0 {vdd}",
              *reference_source(reference_delay), *logic, *buffers,
              "xpll " + " ".join(ports) + " vmc_pll", "cload clk_out 0 100f", "cearly early 0 5f",
-             f".ic {RING_START} {start}", f".ic {divider_start()}", f".tran {step:.3e} {stop:.6e}",
+             *([f".options {options}"] if options else []),
+             f".ic {ring_start(vring)} {start}", f".ic {divider_start()}",
+             f".ic {buffer_start(netlist, {name: preset[name] for name in nets})}", f".tran {step:.3e} {stop:.6e}",
              ".control", "run", "set wr_singlescale", "set wr_vecnames",
              f"wrdata {wrdata} v(clk_out) v(div) v(ref) v(early) i(vdd) v(xpll.vring) {probes}",
+             "rusage all",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"

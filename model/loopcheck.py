@@ -1,9 +1,11 @@
 # Loop run checks
 
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
+P_REST = 64
 FIELDS = ("time_ps", "early", "gear", "fine_i", "fraction", "fine_p", "fine_k", "locked", "lost")
 
 
@@ -57,14 +59,70 @@ def decision_errors(rows, time_error, margin):
 def response_errors(rows):
     """Cycles in which the codes did not follow the previous decision: early adds capacitance.
 
-    In the final gear fine_k takes the previous decision, and fine_i moves up after an early and down
-    after a late one, unless it is at an end.
+    rows must begin with the first registered decision. In the final gear fine_k takes the previous decision,
+    and in gears 0 to 2 fine_p sits above its rest value of 64 after an early and below it after a late one.
+    fine_i moves up after an early and down after a late one, unless it is at an end or the gear changed,
+    which shifts fine_i by the change of the proportional mean.
     """
-    wrong = 0
-    for before, after in zip(rows[:-1], rows[1:]):
-        step = (after["fine_i"] * 256 + after["fraction"]) - (before["fine_i"] * 256 + before["fraction"])
-        moved_right = step > 0 if before["early"] else step < 0
-        wrong += int(after["fine_k"] != before["early"] or not (moved_right or after["fine_i"] in (0, 8191)))
     if len(rows) < 2:
         raise LoopCheckError("fewer than two cycles logged")
+    wrong = 0
+    for before, after in zip(rows[:-1], rows[1:]):
+        if after["gear"] == 3:
+            kick_right = after["fine_k"] == before["early"]
+        else:
+            kick_right = after["fine_p"] > P_REST if before["early"] else after["fine_p"] < P_REST
+        step = (after["fine_i"] * 256 + after["fraction"]) - (before["fine_i"] * 256 + before["fraction"])
+        moved_right = step > 0 if before["early"] else step < 0
+        exempt = after["fine_i"] in (0, 8191) or after["gear"] != before["gear"]
+        wrong += int(not kick_right or not (moved_right or exempt))
     return wrong
+
+
+class StepResponse(NamedTuple):
+    passed: bool
+    crossing: int | None
+    settled_pp: float | None
+    summary: str
+
+
+def step_response(decisions, time_error, step):
+    """Judge the loop's answer to a phase step as a whole.
+
+    decisions[k] is the detector's decision (1 = early) at the edge of time_error[k], in ps. The step is the
+    time error the run started with (positive when div lags). The first decision must take the step's sign,
+    the time error must then move toward zero and cross it, and both decisions must appear. A detector stuck
+    at either value or a swapped sign anywhere in the loop fails. settled_pp is the peak-to-peak time error
+    from the first cycle past zero to the end.
+    """
+    error = np.asarray(time_error, dtype=float)
+    decisions = list(decisions)
+    if step == 0 or not np.isfinite(step):
+        raise LoopCheckError("a phase step of zero has no sign to follow")
+    if error.ndim != 1 or error.size < 3 or not np.all(np.isfinite(error)):
+        raise LoopCheckError("the time error must be a finite sequence of at least three cycles")
+    if len(decisions) < 2 or any(decision not in (0, 1) for decision in decisions):
+        raise LoopCheckError(f"decisions must be at least two values of 0 or 1, not {decisions!r}")
+    sign = 1 if step > 0 else -1
+    expected = int(sign < 0)
+
+    # Find the first cycle past zero
+    past = np.flatnonzero(sign * error < 0)
+    crossing = int(past[0]) if past.size else None
+    first_right = decisions[0] == expected
+    both = len(set(decisions)) == 2
+    settled_pp = float(np.ptp(error[crossing:])) if crossing is not None else None
+
+    problems = []
+    if not first_right:
+        problems.append(f"first decision {decisions[0]} against the step's sign")
+    if crossing is None:
+        problems.append(f"time error never crossed zero, nearest {error[np.argmin(sign * error)]:+.1f} ps")
+    if not both:
+        problems.append(f"every decision is {decisions[0]}")
+    if problems:
+        summary = "; ".join(problems)
+    else:
+        summary = (f"first decision with the step, time error past zero at cycle {crossing}, both decisions seen, "
+                   f"{settled_pp:.2f} ps peak to peak from there over {error.size - crossing} cycles")
+    return StepResponse(not problems, crossing, settled_pp, summary)

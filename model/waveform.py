@@ -105,6 +105,21 @@ def crossings(t, v, level, edge="rise", minimum=2):
     return times
 
 
+def phase_edges(t, phase):
+    """Times at which a phase in cycles passes each whole cycle, interpolated linearly between samples.
+
+    This gives the rising edges of a clock from its integrated phase, which is exact where the phase is
+    linear between samples (a frequency held constant between code changes). The phase must rise.
+    """
+    t, phase = _samples(t, phase)
+    if np.any(np.diff(phase) <= 0):
+        raise WaveformError("phase does not rise at every sample")
+    cycles = np.arange(math.ceil(phase[0]), math.floor(phase[-1]) + 1)
+    if cycles.size < 2:
+        raise WaveformError(f"phase spans {phase[-1] - phase[0]:.2f} cycles, at least two whole cycles needed")
+    return np.interp(cycles, phase, t)
+
+
 def frequency(edges):
     """Frequency from the least-squares slope of edge time against edge index."""
     edges = _edges(edges)

@@ -48,12 +48,17 @@ def test_count_needs_edges():
         loopcheck.cycles_per_division([1e-9], [1e-9, 2e-9])
 
 
-def rows_from(early, fine_start=3000 * 256, step=32):
-    rows, fine, kick = [], fine_start, 1
+def rows_from(early, fine_start=3000 * 256, step=32, gear=3, kick=4):
+    """Log rows of a logic that follows each decision one cycle later, as the RTL does."""
+    rows, fine, fine_k, fine_p = [], fine_start, 1, 64
     for decision in early:
-        rows.append({"early": decision, "fine_i": fine // 256, "fraction": fine % 256, "fine_k": kick})
+        rows.append({"early": decision, "gear": gear, "fine_i": fine // 256, "fraction": fine % 256, "fine_k": fine_k,
+                     "fine_p": fine_p})
         fine += step if decision else -step
-        kick = decision
+        if gear == 3:
+            fine_k = decision
+        else:
+            fine_p = 64 + kick if decision else 64 - kick
     return rows
 
 
@@ -74,8 +79,9 @@ def test_decisions_inside_margin_undecided():
         loopcheck.decision_errors(rows_from([0, 1, 0]), [0.5, -0.5], 2.0)
 
 
-def test_response_follows_decisions():
-    assert loopcheck.response_errors(rows_from([1, 1, 0, 1, 0, 0])) == 0
+@pytest.mark.parametrize("gear", [3, 2, 1])
+def test_response_follows_decisions(gear):
+    assert loopcheck.response_errors(rows_from([1, 1, 0, 1, 0, 0], gear=gear)) == 0
 
 
 def test_response_swapped_sign_caught():
@@ -83,6 +89,61 @@ def test_response_swapped_sign_caught():
     assert loopcheck.response_errors(rows) > 0
 
 
+def test_response_swapped_kick_caught():
+    rows = rows_from([1, 1, 0, 1, 0, 0], gear=2, kick=-4)
+    assert loopcheck.response_errors(rows) == 5
+
+
 def test_response_needs_two_cycles():
     with pytest.raises(loopcheck.LoopCheckError):
         loopcheck.response_errors(rows_from([1]))
+
+
+# Phase step response
+
+# Gear 2 at 2.6 ps a kick from a 6-kick step, as a sampled loop with D = 2 gives it
+STEP_ERROR = [15.6, 15.6, 15.6, 12.7, 9.4, 5.7, 1.8, -2.4, -6.8, -11.6, -11.2]
+
+
+def detector(error, stuck=None, swapped=False):
+    decisions = [int(value < 0) for value in error]
+    if stuck is not None:
+        return [stuck] * len(error)
+    return [1 - decision for decision in decisions] if swapped else decisions
+
+
+def test_step_response_passes():
+    response = loopcheck.step_response(detector(STEP_ERROR), STEP_ERROR, 15.6)
+    assert response.passed and response.crossing == 7
+    assert response.settled_pp == pytest.approx(9.2)
+
+
+def test_step_response_negative_step():
+    error = [-value for value in STEP_ERROR]
+    response = loopcheck.step_response(detector(error), error, -15.6)
+    assert response.passed and response.crossing == 7
+
+
+@pytest.mark.parametrize("stuck", [0, 1])
+def test_step_response_stuck_detector_fails(stuck):
+    assert not loopcheck.step_response(detector(STEP_ERROR, stuck=stuck), STEP_ERROR, 15.6).passed
+
+
+def test_step_response_swapped_detector_fails():
+    assert not loopcheck.step_response(detector(STEP_ERROR, swapped=True), STEP_ERROR, 15.6).passed
+
+
+def test_step_response_runaway_fails():
+    # A loop that answers with the wrong sign drives the time error away from zero
+    error = [15.6, 15.6, 15.6, 18.5, 21.8, 25.5, 29.4, 33.6, 38.0, 42.8, 47.9]
+    response = loopcheck.step_response(detector(error), error, 15.6)
+    assert not response.passed and response.crossing is None and response.settled_pp is None
+
+
+def test_step_response_bad_inputs():
+    with pytest.raises(loopcheck.LoopCheckError):
+        loopcheck.step_response(detector(STEP_ERROR), STEP_ERROR, 0.0)
+    with pytest.raises(loopcheck.LoopCheckError):
+        loopcheck.step_response([0, 2, 1], STEP_ERROR, 15.6)
+    with pytest.raises(loopcheck.LoopCheckError):
+        loopcheck.step_response(detector(STEP_ERROR), [15.6, float("nan"), 1.0], 15.6)

@@ -13,6 +13,7 @@ from model.waveform import (
     crossings,
     dj_pp,
     frequency,
+    phase_edges,
     read_wrdata,
     settled,
     spurs_dbc,
@@ -161,6 +162,25 @@ def test_crossings_too_few():
         crossings(t, t * 1e9, 0.5)
     with pytest.raises(ValueError):
         crossings(t, np.sin(t * 1e10), 0.0, "both")
+
+
+# Edges from a phase
+
+def test_phase_edges_of_stepped_frequency():
+    # Run 2 ns cycles for 9 ns, then 2.5 ns cycles, with samples only at the ends and the step
+    t = np.array([0.0, 9e-9, 24e-9])
+    phase = np.array([0.25, 4.75, 10.75])
+    expected = np.concatenate((1.5e-9 + PERIOD * np.arange(4), 9e-9 + 0.625e-9 + 2.5e-9 * np.arange(6)))
+    np.testing.assert_allclose(phase_edges(t, phase), expected, atol=1e-18)
+
+
+def test_phase_edges_falling_phase_fails():
+    with pytest.raises(WaveformError):
+        phase_edges([0.0, 1e-9, 2e-9], [3.0, 2.0, 1.0])
+    with pytest.raises(WaveformError):
+        phase_edges([0.0, 1e-9], [0.2, 0.9])
+    with pytest.raises(WaveformError):
+        phase_edges([0.0, 1e-9, 2e-9], [0.0, float("nan"), 3.0])
 
 
 # Frequency
