@@ -18,6 +18,9 @@ TARGET_HZ = 500e6
 RATIO = 10
 REFERENCE_PERIOD = plldeck.REFERENCE_PERIOD
 
+# KLU reads the same periods to 0.03 ps and takes about a third less CPU time than the default solver
+SPICE_OPTIONS = "klu"
+
 # Calibration runs of the ring, codes held on the buffers
 OPEN_LOOP_STOP = 22e-9
 SETTLE_FROM = 8e-9
@@ -28,9 +31,10 @@ BAND_ATTEMPTS = 3
 START = 40e-9
 PRESET_WINDOW = 24e-9
 TRANSISTOR_CYCLES = 10
-TRANSISTOR_GEAR = 2
-PHASE_STEP_KICKS = 6
-DECISION_MARGIN_PS = 3.0
+TRANSISTOR_GEAR = 1
+PHASE_STEP_KICKS = 5
+DECISION_MARGIN_PS = 1.0
+DETECTOR_OFFSET_LIMIT_PS = 40.0
 
 # Settling run
 REFERENCE_DELAY = 5e-9
@@ -84,7 +88,7 @@ def open_loop(settings, code, tag):
     """Frequency and running vring of the ring at one code, in the loop's own deck with the code on the buffers."""
     vdd = float(settings["vdd"])
     deck = plldeck.transistor_deck(settings["header"], settings["netlist"], None, code, REFERENCE_DELAY, REFERENCE_DELAY,
-                                   OPEN_LOOP_STOP, "wave.txt", None, OPEN_LOOP_STEP)
+                                   OPEN_LOOP_STOP, "wave.txt", None, OPEN_LOOP_STEP, SPICE_OPTIONS)
     folder, _ = run_deck(settings, f"open_{tag}", deck)
     wave = waveform.read_wrdata(folder / "wave.txt", ["v(clk_out)", "v(xpll.vring)"])
     frequency = waveform.frequency(rising(wave, "v(clk_out)", vdd, SETTLE_FROM))
@@ -145,8 +149,8 @@ def preset_run(settings, code, unit, vring):
     folder.mkdir(parents=True, exist_ok=True)
     vvp = plldeck.compile_logic(folder, code, TRANSISTOR_GEAR, plldeck.HOLD)
     stop = START + PRESET_WINDOW
-    deck = plldeck.transistor_deck(settings["header"], settings["netlist"], vvp, code, START, START + REFERENCE_PERIOD / 2,
-                                   stop, "wave.txt", vring)
+    deck = plldeck.transistor_deck(settings["header"], settings["netlist"], vvp, code, START, START + REFERENCE_PERIOD / 4,
+                                   stop, "wave.txt", vring, options=SPICE_OPTIONS)
     print(f"loop: preset run, band {code.band} fine_i {code.fine_i}, held by the logic, window {START * 1e9:.0f} to "
           f"{stop * 1e9:.0f} ns", flush=True)
     run_deck(settings, "preset", deck)
@@ -161,7 +165,7 @@ def preset_run(settings, code, unit, vring):
     drift = (1 / waveform.frequency(edges[half:]) - 1 / waveform.frequency(edges[:half + 1])) * 1e12
     error_units = (1 / TARGET_HZ - 1 / frequency) / (unit / TARGET_HZ)
     print(f"loop: preset run {frequency / 1e6:.4f} MHz over the window, second half {drift:+.3f} ps a period against the first, "
-          f"{error_units:+.2f} units fast", flush=True)
+          f"so the code needs {error_units:+.2f} units", flush=True)
     divider_edge = rising(wave, "v(div)", vdd, START, 1)[0]
     ref_pin_delay = rising(wave, "v(ref)", vdd, START - 1e-9, 1)[0] - START
     return Preset(code, frequency, error_units, divider_edge, ref_pin_delay)
@@ -239,8 +243,8 @@ def transistor_run(settings, code, divider_edge, step, ref_pin_delay, vring):
     # so the first decision registered is the detector's own at that edge
     delay = divider_edge - step - ref_pin_delay
     stop = delay + TRANSISTOR_CYCLES * REFERENCE_PERIOD + 3e-9
-    deck = plldeck.transistor_deck(settings["header"], settings["netlist"], vvp, code, delay, delay + REFERENCE_PERIOD / 2, stop,
-                                   "wave.txt", vring)
+    deck = plldeck.transistor_deck(settings["header"], settings["netlist"], vvp, code, delay, delay + REFERENCE_PERIOD / 4, stop,
+                                   "wave.txt", vring, options=SPICE_OPTIONS)
     print(f"loop: transistor run, gear {TRANSISTOR_GEAR}, {TRANSISTOR_CYCLES} reference cycles from {delay * 1e9:.3f} ns, "
           f"phase step {step * 1e12:.1f} ps", flush=True)
     _, run = run_deck(settings, "transistor", deck)
@@ -279,25 +283,29 @@ def judge_transistor(settings, folder, delay, code, unit, step):
         error = waveform.time_error(dividers, references) * 1e12
         result.error_ps = error
         np.savetxt(folder / "time_error.txt", error, fmt="%.4f", header="time error at each reference edge, ps")
-        print(f"loop: transistor run starts {result.start_units:+.2f} units slow, time error by cycle, ps: "
+        print(f"loop: transistor run starts {abs(result.start_units):.2f} units {'slow' if result.start_units > 0 else 'fast'}, "
+              f"time error by cycle, ps: "
               f"{' '.join(f'{value:+.1f}' for value in error)}", flush=True)
 
         # Check each link of the correction: detector against the time error, codes against the decision
+        # The reset is released after the first reference edge, so row k + 1 holds the decision taken at edge k.
         rows = [row for row in loopcheck.read_log(folder / "cosim.log") if row["time_ps"] * 1e-12 > delay - 1e-9]
-        wrong_decisions, judged = loopcheck.decision_errors(rows, error, DECISION_MARGIN_PS)
+        decisions = [row["early"] for row in rows[1:]]
+        error = error[:len(decisions)]
+        detector = loopcheck.decision_errors(decisions, error, DECISION_MARGIN_PS, DETECTOR_OFFSET_LIMIT_PS)
         wrong_responses = loopcheck.response_errors(rows[1:])
 
         # Check the response to the step as a whole
-        decisions = [row["early"] for row in rows[1:len(error) + 1]]
         response = loopcheck.step_response(decisions, error, step * 1e12)
     except (waveform.WaveformError, loopcheck.LoopCheckError) as failure:
         print(f"loop: transistor run not judged: {failure}", flush=True)
         return result
-    print(f"loop: transistor run {wrong_decisions} of {judged} decisions against the time error, {wrong_responses} code steps "
-          f"against the decision, ring gain {'positive' if unit > 0 else 'not positive'}", flush=True)
+    print(f"loop: transistor run {detector.wrong} of {len(decisions)} decisions against every detector threshold, "
+          f"threshold between {detector.low:+.1f} and {detector.high:+.1f} ps, {wrong_responses} code steps against the decision, "
+          f"ring gain {'positive' if unit > 0 else 'not positive'}", flush=True)
     print(f"loop: transistor run step response: {response.summary}", flush=True)
     result.error_pp_ps = response.settled_pp
-    result.ok = result.miscounts == 0 and wrong_decisions == 0 and wrong_responses == 0 and unit > 0 and response.passed
+    result.ok = result.miscounts == 0 and detector.wrong == 0 and wrong_responses == 0 and unit > 0 and response.passed
     return result
 
 

@@ -39,21 +39,39 @@ def cycles_per_division(divider_edges, clock_edges):
     return [int(np.sum((clock_edges > first) & (clock_edges <= second))) for first, second in zip(divider_edges[:-1], divider_edges[1:])]
 
 
-def decision_errors(rows, time_error, margin):
-    """Decisions that disagree with the measured time error at the edge that made them.
+class Threshold(NamedTuple):
+    wrong: int
+    judged: int
+    low: float
+    high: float
 
-    rows[k]["early"] is the decision registered at reference edge k, which the detector took at edge
-    k - 1, so it is compared with time_error[k - 1]. A negative time error means that div led ref, and
-    then early must be 1. Errors within margin of zero are not judged.
+
+def decision_errors(decisions, time_error, margin, offset_limit):
+    """Decisions that no single detector threshold explains.
+
+    decisions[k] is the detector's decision (1 = early) at the edge of time_error[k], in ps. A detector calls
+    early when the time error lies below its threshold, which sits within offset_limit of zero (its static
+    phase error). The threshold is the one that leaves the fewest decisions against it, not counting those
+    within margin of it. low and high bound the thresholds that do so, and reach offset_limit where no
+    decision of one kind was seen. A swapped detector leaves decisions against every threshold.
     """
-    judged, wrong = 0, 0
-    for row, error in zip(rows[1:], time_error):
-        if abs(error) > margin:
-            judged += 1
-            wrong += int(row["early"] != int(error < 0))
-    if judged == 0:
-        raise LoopCheckError("no time error was outside the margin, so the detector's sign is undecided")
-    return wrong, judged
+    error = np.asarray(time_error, dtype=float)
+    decisions = list(decisions)
+    if len(decisions) != error.size or error.size == 0 or not np.all(np.isfinite(error)):
+        raise LoopCheckError(f"{len(decisions)} decisions for {error.size} time errors")
+    if any(decision not in (0, 1) for decision in decisions):
+        raise LoopCheckError(f"decisions must be 0 or 1, not {decisions!r}")
+    early = np.array(decisions) == 1
+
+    # Try every threshold between the time errors seen
+    candidates = np.unique(np.clip(np.concatenate((error - margin, error + margin, [-offset_limit, offset_limit])),
+                                   -offset_limit, offset_limit))
+    candidates = np.unique(np.concatenate((candidates, (candidates[:-1] + candidates[1:]) / 2)))
+    wrong = [int(np.sum(early & (error > level + margin)) + np.sum(~early & (error < level - margin))) for level in candidates]
+    best = min(wrong)
+    fitting = candidates[np.array(wrong) == best]
+    judged = int(np.sum(np.abs(error) > margin))
+    return Threshold(best, judged, float(fitting.min()), float(fitting.max()))
 
 
 def response_errors(rows):

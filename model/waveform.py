@@ -105,15 +105,20 @@ def crossings(t, v, level, edge="rise", minimum=2):
     return times
 
 
-def phase_edges(t, phase):
+def phase_edges(t, phase, tolerance=1e-6):
     """Times at which a phase in cycles passes each whole cycle, interpolated linearly between samples.
 
     This gives the rising edges of a clock from its integrated phase, which is exact where the phase is
-    linear between samples (a frequency held constant between code changes). The phase must rise.
+    linear between samples (a frequency held constant between code changes). Samples that do not advance
+    the phase, as printed time steps of a few femtoseconds do, are dropped. A phase that falls by more than
+    tolerance (cycles) raises.
     """
     t, phase = _samples(t, phase)
-    if np.any(np.diff(phase) <= 0):
-        raise WaveformError("phase does not rise at every sample")
+    peak = np.maximum.accumulate(phase)
+    if np.any(peak - phase > tolerance):
+        raise WaveformError(f"phase falls by {np.max(peak - phase):.3g} cycles")
+    keep = np.concatenate(([True], phase[1:] > peak[:-1]))
+    t, phase = t[keep], phase[keep]
     cycles = np.arange(math.ceil(phase[0]), math.floor(phase[-1]) + 1)
     if cycles.size < 2:
         raise WaveformError(f"phase spans {phase[-1] - phase[0]:.2f} cycles, at least two whole cycles needed")

@@ -63,20 +63,39 @@ def rows_from(early, fine_start=3000 * 256, step=32, gear=3, kick=4):
 
 
 def test_decisions_follow_time_error():
-    rows = rows_from([0, 1, 1, 0, 0])
-    wrong, judged = loopcheck.decision_errors(rows, [-5.0, -4.0, 6.0, 7.0], 2.0)
-    assert (wrong, judged) == (0, 4)
+    result = loopcheck.decision_errors([0, 0, 1, 1], [5.0, 4.0, -6.0, -7.0], 1.0, 40.0)
+    assert result.wrong == 0 and result.judged == 4
+    assert (result.low, result.high) == (-7.0, 5.0)
 
 
-def test_decisions_swapped_sign_caught():
-    rows = rows_from([0, 0, 0, 1, 1])
-    wrong, judged = loopcheck.decision_errors(rows, [-5.0, -4.0, 6.0, 7.0], 2.0)
-    assert wrong == 4 and judged == 4
+def test_decisions_with_detector_offset():
+    # Call late down to -6.4 ps, as a detector with a threshold near -8 ps does
+    errors = [14.8, 11.2, 6.7, 0.9, -2.4, -6.4, -10.6, -12.0]
+    decisions = [0, 0, 0, 0, 0, 0, 1, 1]
+    result = loopcheck.decision_errors(decisions, errors, 1.0, 40.0)
+    assert result.wrong == 0
+    assert (result.low, result.high) == (-11.6, -5.4)
 
 
-def test_decisions_inside_margin_undecided():
+@pytest.mark.parametrize("errors", [[-5.0, -4.0, 6.0, 7.0], [6.0, 7.0, -5.0, -4.0]])
+def test_decisions_swapped_sign_caught(errors):
+    decisions = [int(value > 0) for value in errors]
+    assert loopcheck.decision_errors(decisions, errors, 1.0, 40.0).wrong == 2
+
+
+def test_decisions_outside_offset_limit_caught():
+    # Call late at -50 ps, beyond any threshold the detector may have
+    result = loopcheck.decision_errors([0, 0, 0], [20.0, -10.0, -50.0], 1.0, 40.0)
+    assert result.wrong == 1
+
+
+def test_decisions_bad_inputs():
     with pytest.raises(loopcheck.LoopCheckError):
-        loopcheck.decision_errors(rows_from([0, 1, 0]), [0.5, -0.5], 2.0)
+        loopcheck.decision_errors([0, 1], [1.0], 1.0, 40.0)
+    with pytest.raises(loopcheck.LoopCheckError):
+        loopcheck.decision_errors([0, 2], [1.0, 2.0], 1.0, 40.0)
+    with pytest.raises(loopcheck.LoopCheckError):
+        loopcheck.decision_errors([0, 1], [1.0, float("nan")], 1.0, 40.0)
 
 
 @pytest.mark.parametrize("gear", [3, 2, 1])

@@ -174,6 +174,13 @@ def test_phase_edges_of_stepped_frequency():
     np.testing.assert_allclose(phase_edges(t, phase), expected, atol=1e-18)
 
 
+def test_phase_edges_skips_repeated_samples():
+    # Print time to a few femtoseconds, as ngspice does after a breakpoint, so two samples repeat a phase
+    t = np.array([0.0, 1e-9, 1e-9, 4e-9])
+    phase = np.array([0.25, 0.75, 0.75, 2.25])
+    np.testing.assert_allclose(phase_edges(t, phase), [1.5e-9, 3.5e-9], atol=1e-18)
+
+
 def test_phase_edges_falling_phase_fails():
     with pytest.raises(WaveformError):
         phase_edges([0.0, 1e-9, 2e-9], [3.0, 2.0, 1.0])
