@@ -74,6 +74,59 @@ def run_deck(settings, tag, deck_text):
     return folder, run
 
 
+# Calibration runs of the ring, codes held on the buffers
+OPEN_LOOP_STOP = 22e-9
+SETTLE_FROM = 8e-9
+OPEN_LOOP_STEP = 10e-12
+BAND_ATTEMPTS = 3
+
+# Preset and transistor runs start alike and are judged after the ring's start
+START = 40e-9
+PRESET_WINDOW = 24e-9
+TRANSISTOR_CYCLES = 10
+TRANSISTOR_GEAR = 1
+PHASE_STEP_KICKS = 5
+DECISION_MARGIN_PS = 1.0
+DETECTOR_OFFSET_LIMIT_PS = 40.0
+
+# Settling run
+REFERENCE_DELAY = 5e-9
+PHASE_STEP = 20e-12
+SETTLE_CYCLES = 200
+MEASURE_CYCLES = 60
+SETTLE_MAX_STEP = 200e-12
+LIMIT_CYCLE_KICKS = 8
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"loop: {', '.join(missing)} not set; run this bench through signoff")
+    return {name[8:].lower(): os.environ[name] for name in names}
+
+
+def in_parallel(jobs):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        return list(pool.map(lambda job: job(), jobs))
+
+
+def rising(wave, name, vdd, start=0.0, minimum=2):
+    keep = wave["time"] >= start
+    return waveform.crossings(wave["time"][keep], wave[name][keep], vdd / 2, "rise", minimum)
+
+
+def run_deck(settings, tag, deck_text):
+    """Run one deck in its own folder and report its CPU time."""
+    folder = Path(settings["dir"]) / tag
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck_text)
+    run = plldeck.run_ngspice(folder / "deck.sp", folder / "run.log")
+    settings.setdefault("cpu", {})[tag] = run.cpu_seconds
+    print(f"loop: {tag} run took {run.cpu_seconds / 60:.2f} CPU min, {run.timepoints} time points", flush=True)
+    return folder, run
+
+
 def mean_over(wave, name, start, stop):
     keep = (wave["time"] >= start) & (wave["time"] <= stop)
     time, value = wave["time"][keep], wave[name][keep]
@@ -92,7 +145,7 @@ def open_loop(settings, code, tag):
     folder, _ = run_deck(settings, f"open_{tag}", deck)
     wave = waveform.read_wrdata(folder / "wave.txt", ["v(clk_out)", "v(xpll.vring)"])
     frequency = waveform.frequency(rising(wave, "v(clk_out)", vdd, SETTLE_FROM))
-    vring = mean_over(wave, "v(xpll.vring)", SETTLE_FROM, OPEN_LOOP_STOP)
+    vring = waveform.average(wave["time"], wave["v(xpll.vring)"], SETTLE_FROM, OPEN_LOOP_STOP)
     print(f"loop: open loop {tag}: band {code.band} fine_i {code.fine_i}: {frequency / 1e6:.3f} MHz, vring {vring:.4f} V", flush=True)
     return frequency, vring
 
@@ -309,34 +362,38 @@ def judge_transistor(settings, folder, delay, code, unit, step):
     return result
 
 
-def phase_step_error(unit, code, measured, step, start_units):
-    """The model's error against the transistor run's response, or None while the model is not there."""
+def phase_step_error(law, code, measured, step, start_units):
+    """The model's error on the transistor run's phase step, or None while the model or the ring's law is missing."""
     try:
         from model import loop as loop_model
     except ImportError:
         print("loop: model/loop.py is not there, so phase_step_error_pct is not printed", flush=True)
         return None
-    predicted = loop_model.phase_step(unit=unit, code=code, gear=TRANSISTOR_GEAR, ratio=RATIO, initial_error_ps=measured[0],
+    if law is None:
+        print("loop: the ring's law is not fitted in this bench, so phase_step_error_pct is not printed", flush=True)
+        return None
+    predicted = loop_model.phase_step(law, code, gear=TRANSISTOR_GEAR, ratio=RATIO, initial_error_ps=measured[0],
                                       frequency_error_units=start_units, cycles=len(measured))
     return loop_model.phase_step_error_pct(measured, predicted, step * 1e12)
 
 
 def loop_bench(settings):
-    vdd = float(settings["vdd"])
-
     # Calibrate the ring, then hold the code with the logic and correct it
     code, unit, vring = choose_code(settings)
     preset = preset_run(settings, code, unit, vring)
     code, divider_edge = corrected(preset, unit)
 
     # Anchor the fitted law at the preset's measured period, so the settling run starts on frequency
+    # The final gear's proportional mean is one unit below the held code's (fine_k toggles), so the settling
+    # run takes one unit more.
     fit = {"period": 1 / preset.frequency, "unit": unit, "units": preset.code.fine_units}
+    settle_code = dataclasses.replace(code, fine_i=min(8191, code.fine_i + 1))
     kick = plldeck.GEAR_KICK[TRANSISTOR_GEAR] / 32768 * REFERENCE_PERIOD
     step = PHASE_STEP_KICKS * kick
 
     # Run the two halves side by side
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settling_run, settings, code, fit, preset.ref_pin_delay)
+        settling = pool.submit(settling_run, settings, settle_code, fit, preset.ref_pin_delay)
         transistor = pool.submit(transistor_run, settings, code, divider_edge, step, preset.ref_pin_delay, vring)
         transistor_folder, delay, stop, run = transistor.result()
         settling_folder, div_delay = settling.result()
@@ -350,7 +407,7 @@ def loop_bench(settings):
     transistor = judge_transistor(settings, transistor_folder, delay, code, unit, step)
     agreement = None
     if transistor.error_ps is not None:
-        agreement = phase_step_error(unit, code, transistor.error_ps, step, transistor.start_units)
+        agreement = phase_step_error(None, code, transistor.error_ps, step, transistor.start_units)
 
     cpu = settings["cpu"]
     print(f"loop: CPU minutes by run: {', '.join(f'{tag} {seconds / 60:.2f}' for tag, seconds in cpu.items())}", flush=True)
@@ -359,8 +416,7 @@ def loop_bench(settings):
     print("loop: power_mw and the transistor_ figures come from the transistor run (schematic, every analog block and control buffer)")
     print(f"locked = {int(settled_ok and transistor.ok)}")
     print(f"loop_cpu_min = {sum(cpu.values()) / 60:.2f}")
-    if run.analysis_seconds:
-        print(f"transistor_loop_cpu_min = {run.cpu_seconds / stop * 1.4e-6 / 60:.1f}")
+    print(f"transistor_loop_cpu_min = {run.cpu_seconds / stop * 1.4e-6 / 60:.1f}")
     print(f"power_mw = {transistor.power_mw:.3f}")
     if transistor.miscounts is not None:
         print(f"transistor_miscounts = {transistor.miscounts}")

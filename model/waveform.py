@@ -255,6 +255,16 @@ def average_power(t, i_supply, vdd, t0, t1):
     return float(power)
 
 
+def average(t, v, t0, t1):
+    """Time average of a waveform between t0 and t1, by trapezoids over the samples inside."""
+    t, v = _samples(t, v)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise WaveformError(f"window {t0:g} to {t1:g} s is not inside the record {t[0]:g} to {t[-1]:g} s")
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    return float(np.trapezoid(np.interp(times, t, v), times) / (t1 - t0))
+
+
 def settled(time_error_ps, window, bound_ps):
     """Limit-cycle summary over the last window reference cycles.
 

@@ -9,6 +9,7 @@ import pytest
 
 from model.waveform import (
     WaveformError,
+    average,
     average_power,
     crossings,
     dj_pp,
@@ -350,6 +351,23 @@ def test_average_power_window_outside():
     t = np.arange(11) * 1e-9
     with pytest.raises(WaveformError):
         average_power(t, np.full(11, -1e-3), 1.8, 5e-9, 12e-9)
+
+
+# Average
+
+def test_average_of_ramp_and_step():
+    # Average a ramp from 1 to 2 V over its second half, then a window that straddles a step
+    t = np.array([0.0, 10e-9, 10e-9, 20e-9])
+    v = np.array([1.0, 2.0, 3.0, 3.0])
+    assert average(t[:2], v[:2], 5e-9, 10e-9) == pytest.approx(1.75, rel=1e-12)
+    assert average(np.array([0.0, 1e-9, 2e-9]), np.array([0.0, 0.0, 4.0]), 0.5e-9, 2e-9) == pytest.approx(4.0 / 3, rel=1e-12)
+
+
+def test_average_window_outside():
+    with pytest.raises(WaveformError):
+        average([0.0, 1e-9], [1.0, 1.0], 0.5e-9, 2e-9)
+    with pytest.raises(WaveformError):
+        average([0.0, 1e-9], [1.0, 1.0], 0.8e-9, 0.2e-9)
 
 
 # Limit cycle
