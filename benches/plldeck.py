@@ -6,11 +6,15 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 WRAPPER = ROOT / "benches" / "vmc_cosim.sv"
 GROUPS = 63
 REFERENCE_PERIOD = 20e-9
 EDGE = 50e-12
+SWITCHING_WINDOW = 200e-12
+REFERENCE_CORNERS = 10e-12
 GEAR_KICK = (64, 16, 4, 1)
 
 # d_cosim holds every output at 0 from its start until the logic's first values arrive one delay later, and
@@ -81,12 +85,22 @@ def includes(header, netlist):
     return lines
 
 
-def reference_source(delay, resistance=100):
-    """A 50 MHz reference through a source resistance and a kit buffer, as the pin would see it."""
+def reference_source(delay, resistance=100, corners=None):
+    """A 50 MHz reference through a source resistance and a kit buffer, as the pin would see it.
+
+    With corners (a spacing, s), the rising edge is written as a piecewise-linear source with a corner at every
+    spacing from the edge's start to the end of the switching window, which keeps the time step that fine
+    there in a run that otherwise takes long steps.
+    """
     high = REFERENCE_PERIOD / 2 - EDGE
-    return [f"vref ref_source 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {REFERENCE_PERIOD:.6e})",
-            f"rref ref_source ref_in {resistance}",
-            "xrefbuf ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2"]
+    if corners is None:
+        source = f"vref ref_source 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {REFERENCE_PERIOD:.6e})"
+    else:
+        times = np.arange(0, SWITCHING_WINDOW + corners / 2, corners)
+        points = [f"{time:.4e} {{vdd*{min(1.0, time / EDGE):.3f}}}" for time in times]
+        points += [f"{REFERENCE_PERIOD / 2:.6e} {{vdd}}", f"{REFERENCE_PERIOD / 2 + EDGE:.6e} 0", f"{REFERENCE_PERIOD:.6e} 0"]
+        source = f"vref ref_source 0 pwl({' '.join(points)} r=0 td={delay:.6e})"
+    return [source, f"rref ref_source ref_in {resistance}", "xrefbuf ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2"]
 
 
 @dataclasses.dataclass
@@ -209,7 +223,7 @@ def logic_lines(vvp, code, reset_release, divider="div"):
     return lines
 
 
-def behavioural_deck(header, netlist, vvp, code, fit, reference_delay, div_delay, stop, wrdata, max_step):
+def behavioural_deck(header, netlist, vvp, code, fit, reference_delay, div_delay, stop, wrdata, max_step, options=""):
     """The settling run: the ring and divider follow the law fitted at this corner, the detector and logic are real.
 
     fit holds period (the ring period at the preset code), unit (the period's share per fine unit) and units (the
@@ -224,7 +238,8 @@ def behavioural_deck(header, netlist, vvp, code, fit, reference_delay, div_delay
     units = " + ".join(f"{weight}*v(a{names.index(name)})" for name, weight in weights.items())
     nominal = 1 / fit["period"]
     lines = ["settling run, behavioural ring and divider", f'.include "{header}"', f'.include "{netlist}"',
-             f'.include "{ROOT / "spice" / "vmc_bbpd.spice"}"', "vdd vdd 0 {vdd}", *reference_source(reference_delay),
+             f'.include "{ROOT / "spice" / "vmc_bbpd.spice"}"', "vdd vdd 0 {vdd}",
+             *reference_source(reference_delay, corners=REFERENCE_CORNERS),
              *logic_lines(vvp, code, reference_delay - 2e-9),
              f".param nominal={nominal:.12e} unit={fit['unit']:.9e} preset={fit['units']:.6f} ratio={code.n}",
              f"bunits units 0 v = ({units}) / {{vdd}}",
@@ -240,6 +255,7 @@ def behavioural_deck(header, netlist, vvp, code, fit, reference_delay, div_delay
              "xdetector ref div early vdd 0 vmc_bbpd",
              "cearly early 0 5f",
              ".ic v(deviation)=0",
+             *([f".options {options}"] if options else []),
              f".tran 10p {stop:.6e} 0 {max_step:.3e}",
              ".control", "run", "set wr_singlescale", "set wr_vecnames",
              f"wrdata {wrdata} v(div) v(ref) v(deviation) v(a{names.index('locked')}) v(early)",
