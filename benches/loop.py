@@ -74,67 +74,6 @@ def run_deck(settings, tag, deck_text):
     return folder, run
 
 
-# Calibration runs of the ring, codes held on the buffers
-OPEN_LOOP_STOP = 22e-9
-SETTLE_FROM = 8e-9
-OPEN_LOOP_STEP = 10e-12
-BAND_ATTEMPTS = 3
-
-# Preset and transistor runs start alike and are judged after the ring's start
-START = 40e-9
-PRESET_WINDOW = 24e-9
-TRANSISTOR_CYCLES = 10
-TRANSISTOR_GEAR = 1
-PHASE_STEP_KICKS = 5
-DECISION_MARGIN_PS = 1.0
-DETECTOR_OFFSET_LIMIT_PS = 40.0
-
-# Settling run
-REFERENCE_DELAY = 5e-9
-PHASE_STEP = 20e-12
-SETTLE_CYCLES = 200
-MEASURE_CYCLES = 60
-SETTLE_MAX_STEP = 200e-12
-LIMIT_CYCLE_KICKS = 8
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"loop: {', '.join(missing)} not set; run this bench through signoff")
-    return {name[8:].lower(): os.environ[name] for name in names}
-
-
-def in_parallel(jobs):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        return list(pool.map(lambda job: job(), jobs))
-
-
-def rising(wave, name, vdd, start=0.0, minimum=2):
-    keep = wave["time"] >= start
-    return waveform.crossings(wave["time"][keep], wave[name][keep], vdd / 2, "rise", minimum)
-
-
-def run_deck(settings, tag, deck_text):
-    """Run one deck in its own folder and report its CPU time."""
-    folder = Path(settings["dir"]) / tag
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck_text)
-    run = plldeck.run_ngspice(folder / "deck.sp", folder / "run.log")
-    settings.setdefault("cpu", {})[tag] = run.cpu_seconds
-    print(f"loop: {tag} run took {run.cpu_seconds / 60:.2f} CPU min, {run.timepoints} time points", flush=True)
-    return folder, run
-
-
-def mean_over(wave, name, start, stop):
-    keep = (wave["time"] >= start) & (wave["time"] <= stop)
-    time, value = wave["time"][keep], wave[name][keep]
-    if time.size < 2:
-        raise waveform.WaveformError(f"no samples of {name} between {start:g} and {stop:g} s")
-    return float(np.trapezoid(value, time) / (time[-1] - time[0]))
-
-
 # Calibration
 
 def open_loop(settings, code, tag):

@@ -17,10 +17,10 @@ SWITCHING_WINDOW = 200e-12
 REFERENCE_CORNERS = 10e-12
 GEAR_KICK = (64, 16, 4, 1)
 
-# d_cosim holds every output at 0 from its start until the logic's first values arrive one delay later, and
-# out_undef never applies. A short delay and bridge edge keep that gap to a few picoseconds, so the buffers
-# and the bias enable barely see it. The flip-flops' clock-to-output time moves the codes by under a
-# femtosecond of time error, so it is left out.
+# d_cosim drives every output low from its start until the logic's first values arrive one delay later. With
+# 300 ps the enables and every high control line fell for that long, and the bias and the header gate took tens
+# of nanoseconds to recover. A 1 ps delay and 10 ps bridge edges keep the gap to a few picoseconds. The
+# clock-to-output time that the delay stood for moves the time error by under a femtosecond.
 LOGIC_DELAY = 1e-12
 BRIDGE_EDGE = 10e-12
 
