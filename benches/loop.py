@@ -11,8 +11,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import plldeck  # noqa: E402
-from model import loopcheck, waveform  # noqa: E402
+from benches import plldeck, ringfit  # noqa: E402
+from model import logic, loopcheck, ring, waveform  # noqa: E402
+from model import loop as loop_model  # noqa: E402
 
 TARGET_HZ = 500e6
 RATIO = 10
@@ -21,18 +22,13 @@ REFERENCE_PERIOD = plldeck.REFERENCE_PERIOD
 # KLU reads the same periods to 0.03 ps and takes about a third less CPU time than the default solver
 SPICE_OPTIONS = "klu"
 
-# Calibration runs of the ring, codes held on the buffers
-OPEN_LOOP_STOP = 22e-9
-SETTLE_FROM = 8e-9
-OPEN_LOOP_STEP = 10e-12
-BAND_ATTEMPTS = 3
-
 # Preset and transistor runs start alike and are judged after the ring's start
 START = 40e-9
 PRESET_WINDOW = 24e-9
+PRESET_UNITS = 32
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_GEAR = 1
-PHASE_STEP_KICKS = 5
+PHASE_STEP_KICKS = 2
 DECISION_MARGIN_PS = 1.0
 DETECTOR_OFFSET_LIMIT_PS = 40.0
 
@@ -46,7 +42,7 @@ LIMIT_CYCLE_KICKS = 8
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_PROCESS")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SystemExit(f"loop: {', '.join(missing)} not set; run this bench through signoff")
@@ -74,53 +70,30 @@ def run_deck(settings, tag, deck_text):
     return folder, run
 
 
-# Calibration
+# Ring fit
 
-def open_loop(settings, code, tag):
-    """Frequency and running vring of the ring at one code, in the loop's own deck with the code on the buffers."""
+def fitted_code(settings):
+    """The ring's law fitted at this corner, the code it gives for the target, its unit and the running vring."""
     vdd = float(settings["vdd"])
-    deck = plldeck.transistor_deck(settings["header"], settings["netlist"], None, code, REFERENCE_DELAY, REFERENCE_DELAY,
-                                   OPEN_LOOP_STOP, "wave.txt", None, OPEN_LOOP_STEP, SPICE_OPTIONS)
-    folder, _ = run_deck(settings, f"open_{tag}", deck)
-    wave = waveform.read_wrdata(folder / "wave.txt", ["v(clk_out)", "v(xpll.vring)"])
-    frequency = waveform.frequency(rising(wave, "v(clk_out)", vdd, SETTLE_FROM))
-    vring = waveform.average(wave["time"], wave["v(xpll.vring)"], SETTLE_FROM, OPEN_LOOP_STOP)
-    print(f"loop: open loop {tag}: band {code.band} fine_i {code.fine_i}: {frequency / 1e6:.3f} MHz, vring {vring:.4f} V", flush=True)
-    return frequency, vring
+    result = ringfit.characterise(Path(settings["dir"]) / "ringfit", settings["header"], settings["netlist"], vdd,
+                                  settings["process"])
+    law, errors = ringfit.fit(result, vdd)
+    ringfit.report(result, law, errors)
+    settings.setdefault("cpu", {})["ringfit"] = result.cpu_seconds
+    print(f"loop: ringfit runs took {result.cpu_seconds / 60:.2f} CPU min", flush=True)
 
+    # Take the search's code on the law, held as the preset run holds it
+    found, fine = ring.search_code(law, TARGET_HZ)
+    code = plldeck.Code(band=found.band, x=found.x, y=found.y, fine_i=found.fine_i, n=RATIO)
+    unit = law.unit(code.band, code.fine_units)
 
-def choose_code(settings):
-    """Band, fine code, unit and running vring for the target frequency, from the ring's own runs at this corner."""
-    # Bracket the bands
-    ends = [plldeck.Code(band=0, fine_i=4096), plldeck.Code(band=15, fine_i=4096)]
-    (fast, _), (slow, _) = in_parallel([lambda code=code: open_loop(settings, code, f"band{code.band}") for code in ends])
-    if not slow < TARGET_HZ < fast:
-        raise SystemExit(f"loop: {TARGET_HZ / 1e6:g} MHz lies outside bands 0 to 15 ({fast / 1e6:.1f} to {slow / 1e6:.1f} MHz)")
-
-    # Interpolate the band in period, which is close to linear in capacitance, and take the slower one
-    step = (1 / slow - 1 / fast) / 15
-    band = max(0, min(15, int(math.ceil((1 / TARGET_HZ - 1 / fast) / step))))
-
-    # Measure the fine slope in that band, and move the band until the code sits well inside fine_i
-    for attempt in range(BAND_ATTEMPTS):
-        low, high = plldeck.Code(band=band, fine_i=2048), plldeck.Code(band=band, fine_i=6144)
-        (f_low, v_low), (f_high, v_high) = in_parallel(
-            [lambda code=code: open_loop(settings, code, f"b{code.band}f{code.fine_i}") for code in (low, high)])
-        slope = (1 / f_high - 1 / f_low) / (high.fine_i - low.fine_i)
-        fine = low.fine_i + (1 / TARGET_HZ - 1 / f_low) / slope
-        print(f"loop: band {band} puts the target at fine_i {fine:.0f}", flush=True)
-        if fine < 1024 and band > 0:
-            band -= 1
-        elif fine > 7168 and band < 15:
-            band += 1
-        else:
-            break
-    if not 0 <= fine <= 8191:
-        raise SystemExit(f"loop: no band holds {TARGET_HZ / 1e6:g} MHz inside its fine range")
-    unit = slope * TARGET_HZ
-    vring = v_low + (v_high - v_low) * (fine - low.fine_i) / (high.fine_i - low.fine_i)
-    print(f"loop: band {band}, fine_i {fine:.1f}, unit {unit * 100:.5f} % of the period, vring {vring:.4f} V", flush=True)
-    return plldeck.Code(band=band, fine_i=int(round(fine))), unit, vring
+    # Start the ring's high nodes at the vring of the fitted code nearest the target
+    nominal = [(abs(entry.period * TARGET_HZ - 1), level)
+               for step, entry, level in zip(result.steps, result.measurements, result.vring) if step.role != "supply"]
+    vring = min(nominal)[1]
+    print(f"loop: the law puts {TARGET_HZ / 1e6:g} MHz at band {code.band} x {code.x} y {code.y} fine_i {fine:.1f}, "
+          f"unit {unit * 100:.5f} % of the period, vring {vring:.4f} V", flush=True)
+    return law, code, unit, vring
 
 
 # Preset
@@ -134,10 +107,10 @@ class Preset:
     ref_pin_delay: float
 
 
-def preset_run(settings, code, unit, vring):
+def preset_run(settings, code, unit, vring, tag="preset"):
     """The transistor deck with the logic holding the code, measured after the ring's start."""
     vdd = float(settings["vdd"])
-    folder = Path(settings["dir"]) / "preset"
+    folder = Path(settings["dir"]) / tag
     folder.mkdir(parents=True, exist_ok=True)
     vvp = plldeck.compile_logic(folder, code, TRANSISTOR_GEAR, plldeck.HOLD)
     stop = START + PRESET_WINDOW
@@ -145,7 +118,7 @@ def preset_run(settings, code, unit, vring):
                                    stop, "wave.txt", vring, options=SPICE_OPTIONS)
     print(f"loop: preset run, band {code.band} fine_i {code.fine_i}, held by the logic, window {START * 1e9:.0f} to "
           f"{stop * 1e9:.0f} ns", flush=True)
-    run_deck(settings, "preset", deck)
+    run_deck(settings, tag, deck)
     wave = waveform.read_wrdata(folder / "wave.txt", ["v(clk_out)", "v(div)", "v(ref)"])
 
     # Show the start, then measure the window
@@ -163,14 +136,22 @@ def preset_run(settings, code, unit, vring):
     return Preset(code, frequency, error_units, divider_edge, ref_pin_delay)
 
 
-def corrected(preset, unit):
-    """The preset code moved by the measured error, and the divider edge it predicts."""
-    fine = int(round(min(8191, max(0, preset.code.fine_i + preset.error_units))))
-    code = dataclasses.replace(preset.code, fine_i=fine)
-    applied = fine - preset.code.fine_i
-    divider_edge = preset.divider_edge * (1 + applied * unit)
+def corrected(first, unit, second=None):
+    """The preset code moved by the measured error, and the divider edge it predicts.
+
+    With a second run the step is the secant through both, since the unit changes by several per cent over a
+    few hundred units.
+    """
+    base = second or first
+    step = base.error_units
+    if second is not None and second.error_units != first.error_units:
+        step = -second.error_units * (second.code.fine_i - first.code.fine_i) / (second.error_units - first.error_units)
+    fine = int(round(min(8191, max(0, base.code.fine_i + step))))
+    code = dataclasses.replace(base.code, fine_i=fine)
+    applied = fine - base.code.fine_i
+    divider_edge = base.divider_edge * (1 + applied * unit)
     print(f"loop: corrected code fine_i {fine} ({applied:+d} units), predicted divider edge {divider_edge * 1e9:.4f} ns", flush=True)
-    return code, divider_edge
+    return code, divider_edge, base
 
 
 # Settling run
@@ -251,6 +232,8 @@ class TransistorResult:
     error_ps: np.ndarray | None = None
     error_pp_ps: float | None = None
     start_units: float | None = None
+    threshold_ps: float | None = None
+    first_edge: int = 0
 
 
 def judge_transistor(settings, folder, delay, code, unit, step):
@@ -268,8 +251,10 @@ def judge_transistor(settings, folder, delay, code, unit, step):
         result.miscounts = sum(count != code.n for count in counts)
         print(f"loop: transistor run output cycles per divider cycle: {counts}", flush=True)
 
-        # Measure the ring before its first code change, two reference edges in
-        start = clocks[(clocks >= START) & (clocks <= references[2])]
+        # Measure the ring before the logic's first code change
+        rows = [row for row in loopcheck.read_log(folder / "cosim.log") if row["time_ps"] * 1e-12 > delay - 1e-9]
+        first = loopcheck.first_action(rows)
+        start = clocks[(clocks >= START) & (clocks <= references[first])]
         period = 1 / waveform.frequency(start)
         result.start_units = (period * TARGET_HZ - 1) / unit
         error = waveform.time_error(dividers, references) * 1e12
@@ -280,12 +265,13 @@ def judge_transistor(settings, folder, delay, code, unit, step):
               f"{' '.join(f'{value:+.1f}' for value in error)}", flush=True)
 
         # Check each link of the correction: detector against the time error, codes against the decision
-        # The reset is released after the first reference edge, so row k + 1 holds the decision taken at edge k.
-        rows = [row for row in loopcheck.read_log(folder / "cosim.log") if row["time_ps"] * 1e-12 > delay - 1e-9]
-        decisions = [row["early"] for row in rows[1:]]
-        error = error[:len(decisions)]
+        # The logic acts some edges after the reset release, so the decisions are taken from the row before its
+        # first code change, which holds the detector's decision at the edge before that.
+        decisions = [row["early"] for row in rows[first - 1:]]
+        error = error[first - 2:first - 2 + len(decisions)]
+        result.first_edge = first - 2
         detector = loopcheck.decision_errors(decisions, error, DECISION_MARGIN_PS, DETECTOR_OFFSET_LIMIT_PS)
-        wrong_responses = loopcheck.response_errors(rows[1:])
+        wrong_responses = loopcheck.response_errors(rows[first - 1:])
 
         # Check the response to the step as a whole
         response = loopcheck.step_response(decisions, error, step * 1e12)
@@ -297,37 +283,48 @@ def judge_transistor(settings, folder, delay, code, unit, step):
           f"ring gain {'positive' if unit > 0 else 'not positive'}", flush=True)
     print(f"loop: transistor run step response: {response.summary}", flush=True)
     result.error_pp_ps = response.settled_pp
+    result.threshold_ps = (detector.low + detector.high) / 2
     result.ok = result.miscounts == 0 and detector.wrong == 0 and wrong_responses == 0 and unit > 0 and response.passed
     return result
 
 
-def phase_step_error(law, code, measured, step, start_units):
-    """The model's error on the transistor run's phase step, or None while the model or the ring's law is missing."""
-    try:
-        from model import loop as loop_model
-    except ImportError:
-        print("loop: model/loop.py is not there, so phase_step_error_pct is not printed", flush=True)
-        return None
-    if law is None:
-        print("loop: the ring's law is not fitted in this bench, so phase_step_error_pct is not printed", flush=True)
-        return None
-    predicted = loop_model.phase_step(law, code, gear=TRANSISTOR_GEAR, ratio=RATIO, initial_error_ps=measured[0],
-                                      frequency_error_units=start_units, cycles=len(measured))
-    return loop_model.phase_step_error_pct(measured, predicted, step * 1e12)
+def phase_step_error(law, code, measured, step, start_units, offset=0.0):
+    """The model's largest error on the transistor run's phase step, in % of the step.
+
+    The sampled loop starts at the edge whose decision the logic used first, from the run's time error there
+    and its frequency error, with the logic's twin preset at the code in the run's gear and the band's entry of
+    the logic's scale table.
+    """
+    scale = plldeck.band_scale(code.band)
+    model_code = ring.Code(band=code.band, x=code.x, y=code.y, fine_i=code.fine_i)
+    predicted = loop_model.predict_phase_step(
+        law, model_code, TRANSISTOR_GEAR, RATIO, measured[0] * 1e-12, -start_units, len(measured),
+        lambda preset, gear: logic.Tracking(fine_i=preset.fine_i, gear=gear, band_scale=scale), offset=offset * 1e-12)
+    predicted = np.asarray(predicted) * 1e12
+    error = loop_model.phase_step_error_pct(measured, predicted, step * 1e12)
+    print(f"loop: model with detector offset {offset:+.1f} ps, time error by cycle, ps: "
+          f"{' '.join(f'{value:+.1f}' for value in predicted)}, largest error {error:.1f} % of the step", flush=True)
+    return error
 
 
 def loop_bench(settings):
-    # Calibrate the ring, then hold the code with the logic and correct it
-    code, unit, vring = choose_code(settings)
+    # Fit the ring, then hold the law's code with the logic and correct it
+    law, code, unit, vring = fitted_code(settings)
     preset = preset_run(settings, code, unit, vring)
-    code, divider_edge = corrected(preset, unit)
+    code, divider_edge, preset = corrected(preset, unit)
+
+    # Measure once more when the law missed by more than a few kicks, because one step by the law's unit then
+    # left the ring about 20 units off
+    if abs(preset.error_units) > PRESET_UNITS:
+        second = preset_run(settings, code, unit, vring, "preset_second")
+        code, divider_edge, preset = corrected(preset, unit, second)
 
     # Anchor the fitted law at the preset's measured period, so the settling run starts on frequency
     # The final gear's proportional mean is one unit below the held code's (fine_k toggles), so the settling
     # run takes one unit more.
     fit = {"period": 1 / preset.frequency, "unit": unit, "units": preset.code.fine_units}
     settle_code = dataclasses.replace(code, fine_i=min(8191, code.fine_i + 1))
-    kick = plldeck.GEAR_KICK[TRANSISTOR_GEAR] / 32768 * REFERENCE_PERIOD
+    kick = logic.GEAR_KICK[TRANSISTOR_GEAR] / 32768 * REFERENCE_PERIOD
     step = PHASE_STEP_KICKS * kick
 
     # Run the two halves side by side
@@ -346,7 +343,12 @@ def loop_bench(settings):
     transistor = judge_transistor(settings, transistor_folder, delay, code, unit, step)
     agreement = None
     if transistor.error_ps is not None:
-        agreement = phase_step_error(None, code, transistor.error_ps, step, transistor.start_units)
+        try:
+            measured = transistor.error_ps[transistor.first_edge:]
+            agreement = phase_step_error(law, code, measured, step, transistor.start_units)
+            phase_step_error(law, code, measured, step, transistor.start_units, transistor.threshold_ps)
+        except (loop_model.LoopError, ring.RingLawError, logic.LogicError) as failure:
+            print(f"loop: the model's phase step did not run: {failure}", flush=True)
 
     cpu = settings["cpu"]
     print(f"loop: CPU minutes by run: {', '.join(f'{tag} {seconds / 60:.2f}' for tag, seconds in cpu.items())}", flush=True)

@@ -15,7 +15,7 @@ REFERENCE_PERIOD = 20e-9
 EDGE = 50e-12
 SWITCHING_WINDOW = 200e-12
 REFERENCE_CORNERS = 10e-12
-GEAR_KICK = (64, 16, 4, 1)
+BAND_TABLE = ROOT / "rtl" / "vmc_band_table.sv"
 
 # d_cosim drives every output low from its start until the logic's first values arrive one delay later. With
 # 300 ps the enables and every high control line fell for that long, and the bias and the header gate took tens
@@ -186,6 +186,15 @@ def compile_logic(folder, code, gear=3, mode=TRACK):
     if done.returncode != 0 or not (Path(folder) / "logic.vvp").exists():
         raise RuntimeError(f"iverilog failed: {done.stderr.strip()[:400]}")
     return "logic.vvp"
+
+
+def band_scale(band):
+    """The band's entry of the logic's reset band scale table (fine units per 1/1024 of the period)."""
+    match = re.search(r"BAND_SCALE\s*=\s*\{([^}]*)\}", BAND_TABLE.read_text())
+    values = re.findall(r"8'd(\d+)", match[1]) if match else []
+    if len(values) != 16:
+        raise RuntimeError(f"{BAND_TABLE.name}: no BAND_SCALE of 16 entries")
+    return int(values[15 - band])
 
 
 def preset_levels(code):

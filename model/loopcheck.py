@@ -39,6 +39,20 @@ def cycles_per_division(divider_edges, clock_edges):
     return [int(np.sum((clock_edges > first) & (clock_edges <= second))) for first, second in zip(divider_edges[:-1], divider_edges[1:])]
 
 
+def first_action(rows):
+    """Index of the first row whose codes differ from the first row's, which is at least 2.
+
+    The decision that caused it was registered in the row before, and taken at the edge before that.
+    """
+    codes = lambda row: (row["fine_i"], row["fraction"], row["fine_p"], row["fine_k"], row["gear"])
+    moved = [index for index, row in enumerate(rows) if codes(row) != codes(rows[0])]
+    if not moved:
+        raise LoopCheckError(f"the codes never moved in {len(rows)} cycles")
+    if moved[0] < 2:
+        raise LoopCheckError(f"the codes moved at row {moved[0]}, before any decision could reach them")
+    return moved[0]
+
+
 class Threshold(NamedTuple):
     wrong: int
     judged: int

@@ -118,6 +118,19 @@ def test_response_needs_two_cycles():
         loopcheck.response_errors(rows_from([1]))
 
 
+def test_first_action_after_a_wait():
+    # Hold the preset for three rows, as a logic that releases its reset through a synchroniser does
+    rows = rows_from([0, 0, 0], gear=1)[:1] * 3 + rows_from([1, 1, 0], fine_start=3000 * 256 + 64, gear=1)
+    assert loopcheck.first_action(rows) == 3
+
+
+def test_first_action_never_or_too_soon_fails():
+    with pytest.raises(loopcheck.LoopCheckError):
+        loopcheck.first_action(rows_from([0])[:1] * 4)
+    with pytest.raises(loopcheck.LoopCheckError):
+        loopcheck.first_action(rows_from([1, 1, 1]))
+
+
 # Phase step response
 
 # Gear 2 at 2.6 ps a kick from a 6-kick step, as a sampled loop with D = 2 gives it
