@@ -22,7 +22,7 @@ XGU mid en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * out XRF's body noise, because the kit models the body as a behavioural resistor.
 * With en high at the operating point, the ring's start pulls vring about 40 mV below its operating value and
 * the gate-drain coupling leaves the gate 0.5 mV low for the filter's time constant (about 20 us). A deck
-* started that way runs about 0.04 % fast and does not drift measurably.
+* started that way runs up to 0.03 % faster than after a start from en, and does not drift measurably.
 XRF mid gate vss sky130_fd_pr__res_xhigh_po w=0.35 l=400      $ 2.9 Mohm at tt (2.5 to 3.4 Mohm over the corners)
 XGC vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=121 ps=121     $ 7.6 pF, sets the corner with XRF and holds the gate against 0.1 pF of gate-drain coupling
 
