@@ -105,6 +105,26 @@ def crossings(t, v, level, edge="rise", minimum=2):
     return times
 
 
+def phase_edges(t, phase, tolerance=1e-6):
+    """Times at which a phase in cycles passes each whole cycle, interpolated linearly between samples.
+
+    This gives the rising edges of a clock from its integrated phase, which is exact where the phase is
+    linear between samples (a frequency held constant between code changes). Samples that do not advance
+    the phase, as printed time steps of a few femtoseconds do, are dropped. A phase that falls by more than
+    tolerance (cycles) raises.
+    """
+    t, phase = _samples(t, phase)
+    peak = np.maximum.accumulate(phase)
+    if np.any(peak - phase > tolerance):
+        raise WaveformError(f"phase falls by {np.max(peak - phase):.3g} cycles")
+    keep = np.concatenate(([True], phase[1:] > peak[:-1]))
+    t, phase = t[keep], phase[keep]
+    cycles = np.arange(math.ceil(phase[0]), math.floor(phase[-1]) + 1)
+    if cycles.size < 2:
+        raise WaveformError(f"phase spans {phase[-1] - phase[0]:.2f} cycles, at least two whole cycles needed")
+    return np.interp(cycles, phase, t)
+
+
 def frequency(edges):
     """Frequency from the least-squares slope of edge time against edge index."""
     edges = _edges(edges)
@@ -233,6 +253,16 @@ def average_power(t, i_supply, vdd, t0, t1):
     if power <= 0:
         raise WaveformError(f"supply delivers {power:g} W, check the sign of the current")
     return float(power)
+
+
+def average(t, v, t0, t1):
+    """Time average of a waveform between t0 and t1, by trapezoids over the samples inside."""
+    t, v = _samples(t, v)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise WaveformError(f"window {t0:g} to {t1:g} s is not inside the record {t[0]:g} to {t[-1]:g} s")
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    return float(np.trapezoid(np.interp(times, t, v), times) / (t1 - t0))
 
 
 def settled(time_error_ps, window, bound_ps):

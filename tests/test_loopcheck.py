@@ -48,34 +48,59 @@ def test_count_needs_edges():
         loopcheck.cycles_per_division([1e-9], [1e-9, 2e-9])
 
 
-def rows_from(early, fine_start=3000 * 256, step=32):
-    rows, fine, kick = [], fine_start, 1
+def rows_from(early, fine_start=3000 * 256, step=32, gear=3, kick=4):
+    """Log rows of a logic that follows each decision one cycle later, as the RTL does."""
+    rows, fine, fine_k, fine_p = [], fine_start, 1, 64
     for decision in early:
-        rows.append({"early": decision, "fine_i": fine // 256, "fraction": fine % 256, "fine_k": kick})
+        rows.append({"early": decision, "gear": gear, "fine_i": fine // 256, "fraction": fine % 256, "fine_k": fine_k,
+                     "fine_p": fine_p})
         fine += step if decision else -step
-        kick = decision
+        if gear == 3:
+            fine_k = decision
+        else:
+            fine_p = 64 + kick if decision else 64 - kick
     return rows
 
 
 def test_decisions_follow_time_error():
-    rows = rows_from([0, 1, 1, 0, 0])
-    wrong, judged = loopcheck.decision_errors(rows, [-5.0, -4.0, 6.0, 7.0], 2.0)
-    assert (wrong, judged) == (0, 4)
+    result = loopcheck.decision_errors([0, 0, 1, 1], [5.0, 4.0, -6.0, -7.0], 1.0, 40.0)
+    assert result.wrong == 0 and result.judged == 4
+    assert (result.low, result.high) == (-7.0, 5.0)
 
 
-def test_decisions_swapped_sign_caught():
-    rows = rows_from([0, 0, 0, 1, 1])
-    wrong, judged = loopcheck.decision_errors(rows, [-5.0, -4.0, 6.0, 7.0], 2.0)
-    assert wrong == 4 and judged == 4
+def test_decisions_with_detector_offset():
+    # Call late down to -6.4 ps, as a detector with a threshold near -8 ps does
+    errors = [14.8, 11.2, 6.7, 0.9, -2.4, -6.4, -10.6, -12.0]
+    decisions = [0, 0, 0, 0, 0, 0, 1, 1]
+    result = loopcheck.decision_errors(decisions, errors, 1.0, 40.0)
+    assert result.wrong == 0
+    assert (result.low, result.high) == (-11.6, -5.4)
 
 
-def test_decisions_inside_margin_undecided():
+@pytest.mark.parametrize("errors", [[-5.0, -4.0, 6.0, 7.0], [6.0, 7.0, -5.0, -4.0]])
+def test_decisions_swapped_sign_caught(errors):
+    decisions = [int(value > 0) for value in errors]
+    assert loopcheck.decision_errors(decisions, errors, 1.0, 40.0).wrong == 2
+
+
+def test_decisions_outside_offset_limit_caught():
+    # Call late at -50 ps, beyond any threshold the detector may have
+    result = loopcheck.decision_errors([0, 0, 0], [20.0, -10.0, -50.0], 1.0, 40.0)
+    assert result.wrong == 1
+
+
+def test_decisions_bad_inputs():
     with pytest.raises(loopcheck.LoopCheckError):
-        loopcheck.decision_errors(rows_from([0, 1, 0]), [0.5, -0.5], 2.0)
+        loopcheck.decision_errors([0, 1], [1.0], 1.0, 40.0)
+    with pytest.raises(loopcheck.LoopCheckError):
+        loopcheck.decision_errors([0, 2], [1.0, 2.0], 1.0, 40.0)
+    with pytest.raises(loopcheck.LoopCheckError):
+        loopcheck.decision_errors([0, 1], [1.0, float("nan")], 1.0, 40.0)
 
 
-def test_response_follows_decisions():
-    assert loopcheck.response_errors(rows_from([1, 1, 0, 1, 0, 0])) == 0
+@pytest.mark.parametrize("gear", [3, 2, 1])
+def test_response_follows_decisions(gear):
+    assert loopcheck.response_errors(rows_from([1, 1, 0, 1, 0, 0], gear=gear)) == 0
 
 
 def test_response_swapped_sign_caught():
@@ -83,6 +108,74 @@ def test_response_swapped_sign_caught():
     assert loopcheck.response_errors(rows) > 0
 
 
+def test_response_swapped_kick_caught():
+    rows = rows_from([1, 1, 0, 1, 0, 0], gear=2, kick=-4)
+    assert loopcheck.response_errors(rows) == 5
+
+
 def test_response_needs_two_cycles():
     with pytest.raises(loopcheck.LoopCheckError):
         loopcheck.response_errors(rows_from([1]))
+
+
+def test_first_action_after_a_wait():
+    # Hold the preset for three rows, as a logic that releases its reset through a synchroniser does
+    rows = rows_from([0, 0, 0], gear=1)[:1] * 3 + rows_from([1, 1, 0], fine_start=3000 * 256 + 64, gear=1)
+    assert loopcheck.first_action(rows) == 3
+
+
+def test_first_action_never_or_too_soon_fails():
+    with pytest.raises(loopcheck.LoopCheckError):
+        loopcheck.first_action(rows_from([0])[:1] * 4)
+    with pytest.raises(loopcheck.LoopCheckError):
+        loopcheck.first_action(rows_from([1, 1, 1]))
+
+
+# Phase step response
+
+# Gear 2 at 2.6 ps a kick from a 6-kick step, as a sampled loop with D = 2 gives it
+STEP_ERROR = [15.6, 15.6, 15.6, 12.7, 9.4, 5.7, 1.8, -2.4, -6.8, -11.6, -11.2]
+
+
+def detector(error, stuck=None, swapped=False):
+    decisions = [int(value < 0) for value in error]
+    if stuck is not None:
+        return [stuck] * len(error)
+    return [1 - decision for decision in decisions] if swapped else decisions
+
+
+def test_step_response_passes():
+    response = loopcheck.step_response(detector(STEP_ERROR), STEP_ERROR, 15.6)
+    assert response.passed and response.crossing == 7
+    assert response.settled_pp == pytest.approx(9.2)
+
+
+def test_step_response_negative_step():
+    error = [-value for value in STEP_ERROR]
+    response = loopcheck.step_response(detector(error), error, -15.6)
+    assert response.passed and response.crossing == 7
+
+
+@pytest.mark.parametrize("stuck", [0, 1])
+def test_step_response_stuck_detector_fails(stuck):
+    assert not loopcheck.step_response(detector(STEP_ERROR, stuck=stuck), STEP_ERROR, 15.6).passed
+
+
+def test_step_response_swapped_detector_fails():
+    assert not loopcheck.step_response(detector(STEP_ERROR, swapped=True), STEP_ERROR, 15.6).passed
+
+
+def test_step_response_runaway_fails():
+    # A loop that answers with the wrong sign drives the time error away from zero
+    error = [15.6, 15.6, 15.6, 18.5, 21.8, 25.5, 29.4, 33.6, 38.0, 42.8, 47.9]
+    response = loopcheck.step_response(detector(error), error, 15.6)
+    assert not response.passed and response.crossing is None and response.settled_pp is None
+
+
+def test_step_response_bad_inputs():
+    with pytest.raises(loopcheck.LoopCheckError):
+        loopcheck.step_response(detector(STEP_ERROR), STEP_ERROR, 0.0)
+    with pytest.raises(loopcheck.LoopCheckError):
+        loopcheck.step_response([0, 2, 1], STEP_ERROR, 15.6)
+    with pytest.raises(loopcheck.LoopCheckError):
+        loopcheck.step_response(detector(STEP_ERROR), [15.6, float("nan"), 1.0], 15.6)

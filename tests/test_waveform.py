@@ -9,10 +9,12 @@ import pytest
 
 from model.waveform import (
     WaveformError,
+    average,
     average_power,
     crossings,
     dj_pp,
     frequency,
+    phase_edges,
     read_wrdata,
     settled,
     spurs_dbc,
@@ -161,6 +163,32 @@ def test_crossings_too_few():
         crossings(t, t * 1e9, 0.5)
     with pytest.raises(ValueError):
         crossings(t, np.sin(t * 1e10), 0.0, "both")
+
+
+# Edges from a phase
+
+def test_phase_edges_of_stepped_frequency():
+    # Run 2 ns cycles for 9 ns, then 2.5 ns cycles, with samples only at the ends and the step
+    t = np.array([0.0, 9e-9, 24e-9])
+    phase = np.array([0.25, 4.75, 10.75])
+    expected = np.concatenate((1.5e-9 + PERIOD * np.arange(4), 9e-9 + 0.625e-9 + 2.5e-9 * np.arange(6)))
+    np.testing.assert_allclose(phase_edges(t, phase), expected, atol=1e-18)
+
+
+def test_phase_edges_skips_repeated_samples():
+    # Print time to a few femtoseconds, as ngspice does after a breakpoint, so two samples repeat a phase
+    t = np.array([0.0, 1e-9, 1e-9, 4e-9])
+    phase = np.array([0.25, 0.75, 0.75, 2.25])
+    np.testing.assert_allclose(phase_edges(t, phase), [1.5e-9, 3.5e-9], atol=1e-18)
+
+
+def test_phase_edges_falling_phase_fails():
+    with pytest.raises(WaveformError):
+        phase_edges([0.0, 1e-9, 2e-9], [3.0, 2.0, 1.0])
+    with pytest.raises(WaveformError):
+        phase_edges([0.0, 1e-9], [0.2, 0.9])
+    with pytest.raises(WaveformError):
+        phase_edges([0.0, 1e-9, 2e-9], [0.0, float("nan"), 3.0])
 
 
 # Frequency
@@ -323,6 +351,23 @@ def test_average_power_window_outside():
     t = np.arange(11) * 1e-9
     with pytest.raises(WaveformError):
         average_power(t, np.full(11, -1e-3), 1.8, 5e-9, 12e-9)
+
+
+# Average
+
+def test_average_of_ramp_and_step():
+    # Average a ramp from 1 to 2 V over its second half, then a window that straddles a step
+    t = np.array([0.0, 10e-9, 10e-9, 20e-9])
+    v = np.array([1.0, 2.0, 3.0, 3.0])
+    assert average(t[:2], v[:2], 5e-9, 10e-9) == pytest.approx(1.75, rel=1e-12)
+    assert average(np.array([0.0, 1e-9, 2e-9]), np.array([0.0, 0.0, 4.0]), 0.5e-9, 2e-9) == pytest.approx(4.0 / 3, rel=1e-12)
+
+
+def test_average_window_outside():
+    with pytest.raises(WaveformError):
+        average([0.0, 1e-9], [1.0, 1.0], 0.5e-9, 2e-9)
+    with pytest.raises(WaveformError):
+        average([0.0, 1e-9], [1.0, 1.0], 0.8e-9, 0.2e-9)
 
 
 # Limit cycle
