@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was drawn, by reviewers who had no part in it and worked only from the specification and the plan. Each finding below was shown with a worked case. A second reading of the plan found cases 12 to 15, and each of them was checked against the design as it stands. The fixes are in the plan and in the design. No limit was eased.
+The architecture was reviewed before any circuit was drawn, by reviewers who had no part in it and worked only from the specification and the plan. Each finding below was shown with a worked case. A second reading of the plan found cases 12 to 15, and each of them was checked against the design as it stands. The first closed loop on transistors was then reviewed as a whole (netlists, benches, the loop bench's script and the waveforms of a ``make loop`` run at tt), which found cases 16 to 20. The fixes are in the plan and in the design. No limit was eased.
 
 A test or run marked *later* belongs to a part that is not built yet. Its item stands in ``signoff/pending`` until it runs.
 
@@ -87,5 +87,30 @@ A test or run marked *later* belongs to a part that is not built yet. Its item s
    * - 15
      - Major carry of fine_p. A one-unit final kick alternates fine_p between 63 and 65 across its binary carry, where a 3 % error of the 64-unit bit cancels the kick.
      - serious
-     - The final-gear kick has its own 2-unit cell (``fine_k``) and fine_p is held at 64 in gear 3.
-     - ``tb_loop_filter`` checks fine_p and fine_k in gear 3. A mismatch run of the kick's size and sign on the oscillator (*later*).
+     - The final-gear kick has its own cell (``fine_k``) and fine_p is held at 64 in gear 3. The cell now holds six units and kicks three (case 16).
+     - ``tb_loop_filter`` checks fine_p and fine_k in gear 3. The ``kick`` bench measures the kick and the carry of fine_i from its binary bits to a 128-unit group over 30 mismatch samples and at every corner (rows ``kick_units`` and ``carry_step_units``).
+   * - 16
+     - The final gear cannot hold lock. Iterated bit for bit as the logic ran it, a frequency step of only 5 fine units (0.016 % at tt, about a quarter of a millivolt of supply at 0.065 % per mV) made a run of 68 to 73 equal decisions, tripped the 64-decision loss-of-lock rule and restarted the search, with the time error at 49 to 57 ps at tt.
+     - serious
+     - Loss of lock comes only from the frequency counter or from fine_i at an end. Long runs of equal decisions move the filter back one gear instead, and the final gear kicks three units from a 6-unit ``fine_k`` cell with an integral step of 3/8 unit. The header also filters its gate, which lowers the supply's share of the ring's phase noise.
+     - ``tb_track`` and the twin's ride-through test (0.1 % steps at three unit sizes, both signs, three limit-cycle phases). The logic bench's 0.1 % and 2 % steps. The model bench's step figures.
+   * - 17
+     - The preset run measured the ring's start, not its drift. The ring settles from its start with a time constant of about 4 ns and then holds its period within 0.15 ps, but the preset window began at 8 ns, so the transistor run started 6 to 7 units off and its time error ran away by up to 45 ps. The start came from control-buffer inputs held at half supply until the logic's outputs were defined, and from ring nodes started at vdd above vring.
+     - serious
+     - Hold every buffer input at its preset level until the logic drives it, start the ring and header nodes at their running values, and open the preset window and the first reference edge only after the ring has settled.
+     - ``loop`` bench, transistor run: its peak-to-peak time error is printed as ``transistor_error_pp_ps`` beside the settling run's deterministic jitter.
+   * - 18
+     - The transistor run's sign check passes a stuck detector. When every judged decision has one sign, as in the drifting run of case 17, no decision can be found against its sign.
+     - serious
+     - Start on frequency so that decisions alternate, and fail a run whose decisions never change sign.
+     - ``tests/test_loopcheck.py`` (a stuck detector fails). The logic bench's stuck-detector case.
+   * - 19
+     - CI does not fit a 2-core machine once the model, the logic bench, the faults and the mismatch run are added.
+     - serious
+     - Cheaper benches with no corner or sample dropped: the divider bench driven through the real output buffer instead of the whole ring, a longer settling-run step between reference edges, the loop preset from the ring fit, shorter ``osc`` windows. The whole CI is timed side by side with the version before it, each pinned to its own two cores.
+     - ``time taskset -c`` of both versions' CI on clean clones, recorded in ``doc/design_notes.md``.
+   * - 20
+     - ``make loop`` ended in an error although the loop locked, because a figure was missing, and the bench stopped without the project's Python environment on PATH.
+     - moderate
+     - The bench command calls the project's environment itself, and the loop bench prints every figure.
+     - ``make loop`` at tt.
