@@ -62,7 +62,7 @@ def cpu_seconds():
 def run(folder, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
-    return plldeck.run_ngspice(folder / "deck.sp", folder / "run.log")
+    return plldeck.run_ngspice(folder / "deck.sp", folder / "run.log").log
 
 
 # Ring netlist pieces
