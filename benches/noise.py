@@ -48,6 +48,12 @@ VBP_TOLERANCE = 0.02
 DETECTOR_STEP = 10e-12
 DETECTOR_STOP = 26e-9
 PROBE_RESISTANCE = 1e12
+KIT_RESISTOR = "sky130_fd_pr__res_"
+RESISTOR_NOTE = ("kit resistors: ngspice's .noise gives the body of a kit poly resistor no noise, so the rest of 4kT/R "
+                 "of each one in the header and bias is added beside it as a noise current")
+BODY_DRIVE = 1e-3
+BODY_SWEEP = "dec 1 1e3 1e6"
+BODY_FLATNESS = 0.01
 
 # The estimate reads the stage's noise at offsets up to 1 GHz and at the carrier, so a substitute's share is
 # judged up to there
@@ -242,12 +248,13 @@ def rising_before(edges, time):
 
 # Device noise
 
-def noise_deck(settings, title, lines, runs, extra=()):
+def noise_deck(settings, title, lines, runs, extra=(), netlist=None):
     """A deck that runs .noise once for each setting of its sources and writes each spectrum as a binary raw file.
 
     The sparse solver is chosen because KLU breaks .noise.
     """
-    body = [title, f'.include "{settings["header"]}"', f'.include "{settings["netlist"]}"', *extra, ".option sparse",
+    netlist = netlist or settings["netlist"]
+    body = [title, f'.include "{settings["header"]}"', f'.include "{netlist}"', *extra, ".option sparse",
             *lines, ".control", "set filetype=binary"]
     for index, (alters, command, after) in enumerate(runs):
         body += [f"alter {name} dc = {value:.6f}" for name, value in alters.items()]
@@ -277,6 +284,138 @@ def subcircuits(text):
         elif current and words:
             found[current][1].append(line)
     return found
+
+
+# Resistor body noise
+
+@dataclasses.dataclass(frozen=True)
+class Resistor:
+    """A kit resistor placed in a subcircuit."""
+    cell: str
+    name: str
+    nodes: tuple
+    model: str
+    parameters: str
+
+    @property
+    def kind(self):
+        return self.model, self.parameters
+
+
+def statements(text):
+    """(first line index, statement) of a netlist, continuation lines joined, comments and inline comments dropped."""
+    found = []
+    for index, line in enumerate(text.splitlines()):
+        line = re.split(r"\s[$;]", line, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not found:
+                raise RuntimeError(f"netlist line {index + 1} continues nothing")
+            found[-1] = (found[-1][0], found[-1][1] + " " + line[1:].strip())
+        else:
+            found.append((index, line))
+    return found
+
+
+def kit_resistors(text):
+    """Every kit resistor instance in the subcircuits of a netlist, with the line it starts on."""
+    found, cell = [], None
+    for index, line in statements(text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            cell = words[1]
+        elif words[0] == ".ends":
+            cell = None
+        elif words[0].startswith("x"):
+            positional = [word for word in words[1:] if "=" not in word]
+            if positional and positional[-1].startswith(KIT_RESISTOR):
+                if cell is None or len(positional) != 4:
+                    raise RuntimeError(f"netlist line {index + 1}: a kit resistor needs three nodes inside a subcircuit")
+                parameters = " ".join(sorted(word for word in words[1:] if "=" in word))
+                found.append((index, Resistor(cell, words[0], tuple(positional[:3]), positional[-1], parameters)))
+    return found
+
+
+def placed_cells(top_lines, text):
+    """The subcircuits that the top-level lines place, directly or below."""
+    cells = subcircuits("\n".join(line for _, line in statements(text)))
+    placed, waiting = set(), [line.lower() for line in top_lines]
+    while waiting:
+        words = [word for word in waiting.pop().split() if "=" not in word]
+        if words and words[0].startswith("x") and words[-1] in cells and words[-1] not in placed:
+            placed.add(words[-1])
+            waiting += cells[words[-1]][1]
+    return placed
+
+
+def refuse_resistors(top_lines, text, deck):
+    """Raise if a deck places a kit resistor, whose body noise .noise would leave out."""
+    placed = placed_cells(top_lines, text)
+    inside = [resistor.name for _, resistor in kit_resistors(text) if resistor.cell in placed]
+    if inside:
+        raise RuntimeError(f"the {deck} deck places kit resistors ({', '.join(inside)}) without their body noise")
+
+
+def body_noise(settings, resistors, folder):
+    """Resistance, the kit's share of 4kT/R and the missing conductance of every kind of kit resistor, by kind.
+
+    Each kind is placed alone, at BODY_DRIVE across it and its substrate at ground, and its short-circuit noise
+    current is read through a zero-volt source.
+    """
+    kinds = sorted({resistor.kind for resistor in resistors})
+    lines, runs = [], []
+    for index, (model, parameters) in enumerate(kinds):
+        lines += [f"vdrive{index} a{index} 0 dc {BODY_DRIVE:g} ac 1", f"xbody{index} a{index} b{index} 0 {model} {parameters}",
+                  f"vshort{index} b{index} 0 0", f"hsense{index} s{index} 0 vshort{index} 1"]
+        runs.append(({}, f"noise v(s{index}) vdrive{index} {BODY_SWEEP} 1", []))
+    currents = ["op"] + [f"let current{index} = i(vshort{index})" for index in range(len(kinds))]
+    currents += [f"echo current_{index} = $&current{index}" for index in range(len(kinds))]
+    runs[-1] = (runs[-1][0], runs[-1][1], currents)
+    log = run(folder, noise_deck(settings, "kit resistors alone", lines, runs))
+
+    # Take the temperature that ngspice used
+    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
+    if len(temperatures) != 1:
+        raise RuntimeError(f"the resistor deck ran at temperatures {sorted(temperatures)}, not at one")
+    celsius = temperatures.pop()
+
+    # Compare each kind's noise with 4kT/R
+    found = {}
+    for index, kind in enumerate(kinds):
+        match = re.search(rf"(?m)^current_{index} = (\S+)", log)
+        if not match or not float(match[1]) > 0:
+            raise RuntimeError(f"no current through {' '.join(kind)} at {BODY_DRIVE:g} V")
+        resistance = BODY_DRIVE / float(match[1])
+        vectors, _ = read_parts(folder, index)
+        psd = np.asarray(vectors["onoise_spectrum"], dtype=float) ** 2
+        if psd.max() > psd.min() * (1 + BODY_FLATNESS):
+            raise RuntimeError(f"the noise of {' '.join(kind)} is not white: {psd.min():.4g} to {psd.max():.4g} A^2/Hz")
+        conductance, share = noise.missing_thermal_noise(resistance, float(np.mean(psd)), celsius)
+        found[kind] = {"model": kind[0], "parameters": kind[1], "resistance_ohm": resistance, "kit_share": share,
+                       "missing_siemens": conductance, "celsius": celsius}
+    return found
+
+
+def with_body_noise(text, resistors, kinds):
+    """The netlist with a noise current beside every kit resistor whose kit model leaves part of its noise out.
+
+    The current is the thermal noise of a resistor held across a zero-volt source and copied by a CCCS of gain 1,
+    so it carries no DC and loads nothing.
+    """
+    lines = text.splitlines()
+    for index, resistor in sorted(resistors, key=lambda item: -item[0]):
+        conductance = kinds[resistor.kind]["missing_siemens"]
+        if conductance <= 0:
+            continue
+        first, second = resistor.nodes[:2]
+        tag = resistor.name[1:]
+        if re.search(rf"(?i)\bbody_{tag}\b", text):
+            raise RuntimeError(f"the netlist already uses the name body_{tag}")
+        lines[index:index] = [f"* body noise of {resistor.name}, left out by the kit's .noise",
+                              f"vbody_{tag} body_{tag} {first} 0", f"rbody_{tag} body_{tag} {first} {1 / conductance:.6e}",
+                              f"fbody_{tag} {first} {second} vbody_{tag} 1"]
+    return "\n".join(lines) + "\n"
 
 
 def device_terminals(device, top_lines, netlist):
@@ -364,6 +503,7 @@ def stage_noise(settings, code, bias, folder):
              f"vin in 0 dc {bias['xdco.n2'][0]:.6f} ac 1", f"vhold hold 0 dc {bias['xdco.n3'][0]:.6f}",
              "vsense hold out 0", "hsense sense 0 vsense 1", f"vnext next 0 dc {bias['xdco.n4'][0]:.6f}",
              f"xstage in out {controls(nets)} vmc_stage", f"xload out next {controls(load)} vmc_stage"]
+    refuse_resistors(lines, Path(settings["netlist"]).read_text(), "stage noise")
     runs = []
     for index in range(len(bias["vring"])):
         alters = {"vring": bias["vring"][index], "vin": bias["xdco.n2"][index], "vhold": bias["xdco.n3"][index],
@@ -431,11 +571,33 @@ def stage_noise(settings, code, bias, folder):
 
 
 def supply_noise(settings, vring, vbp, folder):
-    """The bias and header's noise current into vring, held at its mean voltage in the ring."""
+    """The bias and header's noise current into vring, held at its mean voltage in the ring, and the kit resistors.
+
+    ngspice gives no noise to the body of a kit resistor, so a source of the missing part of 4kT/R is placed beside
+    every one of them.
+    """
     lines = ["vdd vdd 0 {vdd}", "ven en 0 {vdd}", "xbias vdd 0 en vbp vmc_bias", "xheader vdd 0 vbp en out vmc_header",
              f"vhold hold 0 dc {vring:.6f} ac 1", "vsense hold out 0", "hsense sense 0 vsense 1"]
     runs = [({}, f"noise v(sense) vhold {NOISE_SWEEP} 1", ["op", "echo vbp_op = $&v(vbp)"])]
-    log = run(folder, noise_deck(settings, "header and bias noise into vring", lines, runs))
+
+    # Add the body noise of the kit resistors
+    text = Path(settings["netlist"]).read_text()
+    placed = placed_cells(lines, text)
+    resistors = [(index, resistor) for index, resistor in kit_resistors(text) if resistor.cell in placed]
+    if not resistors:
+        raise RuntimeError("the header and bias hold no kit resistor, so the resistor check does not apply")
+    kinds = body_noise(settings, [resistor for _, resistor in resistors], folder / "resistors")
+    netlist = folder / "cells_with_body_noise.spice"
+    netlist.write_text(with_body_noise(text, resistors, kinds))
+    record = {"resistors": [], "body_share": {}}
+    for _, resistor in resistors:
+        kind = kinds[resistor.kind]
+        print(f"noise: {resistor.name.upper()} of {resistor.cell} ({resistor.model} {resistor.parameters}) is "
+              f"{kind['resistance_ohm'] / 1e3:.4g} kohm at {kind['celsius']:g} C; the kit's .noise gives it "
+              f"{kind['kit_share'] * 100:.2f} % of 4kT/R, and the rest is added beside it", flush=True)
+        record["resistors"].append({"cell": resistor.cell, "instance": resistor.name} | kind)
+
+    log = run(folder, noise_deck(settings, "header and bias noise into vring", lines, runs, netlist=netlist))
 
     # Check that the bias sits where it sat in the ring run
     match = re.search(r"(?m)^vbp_op = (\S+)", log)
@@ -444,7 +606,16 @@ def supply_noise(settings, vring, vbp, folder):
     if abs(float(match[1]) - vbp) > VBP_TOLERANCE:
         raise RuntimeError(f"vbp is {float(match[1]):.3f} V in the noise deck and {vbp:.3f} V in the ring run")
     _, (frequency, white, flicker) = read_parts(folder, 0)
-    return frequency, sum(white.values()) + sum(flicker.values())
+    total = sum(white.values()) + sum(flicker.values())
+
+    # Show the resistors' share
+    added = sum((psd for device, psd in white.items() if ".rbody_" in device), np.zeros_like(frequency))
+    for offset in (1e4, 1e6):
+        share = float(np.interp(np.log(offset), np.log(frequency), added / total))
+        print(f"noise: the kit resistors' body noise is {share * 100:.1f} % of the header and bias noise at {offset:.0e} Hz",
+              flush=True)
+        record["body_share"][f"{offset:.0e}"] = share
+    return frequency, total, record
 
 
 def detector_noise(settings, folder):
@@ -476,6 +647,8 @@ def detector_noise(settings, folder):
     if not match or not 0 < float(match[1]) < vdd:
         raise RuntimeError("the detector's switching point was not found")
     trip = float(match[1])
+    cells = Path(settings["netlist"]).read_text() + (ROOT / "spice" / "vmc_bbpd.spice").read_text()
+    refuse_resistors(chain, cells, "detector noise")
     runs = [({"vpin": trip}, f"noise v(xchain.a) vpin {NOISE_SWEEP} 1", [])]
     log = run(folder / "noise", noise_deck(settings, "detector input noise at its switching point", chain, runs,
                                            [f'.include "{ROOT / "spice" / "vmc_bbpd.spice"}"']))
@@ -520,6 +693,7 @@ class Measured:
     capacitance: np.ndarray
     substitutions: list
     isf_seconds: float
+    resistors: dict
 
 
 def simulate(settings, code, detector=None):
@@ -536,12 +710,12 @@ def simulate(settings, code, detector=None):
 
     # Device noise
     frequency, white, flicker, capacitance, substitutions = stage_noise(settings, code, isf["bias"], folder / "stage")
-    supply_frequency, supply_psd = supply_noise(settings, isf["vring"], isf["vbp"], folder / "supply")
+    supply_frequency, supply_psd, resistors = supply_noise(settings, isf["vring"], isf["vbp"], folder / "supply")
     detector, trip = detector if detector is not None else detector_noise(settings, folder / "detector")
 
     ring = noise.Ring(isf["ring_isf"], isf["bias_phases"], white, flicker, frequency, isf["period"])
     supply = noise.Supply(isf["supply_isf"], supply_psd, supply_frequency)
-    return Measured(code, ring, supply, detector, trip, isf, capacitance, substitutions, isf_seconds)
+    return Measured(code, ring, supply, detector, trip, isf, capacitance, substitutions, isf_seconds, resistors)
 
 
 def finish(settings, measured, parts, low_pass, high_pass, beta, f_out, loop_note):
@@ -553,6 +727,7 @@ def finish(settings, measured, parts, low_pass, high_pass, beta, f_out, loop_not
     code, ring, isf = measured.code, measured.ring, measured.isf
     period, ring_isf, supply_isf = isf["period"], isf["ring_isf"], isf["supply_isf"]
     result = noise.close(parts, f_out, low_pass, high_pass)
+    result["assumptions"].append(RESISTOR_NOTE)
     q_max = float(np.mean(measured.capacitance)) * isf["swing"]
     gamma = noise.ISF(ring_isf.phases, ring_isf.normalized(period, q_max))
     result["figures"] |= {"sigma_tp_fs": noise.fit_sigma_tp(ring.period_jitter(), code.x, code.y, beta) * 1e15,
@@ -578,6 +753,7 @@ def finish(settings, measured, parts, low_pass, high_pass, beta, f_out, loop_not
            "detector_slopes_v_per_s": list(detector.slopes), "detector_trip_v": measured.trip}
     result |= {"corner": settings["corner"], "code": {"band": code.band, "x": code.x, "y": code.y, "fine_i": code.fine_i},
                "loop": loop_note, "beta": beta, "psd": psd, "substitutions": measured.substitutions,
+               "kit_resistors": measured.resistors,
                "isf": {"phase": ring_isf.phases.tolist(), "ps_per_fc": (ring_isf.values * 1e-3).tolist(),
                        "gamma": gamma.values.tolist(), "vring_phase": supply_isf.phases.tolist(),
                        "vring_ps_per_fc": (supply_isf.values * 1e-3).tolist()},

@@ -188,6 +188,36 @@ def substitute_shares(frequency, white, flicker, substitutes, top):
     return shares
 
 
+# Resistor body noise
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+# The kit's heads carry their own thermal noise, so a resistor may show a few percent of 4kT/R before its body is
+# counted, and a reading this far above 4kT/R is taken as a wrong measurement rather than as excess noise
+THERMAL_EXCESS = 0.01
+
+
+def missing_thermal_noise(resistance, kit_psd, celsius):
+    """The conductance (S) whose thermal noise is the part of a resistor's 4kT/R that the kit's .noise leaves out,
+    and the share of 4kT/R that the kit carries.
+
+    kit_psd is the short-circuit noise current (A^2/Hz) that .noise gives the resistor, which is 4kT/R when every
+    part of its model is noisy. The missing conductance goes beside the whole resistor, so its noise current is
+    4kT/R minus what the kit already gives.
+    """
+    for name, value in (("resistance", resistance), ("kit PSD", kit_psd), ("temperature", celsius)):
+        if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value)):
+            raise NoiseError(f"{name} = {value!r} must be a finite number")
+    if resistance <= 0 or kit_psd < 0 or celsius <= -KELVIN:
+        raise NoiseError(f"resistance {resistance!r}, kit PSD {kit_psd!r} or temperature {celsius!r} C is out of range")
+    thermal = 4 * BOLTZMANN * (celsius + KELVIN) / resistance
+    share = kit_psd / thermal
+    if share > 1 + THERMAL_EXCESS:
+        raise NoiseError(f"the kit gives {share:.3f} times 4kT/R of {resistance:.4g} ohm, more than thermal noise")
+    return max(0.0, (thermal - kit_psd) / (4 * BOLTZMANN * (celsius + KELVIN))), float(share)
+
+
 # Kicks and the ISF
 
 def edge_times(t, v, level, edge="rise"):

@@ -1,6 +1,9 @@
 # Noise estimate tests
 
 import math
+import os
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -512,3 +515,138 @@ def test_device_terminals_refuse_other_devices(device):
 
     with pytest.raises(NoiseError):
         noise_bench.device_terminals(device, TOP, NETLIST)
+
+
+# Resistor body noise
+
+KT = noise.BOLTZMANN * (27 + noise.KELVIN)
+
+
+def test_missing_thermal_noise_known():
+    print("checking the missing conductance of a silent body and of a resistor with noisy heads")
+    assert noise.missing_thermal_noise(2.9e6, 0.0, 27.0) == (approx(1 / 2.9e6), 0.0)
+    conductance, share = noise.missing_thermal_noise(6.4e3, 0.025 * 4 * KT / 6.4e3, 27.0)
+    assert conductance == approx(0.975 / 6.4e3)
+    assert share == approx(0.025)
+    assert noise.missing_thermal_noise(1e3, 4 * KT / 1e3, 27.0)[0] == approx(0.0, abs=1e-12)
+
+
+def test_missing_thermal_noise_uses_the_temperature():
+    print("checking that a hot resistor reads its kit noise against its own 4kT")
+    hot = noise.BOLTZMANN * (125 + noise.KELVIN)
+    assert noise.missing_thermal_noise(1e4, 0.5 * 4 * hot / 1e4, 125.0)[1] == approx(0.5)
+
+
+@pytest.mark.parametrize("resistance, psd, celsius", [(0.0, 0.0, 27.0), (-1e3, 0.0, 27.0), (float("nan"), 0.0, 27.0),
+                                                      (1e3, -1e-24, 27.0), (1e3, 2 * 4 * KT / 1e3, 27.0),
+                                                      (1e3, 0.0, -300.0), ("1e3", 0.0, 27.0), (1e3, None, 27.0)])
+def test_missing_thermal_noise_refuses_bad_inputs(resistance, psd, celsius):
+    print(f"checking that R {resistance!r}, PSD {psd!r}, T {celsius!r} raise")
+    with pytest.raises(NoiseError):
+        noise.missing_thermal_noise(resistance, psd, celsius)
+
+
+RESISTOR_NETLIST = """* cells
+.subckt vmc_filter mid gate vss
+XRF mid gate vss sky130_fd_pr__res_xhigh_po w=0.35   $ comment after it
++ l=400
+CF gate vss 7.6p
+.ends vmc_filter
+.subckt vmc_top vbp gate vss
+XF vbp gate vss vmc_filter
+.ends vmc_top
+.subckt vmc_plain in out vss
+XM out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends vmc_plain
+"""
+
+
+def test_kit_resistors_are_found_and_placed():
+    from benches import noise as noise_bench
+
+    print("checking that a kit resistor over a continuation line is found, and which decks place it")
+    found = noise_bench.kit_resistors(RESISTOR_NETLIST)
+    assert [(index, resistor.cell, resistor.name, resistor.nodes, resistor.parameters) for index, resistor in found] == \
+        [(2, "vmc_filter", "xrf", ("mid", "gate", "vss"), "l=400 w=0.35")]
+    assert noise_bench.placed_cells(["xtop a b 0 vmc_top"], RESISTOR_NETLIST) == {"vmc_top", "vmc_filter"}
+    assert noise_bench.placed_cells(["xplain a b 0 vmc_plain"], RESISTOR_NETLIST) == {"vmc_plain"}
+    noise_bench.refuse_resistors(["xplain a b 0 vmc_plain"], RESISTOR_NETLIST, "plain")
+    with pytest.raises(RuntimeError):
+        noise_bench.refuse_resistors(["xtop a b 0 vmc_top"], RESISTOR_NETLIST, "top")
+
+
+@pytest.mark.parametrize("text", ["XR a b 0 sky130_fd_pr__res_xhigh_po w=1 l=3\n",
+                                  ".subckt c a b\nXR a b sky130_fd_pr__res_xhigh_po w=1 l=3\n.ends\n",
+                                  "+ l=3\n.subckt c a b\n.ends\n"])
+def test_kit_resistors_refuse_garbled_netlists(text):
+    from benches import noise as noise_bench
+
+    print(f"checking that {text.splitlines()[0]!r} raises")
+    with pytest.raises(RuntimeError):
+        noise_bench.kit_resistors(text)
+
+
+def test_body_noise_source_goes_beside_the_resistor():
+    from benches import noise as noise_bench
+
+    print("checking the noise source written beside a resistor, and that a silent one gets none")
+    found = noise_bench.kit_resistors(RESISTOR_NETLIST)
+    kind = found[0][1].kind
+    text = noise_bench.with_body_noise(RESISTOR_NETLIST, found, {kind: {"missing_siemens": 1 / 2.9e6}})
+    lines = text.splitlines()
+    assert lines[2:6] == ["* body noise of xrf, left out by the kit's .noise", "vbody_rf body_rf mid 0",
+                          "rbody_rf body_rf mid 2.900000e+06", "fbody_rf mid gate vbody_rf 1"]
+    assert lines[6].startswith("XRF mid gate")
+    assert noise_bench.with_body_noise(RESISTOR_NETLIST, found, {kind: {"missing_siemens": 0.0}}) == RESISTOR_NETLIST
+    with pytest.raises(RuntimeError):
+        noise_bench.with_body_noise(RESISTOR_NETLIST.replace("CF gate", "CF body_rf"), found,
+                                    {kind: {"missing_siemens": 1e-6}})
+
+
+def kit_header(folder):
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert library.is_file(), f"kit model library not found: {library}"
+    assert shutil.which("ngspice"), "ngspice is not on the path"
+    header = folder / "header.spice"
+    header.write_text(f'* tt\n.lib "{library}" tt\n.temp 27\n')
+    return header
+
+
+def test_header_filter_noise_against_its_closed_form(tmp_path):
+    from benches import noise as noise_bench
+
+    print("measuring the kit's 2.9 Mohm poly resistor alone at tt, 27 C")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(RESISTOR_NETLIST)
+    settings = {"header": str(kit_header(tmp_path)), "netlist": str(cells)}
+    found = noise_bench.kit_resistors(RESISTOR_NETLIST)
+    kinds = noise_bench.body_noise(settings, [resistor for _, resistor in found], tmp_path / "resistors")
+    kind = kinds[found[0][1].kind]
+
+    # Add the body from the kit's sheet resistance and width correction to two heads of 112 ohm
+    body = 2000 * (400 - 0.0592) / (0.35 - 0.056 - 0.0672 * (0.69 - 0.35))
+    resistance = body + 2 * 188.2 / (0.35 - 0.056 - 0.0672 * 0.34 + 1.41)
+    print(f"kit resistor {kind['resistance_ohm'] / 1e6:.4f} Mohm against {resistance / 1e6:.4f} Mohm by hand; "
+          f"the kit's .noise carries {kind['kit_share'] * 100:.3f} % of 4kT/R")
+    assert kind["resistance_ohm"] == approx(resistance, rel=0.01)
+    assert kind["kit_share"] < 0.001
+    assert kind["celsius"] == 27.0
+
+    # Filter its noise with 7.6 pF, with and without the added source
+    patched = tmp_path / "patched.spice"
+    patched.write_text(noise_bench.with_body_noise(RESISTOR_NETLIST, found, kinds))
+    lines = ["vin mid 0 dc 0.6 ac 1", "xf mid gate 0 vmc_filter"]
+    runs = [({}, "noise v(gate) vin dec 2 1e2 1e7 1", [])]
+    spectra = {}
+    for name, netlist in (("patched", patched), ("kit", cells)):
+        folder = tmp_path / name
+        noise_bench.run(folder, noise_bench.noise_deck(settings, "filter noise", lines, runs, netlist=netlist))
+        vectors, _ = noise_bench.read_parts(folder, 0)
+        spectra[name] = vectors["onoise_spectrum"] ** 2
+    frequency = vectors["frequency"]
+    expected = 4 * KT * resistance / (1 + (2 * math.pi * frequency * resistance * 7.6e-12) ** 2)
+    ratio = spectra["patched"] / expected
+    print(f"filtered 4kTR: ngspice over closed form {ratio.min():.4f} to {ratio.max():.4f} from "
+          f"{frequency[0]:g} to {frequency[-1]:g} Hz; the kit alone gives at most {np.max(spectra['kit'] / expected):.2e} of it")
+    assert np.all(np.abs(ratio - 1) < 0.02)
+    assert np.all(spectra["kit"] < 0.001 * expected)
