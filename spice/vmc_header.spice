@@ -19,7 +19,8 @@ XGU mid en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * Filter the bias noise
 * The corner sits near 7 kHz, far below the loop bandwidth, so the supply part of the ring's phase noise falls
 * by 27 dB or more from 300 kHz up. XH's own channel noise and XRF then set the floor. Note that .noise leaves
-* out XRF's body noise, because the kit models the body as a behavioural resistor.
+* out XRF's body noise, because the kit models the body as a behavioural resistor, so the noise estimate
+* adds it beside every kit resistor.
 * With en high at the operating point, the ring's start pulls vring about 40 mV below its operating value and
 * the gate-drain coupling leaves the gate 0.5 mV low for the filter's time constant (about 20 us). A deck
 * started that way runs up to 0.03 % faster than after a start from en, and does not drift measurably.
