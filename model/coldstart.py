@@ -34,7 +34,8 @@ class ColdStartError(RuntimeError):
 class ColdStart:
     """One cold start of the logic around the model ring.
 
-    lock_us counts from reset release to the edge where `locked` was set for the last time, and is
+    lock_us counts from reset release, so it includes the bias and ring waits of the sequencer, to the edge
+    where `locked` was set for the last time, and is
     infinite when `locked` was clear at the end of the run. codes hold band, x, y (counts), fine_i,
     fine_p and fine_k at the end, status holds locked, lost and cal_fail there. headroom_pct and
     reserve_pct come from the law at the final code (nan when the ring was stopped). failure says why

@@ -21,7 +21,9 @@ module vmc_ctrl #(
     parameter logic [127:0] BAND_SCALE    = vmc_band_table::BAND_SCALE,
     // Final-gear kick, half the step of the stage's 6-unit fine_k cell
     parameter int           FINE_K_UNITS  = 3,
-    parameter int           BIAS_CYCLES   = 50
+    // Start-up waits in reference cycles (see vmc_sequencer)
+    parameter int           BIAS_CYCLES   = 8,
+    parameter int           RING_CYCLES   = 48
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -138,6 +140,7 @@ module vmc_ctrl #(
 
     vmc_sequencer #(
         .BIAS_CYCLES   (BIAS_CYCLES),
+        .RING_CYCLES   (RING_CYCLES),
         .RESET_ENABLED (RESET_ENABLED)
     ) sequencer (
         .clk     (clk_ref),

@@ -1,9 +1,13 @@
 // Start-up sequencer
 
 module vmc_sequencer #(
-    // Bias start-up wait in reference cycles (1 us at 50 MHz)
-    parameter int BIAS_CYCLES   = 50,
-    parameter int RING_CYCLES   = 4,
+    // Bias start wait, 160 ns. The bias settles within 1 % 22 to 43 ns after en_bias on the schematic,
+    // 43 ns at ss and -40 C, so this leaves more than three times its slowest start.
+    parameter int BIAS_CYCLES   = 8,
+    // Ring wait before the first count, 0.96 us. The header's bypass one-shot ends 0.52 to 0.77 us after
+    // en_ring (0.8 us at the top of its design range), so no window counts while the header's gate is still
+    // switched. This is 1.25 times the slowest one-shot.
+    parameter int RING_CYCLES   = 48,
     // Start with both enables on and the sequence done
     parameter bit RESET_ENABLED = 1'b0
 ) (

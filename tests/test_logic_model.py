@@ -291,11 +291,17 @@ def test_lock_from_gear_0():
     assert codes.locked and [gear for _, gear in gears] == [0, 1, 2, 3] and twin.backoffs == 0
 
 
-# Cold start: the fine preset comes at most SEARCH_CYCLES after the bias wait (checked by tb_search), and lock
-# is due within 15 us
-BIAS_CYCLES = 50
+# Cold start: the fine preset comes at most SEARCH_CYCLES after the two start-up waits (checked by tb_search),
+# and lock is due within 15 us
 LOCK_BUDGET = 750
 PRESET_ERROR = 0.015
+
+
+def wait_cycles(name, path=ROOT / "rtl" / "vmc_sequencer.sv"):
+    found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", Path(path).read_text())
+    if len(found) != 1:
+        raise AssertionError(f"{path}: no single parameter {name}")
+    return int(found[0])
 
 
 def search_cycles(path=BENCH_DIR / "tb_search.sv"):
@@ -327,7 +333,7 @@ def test_cold_start_lock_time(corner, noise_ps):
     rng = random.Random(17)
     print(f"{corner}: 200 starts with the ring {100 * PRESET_ERROR} % fast and 200 slow at the fine preset, "
           f"random phase, detector noise {noise_ps} ps rms")
-    preset_cycles = BIAS_CYCLES + search_cycles()
+    preset_cycles = wait_cycles("BIAS_CYCLES") + wait_cycles("RING_CYCLES") + search_cycles()
     times, misses = [], []
     for sign in (1, -1):
         for start in range(200):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import cocotb
 
-from closed_loop import (BAND, CAL_FAIL, CODE, LOCKED, REF_PERIOD, REGISTERS, STATE_NAMES, ClosedLoop, cold_start,
+from closed_loop import (BAND, CAL_FAIL, CODE, LOCKED, PULL_IN, REF_PERIOD, REGISTERS, STATE_NAMES, ClosedLoop, cold_start,
                          unsigned)
 from model.coldstart import lock_cycle, read_laws, summarise
 from model.logic import FINE_K_UNITS
@@ -33,6 +33,14 @@ COUNT_WINDOW = 128
 
 # The ring is slowed until its fastest code runs at this frequency, so N = 12 (600 MHz) is out of reach
 UNREACHABLE_HZ = 550e6
+
+# Floors of the two start-up waits, from the schematic: the slowest bias start (ss, 1.71 V, -40 C) and the top
+# of the header's one-shot range
+BIAS_START_US = 0.043
+HEADER_SHOT_US = 0.8
+# Most cycles from the reset release to the fine preset, less the two waits: 3 to start, four band windows and
+# three code windows each at its longest handshake of 7 cycles, and three code decisions
+SEARCH_CYCLES = 3 + 4 * (32 + 7) + 3 * (64 + 7) + 3
 
 RESET_WORDS = {"CTRL": 0x0000, "N": 10, "PRESET_BAND": 8, "PRESET_X": 0x1F, "PRESET_Y": 0x3F,
                "PRESET_FINE_I": 4096, "PRESET_GEAR": 0}
@@ -74,6 +82,7 @@ def bench_case(name):
         @functools.wraps(body)
         async def run(dut, **options):
             case = Case(name.format(**options))
+            case.dut = dut
             print(f"logic_bench: {case.name}", flush=True)
             crashed = None
             try:
@@ -139,6 +148,29 @@ def lock_run(case, loop, records, ratio, label="lock", limit_us=LOCK_LIMIT_US):
     return lock_edge
 
 
+def start_up(case, records):
+    """Check the start-up waits and the time to the fine preset of a cold start from its release."""
+    dut_waits = [unsigned(getattr(case.dut, name)) for name in ("BIAS_CYCLES", "RING_CYCLES")]
+    bias = next((index for index, record in enumerate(records) if record.en_bias), None)
+    ring = next((index for index, record in enumerate(records) if record.en_ring), None)
+    window = next((index for index, record in enumerate(records) if record.state == BAND), None)
+    pull_in = next((index for index, record in enumerate(records) if record.state == PULL_IN), None)
+    if not case.check(None not in (bias, ring, window, pull_in), "bias, ring, band search and preset all reached"):
+        return
+
+    # The preset loads one edge after the search enters pull-in, and records[0] is the first edge
+    preset_cycle = pull_in + 2
+    bound = sum(dut_waits) + SEARCH_CYCLES
+    case.check(bias == 0, f"en_bias at the first edge after the release (edge {bias + 1})")
+    case.check(us(ring - bias) >= BIAS_START_US,
+               f"en_ring at least {1e3 * BIAS_START_US:.0f} ns after en_bias ({1e3 * us(ring - bias):.0f} ns)")
+    case.check(us(window - ring) >= HEADER_SHOT_US,
+               f"first window at least {HEADER_SHOT_US:g} us after en_ring ({us(window - ring):.2f} us)")
+    case.check(preset_cycle <= bound, f"fine preset within {bound} cycles of the release ({preset_cycle})")
+    case.figure(f"waits {dut_waits[0]} and {dut_waits[1]} cycles, first window at edge {window + 1}, "
+                f"fine preset at edge {preset_cycle}")
+
+
 async def locked_loop(dut, case, corner, ratio=10, **settings):
     """A loop cold-started to lock, or None after a failed check."""
     loop = ClosedLoop(dut, LAWS[corner], **settings)
@@ -158,6 +190,7 @@ async def cold_start_case(dut, case, corner, ratio):
     loop = ClosedLoop(dut, LAWS[corner])
     records = await cold_start(loop, ratio, cycles=COLD_CYCLES, scale_table=SCALE_TABLE)
     case.check(not any(record.lost for record in records), "no loss of lock")
+    start_up(case, records)
     lock_run(case, loop, records, ratio)
 
 

@@ -48,6 +48,22 @@ module tb_cosim;
         for (int mode = 0; mode < 3; mode++)
             din[mode] = {clk_div, early, rst_n, clk_ref};
 
+    // Count the edges from the release to each enable of the cold start
+    int edges_released = 0;
+    int bias_edge = -1;
+    int ring_edge = -1;
+
+    always @(posedge clk_ref) begin
+        #1;
+        if (rst_n === 1'b1) begin
+            edges_released++;
+            if (outputs[0][100] && bias_edge < 0)
+                bias_edge = edges_released;
+            if (outputs[0][101] && ring_edge < 0)
+                ring_edge = edges_released;
+        end
+    end
+
     logic [101:0] dout;
     int           log;
     int           lines;
@@ -98,8 +114,11 @@ module tb_cosim;
         check(fine_i_of(2) == 1234 && outputs[2][93:87] == 7'd64 && outputs[2][94], "hold still keeps them");
 
         $display("tb_cosim: cold start enables");
-        check(outputs[0][100] && !outputs[0][101], "bias on, ring still off");
-        repeat (40) @(negedge clk_ref);
+        while (edges_released < cold.ctrl.BIAS_CYCLES + 4)
+            @(negedge clk_ref);
+        $display("tb_cosim:   en_bias at edge %0d, en_ring at %0d", bias_edge, ring_edge);
+        check(bias_edge == 1, "bias on at the first edge after the release");
+        check(ring_edge - bias_edge == cold.ctrl.BIAS_CYCLES, "ring on after the bias wait");
         check(outputs[0][101:100] == 2'b11, "both enables on after the wait");
         $fflush();
 

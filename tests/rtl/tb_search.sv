@@ -3,7 +3,8 @@
 `timescale 1ns/1fs
 
 module tb_search #(
-    parameter int BIAS_CYCLES = 50
+    parameter int BIAS_CYCLES = 8,
+    parameter int RING_CYCLES = 48
 );
 
     `include "check.svh"
@@ -33,7 +34,7 @@ module tb_search #(
     `include "ring_model.svh"
     `include "bus.svh"
 
-    vmc_ctrl #(.BIAS_CYCLES(BIAS_CYCLES)) dut (.*);
+    vmc_ctrl #(.BIAS_CYCLES(BIAS_CYCLES), .RING_CYCLES(RING_CYCLES)) dut (.*);
 
     always #10 clk_ref = !clk_ref;
 
@@ -43,9 +44,9 @@ module tb_search #(
     localparam int  LIMIT         = 3000;
 
     localparam int  BUDGET        = 750;
-    // Most cycles from the end of the bias wait to the fine preset: 7 to start, four band windows and three
-    // code windows each at its longest handshake of 7 cycles, and three code decisions
-    localparam int  SEARCH_CYCLES = 7 + 4 * (32 + 7) + 3 * (64 + 7) + 3;
+    // Most cycles from the reset release to the fine preset, less the two start-up waits: 3 to start, four
+    // band windows and three code windows each at its longest handshake of 7 cycles, and three code decisions
+    localparam int  SEARCH_CYCLES = 3 + 4 * (32 + 7) + 3 * (64 + 7) + 3;
 
     localparam logic [3:0] CODE    = 4'd2;
     localparam logic [3:0] PULL_IN = 4'd4;
@@ -133,7 +134,7 @@ module tb_search #(
         $display("tb_search:   band %0d, y %0d, fine_i %0d, %0.2f %% in hand, %0.2f %% reserve, lock in %0.2f us, %0d cycles after the preset",
                  band, $countones(y), fine_i_of(), 100.0 * in_hand, 100.0 * reserve, lock_cycle * 0.02,
                  lock_cycle - preset_cycle);
-        check(preset_cycle > 0 && preset_cycle <= BIAS_CYCLES + SEARCH_CYCLES,
+        check(preset_cycle > 0 && preset_cycle <= BIAS_CYCLES + RING_CYCLES + SEARCH_CYCLES,
               $sformatf("fine preset %0d cycles after the reset release", preset_cycle));
         check(x == 5'b11111, "matrix at x = 5");
         check(in_hand >= 0.08, $sformatf("%0.2f %% in hand toward faster codes", 100.0 * in_hand));
@@ -181,7 +182,7 @@ module tb_search #(
         rst_n = 1'b1;
 
         // Every ratio at three ring speeds (N = 6 at ff_cold is beyond the reserve, below)
-        $display("tb_search: bias wait %0d cycles", BIAS_CYCLES);
+        $display("tb_search: bias wait %0d cycles, ring wait %0d cycles", BIAS_CYCLES, RING_CYCLES);
         for (int ratio = 6; ratio <= 12; ratio++) begin
             expect_lock("tt", TAU_TT, ratio);
             expect_lock("ss_hot", TAU_SS_HOT, ratio);

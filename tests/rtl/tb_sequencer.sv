@@ -61,8 +61,8 @@ module tb_sequencer;
         end
         $display("tb_sequencer:   en_bias at edge %0d, en_ring at %0d, ready at %0d", bias_edge, ring_edge, ready_edge);
         check(bias_edge == 1, "bias enabled at the first edge");
-        check(ring_edge - bias_edge == 50, "ring enabled 50 cycles after the bias");
-        check(ready_edge - ring_edge == 4, "ready 4 cycles after the ring");
+        check(ring_edge - bias_edge == 8, "ring enabled 8 cycles after the bias");
+        check(ready_edge - ring_edge == 48, "ready 48 cycles after the ring");
         check(on_bias && on_ring && on_ready, "preset start stays on");
 
         // A second reset starts over

@@ -58,6 +58,7 @@ The last CI run on record, of the previous version, took 6423 s (107 minutes) on
 | `kick` bench | One of 30 mismatch samples at tt was refused because its nodes disagreed on the kick by 0.035 units, over the 0.03-unit check. | The time grids of the runs with the cell off and on part further the more their periods differ, and the cell's step is now three times larger. | Each step may spread by 3 % of itself, and by at least 0.03 units. |
 | `kick` bench | At ff_cold the run with fine_i 128 and `fine_k` on put two of its ten edge lanes 0.4 to 0.9 units away from the others, and the check refused the run. | The same two lanes are off against both other runs, so that run's own time steps parted. | Not fixed, so the corner rows are not measured at ff_cold. |
 | `tb_search` | The next-band case at N = 8 (ring at 1.316) no longer looked at the next band, and the next-band case at N = 12 loaded its preset at cycle 419, one over the bound of 418. | The testbench ring counts the `fine_k` cell as six units, so every code runs about 0.02 % slower and the counts and handshakes fall differently. The bound was the worst case seen, not a derived one. | The N = 8 case runs its ring at 1.300, inside the window (1.298 to 1.302) where the search looks at the next band. The bound is derived from the windows at their longest handshake, 379 cycles after the bias wait. |
+| `tb_search` | Run with a bias wait of 20 cycles and a ring wait of 60, two of the three next-band cases (N = 10 at 1.100, N = 12 at 1.632) no longer looked at the next band. They still locked with both margins. | These ring speeds put the band search's decision within one count of its threshold, and a count reads one more or one less with the divider's phase at the window, which moves with the time the ring has run before the first window. With waits of 20 and 36 cycles the N = 10 case alone missed. | None in the logic. The run with the default waits (8 and 48) keeps all three, and the run with waits of 20 and 60 lists the two as misses. |
 
 ## Lock at every corner, and what stays open
 

@@ -46,7 +46,7 @@ Every output is a flip-flop output, and a reset puts a defined value on every ou
 
 ## Start-up and search
 
-The sequencer sets `en_bias` at the first rising edge after the reset release, waits `BIAS_CYCLES` (a parameter of `vmc_ctrl`, 50 cycles or 1 us by default), sets `en_ring`, and lets the ring settle for 4 cycles before the search starts. The search then runs entirely on counts of divider edges. W is the window in reference cycles, so a count of W means that the ring is on frequency. During every search window fine_i is held at the search point of the band, 102 s units, where s is the band's entry of the scale table. That is 10.0 % of the period at the table's unit.
+The sequencer sets `en_bias` at the first rising edge after the reset release, waits `BIAS_CYCLES`, sets `en_ring`, waits `RING_CYCLES`, and then lets the search start. Both waits are parameters of `vmc_ctrl` and are counted in reference cycles. Write the scale table and `N` during the two waits, because the first band window uses them. A restart by `RESTART`, a write of `N`, a loss of lock or a calibration failure leaves both enables on and goes straight to the band search. The search then runs entirely on counts of divider edges. W is the window in reference cycles, so a count of W means that the ring is on frequency. During every search window fine_i is held at the search point of the band, 102 s units, where s is the band's entry of the scale table. That is 10.0 % of the period at the table's unit.
 
 1. Band search. With x = 5 and y = 6, a binary search over the four band bits keeps each bit whose count at W = 32 reaches 31. The search ends in the slowest band that runs at most about 6 % slow at y = 6.
 2. Code search. One window of W = 64 at y = 6 gives the count c. A count is 16 s units of fine_i, and one more y column raises the count by `Y_STEP` / 1024 (2.25 %), so the lock point of each y from 4 to 8 is predicted as L(y) = 102 s + 16 s (c (1 + 23 (y - 6) / 1024) - 64). The search takes the y whose L lies nearest the middle of the free range, which runs from `IN_HAND` s (8.0 %) to 8191 - `RESERVE` s (2.05 % below the top).
@@ -61,22 +61,29 @@ The margins are widened because the table carries the tt fit at every corner. On
 
 Each window opens at the same edge as the codes it measures, and its gate reaches the divider domain two divider edges later. A window costs W plus 5 to 7 cycles for the synchronisers and the handshake. The preset leaves the ring up to one count (1.6 %) off frequency with a random phase, and the loop then pulls in through gears 0 to 3.
 
+| Wait | Default | Covers |
+|---|---|---|
+| `BIAS_CYCLES` | 8 (160 ns) | the bias start, vbp within 1 % of its final value 22 to 33 ns after `en_bias` at the three corners and 43 ns at ss, 1.71 V, -40 C |
+| `RING_CYCLES` | 48 (0.96 us) | the header's bypass one-shot, which ends 0.52 to 0.77 us after `en_ring` (0.5 to 0.8 us by design), and the settling of the header's gate, within 1 mV of its final value 211 to 410 ns after `en_ring` |
+
+The figures are from the schematic, in a deck of the bias and the header alone, driven through kit buffers with the supply up and the ring replaced by a 300 ohm load, run once at each of tt, ss_hot, ff_cold and ss at 1.71 V and -40 C. The gate's settling is slowest at ss_hot and the bias start at ss and -40 C. The bias wait leaves more than three times the slowest start. The ring wait is 1.25 times the slowest one-shot, so no window counts while the header's gate is still switched or settling. The logic bench checks both waits against these floors (43 ns and 0.8 us).
+
 The cycles below count from the reset release. The search steps come from `tb_search` (RTL in Icarus with the behavioural ring described under Tests) at every ratio, three ring speeds and three ring speeds that make the search look at the next band. The pull-in comes from the twin with the simple plant of `tests/test_logic_model.py` (`test_cold_start_lock_time`), 400 starts per corner unit with the ring 1.5 % fast or slow at the preset, a random phase and 0 or 1 ps rms of detector noise, and from `tb_search`.
 
-| Step | Bias wait 50 cycles | Bias wait 20 cycles |
+| Step | Waits 8 and 48 cycles (default) | Waits 20 and 60 cycles |
 |---|---|---|
-| start-up, to the first band window | 56 or 57 | 26 or 27 |
-| band search, 4 windows of W = 32 | 147 to 151 | 147 to 151 |
-| code search and preset, 1, 2 or 3 windows of W = 64 | about 70 (not met in `tb_search`), 140 to 141, or 211 | about 70, 140 to 141, or 211 |
-| fine preset, at most | 419 (8.4 us) | 389 (7.8 us) |
-| fine preset, bound checked by `tb_search` | 429 | 399 |
+| start-up, to the first band window | 58 or 59 | 82 or 83 |
+| band search, 4 windows of W = 32 | 147 to 150 | 147 to 151 |
+| code search and preset, 1, 2 or 3 windows of W = 64 | about 70 (not met in `tb_search`), 140 to 141, or 210 to 211 | about 70, 140 to 142, or 211 |
+| fine preset, at most | 420 (8.4 us) | 445 (8.9 us) |
+| fine preset, bound checked by `tb_search` | 431 | 455 |
 | preset to lock, twin, median over each corner | 191 to 196 | 191 to 196 |
 | preset to lock, twin, worst | 250 | 250 |
-| preset to lock, `tb_search` (23 starts) | 139 to 225 | 139 to 225 |
-| lock, twin worst after the latest preset the bound allows | 679 (13.6 us) | 649 (13.0 us) |
-| lock, `tb_search`, worst | 631 (12.6 us) | 601 (12.0 us) |
+| preset to lock, `tb_search` (23 starts) | 152 to 245 | 164 to 268 |
+| lock, twin worst after the latest preset the bound allows | 681 (13.6 us) | 705 (14.1 us) |
+| lock, `tb_search`, worst | 655 (13.1 us) | 654 (13.1 us) |
 
-Without detector noise the twin's worst preset-to-lock time is 239 cycles at ss_hot (0.00423 %), 249 at tt (0.00329 %) and 242 at ff_cold (0.00245 %), and the medians are 196, 191 and 195. With 1 ps rms of noise the worst cases are 240, 245 and 250. Every start locks within the 750 cycles (15 us) of the specification. `tb_search` checks that every fine preset comes within `BIAS_CYCLES` plus 379 cycles, which allows 7 cycles to start, four band windows and three code windows at their longest handshake of W + 7 cycles, and three code decisions. It lists a lock later than 750 cycles as a miss without failing.
+Without detector noise the twin's worst preset-to-lock time is 239 cycles at ss_hot (0.00423 %), 249 at tt (0.00329 %) and 242 at ff_cold (0.00245 %), and the medians are 196, 191 and 195. With 1 ps rms of noise the worst cases are 240, 245 and 250. Every start locks within the 750 cycles (15 us) of the specification. `tb_search` checks that every fine preset comes within `BIAS_CYCLES` plus `RING_CYCLES` plus 375 cycles, which allows 3 cycles to start, four band windows and three code windows at their longest handshake of W + 7 cycles, and three code decisions. It lists a lock later than 750 cycles as a miss without failing.
 
 ## Frequency counter
 
@@ -185,7 +192,7 @@ A write of a legal ratio to `N` restarts the loop, exactly like `RESTART`. A wri
 
 | Search state | Name | Meaning |
 |---|---|---|
-| 0 | `START` | waiting for the sequencer |
+| 0 | `START` | waiting for the bias and ring waits of the sequencer |
 | 1 | `BAND` | band search |
 | 2 | `CODE` | code search, including a move to the next band |
 | 4 | `PULL_IN` | tracking from the preset, not locked yet |
@@ -260,14 +267,14 @@ actrl [din3 din2 din1 din0] [d101 d100 ... d1 d0] ctrl
 
 | Testbench | Covers |
 |---|---|
-| `tb_sequencer.sv` | enables off in reset, bias at the first edge, ring 50 cycles later, ready 4 cycles after that, preset start |
+| `tb_sequencer.sv` | enables off in reset, bias at the first edge, ring 8 cycles later, ready 48 cycles after that, preset start |
 | `tb_counter.sv` | counts within one at W = 32, 64 and 128 on frequency, 2 % off and 30 % off, a 2 % error at least two counts off, back-to-back windows, a stopped divider clock before and inside a window, an abort, an abort 0 to 5 cycles into a window at 50, 25 and 16.7 MHz followed by a new window, a 16 MHz divider |
 | `tb_loop_filter.sv` | kick sign, codes and kick of every gear, final kick through fine_k, integral step and its fractional bits, programmed gear table, band scale and the 63-unit hold of fine_p, the gear-0 kick clipped at both ends of fine_i, loop delay, mean shift on advance and back-off, hold, stop of tracking, both ends of fine_i |
 | `tb_regs.sv` | reset values, status words, read timing, write and read back of every table, refused ratios, integral ratios and scales, `ERROR` clear, restart pulses |
 | `tb_reset.sv` | every output of `vmc_ctrl` (cold and preset start) and of the wrapper (three modes) known right after reset without a clock edge |
-| `tb_search.sv` | cold start at three ring speeds and every ratio from 6 to 12 (20 starts, N = 6 at ff_cold is beyond this ring's range), and at three ring speeds where the search moves to the next band, with in hand, reserve, the time to the fine preset and the lock time (listed as a miss above 15 us), `cal_fail` for a ring too slow, a ratio beyond the range, a detector stuck either way and a dead ring, recovery by restart and by a write of n. `test_rtl.py` runs it with the 50-cycle bias wait and again with 20 cycles. |
+| `tb_search.sv` | cold start at three ring speeds and every ratio from 6 to 12 (20 starts, N = 6 at ff_cold is beyond this ring's range), and at three ring speeds where the search moves to the next band, with in hand, reserve, the time to the fine preset and the lock time (listed as a miss above 15 us), `cal_fail` for a ring too slow, a ratio beyond the range, a detector stuck either way and a dead ring, recovery by restart and by a write of n. `test_rtl.py` runs it with the default waits and again with waits of 20 and 60 cycles, where two of the three next-band ring speeds no longer move the search and are listed as misses. |
 | `tb_track.sv` | manual preset in final gear, 0.1 % steps at three unit sizes without a search and the recovery into the band before the step plus four kicks, illegal ratio while locked, hold, 2 % step with loss of lock and a new search, write of n, loss at the end of fine_i |
-| `tb_cosim.sv` | wrapper bit map, preset under reset in modes 1 and 2, kick through dout[94], hold mode, enables in mode 0, log |
+| `tb_cosim.sv` | wrapper bit map, preset under reset in modes 1 and 2, kick through dout[94], hold mode, enables in mode 0 and the bias wait between them, log |
 | `tb_twin.sv` | replays a decision file for `test_logic_model.py` |
 
 The search testbenches use a behavioural ring in `tests/rtl/ring_model.svh`. Its period is proportional to (1 + 0.11 band + 6.5e-5 units) / (1 + 0.026 y), so one y column near y = 6 adds about 2.2 % of frequency as on the fitted rings. Its speed is scaled to the schematic's f_high at each corner, and the testbench writes the scale table that a fit of it would give. The divider's phase advances at the frequency of the codes in force, so a code change acts inside a divider period as it does in the ring, and the detector samples the divider's level at the reference edge.

@@ -19,10 +19,12 @@ The plant's ring follows the fine codes only, so the bench builds a new ring whe
 
 ## Cases
 
-A cold start holds reset for four cycles, releases it on a falling edge, writes the scale table and the ratio, and runs 2000 reference cycles (40 us) from the release. A lock passes when every check below holds.
+A cold start holds reset for four cycles, releases it on a falling edge, writes the scale table and the ratio during the bias and ring waits, and runs 2000 reference cycles (40 us) from the release. A lock passes when every check below holds.
 
 | Check of a lock | Bound |
 |---|---|
+| start-up of a cold start | `en_bias` at the first edge after the release, `en_ring` at least 43 ns later (the slowest bias start), the first band window at least 0.8 us after `en_ring` (the top of the header one-shot's range) |
+| fine preset of a cold start | within `BIAS_CYCLES` plus `RING_CYCLES` plus 375 cycles of the release, both waits read from the logic, which allows 3 cycles to start, four band windows and three code windows at their longest handshake of W + 7 cycles, and three code decisions |
 | lock time, from the release (or the disturbance) to the last setting of `locked` | at most 15 us |
 | `locked` | held from its first setting to the end, no `cal_fail`, no `lost` in a cold start |
 | locked code | `x` = 11111, `y` a thermometer of 4 to 8 columns, `n` as written |
