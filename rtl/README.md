@@ -64,9 +64,9 @@ Each window opens at the same edge as the codes it measures, and its gate reache
 | Wait | Default | Covers |
 |---|---|---|
 | `BIAS_CYCLES` | 8 (160 ns) | the bias start, vbp within 1 % of its final value 22 to 33 ns after `en_bias` at the three corners and 43 ns at ss, 1.71 V, -40 C |
-| `RING_CYCLES` | 48 (0.96 us) | the header's bypass one-shot, which ends 0.52 to 0.77 us after `en_ring` (0.5 to 0.8 us by design), and the settling of the header's gate, within 1 mV of its final value 211 to 410 ns after `en_ring` |
+| `RING_CYCLES` | 48 (0.96 us) | the header's bypass one-shot, which ends 0.52 to 0.77 us after `en_ring` (0.5 to 0.8 us by design), and the settling of the header's gate, within 1 mV of its final value 211 to 410 ns after `en_ring`, which brings the ring within 0.1 % of its period 368 ns after `en_ring` at ss_hot |
 
-The figures are from the schematic, in a deck of the bias and the header alone, driven through kit buffers with the supply up and the ring replaced by a 300 ohm load, run once at each of tt, ss_hot, ff_cold and ss at 1.71 V and -40 C. The gate's settling is slowest at ss_hot and the bias start at ss and -40 C. The bias wait leaves more than three times the slowest start. The ring wait is 1.25 times the slowest one-shot, so no window counts while the header's gate is still switched or settling. The logic bench checks both waits against these floors (43 ns and 0.8 us).
+The figures are from the schematic, in a deck of the bias and the header alone, driven through kit buffers with the supply up and the ring replaced by a 300 ohm load, run once at each of tt, ss_hot, ff_cold and ss at 1.71 V and -40 C. The gate's settling is slowest at ss_hot and the bias start at ss and -40 C. The ring's settling comes from one more run at ss_hot of the bias, the header, the ring at band 2, x = 5, y = 6, fine_i 4096 (496 MHz) and the clock buffer, with the bias on and `en_ring` raised through a kit buffer, where the one-shot ended 767 ns after `en_ring`. The bias wait leaves more than three times the slowest start. The ring wait is 1.25 times the slowest one-shot, so no window counts while the header's gate is still switched or settling. The logic bench checks both waits against these floors (43 ns and 0.8 us).
 
 The cycles below count from the reset release. The search steps come from `tb_search` (RTL in Icarus with the behavioural ring described under Tests) at every ratio, three ring speeds and three ring speeds that make the search look at the next band. The pull-in comes from the twin with the simple plant of `tests/test_logic_model.py` (`test_cold_start_lock_time`), 400 starts per corner unit with the ring 1.5 % fast or slow at the preset, a random phase and 0 or 1 ps rms of detector noise, and from `tb_search`.
 
