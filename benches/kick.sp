@@ -142,8 +142,10 @@ xbb6 binary 0 0 vdd vdd fib6 sky130_fd_sc_hd__buf_2
 xbg group 0 0 vdd vdd fit0 sky130_fd_sc_hd__buf_8
 
 * Keep the time step at its bound
-* A loose truncation limit leaves every step at 20 ps, so no run takes a step of its own.
-.options trtol=50
+* The truncation limit is set so loose that every step is 20 ps and every run takes the same grid. At
+* trtol=50 the fast edges of ff_cold still cut a step to about 17.4 ps now and then, at a different instant
+* in each run, and the edge lanes of one run then disagreed by up to 0.9 units.
+.options trtol=1e4
 .tran 20p {4.4 * t_ring}
 
 .control

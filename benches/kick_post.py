@@ -58,9 +58,24 @@ def crossings(time, value, level, rising):
         index = np.nonzero(~above[:-1] & above[1:])[0]
     else:
         index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+    # place each crossing on a cubic through the four nearest points
+    # A straight line between two 20 ps points misplaces a fast edge by a share of a picosecond that changes as
+    # the edge slides along the grid, and the runs slide against each other by the very step being measured.
+    found = []
+    for start in index:
+        first = min(max(start - 1, 0), len(time) - 4)
+        span = time[start + 1] - time[start]
+        local = (time[first:first + 4] - time[start]) / span
+        poly = np.polyfit(local, value[first:first + 4] - level, 3)
+        roots = np.roots(poly)
+        real = roots[np.abs(roots.imag) < 1e-9].real
+        inside = real[(real >= -1e-9) & (real <= 1 + 1e-9)]
+        if inside.size == 0:
+            raise WaveError(f"no crossing of {level:.3f} V found near {time[start] * 1e9:.4f} ns")
+        linear = (level - value[start]) / (value[start + 1] - value[start])
+        found.append(time[start] + span * inside[np.argmin(np.abs(inside - linear))])
+    return np.array(found)
 
 
 def code_of(wave):
@@ -128,8 +143,9 @@ def analyse(waves):
         raise WaveError(f"the 128-unit reference step is {group * 1e12:.4f} ps, not positive")
 
     # the nodes must agree, or the runs took different time steps
-    # Two runs' time grids part further the more their periods differ, so each step may spread by a share of
-    # itself, and by at least MAX_SPREAD units.
+    # The runs share one grid, but the edges of two runs slide along it by the very step being measured, and
+    # the residual error of each crossing moves with them. Each step may therefore spread by a share of itself,
+    # and by at least MAX_SPREAD units.
     unit = group / GROUP_UNITS
     for name, size, error in (("kick", cell / 2, cell_error / 2), ("carry", carry, carry_error)):
         allowed = max(MAX_SPREAD, MAX_SPREAD * abs(size / unit))

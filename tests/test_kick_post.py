@@ -16,18 +16,18 @@ STEP = 5e-12
 STOP = 7.5e-9
 
 
-def ring_wave(period, levels, slip=0.0):
+def ring_wave(period, levels, slip=0.0, step=STEP, sharpness=4.0):
     """Five ring nodes at one period from a common start, and the code lines at fixed levels.
 
     slip delays the middle node by that fraction of a cycle more on every cycle, as if this run had taken
-    time steps of its own.
+    time steps of its own. A larger sharpness gives faster edges.
     """
-    time = np.arange(0.0, STOP, STEP)
+    time = np.arange(0.0, STOP, step)
     phase = time / period + 0.05
     wave = {"time": time}
     for index, name in enumerate(kick_post.NODES):
         shift = 0.4 * index + (slip * phase if index == 2 else 0.0)
-        wave[name] = VDD / 2 * (1 + np.tanh(4 * np.sin(2 * np.pi * (phase - shift))))
+        wave[name] = VDD / 2 * (1 + np.tanh(sharpness * np.sin(2 * np.pi * (phase - shift))))
     for name, level in levels.items():
         wave[name] = np.full_like(time, level)
     return wave
@@ -39,13 +39,13 @@ def levels(fine_i, fine_k):
     return found
 
 
-def make_runs(cell=6.2, carry=1.4, group=128.0, slip=0.0):
+def make_runs(cell=6.2, carry=1.4, group=128.0, slip=0.0, step=STEP, sharpness=4.0):
     """The four runs of the bench, with the kick cell, carry and group given in units."""
     periods = {(128, 1): PERIOD}
     periods[(128, 0)] = PERIOD - cell * UNIT
     periods[(127, 1)] = PERIOD - carry * UNIT
     periods[(0, 0)] = periods[(128, 0)] - group * UNIT
-    return {code: ring_wave(period, levels(*code), slip if code == (128, 0) else 0.0)
+    return {code: ring_wave(period, levels(*code), slip if code == (128, 0) else 0.0, step, sharpness)
             for code, period in periods.items()}
 
 
@@ -63,6 +63,25 @@ def test_known_answer():
     assert abs(result["carry_step_units"] - 1.4) < 0.02
     assert abs(result["unit_pct"] - 100 * UNIT / PERIOD) < 1e-4
     assert abs(result["period_ps"] - PERIOD * 1e12) < 0.5
+
+
+def test_crossings_between_coarse_points():
+    print("checking crossings of a sine sampled 16 times a cycle")
+    time = np.arange(0.0, 5 * PERIOD, PERIOD / 16)
+    value = np.sin(2 * np.pi * time / PERIOD)
+    rising = kick_post.crossings(time, value, 0.5, True)
+    falling = kick_post.crossings(time, value, 0.5, False)
+    cycles = np.arange(5)
+    np.testing.assert_allclose(rising, PERIOD * (cycles + 1 / 12), atol=0.2e-12)
+    np.testing.assert_allclose(falling, PERIOD * (cycles + 5 / 12), atol=0.2e-12)
+
+
+def test_fast_edges_on_a_coarse_grid():
+    print("checking a 3.1-unit kick from fast edges sampled every 20 ps")
+    result = kick_post.analyse(make_runs(step=20e-12, sharpness=8.0))
+    assert abs(result["kick_units"] - 3.1) < 0.05
+    assert abs(result["carry_step_units"] - 1.4) < 0.03
+    assert result["kick_error_units"] < 0.06
 
 
 def test_factor_of_two_is_seen():
