@@ -39,7 +39,7 @@ The ring's period follows T = Tmax - Tmax (X/5) beta Y / (1 + beta Y), with Tmax
 | `fine_p` | 7 bits, binary, on stage 1 | fine units | proportional path, gears 0 to 2 |
 | `fine_k` | 1 bit, a 6-unit cell on stage 2 | fine units | proportional path, final gear |
 
-In the final gear `fine_p` is held at 64 and the kick comes from `fine_k` alone. The cell holds six units, one device six unit widths wide like the binary bits, and it is toggled either side of its mean, so the kick is three units and never crosses the major carry of a binary code, where a small mismatch of the 64-unit bit could cancel it. The cell's line carries no MIM decoupling, which the stage gives only to lines of 16 units or more. In the `kick` bench at tt the kick read 3.12 units with the bench's buf_1 on the line and 3.23 units with buf_8 in a run made for this check, so the driver moves it by under 4 %. Unused slots of the identical stages are tied off, so every node carries the same load.
+In the final gear `fine_p` is held at 64 and the kick comes from `fine_k` alone. The cell holds six units, one device six unit widths wide like the binary bits, and it is toggled either side of its mean, so the kick is three units and never crosses the major carry of a binary code, where a small mismatch of the 64-unit bit could cancel it. The cell's line carries no MIM decoupling, which the stage gives only to lines of 16 units or more. In the `kick` bench at tt the kick read 3.12 units with the bench's buf_1 on the line and 3.23 units with buf_8 in a run made for this check, both with the bench's earlier straight-line crossings, so the driver moves it by under 4 %. Unused slots of the identical stages are tied off, so every node carries the same load.
 
 The kick was one unit before. One unit moves the time error by only 0.49 to 0.85 ps a cycle, so once the ring's random jitter reaches a few ps the bang-bang gain collapses, and in a model study of the kick and the integral ratio (the sampled loop with the ring noise of the schematic's noise runs at the three corners) the self-consistent loop then narrowed to under 1 MHz. With three units that study kept the bandwidth above 2 MHz and the random jitter under 10 ps for any supply-noise cut of 6 dB or more, while the deterministic jitter stayed under about 20 ps (ss_hot) and the limit-cycle spur under about -38 dBc. Its linearised bandwidth then sits near 6 to 7 MHz, above the specification's 5 MHz, so `bandwidth_high` stays open. Note that a one-unit kick also lands above 5 MHz once the noise is low, because the limit cycle then sets the detector's sigma.
 
@@ -53,10 +53,10 @@ Every figure below comes from the schematic (transistors of the kit with junctio
 | `tuning_high` | at least 600 MHz | 902.4 | 747.0 | 1154.2 | `osc`, as above |
 | `band_overlap` | at least 8 % | 24.1 | 26.7 | 20.3 | `osc`, as above |
 | `fine_step` | at most 0.1 % | 0.0047 | 0.0050 | 0.0067 | `osc`, band 0 at the binary carry, as above |
-| `kick_units` | 2 to 4.5 units, mean and 3 sigma | 3.05 to 3.28 | | | `kick`, 30 fixed-seed mismatch samples |
-| `kick_units_corners` | 2 to 4.5 units | 3.12 | 3.13 | not measured | `kick`, the ff_cold run refused by its own node check (see `doc/design_notes.md`) |
-| `carry_step_units` | -5.5 to 2.75 units, mean and 3 sigma | 0.37 to 2.49 | | | `kick`, 30 fixed-seed mismatch samples |
-| `carry_step_units_corners` | -5.5 to 2.75 units | 1.44 | 0.95 | not measured | `kick`, as above |
+| `kick_units` | 2 to 4.5 units, mean and 3 sigma | 3.06 to 3.25 | | | `kick`, 30 fixed-seed mismatch samples |
+| `kick_units_corners` | 2 to 4.5 units | 3.14 | 3.13 | 3.18 | `kick` |
+| `carry_step_units` | -5.5 to 2.75 units, mean and 3 sigma | 0.25 to 2.747 | | | `kick`, 30 fixed-seed mismatch samples, met by 0.003 units (see the design notes, open points) |
+| `carry_step_units_corners` | -5.5 to 2.75 units | 1.45 | 0.95 | 1.88 | `kick` |
 | `static_phase_error` | within 40 ps, mean and 3 sigma | -19.0 to +20.9 ps | | | `bbpd`, 30 fixed-seed mismatch samples, run on the previous version (detector and bench unchanged since) |
 | `static_phase_error_corners` | within 40 ps | -0.69 ps | +1.30 ps | -3.29 ps | `bbpd`, run on the previous version |
 | `divider_ratios` | 0 miscounts | 0 | 0 | 0 | `div`, ratios 5 to 12 from the ring at its fastest code |
