@@ -56,20 +56,21 @@ XFB6 fb6 out fb6 vdd sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.
 XFK fk out fk vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62   $ kicks three units either side of its mean, because a one-unit kick loses its bang-bang gain to a few ps of ring jitter
 
 * Fine groups of 128 units, thermometer
-* Each group is 128 one-unit devices side by side (53.76 um), so a group matches 128 LSBs to the device.
-XFT0 ft0 out ft0 vdd sky130_fd_pr__pfet_01v8 w=53.76 l=0.15 ad=15.6 as=15.6 pd=108 ps=108
-XFT1 ft1 out ft1 vdd sky130_fd_pr__pfet_01v8 w=53.76 l=0.15 ad=15.6 as=15.6 pd=108 ps=108
-XFT2 ft2 out ft2 vdd sky130_fd_pr__pfet_01v8 w=53.76 l=0.15 ad=15.6 as=15.6 pd=108 ps=108
-XFT3 ft3 out ft3 vdd sky130_fd_pr__pfet_01v8 w=53.76 l=0.15 ad=15.6 as=15.6 pd=108 ps=108
-XFT4 ft4 out ft4 vdd sky130_fd_pr__pfet_01v8 w=53.76 l=0.15 ad=15.6 as=15.6 pd=108 ps=108
-XFT5 ft5 out ft5 vdd sky130_fd_pr__pfet_01v8 w=53.76 l=0.15 ad=15.6 as=15.6 pd=108 ps=108
-XFT6 ft6 out ft6 vdd sky130_fd_pr__pfet_01v8 w=53.76 l=0.15 ad=15.6 as=15.6 pd=108 ps=108
-XFT7 ft7 out ft7 vdd sky130_fd_pr__pfet_01v8 w=53.76 l=0.15 ad=15.6 as=15.6 pd=108 ps=108
-XFT8 ft8 out ft8 vdd sky130_fd_pr__pfet_01v8 w=53.76 l=0.15 ad=15.6 as=15.6 pd=108 ps=108
-XFT9 ft9 out ft9 vdd sky130_fd_pr__pfet_01v8 w=53.76 l=0.15 ad=15.6 as=15.6 pd=108 ps=108
-XFT10 ft10 out ft10 vdd sky130_fd_pr__pfet_01v8 w=53.76 l=0.15 ad=15.6 as=15.6 pd=108 ps=108
-XFT11 ft11 out ft11 vdd sky130_fd_pr__pfet_01v8 w=53.76 l=0.15 ad=15.6 as=15.6 pd=108 ps=108
-XFT12 ft12 out ft12 vdd sky130_fd_pr__pfet_01v8 w=53.76 l=0.15 ad=15.6 as=15.6 pd=108 ps=108
+* Each group is 128 one-unit devices side by side less 0.19 um (about 0.45 units), because at the full 53.76 um
+* the step from fine_i 127 to 128 read 1.45 units at tt where one is right.
+XFT0 ft0 out ft0 vdd sky130_fd_pr__pfet_01v8 w=53.57 l=0.15 ad=15.54 as=15.54 pd=107.7 ps=107.7
+XFT1 ft1 out ft1 vdd sky130_fd_pr__pfet_01v8 w=53.57 l=0.15 ad=15.54 as=15.54 pd=107.7 ps=107.7
+XFT2 ft2 out ft2 vdd sky130_fd_pr__pfet_01v8 w=53.57 l=0.15 ad=15.54 as=15.54 pd=107.7 ps=107.7
+XFT3 ft3 out ft3 vdd sky130_fd_pr__pfet_01v8 w=53.57 l=0.15 ad=15.54 as=15.54 pd=107.7 ps=107.7
+XFT4 ft4 out ft4 vdd sky130_fd_pr__pfet_01v8 w=53.57 l=0.15 ad=15.54 as=15.54 pd=107.7 ps=107.7
+XFT5 ft5 out ft5 vdd sky130_fd_pr__pfet_01v8 w=53.57 l=0.15 ad=15.54 as=15.54 pd=107.7 ps=107.7
+XFT6 ft6 out ft6 vdd sky130_fd_pr__pfet_01v8 w=53.57 l=0.15 ad=15.54 as=15.54 pd=107.7 ps=107.7
+XFT7 ft7 out ft7 vdd sky130_fd_pr__pfet_01v8 w=53.57 l=0.15 ad=15.54 as=15.54 pd=107.7 ps=107.7
+XFT8 ft8 out ft8 vdd sky130_fd_pr__pfet_01v8 w=53.57 l=0.15 ad=15.54 as=15.54 pd=107.7 ps=107.7
+XFT9 ft9 out ft9 vdd sky130_fd_pr__pfet_01v8 w=53.57 l=0.15 ad=15.54 as=15.54 pd=107.7 ps=107.7
+XFT10 ft10 out ft10 vdd sky130_fd_pr__pfet_01v8 w=53.57 l=0.15 ad=15.54 as=15.54 pd=107.7 ps=107.7
+XFT11 ft11 out ft11 vdd sky130_fd_pr__pfet_01v8 w=53.57 l=0.15 ad=15.54 as=15.54 pd=107.7 ps=107.7
+XFT12 ft12 out ft12 vdd sky130_fd_pr__pfet_01v8 w=53.57 l=0.15 ad=15.54 as=15.54 pd=107.7 ps=107.7
 
 * Fine line decoupling
 * A fine unit's channel charge flows through its control line every ring cycle. Without a local capacitor the

@@ -53,10 +53,10 @@ Every figure below comes from the schematic (transistors of the kit with junctio
 | `tuning_high` | at least 600 MHz | 902.4 | 747.0 | 1154.2 | `osc`, as above |
 | `band_overlap` | at least 8 % | 24.1 | 26.7 | 20.3 | `osc`, as above |
 | `fine_step` | at most 0.1 % | 0.0047 | 0.0050 | 0.0067 | `osc`, band 0 at the binary carry, as above |
-| `kick_units` | 2 to 4.5 units, mean and 3 sigma | 3.06 to 3.25 | | | `kick`, 30 fixed-seed mismatch samples |
-| `kick_units_corners` | 2 to 4.5 units | 3.14 | 3.13 | 3.18 | `kick` |
-| `carry_step_units` | -5.5 to 2.75 units, mean and 3 sigma | 0.25 to 2.747 | | | `kick`, 30 fixed-seed mismatch samples, met by 0.003 units (see the design notes, open points) |
-| `carry_step_units_corners` | -5.5 to 2.75 units | 1.45 | 0.95 | 1.88 | `kick` |
+| `kick_units` | 2 to 4.5 units, mean and 3 sigma | 3.08 to 3.24 | | | `kick`, 30 fixed-seed mismatch samples |
+| `kick_units_corners` | 2 to 4.5 units | 3.20 | 3.14 | 3.22 | `kick` |
+| `carry_step_units` | -5.5 to 2.75 units, mean and 3 sigma | -0.19 to 2.33 | | | `kick`, 30 fixed-seed mismatch samples |
+| `carry_step_units_corners` | -5.5 to 2.75 units | 1.01 | 0.54 | 1.47 | `kick` |
 | `static_phase_error` | within 40 ps, mean and 3 sigma | -19.0 to +20.9 ps | | | `bbpd`, 30 fixed-seed mismatch samples, run on the previous version (detector and bench unchanged since) |
 | `static_phase_error_corners` | within 40 ps | -0.69 ps | +1.30 ps | -3.29 ps | `bbpd`, run on the previous version |
 | `divider_ratios` | 0 miscounts | 0 | 0 | 0 | `div`, ratios 5 to 12 from the ring at its fastest code |

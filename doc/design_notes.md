@@ -59,12 +59,12 @@ The last CI run on record, of the previous version, took 6423 s (107 minutes) on
 | `kick` bench | At ff_cold the run with fine_i 128 and `fine_k` on put two of its ten edge lanes 0.4 to 0.9 units away from the others, so the node check refused the run and the corner rows had no value there. After the header gained its filter the ff_cold run was still refused, with the nodes 0.061 units apart on the carry where 0.059 was allowed, and so were 11 of 30 mismatch samples at ff_cold. | The truncation limit (trtol=50) still bound on the fast edges of ff_cold and cut a 20 ps step to about 17.4 ps a few times a run, at a different instant in each run, so the runs no longer shared one grid. The crossings were also placed on a straight line between two 20 ps points, which misplaces a fast edge by a share of a picosecond that changes as the edges of two runs slide against each other along the grid. | The deck sets trtol=1e4, so every step of every run is 20 ps, and each crossing is placed on a cubic through the four nearest points. The node check is unchanged. At ff_cold (`kick` at ff_cold on this version) the kick reads 3.177 and the carry 1.876 units, with the nodes within 0.009 and 0.006 units, and the same deck at a 5 ps step, run for this check, reads 3.177 and 1.871 units. Straight-line crossings of the 20 ps run read 3.136 and 1.838 units with the nodes within 0.027 and 0.026 units. Over the 30 samples the nodes now agree within 0.005 units at tt and 0.029 units at ff_cold, where the check allows at least 0.093 units for the kick and 0.03 units for the carry. A run still takes about 12 CPU seconds at tt and 18 at ff_cold. |
 | `tb_search` | The next-band case at N = 8 (ring at 1.316) no longer looked at the next band, and the next-band case at N = 12 loaded its preset at cycle 419, one over the bound of 418. | The testbench ring counts the `fine_k` cell as six units, so every code runs about 0.02 % slower and the counts and handshakes fall differently. The bound was the worst case seen, not a derived one. | The N = 8 case runs its ring at 1.300, inside the window (1.298 to 1.302) where the search looks at the next band. The bound is derived from the windows at their longest handshake, 379 cycles after the bias wait. |
 | `tb_search` | Run with a bias wait of 20 cycles and a ring wait of 60, two of the three next-band cases (N = 10 at 1.100, N = 12 at 1.632) no longer looked at the next band. They still locked with both margins. | These ring speeds put the band search's decision within one count of its threshold, and a count reads one more or one less with the divider's phase at the window, which moves with the time the ring has run before the first window. With waits of 20 and 36 cycles the N = 10 case alone missed. | None in the logic. The run with the default waits (8 and 48) keeps all three, and the run with waits of 20 and 60 lists the two as misses. |
+| `vmc_stage` | Over 30 mismatch samples at tt the carry step of fine_i from 127 to 128 read 0.25 to 2.747 units (mean and 3 sigma, `kick` at tt), so `carry_step_units` was met by 0.003 units, and its mean sat at 1.45 units at tt and 1.88 at ff_cold where one unit is right. | A group drawn as one device 128 unit widths wide (53.76 um) holds about 128.45 units against the binary bits' 127, about half a unit too many. | Each group is 0.19 um narrower (53.57 um). The same bench on this version reads 1.01, 0.54 and 1.47 units at tt, ss_hot and ff_cold, and -0.19 to 2.33 units over the 30 samples at tt. |
 
 ## Lock at every corner, and what stays open
 
-With the fine lines decoupled, the ring started with one edge in flight and the settling run long enough for the lock indicator, the `loop` bench locks at tt, ss_hot and ff_cold (the figures and their runs are in the README's results). Four points stay open:
+With the fine lines decoupled, the ring started with one edge in flight and the settling run long enough for the lock indicator, the `loop` bench locks at tt, ss_hot and ff_cold (the figures and their runs are in the README's results). Three points stay open:
 
 - The fine unit at the 500 MHz code reads 0.0025 to 0.0042 % of the period (bands 7, 4 and 2 at ff_cold, tt and ss_hot), below the aim of 0.005 to 0.015 % in the architecture's period control. A node there carries an estimated 2.5 pF, most of it band capacitance, where the plan's band 0 has about 0.4 pF. On the previous version the one-unit kick kept the limit cycle at 3.8 to 5.6 ps peak to peak, but a 20 ps step was 30 to 41 kicks and took about 70 cycles to settle. The kick is now three units, and the model bench's noiseless final gear at tt spans 13.9 ps peak to peak.
-- The carry step of fine_i over the 30 mismatch samples at tt reads 0.25 to 2.747 units (mean and 3 sigma, `kick` at tt on this version), so `carry_step_units` is met by 0.003 units. An earlier set of 30 samples, made before the header gained its filter, read 0.37 to 2.49 units, and 30 samples give the sigma only to about 25 %, so the row can fail on another draw. The mean sits near 1.5 units where an ideal carry adds one unit, and at ff_cold the same 30 samples read 0.60 to 3.27 units around a mean of 1.9. Bringing the group's mean step back toward one unit in the stage would give the row its margin.
 - The ring at a fixed code still slows by about 0.02 % over the first 100 ns after its start, so the transistor run's time error drifts by 30 to 47 ps over its ten cycles. Its cause is not found yet, and it stands in `signoff/pending`.
 - The loop model, the rest of the logic, the drawn stage and the faults are not built yet (`signoff/pending`).
