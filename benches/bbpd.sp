@@ -3,6 +3,7 @@
 .include $ROOT/spice/vmc_bbpd.spice
 
 .param toff=0
+.param tlead=100p
 
 * power the detector on its own
 Vdut vdut 0 {vdd}
@@ -14,13 +15,29 @@ Rref refsrc refin 1k
 Xrefbuf refin 0 0 vaux vaux ref sky130_fd_sc_hd__buf_2
 
 * drive div once, in the second cycle
-Vdiv divsrc 0 pulse(0 {vdd} {21n+toff} 200p 200p 9.8n 40n)
+* The source leads by tlead, the delay of the divider's output path below over that of a kit buffer,
+* so the balance point stays near toff = 0 and inside the bisection's bracket.
+Vdiv divsrc 0 pulse(0 {vdd} {21n-tlead+toff} 200p 200p 9.8n 40n)
 Rdiv divsrc divin 1k
-Xdivbuf divin 0 0 vaux vaux div sky130_fd_sc_hd__buf_2
+Xdivbuf divin 0 0 vaux vaux divr sky130_fd_sc_hd__buf_2
+
+* copy the divider's output path at an even ratio, r to out
+* Keep it in step with vmc_div. The kit buffer above stands in for the retime flop.
+XMPO1 divb divr vaux vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPO2 so1 0 vaux vaux sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMPO3 divb vaux so1 vaux sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMNO1 divb divr so2 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNO2 so2 0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNO3 so2 vaux 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPO4 div divb vaux vaux sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNO4 div divb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cout div 0 2f   $ wire estimate inside the divider
 
 * load the pins and the output
+* The div pin carries the loop's wire and the logic's clock pin.
 Cref ref 0 5f   $ wire estimate
-Cdiv div 0 5f   $ wire estimate
+Cdiv div 0 15f   $ wire estimate of the loop
+Xpin div 0 0 vaux vaux clk_logic sky130_fd_sc_hd__clkbuf_1
 Cearly early 0 10f   $ wire estimate
 Aearly [early] [early_logic] logic_input
 .model logic_input adc_bridge(in_low=0.6 in_high=1.2 rise_delay=10p fall_delay=10p)
