@@ -3,40 +3,47 @@
 .include $ROOT/spice/vmc_bbpd.spice
 
 .param toff=0
-.param tlead=100p
 
 * power the detector on its own
 Vdut vdut 0 {vdd}
 Vaux vaux 0 {vdd}
 
-* drive ref at 50 MHz
-Vref refsrc 0 pulse(0 {vdd} 1n 200p 200p 9.8n 20n)
-Rref refsrc refin 1k
+* drive ref at 50 MHz as the loop bench does
+Vref refsrc 0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)
+Rref refsrc refin 100
 Xrefbuf refin 0 0 vaux vaux ref sky130_fd_sc_hd__buf_2
 
 * drive div once, in the second cycle
-* The source leads by tlead, the delay of the divider's output path below over that of a kit buffer,
-* so the balance point stays near toff = 0 and inside the bisection's bracket.
+* Lead the div source by how much later its path reaches the pin than the ref path (350, 420 and 290 ps
+* at tt, ss_hot and ff_cold), so the balance point stays near toff = 0, well inside the bisection's bracket.
+* Most of it is the divider's output stage (240, 306 and 187 ps from divr to the pin), and the rest is the
+* div source's slower ramp and larger resistance.
+.param tlead = {vdd > 1.85 ? 290p : (vdd < 1.75 ? 420p : 350p)}
 Vdiv divsrc 0 pulse(0 {vdd} {21n-tlead+toff} 200p 200p 9.8n 40n)
 Rdiv divsrc divin 1k
 Xdivbuf divin 0 0 vaux vaux divr sky130_fd_sc_hd__buf_2
 
 * copy the divider's output path at an even ratio, r to out
-* Keep it in step with vmc_div. The kit buffer above stands in for the retime flop.
-XMPO1 divb divr vaux vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMPO2 so1 0 vaux vaux sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMPO3 divb vaux so1 vaux sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMNO1 divb divr so2 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMNO2 so2 0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMNO3 so2 vaux 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMPO4 div divb vaux vaux sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNO4 div divb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Every size must match the output stage of vmc_div, so change both together. n0 is low as at an even
+* ratio, and fb_out is high as it is at a rising edge of out. The kit buffer above stands in for the retime flop.
+XMPG1 divbr divr vaux vaux sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMNG1 divbr divr 0 0 sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
+XMPO1 so1 divbr vaux vaux sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMPO2 divg vaux so1 vaux sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMPO3 divg 0 so1 vaux sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMNO1 divg divbr 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMNO2 divg vaux so2 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMNO3 so2 0 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMPO4 divb divg vaux vaux sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNO4 divb divg 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPO5 div divb vaux vaux sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNO5 div divb 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.6 as=1.6 pd=11.58 ps=11.58
 Cout div 0 2f   $ wire estimate inside the divider
 
 * load the pins and the output
-* The div pin carries the loop's wire and the logic's clock pin.
-Cref ref 0 5f   $ wire estimate
-Cdiv div 0 15f   $ wire estimate of the loop
+* Load each pin as in vmc_pll, where div carries 15 fF of wire and the logic's clock pin and ref has no
+* wire. A 5 fF wire on ref alone slows its rise from 30 to 67 ps (10 to 90 %) and moves the offset by about 10 ps.
+Cdiv div 0 15f   $ wire estimate
 Xpin div 0 0 vaux vaux clk_logic sky130_fd_sc_hd__clkbuf_1
 Cearly early 0 10f   $ wire estimate
 Aearly [early] [early_logic] logic_input
