@@ -58,6 +58,7 @@ The last CI run on record, of the previous version, took 6423 s (107 minutes) on
 | `kick` bench | One of 30 mismatch samples at tt was refused because its nodes disagreed on the kick by 0.035 units, over the 0.03-unit check. | The time grids of the runs with the cell off and on part further the more their periods differ, and the cell's step is now three times larger. | Each step may spread by 3 % of itself, and by at least 0.03 units. |
 | `kick` bench | At ff_cold the run with fine_i 128 and `fine_k` on put two of its ten edge lanes 0.4 to 0.9 units away from the others, and the check refused the run. | The same two lanes are off against both other runs, so that run's own time steps parted. | Not fixed, so the corner rows are not measured at ff_cold. |
 | `tb_search` | The next-band case at N = 8 (ring at 1.316) no longer looked at the next band, and the next-band case at N = 12 loaded its preset at cycle 419, one over the bound of 418. | The testbench ring counts the `fine_k` cell as six units, so every code runs about 0.02 % slower and the counts and handshakes fall differently. The bound was the worst case seen, not a derived one. | The N = 8 case runs its ring at 1.300, inside the window (1.298 to 1.302) where the search looks at the next band. The bound is derived from the windows at their longest handshake, 379 cycles after the bias wait. |
+| `vmc_div`, `bbpd` bench | In the transistor run of the `loop` bench the detector balanced with div 15 to 40 ps ahead of ref. With a copy of the divider's output stage on its div pin and both pins loaded as in `vmc_pll`, the `bbpd` deck read -26.7, -32.9 and -21.6 ps at tt, ss_hot and ff_cold (run by itself on the schematic). | The stage's last inverter (2/1 um) drove the detector's div chain, the logic's clock pin and 15 fF of wire with a 139 ps rise (10 to 90 %) at tt, against 30 ps on ref from a kit buffer. The detector's two input chains cancel only when their input edges match, and its 0.7 vdd threshold sees the slow edge late. | r and f each drive the output gate through an inverter of their own, the gate devices are two to four times wider, and a taper of 8/3 um and 16/5.5 um drives the pin with a 35 ps rise and a 27 ps fall at tt. The `bbpd` bench (`signoff sim signoff/pll.toml bbpd`, schematic) then read -0.5, 1.5 and -3.4 ps at tt, ss_hot and ff_cold, and its 30 mismatch samples -15.2 to 12.7, -21.3 to 22.6 and -13.1 to 5.5 ps (mean and 3 sigma). The `div` bench still counted every ratio from 5 to 12 at the three corners with a duty error of at most 0.65 %, and the divider drew 0.339 mW at tt against 0.310 mW before. |
 
 ## Lock at every corner, and what stays open
 
