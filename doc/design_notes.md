@@ -60,6 +60,7 @@ The last CI run on record, of the previous version, took 6423 s (107 minutes) on
 | `tb_search` | The next-band case at N = 8 (ring at 1.316) no longer looked at the next band, and the next-band case at N = 12 loaded its preset at cycle 419, one over the bound of 418. | The testbench ring counts the `fine_k` cell as six units, so every code runs about 0.02 % slower and the counts and handshakes fall differently. The bound was the worst case seen, not a derived one. | The N = 8 case runs its ring at 1.300, inside the window (1.298 to 1.302) where the search looks at the next band. The bound is derived from the windows at their longest handshake, 379 cycles after the bias wait. |
 | `tb_search` | Run with a bias wait of 20 cycles and a ring wait of 60, two of the three next-band cases (N = 10 at 1.100, N = 12 at 1.632) no longer looked at the next band. They still locked with both margins. | These ring speeds put the band search's decision within one count of its threshold, and a count reads one more or one less with the divider's phase at the window, which moves with the time the ring has run before the first window. With waits of 20 and 36 cycles the N = 10 case alone missed. | None in the logic. The run with the default waits (8 and 48) keeps all three, and the run with waits of 20 and 60 lists the two as misses. |
 | `vmc_stage` | Over 30 mismatch samples at tt the carry step of fine_i from 127 to 128 read 0.25 to 2.747 units (mean and 3 sigma, `kick` at tt), so `carry_step_units` was met by 0.003 units, and its mean sat at 1.45 units at tt and 1.88 at ff_cold where one unit is right. | A group drawn as one device 128 unit widths wide (53.76 um) holds about 128.45 units against the binary bits' 127, about half a unit too many. | Each group is 0.19 um narrower (53.57 um). The same bench on this version reads 1.01, 0.54 and 1.47 units at tt, ss_hot and ff_cold, and -0.19 to 2.33 units over the 30 samples at tt. |
+| `vmc_div`, `bbpd` bench | In the transistor run of the `loop` bench the detector balanced with div 15 to 40 ps ahead of ref. With a copy of the divider's output stage on its div pin and both pins loaded as in `vmc_pll`, the `bbpd` deck read -26.7, -32.9 and -21.6 ps at tt, ss_hot and ff_cold (run by itself on the schematic). | The stage's last inverter (2/1 um) drove the detector's div chain, the logic's clock pin and 15 fF of wire with a 139 ps rise (10 to 90 %) at tt, against 30 ps on ref from a kit buffer. The detector's two input chains cancel only when their input edges match, and its 0.7 vdd threshold sees the slow edge late. | r and f each drive the output gate through an inverter of their own, the gate devices are two to four times wider, and a taper of 8/3 um and 16/5.5 um drives the pin with a 35 ps rise and a 27 ps fall at tt. The `bbpd` bench (`signoff sim signoff/pll.toml bbpd`, schematic) then read -0.5, 1.5 and -3.4 ps at tt, ss_hot and ff_cold, and its 30 mismatch samples -15.2 to 12.7, -21.3 to 22.6 and -13.1 to 5.5 ps (mean and 3 sigma). The `div` bench still counted every ratio from 5 to 12 at the three corners with a duty error of at most 0.65 %, and the divider drew 0.339 mW at tt against 0.310 mW before. |
 
 ## Lock at every corner, and what stays open
 
