@@ -241,11 +241,20 @@ def run_deck(folder, header, netlist, vdd, process, steps, drivers):
 
     # Keep at least 50 time steps in a cycle of the fastest code, with a margin on its guess
     step = 0.9 * min(guess_period(entry.step.code, stretch_of(process)) for entry in timed) / STEPS_PER_CYCLE
-    (folder / "deck.sp").write_text(deck_text(header, netlist, timed, drivers, step))
     print(f"ringfit: {folder.name} deck, {len(steps)} codes in {timed[-1].end * 1e9:.0f} ns", flush=True)
-    plldeck.run_ngspice(folder / "deck.sp", folder / "run.log")
-    measurements, vring, resolution = read_steps(folder, timed, vdd)
-    if resolution < STEPS_PER_CYCLE:
+    for attempt in range(2):
+        (folder / "deck.sp").write_text(deck_text(header, netlist, timed, drivers, step))
+        plldeck.run_ngspice(folder / "deck.sp", folder / "run.log")
+        measurements, vring, resolution = read_steps(folder, timed, vdd)
+        if resolution >= STEPS_PER_CYCLE:
+            break
+
+        # Rerun once with a finer step when the ring ran faster than its guess
+        if attempt == 0:
+            print(f"ringfit: {folder.name} deck took only {resolution:.0f} time steps in a measured cycle, "
+                  "running it again with a finer step", flush=True)
+            step *= 0.9 * resolution / STEPS_PER_CYCLE
+    else:
         raise RuntimeError(f"ringfit: {folder.name} deck took only {resolution:.0f} time steps in a measured cycle")
     print(f"ringfit: {folder.name} deck done, at least {resolution:.0f} time steps a cycle", flush=True)
     return measurements, vring

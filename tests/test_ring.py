@@ -355,3 +355,42 @@ def test_corner_writer_refuses_a_missing_or_foreign_fit(tmp_path):
     (tmp_path / ringfit.FIT_FILE).write_text(json.dumps(record))
     with pytest.raises(SystemExit, match="schematic"):
         make_corner_params.read_fit(tmp_path)
+
+
+def fake_decks(monkeypatch, resolutions):
+    steps_seen = []
+
+    def write(header, netlist, timed, drivers, step):
+        steps_seen.append(step)
+        return "* fit deck\n"
+
+    def read(folder, timed, vdd):
+        return [], [], resolutions[len(steps_seen) - 1]
+
+    monkeypatch.setattr(ringfit, "deck_text", write)
+    monkeypatch.setattr(ringfit.plldeck, "run_ngspice", lambda deck, log: None)
+    monkeypatch.setattr(ringfit, "read_steps", read)
+    return steps_seen
+
+
+def test_a_fast_deck_runs_again_with_a_finer_step(tmp_path, monkeypatch):
+    steps_seen = fake_decks(monkeypatch, [40, 60])
+    name, steps = next(iter(ringfit.code_set().items()))
+    ringfit.run_deck(tmp_path / name, "header", "netlist", 1.8, "tt", steps, "buffer")
+    assert len(steps_seen) == 2
+    assert steps_seen[1] == pytest.approx(steps_seen[0] * 0.9 * 40 / ringfit.STEPS_PER_CYCLE)
+
+
+def test_a_deck_fast_twice_fails(tmp_path, monkeypatch):
+    steps_seen = fake_decks(monkeypatch, [40, 45])
+    name, steps = next(iter(ringfit.code_set().items()))
+    with pytest.raises(RuntimeError, match="time steps"):
+        ringfit.run_deck(tmp_path / name, "header", "netlist", 1.8, "tt", steps, "buffer")
+    assert len(steps_seen) == 2
+
+
+def test_a_deck_fine_enough_runs_once(tmp_path, monkeypatch):
+    steps_seen = fake_decks(monkeypatch, [ringfit.STEPS_PER_CYCLE, 10])
+    name, steps = next(iter(ringfit.code_set().items()))
+    ringfit.run_deck(tmp_path / name, "header", "netlist", 1.8, "tt", steps, "buffer")
+    assert len(steps_seen) == 1
