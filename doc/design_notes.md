@@ -61,6 +61,19 @@ The last CI run on record, of the previous version, took 6423 s (107 minutes) on
 | `tb_search` | Run with a bias wait of 20 cycles and a ring wait of 60, two of the three next-band cases (N = 10 at 1.100, N = 12 at 1.632) no longer looked at the next band. They still locked with both margins. | These ring speeds put the band search's decision within one count of its threshold, and a count reads one more or one less with the divider's phase at the window, which moves with the time the ring has run before the first window. With waits of 20 and 36 cycles the N = 10 case alone missed. | None in the logic. The run with the default waits (8 and 48) keeps all three, and the run with waits of 20 and 60 lists the two as misses. |
 | `vmc_stage` | Over 30 mismatch samples at tt the carry step of fine_i from 127 to 128 read 0.25 to 2.747 units (mean and 3 sigma, `kick` at tt), so `carry_step_units` was met by 0.003 units, and its mean sat at 1.45 units at tt and 1.88 at ff_cold where one unit is right. | A group drawn as one device 128 unit widths wide (53.76 um) holds about 128.45 units against the binary bits' 127, about half a unit too many. | Each group is 0.19 um narrower (53.57 um). The same bench on this version reads 1.01, 0.54 and 1.47 units at tt, ss_hot and ff_cold, and -0.19 to 2.33 units over the 30 samples at tt. |
 | `vmc_div`, `bbpd` bench | In the transistor run of the `loop` bench the detector balanced with div 15 to 40 ps ahead of ref. With a copy of the divider's output stage on its div pin and both pins loaded as in `vmc_pll`, the `bbpd` deck read -26.7, -32.9 and -21.6 ps at tt, ss_hot and ff_cold (run by itself on the schematic). | The stage's last inverter (2/1 um) drove the detector's div chain, the logic's clock pin and 15 fF of wire with a 139 ps rise (10 to 90 %) at tt, against 30 ps on ref from a kit buffer. The detector's two input chains cancel only when their input edges match, and its 0.7 vdd threshold sees the slow edge late. | r and f each drive the output gate through an inverter of their own, the gate devices are two to four times wider, and a taper of 8/3 um and 16/5.5 um drives the pin with a 35 ps rise and a 27 ps fall at tt. The `bbpd` bench (`signoff sim signoff/pll.toml bbpd`, schematic) then read -0.5, 1.5 and -3.4 ps at tt, ss_hot and ff_cold, and its 30 mismatch samples -15.2 to 12.7, -21.3 to 22.6 and -13.1 to 5.5 ps (mean and 3 sigma). The `div` bench still counted every ratio from 5 to 12 at the three corners with a duty error of at most 0.65 %, and the divider drew 0.339 mW at tt against 0.310 mW before. |
+| `noise` bench | The bench stopped at its first search of an ngspice log. | The deck runner returns a run record with the log inside it, and the bench searched the record. | The bench reads the record's log text. |
+| noise estimate | The header's 2.9 Mohm filter resistor gave almost no noise in `.noise` (1.93 nV/sqrt(Hz) open-circuit where 219 nV/sqrt(Hz) is due). | The kit models a poly resistor's body as a voltage-dependent behavioural resistance between two small end resistors, and a behavioural source carries no noise. | The estimate places a noise source of the missing share of 4kT/R beside every kit resistor of the header and bias. At tt the body noise is 13.9 % of the header and bias noise into vring at 10 kHz and 37.9 % at 1 MHz (model bench at tt). A test checks the filtered 4kTR of the 2.9 Mohm and 7.6 pF low-pass against its closed form. |
+| ring fit | Under the group-width fault the model bench gave no figure, because the ring fit refused its band 0 deck with 45 time steps in a measured cycle. | The deck's time step comes from a guess of the period, and the faulted ring ran far faster than the guess. | A deck with too few steps a cycle runs once more with a step scaled to what it took, and fails only if the second run is short too. |
+
+## Loop bandwidth
+
+The model bench reads the final gear's linearised bandwidth at N = 10 as 6.58, 6.37 and 6.56 MHz at tt, ss_hot and ff_cold (model bench runs at commit 22369b4, fitted on the schematic), against the specification's 2 to 5 MHz, so `bandwidth_high` stays open with these figures.
+
+A bang-bang detector that sees a time error of spread sigma has a linearised gain of sqrt(2/pi)/sigma, so a kick that moves the time error by dt a reference cycle gives a loop gain of sqrt(2/pi) dt/sigma a cycle. In these runs the limit cycle sets most of sigma (3.8, 5.4 and 2.8 ps against 1.3 to 1.5 ps of random jitter), and the limit cycle grows with the kick, so the loop gain and the bandwidth hardly move with the kick. They are set by the loop delay. A lower bandwidth needs more random jitter than limit cycle at the detector, which the random jitter row pays for, or a longer delay. Three attempts are recorded:
+
+1. One-unit kick from a 2-unit `fine_k` cell, the first loop's design. With the supply noise of the unfiltered header the model bench at tt gave 0.21 MHz and 202 ps of random jitter (the run before the header filter). In the sampled-loop study of the kick with the ring noise of the noise runs at the three corners and the supply part cut by 20 dB, it gave 3.9 to 4.8 MHz at tt and 3.1 to 6.1 MHz over the corners, and it fell under 2 MHz with less cut. A one-unit kick therefore sits on either side of both bounds, depending on the noise.
+2. Three-unit kick with integral ratios of 1/8, 1/16 and 1/32 in the same study, supply part cut by 20 dB: 6.2 to 7.6 MHz over the corners. The design keeps the ratio of 1/8 (3/8 unit), which the model bench reads as above.
+3. One more cycle of loop delay (D = 3) in the same study: 4.5 to 5.5 MHz over the corners, still over 5 MHz at some of them and with a wider limit cycle. The logic keeps D = 2, the delay of the plan (see the design review, case 9).
 
 ## Lock at every corner, and what stays open
 
