@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.ring import FINE_K_CELL
+
 ROOT = Path(__file__).resolve().parent.parent
 WRAPPER = ROOT / "benches" / "vmc_cosim.sv"
 GROUPS = 63
@@ -23,6 +25,10 @@ BAND_TABLE = ROOT / "rtl" / "vmc_band_table.sv"
 # clock-to-output time that the delay stood for moves the time error by under a femtosecond.
 LOGIC_DELAY = 1e-12
 BRIDGE_EDGE = 10e-12
+
+# d_cosim's outputs read 0 in the operating point and until its first values arrive, so a latch on each output
+# holds the preset level until then. The latches open a few logic delays after the start.
+HOLD_RELEASE = 10e-12
 
 # Logic modes of the wrapper
 COLD, TRACK, HOLD = 0, 1, 2
@@ -47,7 +53,7 @@ class Code:
 
     @property
     def fine_units(self):
-        return self.fine_i + self.fine_p + 2 * self.fine_k
+        return self.fine_i + self.fine_p + FINE_K_CELL * self.fine_k
 
 
 def levels(code):
@@ -205,8 +211,10 @@ def preset_levels(code):
 def logic_lines(vvp, code, reset_release, divider="div"):
     """The logic through d_cosim, its inputs through bridges, its outputs as logic-level nets a0 to a101.
 
-    An unknown output bit shows its preset level rather than half supply, so two bridge models are used and
-    no switch is added. With four inputs the divider reaches the logic's clk_div through its own bridge.
+    Each output passes a latch whose initial state is its preset level, so the control buffers see the preset
+    in the operating point. An unknown output bit shows its preset level rather than half supply, so two bridge
+    models are used and no switch is added. With four inputs the divider reaches the logic's clk_div through
+    its own bridge.
     """
     names = output_names()
     preset = preset_levels(code)
@@ -223,10 +231,20 @@ def logic_lines(vvp, code, reset_release, divider="div"):
              f"ainputs [{' '.join(sources)}] [{ports}] to_logic",
              f"alogic [{ports}] [{outputs}] logic"]
 
+    # Hold each output at its preset level until the logic's first values
+    delays = " ".join(f"{name}={LOGIC_DELAY:.3e}" for name in ("data_delay", "enable_delay", "set_delay", "reset_delay",
+                                                             "rise_delay", "fall_delay"))
+    lines += [f"vhold hold_source 0 pwl(0 0 {HOLD_RELEASE:.3e} 0 {HOLD_RELEASE + BRIDGE_EDGE:.3e} {{vdd}})",
+              "ahold [hold_source] [hold_open] to_logic",
+              f".model preset_low d_dlatch ({delays} ic=0)",
+              f".model preset_high d_dlatch ({delays} ic=1)"]
+    for bit, name in enumerate(names):
+        lines.append(f"alatch{bit} d{bit} hold_open NULL NULL q{bit} NULL preset_{'high' if preset[name] else 'low'}")
+
     # Bridge each output at its preset level
     for level, suffix in ((0, "low"), (1, "high")):
         bits = [bit for bit, name in enumerate(names) if preset[name] == level]
-        digital = " ".join(f"d{bit}" for bit in bits)
+        digital = " ".join(f"q{bit}" for bit in bits)
         analog = " ".join(f"a{bit}" for bit in bits)
         lines.append(f"aoutputs_{suffix} [{digital}] [{analog}] from_logic_{suffix}")
     return lines
@@ -243,7 +261,7 @@ def behavioural_deck(header, netlist, vvp, code, fit, reference_delay, div_delay
     names = output_names()
     hold = reference_delay - 1e-9
     weights = {f"fib{bit}": 2 ** bit for bit in range(7)} | {f"fit{group}": 128 for group in range(GROUPS)}
-    weights |= {f"fp{bit}": 2 ** bit for bit in range(7)} | {"fk": 2}
+    weights |= {f"fp{bit}": 2 ** bit for bit in range(7)} | {"fk": FINE_K_CELL}
     units = " + ".join(f"{weight}*v(a{names.index(name)})" for name, weight in weights.items())
     nominal = 1 / fit["period"]
     lines = ["settling run, behavioural ring and divider", f'.include "{header}"', f'.include "{netlist}"',
@@ -273,14 +291,17 @@ def behavioural_deck(header, netlist, vvp, code, fit, reference_delay, div_delay
     return "\n".join(lines) + "\n"
 
 
-def ring_start(vring=None):
+def ring_start(vring=None, gate=None):
     """One edge in flight on the ring, its high nodes at the running vring when it is known.
 
     With every ring node set the ring runs at its own frequency within a cycle. High nodes at vdd sit above
-    the running vring and draw on the header's decoupling at the start.
+    the running vring and draw on the header's decoupling at the start. The header's filtered gate settles
+    over about 20 us, so it starts at its running level when a run at this code has measured it.
     """
     high = f"{vring:.4f}" if vring else "{vdd}"
     supply = f"v(xpll.vring)={high} " if vring else ""
+    if gate:
+        supply += f"v(xpll.xheader.gate)={gate:.6f} "
     return f"{supply}v(xpll.ring)=0 v(xpll.xdco.n1)={high} v(xpll.xdco.n2)=0 v(xpll.xdco.n3)={high} v(xpll.xdco.n4)=0"
 
 
@@ -322,7 +343,7 @@ def divider_start(prefix="xpll.xdivider"):
 
 
 def transistor_deck(header, netlist, vvp, code, reference_delay, reset_release, stop, wrdata, vring, step=10e-12,
-                    options=""):
+                    options="", gate=None):
     """Every analog block as transistors, every control line through a kit buffer.
 
     With vvp, the logic drives every control buffer through d_cosim, the enables included; with vvp None, each
@@ -348,10 +369,10 @@ def transistor_deck(header, netlist, vvp, code, reference_delay, reset_release, 
              *reference_source(reference_delay), *logic, *buffers,
              "xpll " + " ".join(ports) + " vmc_pll", "cload clk_out 0 100f", "cearly early 0 5f",
              *([f".options {options}"] if options else []),
-             f".ic {ring_start(vring)} {start}", f".ic {divider_start()}",
+             f".ic {ring_start(vring, gate)} {start}", f".ic {divider_start()}",
              f".ic {buffer_start(netlist, {name: preset[name] for name in nets})}", f".tran {step:.3e} {stop:.6e}",
              ".control", "run", "set wr_singlescale", "set wr_vecnames",
-             f"wrdata {wrdata} v(clk_out) v(div) v(ref) v(early) i(vdd) v(xpll.vring) {probes}",
+             f"wrdata {wrdata} v(clk_out) v(div) v(ref) v(early) i(vdd) v(xpll.vring) v(xpll.xheader.gate) {probes}",
              "rusage all",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
