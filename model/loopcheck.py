@@ -53,6 +53,23 @@ def first_action(rows):
     return moved[0]
 
 
+def first_response(time_error, change):
+    """Index of the first edge whose time error leaves the line through the two edges before it by over change / 2.
+
+    change is the move of the time error a cycle that the first code change should cause, in the unit of
+    time_error. The edge found is the first that a code change at the edge before it shows in.
+    """
+    error = np.asarray(time_error, dtype=float)
+    if error.ndim != 1 or error.size < 3 or not np.all(np.isfinite(error)):
+        raise LoopCheckError("the time error must be a finite sequence of at least three cycles")
+    if not np.isfinite(change) or change <= 0:
+        raise LoopCheckError(f"change = {change!r} must be a positive number")
+    bends = np.flatnonzero(np.abs(np.diff(error, 2)) > change / 2)
+    if not bends.size:
+        raise LoopCheckError(f"the time error never bent by {change / 2:g} in {error.size} cycles")
+    return int(bends[0]) + 2
+
+
 class Threshold(NamedTuple):
     wrong: int
     judged: int

@@ -1,5 +1,7 @@
 # Loop run check tests
 
+import math
+
 import numpy as np
 import pytest
 
@@ -129,6 +131,39 @@ def test_first_action_never_or_too_soon_fails():
         loopcheck.first_action(rows_from([0])[:1] * 4)
     with pytest.raises(loopcheck.LoopCheckError):
         loopcheck.first_action(rows_from([1, 1, 1]))
+
+
+# First response to a code change
+
+# Gear 1 from a 78 ps step, as the tt transistor run gave it: the first code change shows at edge 5
+FIRST_KICK = [79.3, 80.0, 80.5, 81.0, 81.4, 39.0, -10.7, -66.2, -126.6, -191.6, -186.8]
+
+
+def test_first_response_known():
+    print("checking that the first bend of a 42 ps kick is found at edge 5, either sign")
+    assert loopcheck.first_response(FIRST_KICK, 40.0) == 5
+    assert loopcheck.first_response([-value for value in FIRST_KICK], 40.0) == 5
+
+
+def test_first_response_ignores_drift():
+    print("checking that a ring drifting by a tenth of a kick a cycle is not a response")
+    drift = [0.5 * k * k for k in range(8)] + [28.0 - 40.0, 0.0]
+    assert loopcheck.first_response(drift, 40.0) == 8
+
+
+def test_first_response_catches_a_late_or_halved_kick():
+    print("checking that a kick one edge later moves the answer, and one of a quarter the size looked for fails")
+    late = FIRST_KICK[:5] + [81.8] + [value + 0.4 for value in FIRST_KICK[5:-1]]
+    assert loopcheck.first_response(late, 40.0) == 6
+    with pytest.raises(loopcheck.LoopCheckError):
+        loopcheck.first_response(FIRST_KICK[:6], 4 * 80.0)
+
+
+@pytest.mark.parametrize("error, change", [([1.0, 2.0], 40.0), ([1.0, math.nan, 2.0, 3.0], 40.0),
+                                           (FIRST_KICK, 0.0), (FIRST_KICK, -40.0), ([[1.0, 2.0, 3.0]], 40.0)])
+def test_first_response_garbled_fails(error, change):
+    with pytest.raises(loopcheck.LoopCheckError):
+        loopcheck.first_response(error, change)
 
 
 # Phase step response
