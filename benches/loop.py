@@ -25,7 +25,7 @@ SPICE_OPTIONS = "klu"
 # Preset and transistor runs start alike and are judged after the ring's start
 START = 40e-9
 PRESET_WINDOW = 24e-9
-PRESET_UNITS = 32
+SECANT_UNITS = 64
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_GEAR = 1
 PHASE_STEP_KICKS = 2
@@ -38,7 +38,8 @@ PHASE_STEP = 20e-12
 SETTLE_CYCLES = 200
 MEASURE_CYCLES = 60
 SETTLE_MAX_STEP = 200e-12
-LIMIT_CYCLE_KICKS = 8
+# The twin's noiseless final gear stays within 4.3 kicks of its mean at tt for any frequency residue
+LIMIT_CYCLE_KICKS = 6
 
 
 def environment():
@@ -105,9 +106,11 @@ class Preset:
     error_units: float
     divider_edge: float
     ref_pin_delay: float
+    vring: float | None = None
+    gate: float | None = None
 
 
-def preset_run(settings, code, unit, vring, tag="preset"):
+def preset_run(settings, code, unit, vring, tag="preset", gate=None):
     """The transistor deck with the logic holding the code, measured after the ring's start."""
     vdd = float(settings["vdd"])
     folder = Path(settings["dir"]) / tag
@@ -115,11 +118,11 @@ def preset_run(settings, code, unit, vring, tag="preset"):
     vvp = plldeck.compile_logic(folder, code, TRANSISTOR_GEAR, plldeck.HOLD)
     stop = START + PRESET_WINDOW
     deck = plldeck.transistor_deck(settings["header"], settings["netlist"], vvp, code, START, START + REFERENCE_PERIOD / 4,
-                                   stop, "wave.txt", vring, options=SPICE_OPTIONS)
+                                   stop, "wave.txt", vring, options=SPICE_OPTIONS, gate=gate)
     print(f"loop: preset run, band {code.band} fine_i {code.fine_i}, held by the logic, window {START * 1e9:.0f} to "
           f"{stop * 1e9:.0f} ns", flush=True)
     run_deck(settings, tag, deck)
-    wave = waveform.read_wrdata(folder / "wave.txt", ["v(clk_out)", "v(div)", "v(ref)"])
+    wave = waveform.read_wrdata(folder / "wave.txt", ["v(clk_out)", "v(div)", "v(ref)", "v(xpll.vring)", "v(xpll.xheader.gate)"])
 
     # Show the start, then measure the window
     periods = np.diff(rising(wave, "v(clk_out)", vdd)) * 1e12
@@ -133,7 +136,31 @@ def preset_run(settings, code, unit, vring, tag="preset"):
           f"so the code needs {error_units:+.2f} units", flush=True)
     divider_edge = rising(wave, "v(div)", vdd, START, 1)[0]
     ref_pin_delay = rising(wave, "v(ref)", vdd, START - 1e-9, 1)[0] - START
-    return Preset(code, frequency, error_units, divider_edge, ref_pin_delay)
+
+    # Average vring and the header gate over whole ring cycles of the window
+    inside = (wave["time"] >= edges[0]) & (wave["time"] <= edges[-1])
+    running = [float(np.trapezoid(wave[name][inside], wave["time"][inside]) / (edges[-1] - edges[0]))
+               for name in ("v(xpll.vring)", "v(xpll.xheader.gate)")]
+    print(f"loop: preset run vring {running[0]:.4f} V, header gate {running[1] * 1e3:.3f} mV over the window", flush=True)
+    return Preset(code, frequency, error_units, divider_edge, ref_pin_delay, *running)
+
+
+def measured_unit(first, second):
+    """The period's share per fine unit between two preset runs."""
+    span = second.code.fine_units - first.code.fine_units
+    share = math.log(first.frequency / second.frequency) / span if span else math.nan
+    if not math.isfinite(share) or share <= 0:
+        raise RuntimeError(f"preset runs at fine_i {first.code.fine_i} and {second.code.fine_i} give a fine unit of "
+                           f"{share!r}, which is not positive")
+    return share
+
+
+def anchored_law(law, code, unit):
+    """The law with its unit weight set so that its unit at the final gear's lock point of code is unit."""
+    units = code.fine_i + logic.P_MID + logic.FINE_K_UNITS
+    bits = [(code.band >> bit) & 1 for bit in range(len(law.band_weights))]
+    weight = sum(value * bit for value, bit in zip(law.band_weights, bits))
+    return dataclasses.replace(law, unit_weight=unit * (1 + weight) / (1 - unit * units))
 
 
 def corrected(first, unit, second=None):
@@ -176,7 +203,7 @@ def judge_settling(settings, folder, fit, div_delay, unit):
     references = rising(wave, "v(ref)", vdd)
     error = waveform.time_error(rising(wave, "v(div)", vdd), references) * 1e12
     np.savetxt(folder / "time_error.txt", error, fmt="%.4f", header="time error at each reference edge, ps")
-    kick_ps = REFERENCE_PERIOD * unit * 1e12
+    kick_ps = REFERENCE_PERIOD * unit * logic.FINE_K_UNITS * 1e12
     bound = LIMIT_CYCLE_KICKS * kick_ps
 
     # Judge the limit cycle about its mean, since the detector's static offset is a row of its own
@@ -206,7 +233,7 @@ def judge_settling(settings, folder, fit, div_delay, unit):
 
 # Transistor run
 
-def transistor_run(settings, code, divider_edge, step, ref_pin_delay, vring):
+def transistor_run(settings, code, divider_edge, step, ref_pin_delay, vring, gate):
     """Ten reference cycles with every block as transistors, from the corrected code with a phase step."""
     folder = Path(settings["dir"]) / "transistor"
     folder.mkdir(parents=True, exist_ok=True)
@@ -217,7 +244,7 @@ def transistor_run(settings, code, divider_edge, step, ref_pin_delay, vring):
     delay = divider_edge - step - ref_pin_delay
     stop = delay + TRANSISTOR_CYCLES * REFERENCE_PERIOD + 3e-9
     deck = plldeck.transistor_deck(settings["header"], settings["netlist"], vvp, code, delay, delay + REFERENCE_PERIOD / 4, stop,
-                                   "wave.txt", vring, options=SPICE_OPTIONS)
+                                   "wave.txt", vring, options=SPICE_OPTIONS, gate=gate)
     print(f"loop: transistor run, gear {TRANSISTOR_GEAR}, {TRANSISTOR_CYCLES} reference cycles from {delay * 1e9:.3f} ns, "
           f"phase step {step * 1e12:.1f} ps", flush=True)
     _, run = run_deck(settings, "transistor", deck)
@@ -233,7 +260,7 @@ class TransistorResult:
     error_pp_ps: float | None = None
     start_units: float | None = None
     threshold_ps: float | None = None
-    first_edge: int = 0
+    model_start: int | None = None
 
 
 def judge_transistor(settings, folder, delay, code, unit, step):
@@ -269,9 +296,17 @@ def judge_transistor(settings, folder, delay, code, unit, step):
         # first code change, which holds the detector's decision at the edge before that.
         decisions = [row["early"] for row in rows[first - 1:]]
         error = error[first - 2:first - 2 + len(decisions)]
-        result.first_edge = first - 2
         detector = loopcheck.decision_errors(decisions, error, DECISION_MARGIN_PS, DETECTOR_OFFSET_LIMIT_PS)
         wrong_responses = loopcheck.response_errors(rows[first - 1:])
+
+        # Find the edge that the first code change shows in
+        kick_units = logic.scaled_kick(TRANSISTOR_GEAR, logic.GEAR_KICK[TRANSISTOR_GEAR], plldeck.band_scale(code.band))
+        kick_ps = kick_units * unit * REFERENCE_PERIOD * 1e12
+        shown = loopcheck.first_response(result.error_ps, kick_ps)
+        result.model_start = shown - 2
+        print(f"loop: transistor run decision at edge {first - 2} registered at edge {first - 1}, codes moved at edge "
+              f"{first}, first seen in the time error at edge {shown}, so {shown - first + 2} edges from decision to "
+              f"time error", flush=True)
 
         # Check the response to the step as a whole
         response = loopcheck.step_response(decisions, error, step * 1e12)
@@ -288,23 +323,24 @@ def judge_transistor(settings, folder, delay, code, unit, step):
     return result
 
 
-def phase_step_error(law, code, measured, step, start_units, offset=0.0):
+def phase_step_error(law, code, measured, step, start_units, offset, unit=None, make_logic=None):
     """The model's largest error on the transistor run's phase step, in % of the step.
 
-    The sampled loop starts at the edge whose decision the logic used first, from the run's time error there
-    and its frequency error, with the logic's twin preset at the code in the run's gear and the band's entry of
-    the logic's scale table.
+    measured begins at the edge at which the twin starts, so that the twin's first code change shows in the
+    same edge as the run's (the twin registers the decision of the edge before its start). offset is the
+    detector threshold that the run's own decisions give, start_units how slow the held code ran, and unit the
+    fine unit measured at the code, which replaces the law's there. The twin's plant is anchored at the final
+    gear's mean, a kick below the held fine_k cell, so the held code's error takes that kick.
     """
     scale = plldeck.band_scale(code.band)
     model_code = ring.Code(band=code.band, x=code.x, y=code.y, fine_i=code.fine_i)
-    predicted = loop_model.predict_phase_step(
-        law, model_code, TRANSISTOR_GEAR, RATIO, measured[0] * 1e-12, -start_units, len(measured),
-        lambda preset, gear: logic.Tracking(fine_i=preset.fine_i, gear=gear, band_scale=scale), offset=offset * 1e-12)
+    law = anchored_law(law, code, unit) if unit else law
+    held_units = code.fine_units - (code.fine_i + logic.P_MID + logic.FINE_K_UNITS)
+    make_logic = make_logic or (lambda preset, gear: logic.Tracking(fine_i=preset.fine_i, gear=gear, band_scale=scale))
+    predicted = loop_model.predict_phase_step(law, model_code, TRANSISTOR_GEAR, RATIO, measured[0] * 1e-12,
+                                              held_units - start_units, len(measured), make_logic, offset=offset * 1e-12)
     predicted = np.asarray(predicted) * 1e12
-    error = loop_model.phase_step_error_pct(measured, predicted, step * 1e12)
-    print(f"loop: model with detector offset {offset:+.1f} ps, time error by cycle, ps: "
-          f"{' '.join(f'{value:+.1f}' for value in predicted)}, largest error {error:.1f} % of the step", flush=True)
-    return error
+    return loop_model.phase_step_error_pct(measured, predicted, step * 1e12), predicted
 
 
 def loop_bench(settings):
@@ -313,24 +349,32 @@ def loop_bench(settings):
     preset = preset_run(settings, code, unit, vring)
     code, divider_edge, preset = corrected(preset, unit)
 
-    # Measure once more when the law missed by more than a few kicks, because one step by the law's unit then
-    # left the ring about 20 units off
-    if abs(preset.error_units) > PRESET_UNITS:
-        second = preset_run(settings, code, unit, vring, "preset_second")
-        code, divider_edge, preset = corrected(preset, unit, second)
+    # Measure a second code at least SECANT_UNITS from the first, and take the fine unit from the two
+    # The law's unit was 7 % under the ring's own at tt, and one step by it left the ring about 20 units off.
+    first = preset
+    probe = code
+    if abs(code.fine_i - first.code.fine_i) < SECANT_UNITS:
+        away = SECANT_UNITS if first.code.fine_i + SECANT_UNITS <= 8191 else -SECANT_UNITS
+        probe = dataclasses.replace(code, fine_i=first.code.fine_i + away)
+    second = preset_run(settings, probe, unit, first.vring, "preset_second", first.gate)
+    law_unit, unit = unit, measured_unit(first, second)
+    print(f"loop: fine unit over fine_i {first.code.fine_i} to {second.code.fine_i} {unit * 100:.5f} % of the period, "
+          f"law {law_unit * 100:.5f} %", flush=True)
+    code, divider_edge, preset = corrected(first, unit, second)
 
     # Anchor the fitted law at the preset's measured period, so the settling run starts on frequency
-    # The final gear's proportional mean is one unit below the held code's (fine_k toggles), so the settling
-    # run takes one unit more.
+    # The final gear toggles fine_k about a mean one kick below the held cell, so the settling run's fine_i
+    # takes that kick back.
     fit = {"period": 1 / preset.frequency, "unit": unit, "units": preset.code.fine_units}
-    settle_code = dataclasses.replace(code, fine_i=min(8191, code.fine_i + 1))
+    settle_code = dataclasses.replace(code, fine_i=min(8191, code.fine_i + logic.FINE_K_UNITS))
     kick = logic.GEAR_KICK[TRANSISTOR_GEAR] / 32768 * REFERENCE_PERIOD
     step = PHASE_STEP_KICKS * kick
 
     # Run the two halves side by side
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settling_run, settings, settle_code, fit, preset.ref_pin_delay)
-        transistor = pool.submit(transistor_run, settings, code, divider_edge, step, preset.ref_pin_delay, vring)
+        transistor = pool.submit(transistor_run, settings, code, divider_edge, step, preset.ref_pin_delay, preset.vring,
+                                 preset.gate)
         transistor_folder, delay, stop, run = transistor.result()
         settling_folder, div_delay = settling.result()
 
@@ -342,11 +386,14 @@ def loop_bench(settings):
         settled_ok, jitter, spur, error_pp = False, None, None, None
     transistor = judge_transistor(settings, transistor_folder, delay, code, unit, step)
     agreement = None
-    if transistor.error_ps is not None:
+    if transistor.model_start is not None and transistor.threshold_ps is not None:
         try:
-            measured = transistor.error_ps[transistor.first_edge:]
-            agreement = phase_step_error(law, code, measured, step, transistor.start_units)
-            phase_step_error(law, code, measured, step, transistor.start_units, transistor.threshold_ps)
+            measured = transistor.error_ps[transistor.model_start:]
+            agreement, predicted = phase_step_error(law, code, measured, step, transistor.start_units,
+                                                   transistor.threshold_ps, unit)
+            print(f"loop: model from edge {transistor.model_start} with the run's threshold {transistor.threshold_ps:+.1f} ps, "
+                  f"time error by cycle, ps: {' '.join(f'{value:+.1f}' for value in predicted)}, "
+                  f"largest error {agreement:.1f} % of the step", flush=True)
         except (loop_model.LoopError, ring.RingLawError, logic.LogicError) as failure:
             print(f"loop: the model's phase step did not run: {failure}", flush=True)
 
@@ -364,21 +411,22 @@ def loop_bench(settings):
     if transistor.start_units is not None:
         print(f"transistor_start_error_units = {transistor.start_units:.2f}")
         print(f"transistor_initial_error_ps = {transistor.error_ps[0]:.2f}")
-    if transistor.error_pp_ps is not None:
-        print(f"transistor_error_pp_ps = {transistor.error_pp_ps:.2f}")
     if agreement is not None:
         print(f"phase_step_error_pct = {agreement:.2f}")
     if jitter is not None:
         print(f"settling_error_pp_ps = {error_pp:.2f}")
         print(f"dj_pp_ps = {jitter:.2f}")
         print(f"spur_dbc = {spur:.2f}")
+    if transistor.error_pp_ps is not None:
+        print(f"transistor_error_pp_ps = {transistor.error_pp_ps:.2f}")
 
 
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
         raise SystemExit("usage: benches/loop.py model|loop")
     if sys.argv[1] == "model":
-        raise SystemExit("loop: the model bench is not built yet, so benches/loop.py model has nothing to run")
+        from benches import model_bench
+        sys.exit(model_bench.main(model_bench.environment()))
     loop_bench(environment())
 
 
