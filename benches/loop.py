@@ -139,7 +139,8 @@ def preset_run(settings, code, unit, vring, tag="preset", gate=None):
 
     # Average vring and the header gate over whole ring cycles of the window
     inside = (wave["time"] >= edges[0]) & (wave["time"] <= edges[-1])
-    running = [float(np.trapezoid(wave[name][inside], wave["time"][inside]) / (edges[-1] - edges[0]))
+    times = wave["time"][inside]
+    running = [float(np.trapezoid(wave[name][inside], times) / (times[-1] - times[0]))
                for name in ("v(xpll.vring)", "v(xpll.xheader.gate)")]
     print(f"loop: preset run vring {running[0]:.4f} V, header gate {running[1] * 1e3:.3f} mV over the window", flush=True)
     return Preset(code, frequency, error_units, divider_edge, ref_pin_delay, *running)
