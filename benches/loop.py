@@ -35,7 +35,9 @@ DETECTOR_OFFSET_LIMIT_PS = 40.0
 # Settling run
 REFERENCE_DELAY = 5e-9
 PHASE_STEP = 20e-12
-SETTLE_CYCLES = 200
+# The logic's first count after its reset can read two short, because the divider domain leaves its reset
+# while the first window is open, so lock is only possible from the second count near cycle 270
+SETTLE_CYCLES = 300
 MEASURE_CYCLES = 60
 SETTLE_MAX_STEP = 200e-12
 # The twin's noiseless final gear stays within 4.3 kicks of its mean at tt for any frequency residue
