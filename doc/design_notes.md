@@ -63,11 +63,15 @@ The last CI run on record, of the previous version, took 6423 s (107 minutes) on
 | `loop` bench | The model still missed the phase step by 36 % at tt, growing by about 3.5 ps a cycle after the first kick. | The law's fine unit at the preset code was 7 % under the ring's own (0.00316 % against 0.00340 % between fine_i 4322 and 4689). | The unit now comes from two preset runs at least 64 units apart, and the model's law is anchored at it. |
 | `loop` bench | A rising `fine_p` line took effect only about five ring cycles after the reference edge, so the first cycle of an upward kick of 120 units moved the time error by 70 ps against 88 ps in the next cycle. | Each line is driven by a kit `buf_1`, whose weak pMOS charges the line and the fine units' channels slowly. | Not modelled. It is most of the model's remaining error on the phase step. |
 | `loop` bench | The control buffers saw 0 V on every line in the operating point and for about 10 ps after it, and the enable lines dipped by up to 17 mV. | `d_cosim` reads 0 on every output until its first values arrive. | Each logic output passes an XSPICE latch whose initial state is its preset level, opened 10 ps after the start. |
+| `loop` bench | With the fine unit taken from the preset runs, the settling run at tt and ss_hot held the final gear's limit cycle but never set the lock flag, although the logic's lock indication fired every 32 cycles. | The logic's first frequency count after its reset read 126 at tt, outside 127 to 129, and the next count came after the run's 260 cycles. | The settling run now lasts 300 + 60 cycles, so the second count decides. The flag was then set at cycle 284 at tt and 280 at ss_hot. The short first count is left to the logic. |
 
 ## Lock at every corner, and what stays open
 
-With the fine lines decoupled, the ring started with one edge in flight and the settling run long enough for the lock indicator, the `loop` bench locks at tt, ss_hot and ff_cold (the figures and their runs are in the README's results). Three points stay open:
+With the fine lines decoupled, the ring started with one edge in flight and the settling run long enough for the lock indicator, the `loop` bench locks at tt, ss_hot and ff_cold (the figures and their runs are in the README's results). Two points stay open:
 
 - The fine unit at the 500 MHz code reads 0.0025 to 0.0042 % of the period (bands 7, 4 and 2 at ff_cold, tt and ss_hot), below the aim of 0.005 to 0.015 % in the architecture's period control. A node there carries an estimated 2.5 pF, most of it band capacitance, where the plan's band 0 has about 0.4 pF. On the previous version the one-unit kick kept the limit cycle at 3.8 to 5.6 ps peak to peak, but a 20 ps step was 30 to 41 kicks and took about 70 cycles to settle. The kick is now three units, and the model bench's noiseless final gear at tt spans 13.9 ps peak to peak.
-- The ring at a fixed code still slows by about 0.02 % over the first 100 ns after its start, so the transistor run's time error drifts by 30 to 47 ps over its ten cycles. Its cause is not found yet, and it stands in `signoff/pending`.
 - The loop model, the rest of the logic, the drawn stage and the faults are not built yet (`signoff/pending`).
+
+With the header's filtered gate, the ring at a fixed code settles within about eight cycles (16 ns) of its start. In the `loop` runs of this version the two halves of each preset window differ by under 0.02 ps a period, and the transistor run's time error moves by the same amount every cycle, to within 0.3 ps, until the first code change. The drift of 0.02 % over the first 100 ns seen on the previous version is gone.
+
+The phase step row (`phase_step_error_pct`) is the largest difference between the model's time error and the transistor run's, over the edges from the model's start to the end of the run, in per cent of the 78 ps step. The model is the corner's fitted law, anchored at the preset run's measured period and at the fine unit of the two preset runs, with the logic's twin in gear 1. It starts two edges before the edge in which the run's first code change shows, so the twin registers the decision of the same edge as the logic, and its detector threshold is the middle of the thresholds that explain every decision of the run. In the project's tests a run with twice or half the kick misses the model by over 170 %, and a run that acts one cycle later by 144 %. The row is met at tt and ff_cold and missed at ss_hot, where the slow rising `fine_p` lines (see the failures above) leave 20 ps at the run's last edge.
