@@ -60,7 +60,7 @@ The last CI run on record, of the previous version, took 6423 s (107 minutes) on
 | `tb_search` | The next-band case at N = 8 (ring at 1.316) no longer looked at the next band, and the next-band case at N = 12 loaded its preset at cycle 419, one over the bound of 418. | The testbench ring counts the `fine_k` cell as six units, so every code runs about 0.02 % slower and the counts and handshakes fall differently. The bound was the worst case seen, not a derived one. | The N = 8 case runs its ring at 1.300, inside the window (1.298 to 1.302) where the search looks at the next band. The bound is derived from the windows at their longest handshake, 379 cycles after the bias wait. |
 | `loop` bench | With the three-unit kick in the logic, the loop no longer locked at tt: the settling run's time error spanned -18.9 to +14.5 ps over its last 60 cycles, the lock flag was never set, and dj_pp_ps read 33.4 ps. | The behavioural ring still weighed `fine_k` as the old two-unit cell, so the final gear kicked one unit instead of three. The settling code and the settled bound were still set for the one-unit kick. | `fine_k` weighs six units in the decks and in the code's unit count, the settling code takes the three units of the toggling cell's mean, and the bound is six kicks of three units (the twin's noiseless limit cycle stays within 4.3 kicks of its mean at tt). The settling run then locked at cycle 157 with 15.1 ps of dj. |
 | `loop` bench | The model missed the transistor run's phase step by 219 % of the step at tt. | The twin registered a decision one edge before the run's first, so its first code change showed at edge k + 2 of the run's decision instead of k + 3. Its plant was anchored at the final gear's mean, three units faster than the held `fine_k` cell of the run's gear. The detector threshold that the run's own decisions give (-40 to -10 ps, from the div pin's slow edge) was not used. | The twin starts two edges before the edge in which the run's first code change shows, and takes the held cell's three units and the run's threshold. The error fell to 36 % at tt. |
-| `loop` bench | The model still missed the phase step by 36 % at tt, growing by about 3.5 ps a cycle after the first kick. | The law's fine unit at the preset code was 7 % under the ring's own (0.00316 % against 0.00340 % between fine_i 4322 and 4689). | The unit now comes from two preset runs at least 64 units apart, and the model's law is anchored at it. |
+| `loop` bench | The model still missed the phase step by 36 % at tt, growing by about 3.5 ps a cycle after the first kick. | The law's fine unit at the preset code was 7 % under the ring's own (0.00316 % against 0.00340 % between fine_i 4322 and 4689). | The unit now comes from two preset runs at least 64 units apart, and the model's law is anchored at it. The error is then 12.6 % at tt, 26.0 % at ss_hot and 6.4 % at ff_cold. |
 | `loop` bench | A rising `fine_p` line took effect only about five ring cycles after the reference edge, so the first cycle of an upward kick of 120 units moved the time error by 70 ps against 88 ps in the next cycle. | Each line is driven by a kit `buf_1`, whose weak pMOS charges the line and the fine units' channels slowly. | Not modelled. It is most of the model's remaining error on the phase step. |
 | `loop` bench | The control buffers saw 0 V on every line in the operating point and for about 10 ps after it, and the enable lines dipped by up to 17 mV. | `d_cosim` reads 0 on every output until its first values arrive. | Each logic output passes an XSPICE latch whose initial state is its preset level, opened 10 ps after the start. |
 | `loop` bench | With the fine unit taken from the preset runs, the settling run at tt and ss_hot held the final gear's limit cycle but never set the lock flag, although the logic's lock indication fired every 32 cycles. | The logic's first frequency count after its reset read 126 at tt, outside 127 to 129, and the next count came after the run's 260 cycles. | The settling run now lasts 300 + 60 cycles, so the second count decides. The flag was then set at cycle 284 at tt and 280 at ss_hot. The short first count is left to the logic. |
