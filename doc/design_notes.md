@@ -83,10 +83,12 @@ A bang-bang detector that sees a time error of spread sigma has a linearised gai
 
 ## Lock at every corner, and what stays open
 
-With the fine lines decoupled, the ring started with one edge in flight and the settling run long enough for the lock indicator, the `loop` bench locks at tt, ss_hot and ff_cold (the figures and their runs are in the README's results). Two points stay open:
+The `loop` bench locks at tt, ss_hot and ff_cold, the logic calibrates itself from a cold start in the `model` and `logic` benches, and the figures and their runs are in the README's results. These points stay open:
 
-- The fine unit at the 500 MHz code reads 0.0025 to 0.0042 % of the period (bands 7, 4 and 2 at ff_cold, tt and ss_hot), below the aim of 0.005 to 0.015 % in the architecture's period control. A node there carries an estimated 2.5 pF, most of it band capacitance, where the plan's band 0 has about 0.4 pF. On the previous version the one-unit kick kept the limit cycle at 3.8 to 5.6 ps peak to peak, but a 20 ps step was 30 to 41 kicks and took about 70 cycles to settle. The kick is now three units, and the model bench's noiseless final gear at tt spans 13.9 ps peak to peak.
-- The loop model, the rest of the logic, the drawn stage and the faults are not built yet (`signoff/pending`).
+- The fine unit at the 500 MHz code reads 0.0023 to 0.0041 % of the period (bands 7, 4 and 2 at ff_cold, tt and ss_hot, `model` bench), below the aim of 0.005 to 0.015 % in the architecture's period control. A node there carries an estimated 2.5 pF, most of it band capacitance, where the plan's band 0 has about 0.4 pF. The final gear therefore kicks three units.
+- The final gear's linearised bandwidth stays above 5 MHz (see Loop bandwidth).
+- The model misses the transistor run's phase step by more than 20 % at ss_hot (below).
+- The drawn stage, the logic's flow, the spread-spectrum mode, the crossing runs and the datasheet are not built yet (`signoff/pending`).
 
 With the header's filtered gate, the ring at a fixed code settles within about eight cycles (16 ns) of its start. In the `loop` runs of this version the two halves of each preset window differ by under 0.02 ps a period, and the transistor run's time error moves by the same amount every cycle, to within 0.3 ps, until the first code change. The drift of 0.02 % over the first 100 ns seen on the previous version is gone.
 
