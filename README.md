@@ -45,32 +45,40 @@ The kick was one unit before. One unit moves the time error by only 0.49 to 0.85
 
 ## Results
 
-Every figure below comes from the schematic (transistors of the kit with junction areas and estimated wire loads), from a `signoff sim` run of the named bench at the named corner on this version, unless its row says otherwise. Runs marked as the previous version were made with the 2-unit `fine_k` cell and the one-unit kick. The `loop` figures come from the two runs described under Benches. Limits are the specification's, and the kick rows' bounds are derived in `signoff/pll.toml`.
+Every figure below comes from one `signoff run signoff/pll.toml` of commit 9e1dcbe, made on the development machine, which ended SIGNOFF OPEN with every failure on `signoff/pending`. Rows of transistor benches come from the schematic (transistors of the kit with junction areas and estimated wire loads). Rows marked model come from the `model` bench, whose ring is fitted to the schematic at that corner. Limits are the specification's, and the bounds of the kick rows are derived in `signoff/pll.toml`.
 
-| Row | Limit | tt | ss_hot | ff_cold | Run |
+| Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| `tuning_low` | at most 300 MHz | 230.8 | 192.5 | 281.5 | `osc`, lines driven through 100 ohm, ss_hot and ff_cold run on the previous version |
-| `tuning_high` | at least 600 MHz | 902.4 | 747.0 | 1154.2 | `osc`, as above |
-| `band_overlap` | at least 8 % | 24.1 | 26.7 | 20.3 | `osc`, as above |
-| `fine_step` | at most 0.1 % | 0.0047 | 0.0050 | 0.0067 | `osc`, band 0 at the binary carry, as above |
+| `tuning_low` | at most 300 MHz | 231.1 | 192.6 | 281.8 | `osc`, lines driven through 100 ohm |
+| `tuning_high` | at least 600 MHz | 904.0 | 747.2 | 1154.6 | `osc` |
+| `band_overlap` | at least 8 % | 24.0 | 26.6 | 20.3 | `osc` |
+| `fine_step` | at most 0.1 % | 0.0087 | 0.0080 | 0.0131 | `osc`, band 0 |
 | `kick_units` | 2 to 4.5 units, mean and 3 sigma | 3.08 to 3.24 | | | `kick`, 30 fixed-seed mismatch samples |
 | `kick_units_corners` | 2 to 4.5 units | 3.20 | 3.14 | 3.22 | `kick` |
 | `carry_step_units` | -5.5 to 2.75 units, mean and 3 sigma | -0.19 to 2.33 | | | `kick`, 30 fixed-seed mismatch samples |
 | `carry_step_units_corners` | -5.5 to 2.75 units | 1.01 | 0.54 | 1.47 | `kick` |
-| `static_phase_error` | within 40 ps, mean and 3 sigma | -19.0 to +20.9 ps | | | `bbpd`, 30 fixed-seed mismatch samples, run on the previous version (detector and bench unchanged since) |
-| `static_phase_error_corners` | within 40 ps | -0.69 ps | +1.30 ps | -3.29 ps | `bbpd`, run on the previous version |
+| `static_phase_error` | within 40 ps, mean and 3 sigma | -15.2 to +12.7 ps | | | `bbpd`, 30 fixed-seed mismatch samples |
+| `static_phase_error_corners` | within 40 ps | -0.50 ps | +1.53 ps | -3.42 ps | `bbpd` |
 | `divider_ratios` | 0 miscounts | 0 | 0 | 0 | `div`, ratios 5 to 12 from the ring at its fastest code |
-| `divider_duty` | at most 4 % | 0.61 | 0.56 | 0.81 | `div` |
-| `bias_start` | 1 | 1 | 1 | 1 | `bias`, 1 us and 100 us supply ramps, run on the previous version (bias and bench unchanged since) |
-| `lock_typical` | 1 | 1 | | | `loop`, settling and transistor runs, previous version |
-| `lock_every_corner` | 1 | 1 | 1 | 1 | `loop`, previous version |
-| `deterministic_jitter` | under 30 ps | 5.37 ps | 5.71 ps | 3.94 ps | `loop`, settling run (behavioural ring and divider, transistor detector), previous version |
-| `spur` | under -30 dBc | -51.6 dBc | -48.5 dBc | -56.9 dBc | `loop`, settling run, previous version |
-| `power` | under 16 mW | 11.7 mW | | | `loop`, transistor run, without the logic, previous version |
+| `divider_duty` | at most 4 % | 0.64 | 0.65 | 0.40 | `div` |
+| `bias_start` | 1 | 1 | 1 | 1 | `bias`, 1 us and 100 us supply ramps |
+| `lock_typical` | 1 | 1 | | | `loop`, settling and transistor runs |
+| `lock_every_corner` | 1 | 1 | 1 | 1 | `loop` |
+| `deterministic_jitter` | under 30 ps | 15.5 ps | 19.1 ps | 11.1 ps | `loop`, settling run (behavioural ring and divider, transistor detector) |
+| `spur` | under -30 dBc | -44.0 dBc | -41.0 dBc | -44.7 dBc | `loop`, settling run |
+| `power` | under 16 mW | 11.5 mW | | | `loop`, transistor run, without the logic |
+| `phase_step_agreement` | at most 20 % | 13.3 | 27.0 (open) | 10.9 | `loop`, model against the transistor run |
+| `period_law` | at most 10 % | 3.26 | 3.97 | 3.28 | `model`, five codes held out of the fit |
+| `bandwidth_low`, `bandwidth_high` | 2 to 5 MHz | 6.58 (open) | 6.89 (open) | 6.68 (open) | `model`, final gear at N = 10 |
+| `random_jitter` | at most 12 ps | 1.27 ps | 1.56 ps | 1.28 ps | `model`, an estimate |
+| `lock_time` | at most 15 us | 11.4 us | 12.2 us | 13.7 us | `model`, cold starts through the logic, N = 6 to 12 |
+| `drift_headroom` | at least 8 % | 11.8 | 13.0 | 9.6 | `model`, with 4.7, 8.2 and 2.7 % in reserve toward slower codes |
+| `logic_bench` | 0 failures | 0 | | | `logic`, no corner |
+| `logic_reset` | 0 unknown outputs | 0 | | | `logic`, no corner |
 
-In the settling runs of the previous version the lock flag was first set at cycle 128 (tt), 96 (ss_hot) and 160 (ff_cold) of 260, and held to the end; the time error over the last 60 cycles spanned 5.3, 5.6 and 3.8 ps peak to peak. In the transistor runs every divider cycle held ten output cycles, and no decision or code step had the wrong sign. Their time error started within 1 ps of zero and drifted by 30 to 47 ps over the ten cycles, because the ring still slows by about 0.02 % after its start (open in `signoff/pending`). The fine unit read 0.00329 % of the period at tt (band 4), 0.00423 % at ss_hot (band 2) and 0.00245 % at ff_cold (band 7), so one unit moves the time error by 0.49 to 0.85 ps a reference cycle and the three-unit kick by 1.5 to 2.5 ps.
+In the transistor runs of the `loop` bench every divider cycle held ten output cycles, and every decision and code step had the right sign. Each run starts within 1.6 fine units of its frequency (the final gear kicks three), so before its first code change the time error moves by the same amount every cycle. The run then takes a phase step of 78 ps in gear 1 for the model to follow, so its time error spans 118, 130 and 98 ps peak to peak, against the settling run's 15.5, 19.1 and 11.1 ps. The decisions of each run bound the detector's threshold in the loop to -22.9 to +30.4 ps at tt, -19.0 to +36.8 ps at ss_hot and -38.5 to +7.2 ps at ff_cold, and the model takes the middle of that range. The fine unit reads 0.00318 % of the period at tt (band 4), 0.00409 % at ss_hot (band 2) and 0.00235 % at ff_cold (band 7) in the `model` bench, so the three-unit kick moves the time error by about 1.4 to 2.5 ps a reference cycle. A 0.1 % step of the ring in lock rides through without a search, with a peak time error of 591, 489 and 682 ps and the final gear back within 3.1 to 3.4 us (`model`).
 
-The `osc` bench drives the control lines through 100 ohm each; the fine lines' decoupling in the stage makes the bank's capacitance nearly independent of the driver (see `doc/design_notes.md`). The rows of the loop model and of the logic's bench and flow are not built yet, and stand in `signoff/pending` with their reasons.
+The `osc` bench drives the control lines through 100 ohm each, and the fine lines' decoupling in the stage makes the bank's capacitance nearly independent of the driver (see `doc/design_notes.md`). The logic's flow and the drawn stage are not built yet, and stand in `signoff/pending` with the unmet rows.
 
 The plots in `doc/` are drawn by `scripts/plot_results.py` from the runs above: `tuning.png` (each band's lock window at the three corners, `osc`) and `lock_transient.png` (time error and fine_i in the settling run at tt, `loop`).
 

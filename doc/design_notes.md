@@ -73,9 +73,9 @@ The last CI run on record, of the previous version, took 6423 s (107 minutes) on
 
 ## Loop bandwidth
 
-The model bench reads the final gear's linearised bandwidth at N = 10 as 6.58, 6.37 and 6.56 MHz at tt, ss_hot and ff_cold (model bench runs at commit 22369b4, fitted on the schematic), against the specification's 2 to 5 MHz, so `bandwidth_high` stays open with these figures.
+The model bench reads the final gear's linearised bandwidth at N = 10 as 6.58, 6.89 and 6.68 MHz at tt, ss_hot and ff_cold (the sign-off run of commit 9e1dcbe, model fitted on the schematic), against the specification's 2 to 5 MHz, so `bandwidth_high` stays open with these figures.
 
-A bang-bang detector that sees a time error of spread sigma has a linearised gain of sqrt(2/pi)/sigma, so a kick that moves the time error by dt a reference cycle gives a loop gain of sqrt(2/pi) dt/sigma a cycle. In these runs the limit cycle sets most of sigma (3.8, 5.4 and 2.8 ps against 1.3 to 1.5 ps of random jitter), and the limit cycle grows with the kick, so the loop gain and the bandwidth hardly move with the kick. They are set by the loop delay. A lower bandwidth needs more random jitter than limit cycle at the detector, which the random jitter row pays for, or a longer delay. Three attempts are recorded:
+A bang-bang detector that sees a time error of spread sigma has a linearised gain of sqrt(2/pi)/sigma, so a kick that moves the time error by dt a reference cycle gives a loop gain of sqrt(2/pi) dt/sigma a cycle. In these runs the limit cycle sets most of sigma (3.7, 4.6 and 2.7 ps against 1.3 to 1.6 ps of random jitter), and the limit cycle grows with the kick, so the loop gain and the bandwidth hardly move with the kick. They are set by the loop delay. A lower bandwidth needs more random jitter than limit cycle at the detector, which the random jitter row pays for, or a longer delay. Three attempts are recorded:
 
 1. One-unit kick from a 2-unit `fine_k` cell, the first loop's design. With the supply noise of the unfiltered header the model bench at tt gave 0.21 MHz and 202 ps of random jitter (the run before the header filter). In the sampled-loop study of the kick with the ring noise of the noise runs at the three corners and the supply part cut by 20 dB, it gave 3.9 to 4.8 MHz at tt and 3.1 to 6.1 MHz over the corners, and it fell under 2 MHz with less cut. A one-unit kick therefore sits on either side of both bounds, depending on the noise.
 2. Three-unit kick with integral ratios of 1/8, 1/16 and 1/32 in the same study, supply part cut by 20 dB: 6.2 to 7.6 MHz over the corners. The design keeps the ratio of 1/8 (3/8 unit), which the model bench reads as above.
@@ -92,4 +92,4 @@ The `loop` bench locks at tt, ss_hot and ff_cold, the logic calibrates itself fr
 
 With the header's filtered gate, the ring at a fixed code settles within about eight cycles (16 ns) of its start. In the `loop` runs of this version the two halves of each preset window differ by under 0.02 ps a period, and the transistor run's time error moves by the same amount every cycle, to within 0.3 ps, until the first code change. The drift of 0.02 % over the first 100 ns seen on the previous version is gone.
 
-The phase step row (`phase_step_error_pct`) is the largest difference between the model's time error and the transistor run's, over the edges from the model's start to the end of the run, in per cent of the 78 ps step. The model is the corner's fitted law, anchored at the preset run's measured period and at the fine unit of the two preset runs, with the logic's twin in gear 1. It starts two edges before the edge in which the run's first code change shows, so the twin registers the decision of the same edge as the logic, and its detector threshold is the middle of the thresholds that explain every decision of the run. In the project's tests a run with twice or half the kick misses the model by over 170 %, and a run that acts one cycle later by 144 %. The row is met at tt and ff_cold and missed at ss_hot, where the slow rising `fine_p` lines (see the failures above) leave 20 ps at the run's last edge.
+The phase step row (`phase_step_error_pct`) is the largest difference between the model's time error and the transistor run's, over the edges from the model's start to the end of the run, in per cent of the 78 ps step. The model is the corner's fitted law, anchored at the preset run's measured period and at the fine unit of the two preset runs, with the logic's twin in gear 1. It starts two edges before the edge in which the run's first code change shows, so the twin registers the decision of the same edge as the logic, and its detector threshold is the middle of the thresholds that explain every decision of the run. In the project's tests a run with twice or half the kick misses the model by over 170 %, and a run that acts one cycle later by 144 %. The row is met at tt and ff_cold and missed at ss_hot, where the slow rising `fine_p` lines (see the failures above) leave about 20 ps at the run's last edges. In the sign-off run of commit 9e1dcbe it reads 13.3, 27.0 and 10.9 % at tt, ss_hot and ff_cold. Two attempts are recorded in the failures above: the alignment of the first decision (219 to 36 % at tt) and the fine unit from the preset runs (12.7, 26.0 and 6.4 % before the divider's new output stage). Modelling the line's lag, measured from the run, is the third and is not made yet.
