@@ -109,13 +109,9 @@ The Python packages are listed in `requirements.txt` and are installed into `.ve
 | `loop` | command `benches/loop.py loop` | `locked`, `dj_pp_ps`, `spur_dbc`, `power_mw`, `phase_step_error_pct` |
 | `logic` | command `benches/logic_bench.py`, no corner | `failures`, `reset_unknown_outputs` |
 
-The `loop` bench first measures the ring at a few codes, in its own transistor deck with the codes held on the control buffers, to choose the band and the fine code for 500 MHz at its corner, and refines the code, with the logic holding it, until it is within two fine units. The whole transistor loop would take about 2.7 CPU hours for 70 reference cycles (see `doc/design_notes.md`), so the bench then makes two runs, as the specification allows. The settling run starts in final gear from that code with a 20 ps phase step and runs 200 reference cycles to settle and 60 to measure, with a ring and divider that follow the period law fitted at that corner and with the detector and the logic real. The 20 ps step is 8 to 14 three-unit kicks (it was 30 to 41 one-unit kicks on the previous version, whose slew and overshoot took about 70 cycles), and the lock flag, judged over fixed windows of 32 decisions, follows up to two windows later. The transistor run holds every analog block as transistors, every control line behind a kit buffer and the logic in closed loop, and runs ten reference cycles started in lock: its first reference edge sits on a divider edge of the last preset run, which is the same deck up to the first decision. The bench runs at tt, ss_hot and ff_cold, in about 25 to 30 minutes a corner on the development machine with three such runs side by side.
+The `loop` bench first fits the period law to the transistor ring at its corner and takes the law's code for 500 MHz. It then holds that code with the logic in a preset run of the whole core, and measures once more at a code 64 units away when the first preset missed by more than a few kicks, which also gives the fine unit at that code. The whole transistor loop would take about 2.7 CPU hours for 70 reference cycles (see `doc/design_notes.md`), so the bench then makes two runs, as the specification allows. The settling run starts in final gear from the preset code with a 20 ps phase step and runs 300 reference cycles to settle and 60 to measure, with a ring and divider that follow the fitted law anchored at the preset's measured period, and with the detector and the logic real. The transistor run holds every analog block as transistors, every control line behind a kit buffer and the logic in closed loop for ten reference cycles. Each logic output starts at its preset level through a latch until the logic's first values arrive, `vring` and the header gate start at their levels in the preset run, and the first reference edge comes 40 ns in, after the ring has settled. The run takes a phase step of two gear-1 kicks (78 ps at tt), whose response stands well clear of the final gear's limit cycle, and `phase_step_error_pct` is the largest difference between the model's time error and the run's over the edges that follow, in per cent of the step. The bench runs at tt, ss_hot and ff_cold in 14 to 19 CPU minutes a corner.
 
-`locked` is 1 only when the logic's lock flag is set and held over the measured cycles of the settling run, the time error stays within eight kicks of its mean there, and the transistor run shows ten output cycles in every divider cycle and a correction of the right sign. The sign is checked link by link: every decision taken at more than 3 ps of time error calls early when div leads, every code step follows the decision before it (early adds capacitance), and the calibration runs at the same corner show that added capacitance lengthens the period. `dj_pp_ps` and `spur_dbc` come from the settling run, and `power_mw` from the transistor run. The logic runs in `d_cosim`, so `power_mw` holds no logic power (1 mW is budgeted for it).
-
-The `model` bench fits the period law to the transistor ring at its corner (four decks of codes, five codes held out of the fit, and the supply 1 % high and low for the pushing), and then judges the loop with the fitted ring. Lock time and headroom come from cold starts of the logic itself in Icarus, driven through cocotb around the fitted ring, divider and detector, at every ratio from 6 to 12 with the ring started 1.5 % fast, on frequency and 1.5 % slow. The bandwidth is the final gear's linearised bandwidth at N = 10, from the bang-bang gain at the detector's spread of time error (limit cycle and random jitter together), found by iteration. `rj_ps` is an estimate, not a simulated jitter: the ring's noise comes from `.noise` at the cycle's bias points and an impulse sensitivity function from charge kicks in one transient, the supply part from the header and bias with the body noise of the kit's poly resistors added (the kit's models leave it out), and the reference and detector parts are added before the sum goes through the closed loop. The bench draws the phase noise by source in its run folder, and `doc/phase_noise.png` is such a plot.
-
-The `logic` bench closes the loop of the logic around the model's ring, divider and detector, with the ring laws of the three corners from `model/corners.json` (generated by `scripts/make_corner_params.py` from the `model` bench's ring fits). It cold-starts every ratio from 6 to 12 at each corner, steps the ring's frequency by 0.1 % and by 2 % in lock, writes n in lock, resets in the middle of the search, asks for a ratio the ring cannot reach and sticks the detector at one value.
+`locked` is 1 only when the logic's lock flag is set and held over the measured cycles of the settling run, the time error stays within six kicks of its mean there, and the transistor run shows ten output cycles in every divider cycle and a correction of the right sign. The sign is checked link by link: one detector threshold within 40 ps of zero must explain every decision taken more than 1 ps from it (early when div leads), every code step must follow the decision before it (early adds capacitance), the time error must answer the phase step by crossing zero with both decisions seen, so a stuck detector fails, and the calibration runs at the same corner must show that added capacitance lengthens the period. `dj_pp_ps` and `spur_dbc` come from the settling run, and `power_mw` from the transistor run. The logic runs in `d_cosim`, so `power_mw` holds no logic power (1 mW is budgeted for it).
 
 ## Faults
 
