@@ -6,6 +6,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from wavefile import WaveError, load_columns  # noqa: E402
+
 NODES = ("v(ring)", "v(xdco.n1)", "v(xdco.n2)", "v(xdco.n3)", "v(xdco.n4)")
 BINARY = tuple(f"v(fib{bit})" for bit in range(7))
 GROUP = "v(fit0)"
@@ -22,34 +25,8 @@ HIGH_LINE = 1.35
 RUNS = {(127, 1): "kick_127_1.txt", (128, 1): "kick_128_1.txt", (128, 0): "kick_128_0.txt", (0, 0): "kick_0_0.txt"}
 
 
-class WaveError(Exception):
-    pass
-
-
 def load_wave(path):
-    if not os.path.isfile(path):
-        raise WaveError(f"{path} not found")
-
-    # read the header written by wrdata with wr_vecnames
-    with open(path) as handle:
-        names = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise WaveError(f"{path}: unreadable data ({error})") from None
-
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise WaveError(f"{path}: missing columns {missing}")
-    if data.shape[0] < 100 or data.shape[1] != len(names):
-        raise WaveError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
-    if not np.all(np.isfinite(data)):
-        raise WaveError(f"{path}: values that are not finite")
-
-    wave = {name: data[:, names.index(name)] for name in COLUMNS}
-    if np.any(np.diff(wave["time"]) <= 0):
-        raise WaveError(f"{path}: time does not increase")
-    return wave
+    return load_columns(path, COLUMNS)
 
 
 def crossings(time, value, level, rising):
