@@ -92,4 +92,4 @@ The `loop` bench locks at tt, ss_hot and ff_cold, the logic calibrates itself fr
 
 With the header's filtered gate, the ring at a fixed code settles within about eight cycles (16 ns) of its start. In the `loop` runs of this version the two halves of each preset window differ by under 0.02 ps a period, and the transistor run's time error moves by the same amount every cycle, to within 0.3 ps, until the first code change. The drift of 0.02 % over the first 100 ns seen on the previous version is gone.
 
-The phase step row (`phase_step_error_pct`) is the largest difference between the model's time error and the transistor run's, over the edges from the model's start to the end of the run, in per cent of the 78 ps step. The model is the corner's fitted law, anchored at the preset run's measured period and at the fine unit of the two preset runs, with the logic's twin in gear 1. It starts two edges before the edge in which the run's first code change shows, so the twin registers the decision of the same edge as the logic, and its detector threshold is the middle of the thresholds that explain every decision of the run. In the project's tests a run with twice or half the kick misses the model by over 170 %, and a run that acts one cycle later by 144 %. The row is met at tt and ff_cold and missed at ss_hot, where the slow rising `fine_p` lines (see the failures above) leave about 20 ps at the run's last edges. In the sign-off run of commit 9e1dcbe it reads 13.3, 27.0 and 10.9 % at tt, ss_hot and ff_cold. Two attempts are recorded in the failures above: the alignment of the first decision (219 to 36 % at tt) and the fine unit from the preset runs (12.7, 26.0 and 6.4 % before the divider's new output stage). Modelling the line's lag, measured from the run, is the third and is not made yet.
+The phase step row (`phase_step_error_pct`) is the largest difference between the model's time error and the transistor run's, over the edges from the model's start to the end of the run, in per cent of the 78 ps step. The model is the corner's fitted law, anchored at the preset run's measured period and at the fine unit of the two preset runs, with the logic's twin in gear 1. It starts two edges before the edge in which the run's first code change shows, so the twin registers the decision of the same edge as the logic, and its detector threshold is the middle of the thresholds that explain every decision of the run. In the project's tests a run with twice or half the kick misses the model by over 170 %, and a run that acts one cycle later by 144 %. The row is met at tt and ff_cold and missed at ss_hot, where the slow rising `fine_p` lines (see the failures above) leave about 20 ps at the run's last edges. In the sign-off run of commit 9e1dcbe it reads 13.3, 27.0 and 10.9 % at tt, ss_hot and ff_cold. Two attempts are recorded in the failures above: the alignment of the first decision (219 to 36 % at tt) and the fine unit from the preset runs (12.7, 26.0 and 6.4 % before the divider's new output stage). Modelling the line's lag, measured from the run, is the third and is not made yet. As a check of that cause, the model's time-error sequences of that sign-off run were redrawn offline with each cycle's period change split between that cycle and the next, as a code delay of a share d of the reference cycle would split it. With d = 0.3 the error reads 15.5, 17.0 and 19.2 %, and with d = 0.5, about the rising line's lag, 31 to 32 % at every corner, because the falling lines act sooner. The model therefore needs the two edges' delays measured apart, and a single delay chosen to fit the answer is not used.
