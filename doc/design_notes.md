@@ -20,7 +20,14 @@ With the ring started with one edge in flight and the divider's flops set (see t
 
 ## CI time
 
-The last CI run on record, of the previous version, took 6423 s (107 minutes) on the CI machine and ended SIGNOFF FAIL, because the `div` bench at ff_cold never left its operating point. A whole `.ci/run` of this version's circuits, benches and configuration (commit faf28e9; the commit after it adds only this section), from a clean clone with an empty HOME on the 8-core development machine, took 57.3 minutes of wall time and 333 CPU minutes, and ended SIGNOFF OPEN with 14 of 26 items passed and every failure on `signoff/pending`. Under that load an `osc` run took 22 to 24 minutes, a `div` run about 20, a `bbpd` run about a minute (33 runs with the mismatch samples) and a `loop` run 40 to 56. On the 2-core CI machine the whole run will take well over the specification's aim of 30 minutes; the three `loop` runs are most of it.
+CI may run on a machine with only two cores, where a run over 120 minutes does not land, so the whole `.ci/run` is held to 1.3 times the run of the version before this one on two cores. Both were run side by side from clean clones with an empty HOME on the 8-core development machine, each under `time taskset -c` on two cores of its own (0 and 1 for this version, 2 and 3 for the one before), with the previous version started 90 s later so that the two package installs did not meet.
+
+| Version | Commit | Wall time | CPU time (user and sys) | Verdict |
+|---|---|---|---|---|
+| before this one | 3703320 | 62.6 min | 119.3 min | SIGNOFF FAIL, on the lock check alone (its clone lacks `signoff/stage.limits.toml`, which the lock gained later), spec OPEN |
+| this one | fbb697d | 64.1 min | 118.3 min | SIGNOFF OPEN for `pll` and `stage`, exit 0 |
+
+The ratio is 1.02 in wall time and 0.99 in CPU time. An earlier run of the version before this one, alone on the machine, took 52.6 minutes and 100 CPU minutes, so the side-by-side runs ran about 15 % slower than a quiet machine. In this version's run the `spec` group took 49.7 minutes and `faults` 12.2 minutes. The `loop` bench takes 14 to 19 CPU minutes a corner, against about 40 before, which pays for the `model` bench (4.4 to 5.2 CPU minutes a corner, and again under the group-width fault), the `kick` bench's 30 samples and the `logic` bench. The commits after fbb697d change only the documents and the file reader shared by the `kick` and `div` post-processors, which `make test` and both benches at tt were run on and which read the same figures.
 
 ## Failures and fixes
 
