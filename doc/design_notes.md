@@ -27,7 +27,7 @@ CI may run on a machine with only two cores, where a run over 120 minutes does n
 | before this one | 3703320 | 62.6 min | 119.3 min | SIGNOFF FAIL, on the lock check alone (its clone lacks `signoff/stage.limits.toml`, which the lock gained later), spec OPEN |
 | this one | fbb697d | 64.1 min | 118.3 min | SIGNOFF OPEN for `pll` and `stage`, exit 0 |
 
-The ratio is 1.02 in wall time and 0.99 in CPU time. An earlier run of the version before this one, alone on the machine, took 52.6 minutes and 100 CPU minutes, so the side-by-side runs ran about 15 % slower than a quiet machine. In this version's run the `spec` group took 49.7 minutes and `faults` 12.2 minutes. The `loop` bench takes 14 to 19 CPU minutes a corner, against about 40 before, which pays for the `model` bench (4.4 to 5.2 CPU minutes a corner, and again under the group-width fault), the `kick` bench's 30 samples and the `logic` bench. The commits after fbb697d change only the documents and the file reader shared by the `kick` and `div` post-processors, which `make test` and both benches at tt were run on and which read the same figures.
+The ratio is 1.02 in wall time and 0.99 in CPU time. An earlier run of the version before this one, alone on the machine, took 52.6 minutes and 100 CPU minutes, so the side-by-side runs ran about 15 % slower than a quiet machine. In this version's run the `spec` group took 49.7 minutes and `faults` 12.2 minutes. In this run the `loop` bench took 14.2 to 17.7 CPU minutes a corner and the `model` bench 4.0 to 4.9, as they printed, and the whole run's CPU time did not grow although the `model` bench (run again under the group-width fault), the `kick` bench's 30 samples and the `logic` bench were added. The commits after fbb697d change only the documents and the file reader shared by the `kick` and `div` post-processors, which `make test` and both benches at tt were run on and which read the same figures.
 
 ## Failures and fixes
 
