@@ -45,7 +45,7 @@ The kick was one unit before. One unit moves the time error by only 0.49 to 0.85
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/pll.toml` of commit 9e1dcbe, made on the development machine, which ended SIGNOFF OPEN with every failure on `signoff/pending`. Rows of transistor benches come from the schematic (transistors of the kit with junction areas and estimated wire loads). Rows marked model come from the `model` bench, whose ring is fitted to the schematic at that corner. Limits are the specification's, and the bounds of the kick rows are derived in `signoff/pll.toml`.
+Every figure below comes from one `signoff run signoff/pll.toml` of commit 9e1dcbe, made on the development machine, which ended SIGNOFF OPEN with every failure on `signoff/pending`. The timed CI run of commit fbb697d (see `doc/design_notes.md`) printed the same figures. Rows of transistor benches come from the schematic (transistors of the kit with junction areas and estimated wire loads). Rows marked model come from the `model` bench, whose ring is fitted to the schematic at that corner. Limits are the specification's, and the bounds of the kick rows are derived in `signoff/pll.toml`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
