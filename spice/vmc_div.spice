@@ -121,25 +121,25 @@ XMNC7 sc4 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 * Each gets its own inverter of one size, so both output edges pass the same number of stages and rb
 * stays lightly loaded on the toggle path.
 XMPG1 rb_out r vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1   $ fan-out 3 into the gate, light on r
-XMNG1 rb_out r vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
+XMNG1 rb_out r vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84   $ half the pfet, for even edges
 XMPG2 fb_out f vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1   $ as XMPG1
-XMNG2 fb_out f vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
+XMNG2 fb_out f vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84   $ as XMNG1
 
 * Gate r with the half-step copy f at odd ratios, gate = !(rb_out | fb_out & n0). The output then
 * rises on a falling input edge and falls on a rising one, which splits the odd count evenly.
 XMPO1 so1 rb_out vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3   $ two in series drive the 15 fF taper input
-XMPO2 gate fb_out so1 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-XMPO3 gate n0 so1 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMPO2 gate fb_out so1 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3   $ as XMPO1, in series with it
+XMPO3 gate n0 so1 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3   $ as XMPO2 and in parallel with it
 XMNO1 gate rb_out vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94   $ alone sets the output's falling edge
-XMNO2 gate fb_out so2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMNO3 so2 n0 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMNO2 gate fb_out so2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94   $ as XMNO1, with XMNO3 in series
+XMNO3 so2 n0 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94   $ as XMNO2, in series with it
 
 * Taper up to the pin load
 * The pin carries the detector's div chain, the logic's clock pin and about 15 fF of wire. The last
 * stage is sized for an edge like the reference's kit buffer (about 30 ps from 10 to 90 %), not for delay,
 * because the detector's two input chains cancel only when their input edges match.
 XMPO4 outb gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ fan-out 2 into the last stage
-XMNO4 outb gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNO4 outb gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ ratio near the last stage's, so outb's edges match
 XMPO5 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 35 ps rise (10 to 90 %) into the pin load at tt
 XMNO5 out outb vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.6 as=1.6 pd=11.58 ps=11.58   $ Wp/Wn 2.9 brings the fall to 27 ps
 Cout out vss 2f   $ wire estimate

@@ -77,6 +77,7 @@ The ratio is 1.02 in wall time and 0.99 in CPU time. An earlier run of the versi
 | `loop` bench | A rising `fine_p` line took effect only about five ring cycles after the reference edge, so the first cycle of an upward kick of 120 units moved the time error by 70 ps against 88 ps in the next cycle. | Each line is driven by a kit `buf_1`, whose weak pMOS charges the line and the fine units' channels slowly. | Not modelled. It is most of the model's remaining error on the phase step. |
 | `loop` bench | The control buffers saw 0 V on every line in the operating point and for about 10 ps after it, and the enable lines dipped by up to 17 mV. | `d_cosim` reads 0 on every output until its first values arrive. | Each logic output passes an XSPICE latch whose initial state is its preset level, opened 10 ps after the start. |
 | `loop` bench | With the fine unit taken from the preset runs, the settling run at tt and ss_hot held the final gear's limit cycle but never set the lock flag, although the logic's lock indication fired every 32 cycles. | The logic's first frequency count after its reset read 126 at tt, outside 127 to 129, and the next count came after the run's 260 cycles. | The settling run now lasts 300 + 60 cycles, so the second count decides. The flag was then set at cycle 284 at tt and 280 at ss_hot. The short first count is left to the logic. |
+| corner parameters | The band scale table and `model/corners.json` were generated from the model bench's ring fits at commit 22369b4, and the fine groups and the divider's output stage changed after that run. | The table was generated before the carry was trimmed, and was not generated again before the timed CI run. | Not mended yet. The same script on the fits of the timed run of commit fbb697d gives 35 instead of 34 in band 6 and 56 instead of 55 in band 13, and it stands in `signoff/pending`. |
 
 ## Loop bandwidth
 
