@@ -5,9 +5,9 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
 GENERATED = spice/vmc_dco.spice spice/vmc_pll.spice benches/osc.sp rtl/vmc_lock_limits.sv
 
-.PHONY: all venv netlists decks rtl tables test loop signoff clean
+.PHONY: all venv netlists decks rtl gds tables test loop signoff clean
 
-all: netlists decks rtl
+all: netlists decks rtl gds
 
 venv: .venv/bin/python
 
@@ -32,6 +32,13 @@ rtl: venv
 		rtl/vmc_search.sv rtl/vmc_regs.sv rtl/vmc_ctrl.sv benches/vmc_cosim.sv
 	yosys -q -p "read_slang rtl/*.sv; synth -top vmc_ctrl; check -assert" -l build/rtl/synth.log
 
+# Draw the ring stage; the GDS is built here and never committed
+gds: build/gds/vmc_stage.gds
+
+build/gds/vmc_stage.gds: scripts/draw_stage.py | venv
+	mkdir -p build/gds
+	$(PYTHON) scripts/draw_stage.py $@
+
 # Regenerate the sizing tables from the kit's models
 tables: venv
 	$(PYTHON) scripts/make_tables.py
@@ -47,6 +54,7 @@ loop: all
 # Run every check of the sign-off
 signoff: all
 	signoff run signoff/pll.toml
+	signoff run signoff/stage.toml
 
 clean:
 	rm -rf build

@@ -404,7 +404,9 @@ def loop_bench(settings):
     print(f"loop: CPU minutes by run: {', '.join(f'{tag} {seconds / 60:.2f}' for tag, seconds in cpu.items())}", flush=True)
     print("loop: locked needs the settling run locked and held, and the right count and sign in the transistor run")
     print("loop: dj_pp_ps and spur_dbc come from the settling run (behavioural ring and divider, transistor detector)")
-    print("loop: power_mw and the transistor_ figures come from the transistor run (schematic, every analog block and control buffer)")
+    stage = ringfit.stage_source(settings["netlist"])
+    print(f"loop: power_mw and the transistor_ figures come from the transistor run (every analog block and control buffer, "
+          f"ring stage from its {stage})")
     print(f"locked = {int(settled_ok and transistor.ok)}")
     print(f"loop_cpu_min = {sum(cpu.values()) / 60:.2f}")
     print(f"transistor_loop_cpu_min = {run.cpu_seconds / stop * 1.4e-6 / 60:.1f}")

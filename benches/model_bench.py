@@ -23,7 +23,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BAND_TABLE = ROOT / "rtl" / "vmc_band_table.sv"
 RESULT_FILE = "model_bench.json"
 PLOT_FILE = "phase_noise.png"
-SOURCE = "model, fitted on the schematic (transistors of the kit with junction areas and estimated wire loads) at this corner"
+SOURCES = {"extracted layout": "model, fitted on the ring of extracted stages (kit transistors, Magic's wiring capacitance) at this corner",
+           "schematic": "model, fitted on the schematic (transistors of the kit with junction areas and estimated wire loads) at this corner"}
 
 RATIO = 10
 REF_PERIOD = 20e-9
@@ -272,9 +273,10 @@ def run(settings, record, figures):
     folder = Path(settings["dir"])
     vdd = float(settings["vdd"])
     started = cpu_seconds()
-    record |= {"corner": settings["corner"], "source": SOURCE, "commit": ringfit.commit(), "run": run_name(folder),
+    stage = ringfit.stage_source(settings["netlist"])
+    record |= {"corner": settings["corner"], "source": SOURCES[stage], "commit": ringfit.commit(), "run": run_name(folder),
                "temperature_c": settings.get("temp"), "vdd_v": vdd}
-    say(f"corner {settings['corner']}; every figure comes from the {SOURCE}")
+    say(f"corner {settings['corner']}; every figure comes from the {SOURCES[stage]}")
 
     # Fit the ring's law
     say("ring fit: four decks of codes, two at a time")
@@ -282,7 +284,7 @@ def run(settings, record, figures):
     result = ringfit.characterise(fit_folder, settings["header"], settings["netlist"], vdd, settings["process"])
     law, errors = ringfit.fit(result, vdd)
     ringfit.report(result, law, errors)
-    fit_path = ringfit.write_fit(fit_folder, result, law, errors, settings["corner"])
+    fit_path = ringfit.write_fit(fit_folder, result, law, errors, settings["corner"], source=stage)
     figures["period_law_error_pct"] = ring.period_law_error_pct(law, result.measurements)
     record["ring_fit"] = {"run": run_name(fit_path), "law": law.to_dict(), "cpu_seconds": result.cpu_seconds,
                           "period_law_error_pct": figures["period_law_error_pct"],

@@ -339,7 +339,15 @@ def commit():
     return done.stdout.strip() if done.returncode == 0 else None
 
 
-def write_fit(folder, result, law, errors, corner, drivers="buffer"):
+def stage_source(netlist):
+    """What the ring stage in signoff's netlist is: its extracted layout or its schematic."""
+    text = Path(netlist).read_text()
+    if not re.search(r"^\.subckt\s+vmc_stage\b", text, re.M | re.I):
+        raise RuntimeError(f"{netlist} holds no vmc_stage")
+    return "extracted layout" if re.search(r"^\*\s*vmc_stage, extracted\b", text, re.M) else "schematic"
+
+
+def write_fit(folder, result, law, errors, corner, drivers="buffer", source="schematic"):
     """Write the fit and the measurements it came from to folder/ring_fit.json."""
     folder = Path(folder)
     code, fine_i = ring.search_code(law, TARGET_HZ)
@@ -347,7 +355,7 @@ def write_fit(folder, result, law, errors, corner, drivers="buffer"):
         run = str(folder.resolve().relative_to(ROOT))
     except ValueError:
         run = str(folder.resolve())
-    record = {"corner": corner, "source": "schematic", "run": run, "commit": commit(),
+    record = {"corner": corner, "source": source, "run": run, "commit": commit(),
               "drivers": BUFFER if drivers == "buffer" else "100 ohm", "law": law.to_dict(),
               "band_scale_fine_i": ring.LOCK_FINE_I, "band_scale": law.band_scale(),
               "period_law_error_pct": ring.period_law_error_pct(law, result.measurements),
@@ -377,7 +385,8 @@ def main():
         result = characterise(settings["dir"], settings["header"], settings["netlist"], vdd, settings["process"], arguments.drivers)
         law, errors = fit(result, vdd)
         report(result, law, errors)
-        path = write_fit(settings["dir"], result, law, errors, settings["corner"], arguments.drivers)
+        path = write_fit(settings["dir"], result, law, errors, settings["corner"], arguments.drivers,
+                         stage_source(settings["netlist"]))
     except (RuntimeError, OSError, waveform.WaveformError, ring.RingLawError) as error:
         raise SystemExit(f"ringfit: failed: {error}")
     print(f"ringfit: fit written to {path}", flush=True)

@@ -25,7 +25,7 @@ cload clk 0 120f   $ 100 fF of clock load and the divider's input
 
 * Start the ring with one edge in flight
 .ic v(ring)=0 v(xdco.n1)={vdd} v(xdco.n2)=0 v(xdco.n3)={vdd} v(xdco.n4)=0
-.tran 20p 25n
+.tran 20p 35n
 
 * Time ten cycles after the start has settled
 .control

@@ -17,6 +17,8 @@ LIMITS = ROOT / "signoff" / "pll.limits.toml"
 CORNERS_JSON = ROOT / "model" / "corners.json"
 BAND_TABLE = ROOT / "rtl" / "vmc_band_table.sv"
 TYPICAL = "tt"
+SOURCES = {"extracted layout": "ring of extracted stages (kit transistors, Magic's wiring capacitance), other blocks schematic",
+           "schematic": "schematic, transistors of the kit with junction areas and estimated wire loads"}
 
 
 def corner_names():
@@ -37,8 +39,8 @@ def read_fit(path):
         corner, run, source = record["corner"], record["run"], record["source"]
     except (ValueError, KeyError, TypeError) as error:
         raise SystemExit(f"make_corner_params: {path} is not a ring fit: {error}")
-    if source != "schematic":
-        raise SystemExit(f"make_corner_params: {path} comes from {source!r}, and only schematic fits are taken")
+    if source not in SOURCES:
+        raise SystemExit(f"make_corner_params: {path} comes from {source!r}, not from the schematic or an extracted layout")
     return corner, law, record, path
 
 
@@ -82,13 +84,16 @@ def main():
             raise SystemExit(f"make_corner_params: two fits for {corner}")
         fits[corner] = (law, record, found)
         print(f"make_corner_params: {corner} from {found}, period law within {record['period_law_error_pct']:.2f} %", flush=True)
+    sources = {record["source"] for _, record, _ in fits.values()}
+    if len(sources) != 1:
+        raise SystemExit(f"make_corner_params: the fits mix {' and '.join(sorted(sources))}")
     wanted = corner_names()
     if sorted(fits) != sorted(wanted):
         raise SystemExit(f"make_corner_params: fits for {', '.join(sorted(fits))}, corners are {', '.join(wanted)}")
 
     # Write the corners
     corners = {"generated": "by scripts/make_corner_params.py from the ring fit runs named below; do not edit",
-               "source": "schematic, transistors of the kit with junction areas and estimated wire loads",
+               "source": SOURCES[sources.pop()],
                "band_scale_fine_i": ring.LOCK_FINE_I,
                "corners": {corner: corner_entry(*fits[corner]) for corner in wanted}}
     CORNERS_JSON.write_text(json.dumps(corners, indent=1) + "\n")

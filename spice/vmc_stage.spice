@@ -76,23 +76,22 @@ XFT12 ft12 out ft12 vdd sky130_fd_pr__pfet_01v8 w=53.57 l=0.15 ad=15.54 as=15.54
 * A fine unit's channel charge flows through its control line every ring cycle. Without a local capacitor the
 * line follows the ring through the varactor and the unit's capacitance depends on whatever drives the line, so
 * each line of 16 units or more carries a MIM capacitor of about eight times its varactors, drawn over them.
-XDB4 fb4 vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6      $ about 80 fF against 16 units (about 10 fF peak)
-XDB5 fb5 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8      $ about 0.14 pF against 32 units
-XDB6 fb6 vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11    $ about 0.25 pF against 64 units
-XDT0 ft0 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ about 0.52 pF against a group of 128 units (about 65 fF peak)
-XDT1 ft1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
-XDT2 ft2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
-XDT3 ft3 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
-XDT4 ft4 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
-XDT5 ft5 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
-XDT6 ft6 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
-XDT7 ft7 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
-XDT8 ft8 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
-XDT9 ft9 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
-XDT10 ft10 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
-XDT11 ft11 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
-XDT12 ft12 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
+* The top plates are on vss, so one met4 sheet covers every tile and each line's plate is its own met3.
+XDB4 vss fb4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6      $ about 80 fF against 16 units (about 10 fF peak)
+XDB5 vss fb5 sky130_fd_pr__cap_mim_m3_1 w=8 l=8      $ about 0.14 pF against 32 units
+XDB6 vss fb6 sky130_fd_pr__cap_mim_m3_1 w=11 l=11    $ about 0.25 pF against 64 units
+XDT0 vss ft0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ about 0.52 pF against a group of 128 units (about 65 fF peak)
+XDT1 vss ft1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
+XDT2 vss ft2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
+XDT3 vss ft3 sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
+XDT4 vss ft4 sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
+XDT5 vss ft5 sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
+XDT6 vss ft6 sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
+XDT7 vss ft7 sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
+XDT8 vss ft8 sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
+XDT9 vss ft9 sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
+XDT10 vss ft10 sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
+XDT11 vss ft11 sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
+XDT12 vss ft12 sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ as XDT0, one a group
 
-* Wire estimate
-CW out vss 6f
 .ends
