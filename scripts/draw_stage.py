@@ -473,43 +473,34 @@ def mim_tiles(d, x0, y0, lines):
 
 
 def band_switches(d, x0, y0):
-    """nMOS switches between the ring node and the band capacitors, top at y0. Returns their nets' points."""
-    points = {}
-    one = d.chain(x0, y0, "n", [("band0", 5.0)], ["bot0", "out"], align="top")
-    x1 = one["x1"] + 0.7
-    rest = d.chain(x1, y0, "n", [("band1", 10.0), ("band2", 10.0), ("band2", 10.0)] + [("band3", 10.0)] * 4,
-                   ["bot1", "out", "bot2", "out", "bot3", "out", "bot3", "out"], align="top", widths={1: 0.45, 3: 0.45})
+    """nMOS switches between the ring node and the band capacitors, top at y0. Returns their nets' points.
 
-    # Gate contacts above the diffusion, one bar a group
-    top = y0 + 0.19 + 0.085
-    groups = [("band0", one["gates"][0:1]), ("band1", rest["gates"][0:1]), ("band2", rest["gates"][1:3]),
-              ("band3", rest["gates"][3:7])]
-    for net, gates in groups:
-        first, last = gates[0][0], gates[-1][1]
-        for x_a, x_b in gates:
-            d.box("poly", x_a, y0, x_b, top)
-        d.box("poly", first - 0.06, top - 0.165, last + 0.06, top + 0.165)
-        d.centred("licon", (first + last) / 2, top, 0.17, 0.17)
-        d.centred("npc", (first + last) / 2, top, 0.37, 0.37)
-        d.mcon((first + last) / 2, top)
-        points[net] = ((first + last) / 2, top)
-
-    # Sources and drains join on met2 tracks across the rows
+    Each switch is one finger, since its gate is static: only its channel and contacts carry the ring's current.
+    """
+    points, chains, cursor = {}, [], x0
     rows = {"out": y0 - 1.0, "bot0": y0 - 3.0, "bot1": y0 - 4.0, "bot2": y0 - 6.0, "bot3": y0 - 8.0}
-    for chain, nets in ((one, ["bot0", "out"]), (rest, ["bot1", "out", "bot2", "out", "bot3", "out", "bot3", "out"])):
-        for centre, net in zip(chain["centres"], nets):
-            d.via1(centre, rows[net])
-    d.box("met2", one["centres"][1] - 0.13, rows["out"] - 0.15, rest["centres"][-1] + 0.13, rows["out"] + 0.15)
-    d.box("met2", one["centres"][0] - 0.13, rows["bot0"] - 0.15, one["centres"][0] + 0.13, rows["bot0"] + 0.15)
-    d.box("met2", rest["centres"][0] - 0.13, rows["bot1"] - 0.15, rest["centres"][0] + 0.13, rows["bot1"] + 0.15)
-    d.box("met2", rest["centres"][2] - 0.13, rows["bot2"] - 0.15, rest["centres"][2] + 0.13, rows["bot2"] + 0.15)
-    d.box("met2", rest["centres"][4] - 0.13, rows["bot3"] - 0.15, rest["centres"][6] + 0.13, rows["bot3"] + 0.15)
-    points["out"] = (rest["centres"][-1], rows["out"])
-    points["bot0"] = (one["centres"][0], rows["bot0"])
-    points["bot1"] = (rest["centres"][0], rows["bot1"])
-    points["bot2"] = (rest["centres"][2], rows["bot2"])
-    points["bot3"] = (rest["centres"][6], rows["bot3"])
-    points["x1"] = rest["x1"]
+    for k, width in enumerate((5.0, 10.0, 20.0, 40.0)):
+        chain = d.chain(cursor, y0, "n", [(f"band{k}", width)], [f"bot{k}", "out"], align="top")
+        chains.append(chain)
+        cursor = chain["x1"] + 0.7
+
+        # Gate contact above the diffusion
+        x_a, x_b = chain["gates"][0]
+        top = y0 + 0.4
+        d.box("poly", x_a, y0, x_b, top)
+        d.poly_contact((x_a + x_b) / 2, top, top="met1")
+        points[f"band{k}"] = ((x_a + x_b) / 2, top)
+
+        # Drain to the ring node's track, source to its own row
+        d.via1(chain["centres"][1], rows["out"])
+        d.via1(chain["centres"][0], rows[f"bot{k}"])
+        points[f"bot{k}"] = (chain["centres"][0], rows[f"bot{k}"])
+    d.box("met2", chains[0]["centres"][0], rows["out"] - 0.15, chains[-1]["centres"][1] + 0.13, rows["out"] + 0.15)
+
+    # Tap beside the longest switch, on li only since the links to the capacitors pass over it
+    d.tap("p", chains[-1]["x1"] + 0.3, y0 - 40.0, chains[-1]["x1"] + 0.71, y0 - 0.5, metal=False)
+    points["out"] = (chains[-1]["centres"][1], rows["out"])
+    points["x1"] = chains[-1]["x1"]
     return points
 
 

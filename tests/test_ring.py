@@ -394,3 +394,39 @@ def test_a_deck_fine_enough_runs_once(tmp_path, monkeypatch):
     name, steps = next(iter(ringfit.code_set().items()))
     ringfit.run_deck(tmp_path / name, "header", "netlist", 1.8, "tt", steps, "buffer")
     assert len(steps_seen) == 1
+
+
+# Source of the ring stage in signoff's netlist
+
+def test_stage_source_tells_layout_from_schematic(tmp_path):
+    print("checking the stage source: extracted netlist, schematic, none")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("* vmc_header\n.subckt vmc_header a b\n.ends\n* vmc_stage, extracted by Magic\n.subckt vmc_stage in out\n.ends vmc_stage\n")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text("* Ring stage with tri-state column\n.subckt vmc_stage in out\nXMP out in vring vring p\n.ends\n")
+    assert ringfit.stage_source(extracted) == "extracted layout"
+    assert ringfit.stage_source(schematic) == "schematic"
+    none = tmp_path / "none.spice"
+    none.write_text("* vmc_stage, extracted by Magic\n.subckt vmc_header a b\n.ends\n")
+    with pytest.raises(RuntimeError, match="no vmc_stage"):
+        ringfit.stage_source(none)
+    with pytest.raises(OSError):
+        ringfit.stage_source(tmp_path / "missing.spice")
+
+
+def test_corner_writer_refuses_fits_of_mixed_sources(tmp_path, monkeypatch):
+    print("checking that corner parameters are not written from a schematic fit and a layout fit together")
+    folders = []
+    for corner, source in (("tt", "extracted layout"), ("ss_hot", "schematic"), ("ff_cold", "extracted layout")):
+        folder = tmp_path / corner
+        folder.mkdir()
+        record = {"corner": corner, "run": str(folder), "source": source, "law": TRUE.to_dict(), "commit": "x",
+                  "drivers": "kit buffer", "period_law_error_pct": 1.0, "steps": []}
+        (folder / ringfit.FIT_FILE).write_text(json.dumps(record))
+        folders.append(str(folder))
+    written = []
+    monkeypatch.setattr(make_corner_params.CORNERS_JSON.__class__, "write_text", lambda self, text: written.append(self))
+    monkeypatch.setattr("sys.argv", ["make_corner_params.py", *folders])
+    with pytest.raises(SystemExit, match="mix"):
+        make_corner_params.main()
+    assert not written
