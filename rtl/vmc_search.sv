@@ -18,7 +18,7 @@ module vmc_search #(
     // more, in 1/1024 of the period (16 is one count at W = 64)
     parameter int         SPARE         = 16,
     // Frequency gain of one more y column near y = 6, in 1/1024 of the frequency (tt fit of the ring)
-    parameter int         Y_STEP        = 23,
+    parameter int         Y_STEP        = 24,
     parameter int         PULL_IN_LIMIT = 2048,
     // Cycles that the accumulator may rest at an end of fine_i before a pull-in fails. A gear-0
     // pull-in toward a lock point near an end can overshoot into that end for tens of cycles.

@@ -49,7 +49,7 @@ Every output is a flip-flop output, and a reset puts a defined value on every ou
 The sequencer sets `en_bias` at the first rising edge after the reset release, waits `BIAS_CYCLES`, sets `en_ring`, waits `RING_CYCLES`, and then lets the search start. Both waits are parameters of `vmc_ctrl` and are counted in reference cycles. Write the scale table and `N` during the two waits, because the first band window uses them. A restart by `RESTART`, a write of `N`, a loss of lock or a calibration failure leaves both enables on and goes straight to the band search. The search then runs entirely on counts of divider edges. W is the window in reference cycles, so a count of W means that the ring is on frequency. During every search window fine_i is held at the search point of the band, 102 s units, where s is the band's entry of the scale table. That is 10.0 % of the period at the table's unit.
 
 1. Band search. With x = 5 and y = 6, a binary search over the four band bits keeps each bit whose count at W = 32 reaches 31. The search ends in the slowest band that runs at most about 6 % slow at y = 6.
-2. Code search. One window of W = 64 at y = 6 gives the count c. A count is 16 s units of fine_i, and one more y column raises the count by `Y_STEP` / 1024 (2.25 %), so the lock point of each y from 4 to 8 is predicted as L(y) = 102 s + 16 s (c (1 + 23 (y - 6) / 1024) - 64). The search takes the y whose L lies nearest the middle of the free range, which runs from `IN_HAND` s (8.0 %) to 8191 - `RESERVE` s (2.05 % below the top).
+2. Code search. One window of W = 64 at y = 6 gives the count c. A count is 16 s units of fine_i, and one more y column raises the count by `Y_STEP` / 1024 (2.34 %), so the lock point of each y from 4 to 8 is predicted as L(y) = 102 s + 16 s (c (1 + 24 (y - 6) / 1024) - 64). The search takes the y whose L lies nearest the middle of the free range, which runs from `IN_HAND` s (8.0 %) to 8191 - `RESERVE` s (2.05 % below the top).
 3. Check of the margins. The margins are widened by `UNIT_SPREAD` / 64 (14 %), to 93.5 s units toward faster codes and 23.9 s units toward slower codes. When L clears both of them by `SPARE` s more (one count), the band is kept. Otherwise the search looks once at the next band toward the short margin, the faster band when L lies below the middle and the slower band when it lies above. It measures that band at y = 6 and chooses y in the same way. It keeps the new band when its y clears the margins by `SPARE`, or when its y keeps the margins and the first band's did not. It goes back to the first band when only that band's y keeps the margins or when both keep them without `SPARE`. When neither keeps them, or when the first band's y misses them and the next band would lie beyond band 0 or 15, the search ends in `cal_fail`.
 4. Fine preset. When the kept y is 6 in the band just measured, fine_i is preset from the same count to 102 s + 16 s (c - 64). Otherwise one more window of W = 64 is run at the kept band and y, and the preset comes from its count. A preset outside 0 to 8191 ends in `cal_fail`.
 
@@ -57,7 +57,7 @@ The code search therefore takes one, two or three windows. After each code windo
 
 The margins are widened because the table carries the tt fit at every corner. On the fitted rings the scale at ss_hot is 0.89 to 0.93 times the table's and at ff_cold 1.04 to 1.14 times, so a margin that the table puts at 8 % can be 7 % at ff_cold. The y columns are only about 2.2 % apart on the fitted rings, and in band 15 at ff_cold fine_i covers 11.9 % of the period, which leaves about 2 % between the two margins. N = 6 at ff_cold can only lock there, at y = 5. A choice of the fewest columns that reach the target, or a check that adds a whole count to either margin, misses that window. Choosing y by the predicted margins keeps both margins at every ratio and corner of the fitted laws in the logic bench. The look at the next band moves a lock point that sits close to a margin into a band with more room, for example N = 11 at ff_cold from band 7 (8.9 % in hand) to band 6 (16.9 %). The check is made on the prediction, so a count that reads one off (1.6 %) can still leave a locked code short of a margin when the target falls in such a narrow window, and the logic bench checks both margins at the locked code.
 
-`Y_STEP` comes from the tt fit of the ring's beta (0.0263). The other corners' fits give 2.12 to 2.24 % a column, close enough for the choice. If the ring's matrix changes, update `Y_STEP` with it.
+`Y_STEP` comes from the tt fit of the ring's beta (0.0278, ring of extracted stages). The other corners' fits give 2.21 to 2.39 % a column, close enough for the choice. If the ring's matrix changes, update `Y_STEP` with it.
 
 Each window opens at the same edge as the codes it measures, and its gate reaches the divider domain two divider edges later. A window costs W plus 5 to 7 cycles for the synchronisers and the handshake. The preset leaves the ring up to one count (1.6 %) off frequency with a random phase, and the loop then pulls in through gears 0 to 3.
 
@@ -130,7 +130,7 @@ A lock indication in gears 0 to 2 moves the filter to the next gear (see Lock de
 
 The gear 3 length comes from the model study of the three-unit kick, which compared lengths of 20, 32 and 48 in ring noise and on the 0.1 % step. The other lengths come from the twin with the simple plant. In settled final gear over 18000 cycles at each of the three units, the longest run was 6 decisions without noise and 8 to 12 with 1 to 3 ps rms of detector noise, and no back-off occurred (`test_settled_final_gear_never_backs_off`). The gear 1 length lets the time error return after a 0.1 % step without falling into gear 0.
 
-A step of the ring's frequency of 0.1 % rides through without a search at every corner. The figures below come from the twin with the simple plant, noiseless and with 1 ps rms of detector noise, both signs of the step and three phases of the limit cycle (`test_ride_through_small_step`). The loop counts as settled once it stays in final gear and within one final-gear kick of its time error before the step.
+A step of the ring's frequency of 0.1 % rides through without a search at every corner. The units in the table are those of the ring fits of the schematic, which the tests keep as fixed cases; the fits of the ring of extracted stages give 0.00430, 0.00311 and 0.00234 % at ss_hot, tt and ff_cold. The figures below come from the twin with the simple plant, noiseless and with 1 ps rms of detector noise, both signs of the step and three phases of the limit cycle (`test_ride_through_small_step`). The loop counts as settled once it stays in final gear and within one final-gear kick of its time error before the step.
 
 | Corner | Unit, % of the period | Step, units | Peak time error | Back in final gear and settled | Lowest gear |
 |---|---|---|---|---|---|
