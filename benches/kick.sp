@@ -4,12 +4,13 @@ vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
 
 * Pick the 500 MHz band and the ring's running state at this corner
-* Bands 4, 2 and 7 at tt, ss_hot and ff_cold. vring starts at its running value and the ring nodes at a
-* snapshot of the running ring, so the period is within 0.02 % of its final value from the third cycle.
+* Bands 3, 0 and 6 at tt, ss_hot and ff_cold, as the model bench's fits of the extracted ring place 500 MHz.
+* vring starts at its running value and the ring nodes at a snapshot of the running ring (taken from a 40 ns
+* run of this deck), so the period is within 0.02 % of its final value from the third cycle.
 .param ff = {vdd > 1.85 ? 1 : 0}
 .param ss = {vdd < 1.75 ? 1 : 0}
-.param v_ring = {ff ? 1.7063 : (ss ? 1.5716 : 1.6433)}
-.param t_ring = {ff ? 1.75n : (ss ? 1.65n : 1.656n)}
+.param v_ring = {ff ? 1.7070 : (ss ? 1.5806 : 1.6460)}
+.param t_ring = {ff ? 1.780n : (ss ? 1.588n : 1.711n)}
 
 * Start the bias and the header
 ven en_source 0 {vdd}
@@ -29,9 +30,9 @@ cload clk 0 120f   $ 100 fF of clock load and the divider's input
 cwire ring 0 10f   $ wire estimate
 
 * Hold the band lines
-vband0 s_band0 0 {ff * vdd}
-vband1 s_band1 0 {(ff + ss) * vdd}
-vband2 s_band2 0 {(1 - ss) * vdd}
+vband0 s_band0 0 {(1 - ff - ss) * vdd}
+vband1 s_band1 0 {(1 - ss) * vdd}
+vband2 s_band2 0 {ff * vdd}
 rband0 s_band0 band0 100
 rband1 s_band1 band1 100
 rband2 s_band2 band2 100

@@ -77,7 +77,27 @@ The ratio is 1.02 in wall time and 0.99 in CPU time. An earlier run of the versi
 | `loop` bench | A rising `fine_p` line took effect only about five ring cycles after the reference edge, so the first cycle of an upward kick of 120 units moved the time error by 70 ps against 88 ps in the next cycle. | Each line is driven by a kit `buf_1`, whose weak pMOS charges the line and the fine units' channels slowly. | Not modelled. It is most of the model's remaining error on the phase step. |
 | `loop` bench | The control buffers saw 0 V on every line in the operating point and for about 10 ps after it, and the enable lines dipped by up to 17 mV. | `d_cosim` reads 0 on every output until its first values arrive. | Each logic output passes an XSPICE latch whose initial state is its preset level, opened 10 ps after the start. |
 | `loop` bench | With the fine unit taken from the preset runs, the settling run at tt and ss_hot held the final gear's limit cycle but never set the lock flag, although the logic's lock indication fired every 32 cycles. | The logic's first frequency count after its reset read 126 at tt, outside 127 to 129, and the next count came after the run's 260 cycles. | The settling run now lasts 300 + 60 cycles, so the second count decides. The flag was then set at cycle 284 at tt and 280 at ss_hot. The short first count is left to the logic. |
-| corner parameters | The band scale table and `model/corners.json` were generated from the model bench's ring fits at commit 22369b4, and the fine groups and the divider's output stage changed after that run. | The table was generated before the carry was trimmed, and was not generated again before the timed CI run. | Not mended yet. The same script on the fits of the timed run of commit fbb697d gives 35 instead of 34 in band 6 and 56 instead of 55 in band 13, and it stands in `signoff/pending`. |
+| corner parameters | The band scale table and `model/corners.json` were generated from the model bench's ring fits at commit 22369b4, and the fine groups and the divider's output stage changed after that run. | The table was generated before the carry was trimmed, and was not generated again before the timed CI run. | Both files are now generated from the model bench's fits of the ring of extracted stages (commit ffa4575, `signoff sim signoff/pll.toml model` at the three corners), and the search's `Y_STEP` follows the new tt beta (24 instead of 23). |
+| `vmc_stage` layout | The first decode row failed KLayout's nsdm.1 and psdm.1 and Magic's met1.6. | Each decode cell drew its own implant, 0.02 um from its neighbour's, and a 0.42 um device left a met1 strip of 0.067 um^2. | One implant over each decode row, and every met1 strip at least 0.37 um long. |
+| `vmc_stage` layout | The decode's vss reached the stack's vss only through the substrate. | The decode row's vss bus had no metal path to the labelled vss bus. | A met3 strap at the right end joins the two buses, and later the band capacitors' row and the met4 sheet over the MIM tiles. |
+| `vmc_stage` layout | Over 300 mcon and licon spacing errors, and licons of 0.165 and 0.175 um. | Contact rows were placed from unsnapped centres, and each edge was snapped on its own. | Every row starts on the 5 nm grid and every contact is snapped by its centre. |
+| `vmc_stage` layout | LVS found `out` shorted to `vdd`. | The met2 riser that joins the fine bank's two gate straps crossed the bank's vdd line. | The riser runs left of the bank's first tap, and the vdd link from the decode reaches that tap on met1. |
+| `vmc_stage` layout | LVS found every band capacitor's gate on vss. | The met1 links from the switches to the capacitors' risers crossed the met1 of the capacitor row's near tap. | That tap and the one beside the longest switch are contacted on li only; the row's other taps carry the metal. |
+| `vmc_stage` layout | Magic's latch-up rule LU.2 failed in the middle of the capacitor row and at the foot of the 40 um switch. | A row of 15 capacitors 2.3 um apart put its middle fingers 17 um from the taps at its ends. | The row is split in two with a tap between, and a tap stands beside the longest switch. |
+| `vmc_stage` layout | The MIM tiles' top plates were unconnected. | The met4 sheet over the tiles had no via down to vss. | The vss met3 strap rises beside the tiles and a via3 joins it to the sheet. |
+| `stage` bench | At ss_hot the extracted ring gave no figure. | The bench timed ten cycles between 10 and 25 ns, and the extracted ring at ss_hot runs below the 667 MHz that this needs. | The transient runs to 35 ns. |
+
+## Drawn stage
+
+`scripts/draw_stage.py` draws `vmc_stage` with gdstk, and `make gds` writes `build/gds/vmc_stage.gds`, which is never committed. The floorplan puts the ring node's wiring first. The main inverter and the tri-state column sit in one block on the left, with the stack's N row, a gap for the input contacts and the stack's P row in the `vring` well, and the X AND Y decode above them in its own `vdd` well. The tri-state cells are mirrored in pairs about a shared output diffusion, and the series devices share a diffusion with a jog, so each device of the schematic is one finger there. Each decode cell's enable runs up from the stack as one poly line. The fine bank is spread under four columns of MIM tiles, and each line rises on met2 to the met3 plate of its own tile. The band switches and the capacitor row sit under the bank.
+
+Fingers follow the gate resistance where the gate moves with the ring. The main inverter has four P fingers of 12 um, contacted at both ends, on a common gate with four N fingers of 6 um. Each 128-unit group is two fingers of 26.785 um between two poly bars on the ring node, strapped in li and met1, which gives about 0.7 kohm and 21 fF a finger (about 15 ps). Each band capacitor finger is 18 um by 2 um and contacted at both ends. The band switches are one finger each, because their gates are static. The stage extracts to 141 transistors against 111 in the schematic.
+
+Every MIM capacitor now has its top plate on vss, so one met4 sheet covers all the tiles and each line's bottom plate is its own met3. The kit's model of the capacitor is a capacitance with the plate and via resistance in series, so the change leaves its value alone.
+
+In the sign-off run of `signoff/stage.toml` at commit b9992c3 on the development machine, the stage covers 12176 um^2 and Magic extracts 1124 fF of wiring capacitance. Most of it lies between the met4 sheet and the met3 plates, in parallel with the MIM capacitors. The ring node carries 141.5 fF of it, summed from the `Cw` elements on `out` in that run's extracted netlist: 45.5 fF to `vdd` (mostly the fine bank's gate bars over its well), 26.9 fF to `vss`, 13.1 fF to `vring` and the rest to the band and fine lines. The schematic's estimate was 6 fF. The ring of five extracted stages with the header in place runs at 792.0, 655.9 and 1008.2 MHz at tt, ss_hot and ff_cold at its fastest code (`stage` bench), against at least 600 MHz.
+
+The ring's core, five stages and the header, is estimated at about 0.067 mm^2: 60880 um^2 of stages and about 5800 um^2 of the header's gate and resistor body area, with no allowance for its wiring.
 
 ## Loop bandwidth
 
