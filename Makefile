@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
 GENERATED = spice/vmc_dco.spice spice/vmc_pll.spice benches/osc.sp rtl/vmc_lock_limits.sv
 
-.PHONY: all venv netlists decks rtl gds tables test loop signoff clean
+.PHONY: all venv netlists decks rtl gds layout-plot tables test loop signoff clean
 
 all: netlists decks rtl gds
 
@@ -38,6 +38,11 @@ gds: build/gds/vmc_stage.gds
 build/gds/vmc_stage.gds: scripts/draw_stage.py | venv
 	mkdir -p build/gds
 	$(PYTHON) scripts/draw_stage.py $@
+
+# Redraw the layout picture in doc/ with KLayout's Python module
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+layout-plot: gds
+	$(PYTHON_KLAYOUT) scripts/plot_layout.py build/gds/vmc_stage.gds doc/stage_layout.png --width 760 --height 860
 
 # Regenerate the sizing tables from the kit's models
 tables: venv

@@ -45,42 +45,58 @@ The kick was one unit before. One unit moves the time error by only 0.49 to 0.85
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/pll.toml` of commit 9e1dcbe, made on the development machine, which ended SIGNOFF OPEN with every failure on `signoff/pending`. The timed CI run of commit fbb697d (see `doc/design_notes.md`) printed the same figures. Rows of transistor benches come from the schematic (transistors of the kit with junction areas and estimated wire loads). Rows marked model come from the `model` bench, whose ring is fitted to the schematic at that corner. Limits are the specification's, and the bounds of the kick rows are derived in `signoff/pll.toml`.
+Every analog block except the ring stage is simulated from its schematic (transistors of the kit with junction areas and estimated wire loads). The ring stage is drawn (see Drawn stage below), and every bench that holds it simulates its extracted netlist five times. Where a row comes from such a bench, each cell gives the figure with the extracted stage first and the schematic stage's figure of the previous version after the slash. The extracted figures come from `signoff sim` runs of this version on the development machine: `osc` at commit 889a76f, `kick` at de6a423 (the same sources as 889a76f but for the notes), `loop` at b9992c3 and `model` at d0029a9. The commits between them change no source of those benches. The schematic figures come from the sign-off run of commit 9e1dcbe, and the `bbpd`, `div` and `bias` rows, whose benches hold no ring stage, come from that run too. Rows marked model come from the `model` bench, whose ring is fitted at that corner to the ring that the bench holds. Limits are the specification's, and the bounds of the kick rows are derived in `signoff/pll.toml`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| `tuning_low` | at most 300 MHz | 231.1 | 192.6 | 281.8 | `osc`, lines driven through 100 ohm |
-| `tuning_high` | at least 600 MHz | 904.0 | 747.2 | 1154.6 | `osc` |
-| `band_overlap` | at least 8 % | 24.0 | 26.6 | 20.3 | `osc` |
-| `fine_step` | at most 0.1 % | 0.0087 | 0.0080 | 0.0131 | `osc`, band 0 |
-| `kick_units` | 2 to 4.5 units, mean and 3 sigma | 3.08 to 3.24 | | | `kick`, 30 fixed-seed mismatch samples |
-| `kick_units_corners` | 2 to 4.5 units | 3.20 | 3.14 | 3.22 | `kick` |
-| `carry_step_units` | -5.5 to 2.75 units, mean and 3 sigma | -0.19 to 2.33 | | | `kick`, 30 fixed-seed mismatch samples |
-| `carry_step_units_corners` | -5.5 to 2.75 units | 1.01 | 0.54 | 1.47 | `kick` |
+| `stage_ring_high` | at least 600 MHz | 792.0 | 655.9 | 1008.2 | `stage` in `signoff/stage.toml`, five extracted stages with the header, sign-off run of commit b9992c3 |
+| `tuning_low` | at most 300 MHz | 219.2 / 231.1 | 182.1 / 192.6 | 267.6 / 281.8 | `osc`, lines driven through 100 ohm |
+| `tuning_high` | at least 600 MHz | 789.3 / 904.0 | 652.9 / 747.2 | 1006.0 / 1154.6 | `osc` |
+| `band_overlap` | at least 8 % | 23.6 / 24.0 | 26.2 / 26.6 | 20.0 / 20.3 | `osc` |
+| `fine_step` | at most 0.1 % | 0.0051 / 0.0087 | 0.0049 / 0.0080 | 0.0125 / 0.0131 | `osc`, band 0 |
+| `kick_units` | 2 to 4.5 units, mean and 3 sigma | 3.07 to 3.28 / 3.08 to 3.24 | | | `kick`, 30 fixed-seed mismatch samples |
+| `kick_units_corners` | 2 to 4.5 units | 3.17 / 3.20 | 3.09 / 3.14 | 3.21 / 3.22 | `kick` |
+| `carry_step_units` | -5.5 to 2.75 units, mean and 3 sigma | -0.60 to 1.26 / -0.19 to 2.33 | | | `kick`, 30 fixed-seed mismatch samples |
+| `carry_step_units_corners` | -5.5 to 2.75 units | 0.34 / 1.01 | -0.18 / 0.54 | 0.94 / 1.47 | `kick` |
 | `static_phase_error` | within 40 ps, mean and 3 sigma | -15.2 to +12.7 ps | | | `bbpd`, 30 fixed-seed mismatch samples |
 | `static_phase_error_corners` | within 40 ps | -0.50 ps | +1.53 ps | -3.42 ps | `bbpd` |
 | `divider_ratios` | 0 miscounts | 0 | 0 | 0 | `div`, ratios 5 to 12 from the ring at its fastest code |
 | `divider_duty` | at most 4 % | 0.64 | 0.65 | 0.40 | `div` |
 | `bias_start` | 1 | 1 | 1 | 1 | `bias`, 1 us and 100 us supply ramps |
-| `lock_typical` | 1 | 1 | | | `loop`, settling and transistor runs |
-| `lock_every_corner` | 1 | 1 | 1 | 1 | `loop` |
-| `deterministic_jitter` | under 30 ps | 15.5 ps | 19.1 ps | 11.1 ps | `loop`, settling run (behavioural ring and divider, transistor detector) |
-| `spur` | under -30 dBc | -44.0 dBc | -41.0 dBc | -44.7 dBc | `loop`, settling run |
-| `power` | under 16 mW | 11.5 mW | | | `loop`, transistor run, without the logic |
-| `phase_step_agreement` | at most 20 % | 13.3 | 27.0 (open) | 10.9 | `loop`, model against the transistor run |
-| `period_law` | at most 10 % | 3.26 | 3.97 | 3.28 | `model`, five codes held out of the fit |
-| `bandwidth_low`, `bandwidth_high` | 2 to 5 MHz | 6.58 (open) | 6.89 (open) | 6.68 (open) | `model`, final gear at N = 10 |
-| `random_jitter` | at most 12 ps | 1.27 ps | 1.56 ps | 1.28 ps | `model`, an estimate |
-| `lock_time` | at most 15 us | 11.4 us | 12.2 us | 13.7 us | `model`, cold starts through the logic, N = 6 to 12 |
-| `drift_headroom` | at least 8 % | 11.8 | 13.0 | 9.6 | `model`, with 4.7, 8.2 and 2.7 % in reserve toward slower codes |
-| `logic_bench` | 0 failures | 0 | | | `logic`, no corner |
+| `lock_typical` | 1 | 1 / 1 | | | `loop`, settling and transistor runs |
+| `lock_every_corner` | 1 | 1 / 1 | 1 / 1 | 1 / 1 | `loop` |
+| `deterministic_jitter` | under 30 ps | 15.3 / 15.5 ps | 17.2 / 19.1 ps | 9.8 / 11.1 ps | `loop`, settling run (behavioural ring and divider, transistor detector) |
+| `spur` | under -30 dBc | -42.4 / -44.0 dBc | -40.7 / -41.0 dBc | -46.0 / -44.7 dBc | `loop`, settling run |
+| `power` | under 16 mW | 11.7 / 11.5 mW | | | `loop`, transistor run, without the logic |
+| `phase_step_agreement` | at most 20 % | 79.0 (open) / 13.3 | 33.1 (open) / 27.0 (open) | 20.6 (open) / 10.9 | `loop`, model against the transistor run |
+| `period_law` | at most 10 % | 2.66 / 3.26 | 2.96 / 3.97 | 2.65 / 3.28 | `model`, five codes held out of the fit |
+| `bandwidth_low`, `bandwidth_high` | 2 to 5 MHz | 6.72 (open) / 6.58 (open) | 6.75 (open) / 6.89 (open) | 6.23 (open) / 6.68 (open) | `model`, final gear at N = 10 |
+| `random_jitter` | at most 12 ps | 1.29 ps / 1.27 ps | 1.45 ps / 1.56 ps | 1.17 ps / 1.28 ps | `model`, an estimate |
+| `lock_time` | at most 15 us | 13.6 us / 11.4 us | 12.0 us / 12.2 us | 13.0 us / 13.7 us | `model`, cold starts through the logic, N = 6 to 12 |
+| `drift_headroom` | at least 8 % | 12.3 / 11.8 | 11.9 / 13.0 | 8.5 / 9.6 | `model`, with 4.3, 5.7 and 3.2 % in reserve toward slower codes |
+| `logic_bench` | 0 failures | 0 | | | `logic`, no corner, on the corner parameters of the extracted ring (`signoff sim` at commit cb332be) |
 | `logic_reset` | 0 unknown outputs | 0 | | | `logic`, no corner |
 
-In the transistor runs of the `loop` bench every divider cycle held ten output cycles, and every decision and code step had the right sign. Each run starts within 1.6 fine units of its frequency (the final gear kicks three), so before its first code change the time error moves by the same amount every cycle. The run then takes a phase step of 78 ps in gear 1 for the model to follow, so its time error spans 118, 130 and 98 ps peak to peak, against the settling run's 15.5, 19.1 and 11.1 ps. The decisions of each run bound the detector's threshold in the loop to -22.9 to +30.4 ps at tt, -19.0 to +36.8 ps at ss_hot and -38.5 to +7.2 ps at ff_cold, and the model takes the middle of that range. The fine unit reads 0.00318 % of the period at tt (band 4), 0.00409 % at ss_hot (band 2) and 0.00235 % at ff_cold (band 7) in the `model` bench, so the three-unit kick moves the time error by about 1.4 to 2.5 ps a reference cycle. A 0.1 % step of the ring in lock rides through without a search, with a peak time error of 591, 489 and 682 ps and the final gear back within 3.1 to 3.4 us (`model`).
+The extracted stage adds 141.5 fF of wiring on each ring node where the schematic estimated 6 fF, so the ring runs 11 to 13 % slower at its fastest code, and the 500 MHz code moves one band faster at tt and ff_cold (bands 3 and 6) and two at ss_hot (band 0). The fine unit at that code reads 0.00311, 0.00430 and 0.00234 % of the period in the `model` bench's fits (0.00318, 0.00409 and 0.00235 % before). The band scale table of the logic and the corner parameters of the model come from those fits, and the `kick` bench now runs in the new bands.
 
-The `osc` bench drives the control lines through 100 ohm each, and the fine lines' decoupling in the stage makes the bank's capacitance nearly independent of the driver (see `doc/design_notes.md`). The logic's flow and the drawn stage are not built yet, and stand in `signoff/pending` with the unmet rows.
+In the transistor runs of the `loop` bench every divider cycle held ten output cycles, and every decision and code step had the right sign. Each run starts within half a fine unit of its frequency (the final gear kicks three), so before its first code change the time error moves by the same amount every cycle. The run then takes a phase step of 78 ps in gear 1 for the model to follow. With the extracted stage the run's answer to the decision that reverses the step response reaches the ring later in the reference cycle than the model assumes: at tt only about 40 % of the change shows at the next edge and the rest one edge later, so the model misses the run by 79 % of the step there, 33 % at ss_hot and 21 % at ff_cold, where the schematic stage gave 13, 27 and 11 % (see `doc/design_notes.md`). The row stays open in `signoff/pending`. A 0.1 % step of the ring in lock rides through without a search (`model`).
 
-The plots in `doc/` are drawn by `scripts/plot_results.py` from the runs above: `tuning.png` (each band's lock window at the three corners, `osc`) and `lock_transient.png` (time error and fine_i in the settling run at tt, `loop`).
+The `osc` bench drives the control lines through 100 ohm each, and the fine lines' decoupling in the stage makes the bank's capacitance nearly independent of the driver (see `doc/design_notes.md`). The logic's flow is not built yet, and stands in `signoff/pending` with the unmet rows.
+
+The plots in `doc/` are drawn by committed scripts from the runs of the previous version above: `tuning.png` (each band's lock window at the three corners, `osc`, schematic stage), `lock_transient.png` (time error and fine_i in the settling run at tt, `loop`, schematic stage) and `phase_noise.png` (phase noise by source, `model`, schematic stage). `stage_layout.png` is drawn by `scripts/plot_layout.py` (`make layout-plot`) from the GDS that `make gds` writes.
+
+## Drawn stage
+
+`scripts/draw_stage.py` draws `vmc_stage` with gdstk, and `make gds` writes `build/gds/vmc_stage.gds` (never committed). The main inverter and the tri-state column with its decode sit on the left, the fine bank is spread under four columns of MIM tiles, and the band switches and capacitors sit under the bank. `signoff/stage.toml` holds the stage alone: DRC in KLayout and Magic, LVS against `spice/vmc_stage.spice`, capacitance extraction, and the `stage` bench, which runs a ring of five extracted stages with the header in place at its fastest code.
+
+| Figure | Value | Run |
+|---|---|---|
+| `vmc_stage.area_um2` | 12176 um^2 (about 99 by 123 um) | sign-off run of `signoff/stage.toml` at commit b9992c3 |
+| `vmc_stage.wiring_fF` | 1124 fF, most of it between the met4 sheet on vss and the met3 plates of the MIM tiles; 141.5 fF on the ring node | same run |
+| transistors | 141 in the extracted stage, 111 in the schematic | same run |
+| ring core, estimated | about 0.067 mm^2: five stages and about 5800 um^2 of the header's gate and resistor body area, without its wiring | from the figures above |
+
+![Stage layout](doc/stage_layout.png)
 
 ## Using the project
 
@@ -90,7 +106,8 @@ You need the design tools of the machine on your `PATH` (ngspice with `d_cosim`,
 |---|---|
 | `make loop` | runs the main job, the loop bench at the typical corner (about 30 minutes) |
 | `make test` | builds the generated netlists and decks, checks the logic, and runs the tests |
-| `make signoff` | runs every check of the sign-off (`signoff run signoff/pll.toml`) |
+| `make gds` | draws the ring stage into `build/gds/vmc_stage.gds` (part of `make all`) |
+| `make signoff` | runs every check of the sign-off (`signoff run` on `signoff/pll.toml` and `signoff/stage.toml`) |
 | `make tables` | remakes the gm/ID and delay tables in `tables/` from the kit's models |
 | `bash .ci/run` | what CI runs: installs the packages, builds, tests, prints `signoff/pending` and runs the sign-off |
 
@@ -100,6 +117,7 @@ The Python packages are listed in `requirements.txt` and are installed into `.ve
 
 | Bench | Kind | Prints |
 |---|---|---|
+| `stage` | deck in `signoff/stage.toml`, five extracted stages at the fastest code, header in place | `f_high_mhz` |
 | `osc` | deck, codes stepped inside one transient, header in place | `f_low_mhz`, `f_high_mhz`, `band_overlap_pct`, `fine_step_pct` |
 | `div` | deck, driven by the ring at its fastest code through the clock buffer | `miscounts`, `duty_error_pct` |
 | `bbpd` | deck, bisection on the div-to-ref offset | `offset_ps` |
@@ -109,7 +127,7 @@ The Python packages are listed in `requirements.txt` and are installed into `.ve
 | `loop` | command `benches/loop.py loop` | `locked`, `dj_pp_ps`, `spur_dbc`, `power_mw`, `phase_step_error_pct` |
 | `logic` | command `benches/logic_bench.py`, no corner | `failures`, `reset_unknown_outputs` |
 
-The `loop` bench first fits the period law to the transistor ring at its corner and takes the law's code for 500 MHz. It then holds that code with the logic in a preset run of the whole core, and measures once more at a code 64 units away when the first preset missed by more than a few kicks, which also gives the fine unit at that code. The whole transistor loop would take about 2.7 CPU hours for 70 reference cycles (see `doc/design_notes.md`), so the bench then makes two runs, as the specification allows. The settling run starts in final gear from the preset code with a 20 ps phase step and runs 300 reference cycles to settle and 60 to measure, with a ring and divider that follow the fitted law anchored at the preset's measured period, and with the detector and the logic real. The transistor run holds every analog block as transistors, every control line behind a kit buffer and the logic in closed loop for ten reference cycles. Each logic output starts at its preset level through a latch until the logic's first values arrive, `vring` and the header gate start at their levels in the preset run, and the first reference edge comes 40 ns in, after the ring has settled. The run takes a phase step of two gear-1 kicks (78 ps at tt), whose response stands well clear of the final gear's limit cycle, and `phase_step_error_pct` is the largest difference between the model's time error and the run's over the edges that follow, in per cent of the step. The bench runs at tt, ss_hot and ff_cold in 14 to 19 CPU minutes a corner.
+The `loop` bench first fits the period law to the transistor ring at its corner and takes the law's code for 500 MHz. It then holds that code with the logic in a preset run of the whole core, and measures once more at a code 64 units away when the first preset missed by more than a few kicks, which also gives the fine unit at that code. The whole transistor loop would take about 2.7 CPU hours for 70 reference cycles (see `doc/design_notes.md`), so the bench then makes two runs, as the specification allows. The settling run starts in final gear from the preset code with a 20 ps phase step and runs 300 reference cycles to settle and 60 to measure, with a ring and divider that follow the fitted law anchored at the preset's measured period, and with the detector and the logic real. The transistor run holds every analog block as transistors, every control line behind a kit buffer and the logic in closed loop for ten reference cycles. Each logic output starts at its preset level through a latch until the logic's first values arrive, `vring` and the header gate start at their levels in the preset run, and the first reference edge comes 40 ns in, after the ring has settled. The run takes a phase step of two gear-1 kicks (78 ps at tt), whose response stands well clear of the final gear's limit cycle, and `phase_step_error_pct` is the largest difference between the model's time error and the run's over the edges that follow, in per cent of the step. With the extracted stage the bench took 19.2, 17.8 and 24.2 CPU minutes at tt, ss_hot and ff_cold in the runs above, made while the machine ran other benches, against 14 to 19 minutes with the schematic stage.
 
 `locked` is 1 only when the logic's lock flag is set and held over the measured cycles of the settling run, the time error stays within six kicks of its mean there, and the transistor run shows ten output cycles in every divider cycle and a correction of the right sign. The sign is checked link by link: one detector threshold within 40 ps of zero must explain every decision taken more than 1 ps from it (early when div leads), every code step must follow the decision before it (early adds capacitance), the time error must answer the phase step by crossing zero with both decisions seen, so a stuck detector fails, and the calibration runs at the same corner must show that added capacitance lengthens the period. `dj_pp_ps` and `spur_dbc` come from the settling run, and `power_mw` from the transistor run. The logic runs in `d_cosim`, so `power_mw` holds no logic power (1 mW is budgeted for it).
 
@@ -120,8 +138,9 @@ Each fault is a patch that the sign-off applies to a copy of the project, and it
 | Fault | Slip | Row that catches it |
 |---|---|---|
 | `bias_startup_enable` | the start-up pull-up of `vmc_bias` has its gate on `en` instead of `enb`, so the start-up never injects current | `bias_start` |
-| `stage_group_width` | the 128-unit fine groups take the 64-unit bit's device line | `drift_headroom` (model) |
+| `stage_group_width` | the 128-unit fine groups take the 64-unit bit's device line, in the schematic and in the drawing | `drift_headroom` (model) |
 | `logic_count_check` | the lock supervision joins the two bounds of its count check with OR instead of AND, so every count passes | `logic_bench` |
+| `layout_enable_contact` | the poly contact that joins tri-state cell 5's enable line to its NAND output is left out of the drawing | LVS of `vmc_stage` (`signoff/stage.toml`) |
 
 ## Documents
 

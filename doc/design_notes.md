@@ -86,6 +86,7 @@ The ratio is 1.02 in wall time and 0.99 in CPU time. An earlier run of the versi
 | `vmc_stage` layout | Magic's latch-up rule LU.2 failed in the middle of the capacitor row and at the foot of the 40 um switch. | A row of 15 capacitors 2.3 um apart put its middle fingers 17 um from the taps at its ends. | The row is split in two with a tap between, and a tap stands beside the longest switch. |
 | `vmc_stage` layout | The MIM tiles' top plates were unconnected. | The met4 sheet over the tiles had no via down to vss. | The vss met3 strap rises beside the tiles and a via3 joins it to the sheet. |
 | `stage` bench | At ss_hot the extracted ring gave no figure. | The bench timed ten cycles between 10 and 25 ns, and the extracted ring at ss_hot runs below the 667 MHz that this needs. | The transient runs to 35 ns. |
+| `loop` bench | With the extracted stage the model missed the transistor run's phase step by 79.0, 33.1 and 20.6 % of the step at tt, ss_hot and ff_cold (`signoff sim` at commit b9992c3), where the schematic stage gave 13.3, 27.0 and 10.9 %. | At tt the code change that reverses the step response showed only about 40 % of its effect at the next reference edge and the rest one edge later, while the model applies a change in full at the next edge. Why the extracted stage delays that change more is not established: it runs the 500 MHz code in another band, and it adds 10 to 29 fF of wiring to each of the decoupled lines fb4 to fb6 that `fine_p` drives. | Not mended. The row stays open with these figures. Modelling the measured delays of rising and falling lines apart is the third attempt and is not made. |
 
 ## Drawn stage
 
@@ -113,11 +114,11 @@ A bang-bang detector that sees a time error of spread sigma has a linearised gai
 
 The `loop` bench locks at tt, ss_hot and ff_cold, the logic calibrates itself from a cold start in the `model` and `logic` benches, and the figures and their runs are in the README's results. These points stay open:
 
-- The fine unit at the 500 MHz code reads 0.0023 to 0.0041 % of the period (bands 7, 4 and 2 at ff_cold, tt and ss_hot, `model` bench), below the aim of 0.005 to 0.015 % in the architecture's period control. A node there carries an estimated 2.5 pF, most of it band capacitance, where the plan's band 0 has about 0.4 pF. The final gear therefore kicks three units.
+- The fine unit at the 500 MHz code reads 0.00234, 0.00311 and 0.00430 % of the period (bands 6, 3 and 0 at ff_cold, tt and ss_hot, `model` bench on the extracted stage), below the aim of 0.005 to 0.015 % in the architecture's period control. A node there carries an estimated 2.5 pF, most of it band capacitance, where the plan's band 0 has about 0.4 pF. The final gear therefore kicks three units.
 - The final gear's linearised bandwidth stays above 5 MHz (see Loop bandwidth).
-- The model misses the transistor run's phase step by more than 20 % at ss_hot (below).
-- The drawn stage, the logic's flow, the spread-spectrum mode, the crossing runs and the datasheet are not built yet (`signoff/pending`).
+- The model misses the transistor run's phase step by more than 20 % at every corner with the extracted stage (below, and the failures above).
+- The logic's flow, the spread-spectrum mode, the crossing runs and the datasheet are not built yet (`signoff/pending`).
 
 With the header's filtered gate, the ring at a fixed code settles within about eight cycles (16 ns) of its start. In the `loop` runs of this version the two halves of each preset window differ by under 0.02 ps a period, and the transistor run's time error moves by the same amount every cycle, to within 0.3 ps, until the first code change. The drift of 0.02 % over the first 100 ns seen on the previous version is gone.
 
-The phase step row (`phase_step_error_pct`) is the largest difference between the model's time error and the transistor run's, over the edges from the model's start to the end of the run, in per cent of the 78 ps step. The model is the corner's fitted law, anchored at the preset run's measured period and at the fine unit of the two preset runs, with the logic's twin in gear 1. It starts two edges before the edge in which the run's first code change shows, so the twin registers the decision of the same edge as the logic, and its detector threshold is the middle of the thresholds that explain every decision of the run. In the project's tests a run with twice or half the kick misses the model by over 170 %, and a run that acts one cycle later by 144 %. The row is met at tt and ff_cold and missed at ss_hot, where the slow rising `fine_p` lines (see the failures above) leave about 20 ps at the run's last edges. In the sign-off run of commit 9e1dcbe it reads 13.3, 27.0 and 10.9 % at tt, ss_hot and ff_cold. Two attempts are recorded in the failures above: the alignment of the first decision (219 to 36 % at tt) and the fine unit from the preset runs (12.7, 26.0 and 6.4 % before the divider's new output stage). Modelling the line's lag, measured from the run, is the third and is not made yet. As a check of that cause, the model's time-error sequences of that sign-off run were redrawn offline with each cycle's period change split between that cycle and the next, as a code delay of a share d of the reference cycle would split it. With d = 0.3 the error reads 15.5, 17.0 and 19.2 %, and with d = 0.5, about the rising line's lag, 31 to 32 % at every corner, because the falling lines act sooner. The model therefore needs the two edges' delays measured apart, and a single delay chosen to fit the answer is not used.
+The phase step row (`phase_step_error_pct`) is the largest difference between the model's time error and the transistor run's, over the edges from the model's start to the end of the run, in per cent of the 78 ps step. The model is the corner's fitted law, anchored at the preset run's measured period and at the fine unit of the two preset runs, with the logic's twin in gear 1. It starts two edges before the edge in which the run's first code change shows, so the twin registers the decision of the same edge as the logic, and its detector threshold is the middle of the thresholds that explain every decision of the run. In the project's tests a run with twice or half the kick misses the model by over 170 %, and a run that acts one cycle later by 144 %. The row is met at tt and ff_cold and missed at ss_hot, where the slow rising `fine_p` lines (see the failures above) leave about 20 ps at the run's last edges. In the sign-off run of commit 9e1dcbe it reads 13.3, 27.0 and 10.9 % at tt, ss_hot and ff_cold. With the extracted stage (`signoff sim` at commit b9992c3) it reads 79.0, 33.1 and 20.6 %. Two attempts are recorded in the failures above: the alignment of the first decision (219 to 36 % at tt) and the fine unit from the preset runs (12.7, 26.0 and 6.4 % before the divider's new output stage). Modelling the line's lag, measured from the run, is the third and is not made yet. As a check of that cause, the model's time-error sequences of that sign-off run were redrawn offline with each cycle's period change split between that cycle and the next, as a code delay of a share d of the reference cycle would split it. With d = 0.3 the error reads 15.5, 17.0 and 19.2 %, and with d = 0.5, about the rising line's lag, 31 to 32 % at every corner, because the falling lines act sooner. The model therefore needs the two edges' delays measured apart, and a single delay chosen to fit the answer is not used.
