@@ -146,7 +146,7 @@ xbg group 0 0 vdd vdd fit0 sky130_fd_sc_hd__buf_8
 * The truncation limit is set so loose that every step is 20 ps and every run takes the same grid. At
 * trtol=50 the fast edges of ff_cold still cut a step to about 17.4 ps now and then, at a different instant
 * in each run, and the edge lanes of one run then disagreed by up to 0.9 units.
-.options trtol=1e4
+.options trtol=1e4 klu
 .tran 20p {4.4 * t_ring}
 
 .control

@@ -180,6 +180,7 @@ def deck_text(header, netlist, timed, drivers, step):
 
     # Start the ring with one edge in flight, high nodes near the running vring rather than at vdd
     lines += [f".ic v(ring)=0 v(xdco.n1)={high} v(xdco.n2)=0 v(xdco.n3)={high} v(xdco.n4)=0",
+              ".options klu",
               f".tran {step:.4e} {timed[-1].end:.6e}",
               ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata wave.txt v(ring) v(vring)", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -91,6 +91,8 @@ def main():
     # Measure each step
     lines += ["* Start the ring with one edge in flight: with every node set, it runs at its own frequency within nanoseconds",
               ".ic v(ring)=0 v(xdco.n1)={vdd} v(xdco.n2)=0 v(xdco.n3)={vdd} v(xdco.n4)=0",
+              "* Solve with KLU: at tt it gives the same figures as the default solver in about a quarter less CPU time",
+              ".options klu",
               f".tran {{scale*{times[0][2] / 50:.3e}}} {{scale*{stop:.6e}}}", ".control", "run",
               "let stretch = v(scale)[0]", "meas tran v_top max v(clk)", "let level = v_top / 2"]
     for name, code, period, settle, measure, start, end in times:
