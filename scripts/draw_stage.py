@@ -14,6 +14,14 @@ LAYERS = {
 }
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
+# Each cut with the metal below and above it: layer, width, height in um
+CUTS = {
+    "mcon": [("li", 0.17, 0.33), ("mcon", 0.17, 0.17), ("met1", 0.23, 0.37)],
+    "via1": [("met1", 0.26, 0.35), ("via", 0.15, 0.15), ("met2", 0.26, 0.32)],
+    "via2": [("met2", 0.28, 0.37), ("via2", 0.2, 0.2), ("met3", 0.5, 0.5)],
+    "via3": [("met3", 0.5, 0.5), ("via3", 0.2, 0.2), ("met4", 0.5, 0.5)],
+}
+
 GRID = 0.005
 GATE = 0.15
 CONTACTED = 0.29     # licon 0.17 with 0.06 to each gate
@@ -47,25 +55,21 @@ class Drawing:
         self.pins[net] = (layer, x, y)
 
     # Contacts and vias, centred on (x, y)
+    def cut(self, kind, x, y):
+        for layer, width, height in CUTS[kind]:
+            self.centred(layer, x, y, width, height)
+
     def mcon(self, x, y):
-        self.centred("li", x, y, 0.17, 0.33)
-        self.centred("mcon", x, y, 0.17, 0.17)
-        self.centred("met1", x, y, 0.23, 0.37)
+        self.cut("mcon", x, y)
 
     def via1(self, x, y):
-        self.centred("met1", x, y, 0.26, 0.35)
-        self.centred("via", x, y, 0.15, 0.15)
-        self.centred("met2", x, y, 0.26, 0.32)
+        self.cut("via1", x, y)
 
     def via2(self, x, y):
-        self.centred("met2", x, y, 0.28, 0.37)
-        self.centred("via2", x, y, 0.2, 0.2)
-        self.centred("met3", x, y, 0.5, 0.5)
+        self.cut("via2", x, y)
 
     def via3(self, x, y):
-        self.centred("met3", x, y, 0.5, 0.5)
-        self.centred("via3", x, y, 0.2, 0.2)
-        self.centred("met4", x, y, 0.5, 0.5)
+        self.cut("via3", x, y)
 
     def stack(self, x, y, top):
         steps = {"met1": [self.mcon], "met2": [self.mcon, self.via1], "met3": [self.mcon, self.via1, self.via2]}[top]

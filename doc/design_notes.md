@@ -98,6 +98,8 @@ Every MIM capacitor now has its top plate on vss, so one met4 sheet covers all t
 
 In the sign-off run of `signoff/stage.toml` at commit b9992c3 on the development machine, the stage covers 12176 um^2 and Magic extracts 1124 fF of wiring capacitance. Most of it lies between the met4 sheet and the met3 plates, in parallel with the MIM capacitors. The ring node carries 141.5 fF of it, summed from the `Cw` elements on `out` in that run's extracted netlist: 45.5 fF to `vdd` (mostly the fine bank's gate bars over its well), 26.9 fF to `vss`, 13.1 fF to `vring` and the rest to the band and fine lines. The schematic's estimate was 6 fF. The ring of five extracted stages with the header in place runs at 792.0, 655.9 and 1008.2 MHz at tt, ss_hot and ff_cold at its fastest code (`stage` bench), against at least 600 MHz.
 
+The extracted stage has 141 transistors where the schematic has 111, so every bench that holds the ring takes longer. Pinned to one core each and run side by side (`signoff sim` of commit 889a76f at tt), the `osc` bench took 8.4 CPU minutes with the extracted stage and 4.7 with the schematic one. The ring decks of the `osc`, ring fit and `kick` benches therefore solve with KLU, as the `loop` bench's transistor decks already did. Run in the same way, the `osc` deck of commit 889a76f took 6.4 CPU minutes with KLU set in the configuration's options against 8.4 with the default solver, and printed the same figures. The `kick` bench's nominal run at tt took 23.7 s with KLU (commit e894f88) against 33.9 s without (commit de6a423), with the same figures. The `noise` runs keep the default solver, since KLU breaks `.noise`.
+
 The ring's core, five stages and the header, is estimated at about 0.067 mm^2: 60880 um^2 of stages and about 5800 um^2 of the header's gate and resistor body area, with no allowance for its wiring.
 
 ## Loop bandwidth
