@@ -2,7 +2,6 @@
 # Ring stage layout
 
 import argparse
-import math
 
 import gdstk
 
@@ -37,7 +36,6 @@ def snap(value):
 class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.pins = {}
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -52,7 +50,6 @@ class Drawing:
     def label(self, net, layer, x, y):
         number, kind = TEXT[layer]
         self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=number, texttype=kind))
-        self.pins[net] = (layer, x, y)
 
     # Contacts and vias, centred on (x, y)
     def cut(self, kind, x, y):
