@@ -316,10 +316,13 @@ def run(settings, record, figures):
         figures["headroom_pct"] = headroom
         figures["reserve_pct"] = reserve
     code = locked_code(starts)
-    law_code, law_fine_i = ring.search_code(law, TARGET_HZ)
+    try:
+        law_code, law_fine_i = ring.search_code(law, TARGET_HZ)
+        placed = f"the law puts {TARGET_HZ / 1e6:g} MHz at band {law_code.band} y {law_code.y} fine_i {law_fine_i:.1f}"
+    except ring.RingLawError as error:
+        placed = f"the law gives {TARGET_HZ / 1e6:g} MHz at no code ({error})"
     scale = scale_table[code.band]
-    say(f"N = {RATIO} locked at band {code.band} x {code.x} y {code.y} fine_i {code.fine_i}; the law puts "
-        f"{TARGET_HZ / 1e6:g} MHz at band {law_code.band} y {law_code.y} fine_i {law_fine_i:.1f}")
+    say(f"N = {RATIO} locked at band {code.band} x {code.x} y {code.y} fine_i {code.fine_i}; {placed}")
     record["locked_code"] = code.to_dict()
 
     # Run the noise simulations at the locked code beside the twin's runs

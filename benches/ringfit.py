@@ -315,11 +315,17 @@ def report(result, law, errors, frequency=TARGET_HZ):
         print(f"ringfit: unit in band {band} about {units:.0f} units: measured {measured * 100:.5f} %, "
               f"law {law.unit(band, units) * 100:.5f} % of the period")
 
-    code, fine_i = ring.search_code(law, frequency)
-    unit = law.unit(code.band, code.units)
     print(f"ringfit: tau_p0 {law.tau_p0 * 1e12:.3f} ps, band weights {', '.join(f'{w:.4f}' for w in law.band_weights)}, "
           f"unit weight {law.unit_weight:.4e}, beta {law.beta:.4f}, pushing {law.pushing * 100:+.2f} %/V")
     print(f"ringfit: band scale at fine_i {ring.LOCK_FINE_I}: {law.band_scale()}")
+
+    # Report where the law puts the target; a ring that cannot reach it is the design's failure, not the fit's
+    try:
+        code, fine_i = ring.search_code(law, frequency)
+    except ring.RingLawError as error:
+        print(f"ringfit: no code on the law gives {frequency / 1e6:g} MHz: {error}", flush=True)
+        return
+    unit = law.unit(code.band, code.units)
     print(f"ringfit: {frequency / 1e6:g} MHz on the law: band {code.band}, x {code.x}, y {code.y}, fine_i {fine_i:.1f}, "
           f"unit {unit * 100:.5f} % of the period", flush=True)
     print(f"period_law_error_pct = {ring.period_law_error_pct(law, result.measurements):.3f}")
@@ -351,7 +357,11 @@ def stage_source(netlist):
 def write_fit(folder, result, law, errors, corner, drivers="buffer", source="schematic"):
     """Write the fit and the measurements it came from to folder/ring_fit.json."""
     folder = Path(folder)
-    code, fine_i = ring.search_code(law, TARGET_HZ)
+    try:
+        code, fine_i = ring.search_code(law, TARGET_HZ)
+        preset = {"code": code.to_dict(), "fine_i_exact": fine_i, "unit": law.unit(code.band, code.units)}
+    except ring.RingLawError as error:
+        preset = {"unreachable": str(error)}
     try:
         run = str(folder.resolve().relative_to(ROOT))
     except ValueError:
@@ -360,7 +370,7 @@ def write_fit(folder, result, law, errors, corner, drivers="buffer", source="sch
               "drivers": BUFFER if drivers == "buffer" else "100 ohm", "law": law.to_dict(),
               "band_scale_fine_i": ring.LOCK_FINE_I, "band_scale": law.band_scale(),
               "period_law_error_pct": ring.period_law_error_pct(law, result.measurements),
-              "preset_500mhz": {"code": code.to_dict(), "fine_i_exact": fine_i, "unit": law.unit(code.band, code.units)},
+              "preset_500mhz": preset,
               "cpu_seconds": result.cpu_seconds,
               "steps": [{"name": step.name, "role": step.role, "code": step.code.to_dict(), "vdd_v": entry.vdd,
                          "period_s": entry.period, "vring_v": level, "law_error_pct": error * 100}

@@ -77,9 +77,9 @@ Every analog block except the ring stage is simulated from its schematic (transi
 | `logic_bench` | 0 failures | 0 | | | `logic`, no corner, on the corner parameters of the extracted ring (`signoff sim` at commit cb332be) |
 | `logic_reset` | 0 unknown outputs | 0 | | | `logic`, no corner |
 
-The extracted stage adds 141.5 fF of wiring on each ring node where the schematic estimated 6 fF, so the ring runs 11 to 13 % slower at its fastest code, and the 500 MHz code moves one band faster at tt and ff_cold (bands 3 and 6) and two at ss_hot (band 0). The fine unit at that code reads 0.00311, 0.00430 and 0.00234 % of the period in the `model` bench's fits (0.00318, 0.00409 and 0.00235 % before). The band scale table of the logic and the corner parameters of the model come from those fits, and the `kick` bench now runs in the new bands.
+The extracted stage adds 141.5 fF of wiring on each ring node where the schematic estimated 6 fF, so the ring runs about 13 % slower at its fastest code, and the 500 MHz code moves one band faster at tt and ff_cold (bands 3 and 6) and two at ss_hot (band 0). The fine unit at that code reads 0.00311, 0.00430 and 0.00234 % of the period in the `model` bench's fits (0.00318, 0.00409 and 0.00235 % before). The band scale table of the logic and the corner parameters of the model come from those fits, and the `kick` bench now runs in the new bands.
 
-In the transistor runs of the `loop` bench every divider cycle held ten output cycles, and every decision and code step had the right sign. Each run starts within half a fine unit of its frequency (the final gear kicks three), so before its first code change the time error moves by the same amount every cycle. The run then takes a phase step of 78 ps in gear 1 for the model to follow. With the extracted stage the run's answer to the decision that reverses the step response reaches the ring later in the reference cycle than the model assumes: at tt only about 40 % of the change shows at the next edge and the rest one edge later, so the model misses the run by 79 % of the step there, 33 % at ss_hot and 21 % at ff_cold, where the schematic stage gave 13, 27 and 11 % (see `doc/design_notes.md`). The row stays open in `signoff/pending`. A 0.1 % step of the ring in lock rides through without a search (`model`).
+In the transistor runs of the `loop` bench every divider cycle held ten output cycles, and every decision and code step had the right sign. Each run starts within 1.4 fine units of its frequency (the final gear kicks three), so before its first code change the time error moves by the same amount every cycle. The run then takes a phase step of 78 ps in gear 1 for the model to follow. With the extracted stage the run's answer to the decision that reverses the step response reaches the ring later in the reference cycle than the model assumes: at tt only about 40 % of the change shows at the next edge and the rest one edge later, so the model misses the run by 79 % of the step there, 33 % at ss_hot and 21 % at ff_cold, where the schematic stage gave 13, 27 and 11 % (see `doc/design_notes.md`). The row stays open in `signoff/pending`. A 0.1 % step of the ring in lock rides through without a search (`model`).
 
 The `osc` bench drives the control lines through 100 ohm each, and the fine lines' decoupling in the stage makes the bank's capacitance nearly independent of the driver (see `doc/design_notes.md`). The logic's flow is not built yet, and stands in `signoff/pending` with the unmet rows.
 

@@ -104,7 +104,7 @@ The ring's core, five stages and the header, is estimated at about 0.067 mm^2: 6
 
 ## Loop bandwidth
 
-The model bench reads the final gear's linearised bandwidth at N = 10 as 6.58, 6.89 and 6.68 MHz at tt, ss_hot and ff_cold (the sign-off run of commit 9e1dcbe, model fitted on the schematic), against the specification's 2 to 5 MHz, so `bandwidth_high` stays open with these figures.
+The model bench reads the final gear's linearised bandwidth at N = 10 as 6.58, 6.89 and 6.68 MHz at tt, ss_hot and ff_cold (the sign-off run of commit 9e1dcbe, model fitted on the schematic), against the specification's 2 to 5 MHz, so `bandwidth_high` stays open with these figures. With the extracted stage the bench reads 6.72, 6.75 and 6.23 MHz (`signoff sim` at commit d0029a9).
 
 A bang-bang detector that sees a time error of spread sigma has a linearised gain of sqrt(2/pi)/sigma, so a kick that moves the time error by dt a reference cycle gives a loop gain of sqrt(2/pi) dt/sigma a cycle. In these runs the limit cycle sets most of sigma (3.7, 4.6 and 2.7 ps against 1.3 to 1.6 ps of random jitter), and the limit cycle grows with the kick, so the loop gain and the bandwidth hardly move with the kick. They are set by the loop delay. A lower bandwidth needs more random jitter than limit cycle at the detector, which the random jitter row pays for, or a longer delay. Three attempts are recorded:
 
