@@ -322,22 +322,23 @@ def report(result, law, errors, frequency=TARGET_HZ):
     # Report where the law puts the target; a ring that cannot reach it is the design's failure, not the fit's
     try:
         code, fine_i = ring.search_code(law, frequency)
+        unit = law.unit(code.band, code.units)
+        print(f"ringfit: {frequency / 1e6:g} MHz on the law: band {code.band}, x {code.x}, y {code.y}, fine_i {fine_i:.1f}, "
+              f"unit {unit * 100:.5f} % of the period", flush=True)
     except ring.RingLawError as error:
+        code = None
         print(f"ringfit: no code on the law gives {frequency / 1e6:g} MHz: {error}", flush=True)
-        return
-    unit = law.unit(code.band, code.units)
-    print(f"ringfit: {frequency / 1e6:g} MHz on the law: band {code.band}, x {code.x}, y {code.y}, fine_i {fine_i:.1f}, "
-          f"unit {unit * 100:.5f} % of the period", flush=True)
     print(f"period_law_error_pct = {ring.period_law_error_pct(law, result.measurements):.3f}")
     if held:
         print(f"period_law_held_out_error_pct = {max(held) * 100:.3f}")
     print(f"ring_tau_p0_ps = {law.tau_p0 * 1e12:.4f}")
     print(f"ring_beta = {law.beta:.5f}")
     print(f"ring_pushing_pct_per_mv = {law.pushing * 0.1:.5f}")
-    print(f"ring_preset_band = {code.band}")
-    print(f"ring_preset_y = {code.y}")
-    print(f"ring_preset_fine_i = {code.fine_i}")
-    print(f"ring_unit_pct = {unit * 100:.6f}")
+    if code is not None:
+        print(f"ring_preset_band = {code.band}")
+        print(f"ring_preset_y = {code.y}")
+        print(f"ring_preset_fine_i = {code.fine_i}")
+        print(f"ring_unit_pct = {unit * 100:.6f}")
     print(f"ring_fit_cpu_min = {result.cpu_seconds / 60:.2f}")
 
 
