@@ -97,8 +97,9 @@ def judge_starts(starts, cycles=coldstart.COLD_START_CYCLES):
 
     A start error stays in the ring for the whole run, so the code that such a start locks at carries the error as
     well as the search's choice, and only the starts without one give the headroom and reserve. A start that never
-    locks gives the run's length as its lock time, which is only a lower bound, so the figure fails. The headroom
-    and reserve are None when a start did not lock or when no start ran without a start error.
+    locks gives the run's length as its lock time, which is only a lower bound, so the figure fails, and the code
+    where it ended still counts toward the headroom and reserve. They are None only when no start ran without a
+    start error.
     """
     if not starts:
         raise BenchError("no cold start ran")
@@ -107,7 +108,7 @@ def judge_starts(starts, cycles=coldstart.COLD_START_CYCLES):
     lock_us = length_us if unlocked else max(start.lock_us for start in starts)
     plain = [start for start in starts if start.start_error == 0.0]
     headroom = reserve = None
-    if plain and not unlocked:
+    if plain:
         headroom = min(start.headroom_pct for start in plain)
         reserve = min(start.reserve_pct for start in plain)
     return lock_us, headroom, reserve, unlocked
@@ -310,12 +311,20 @@ def run(settings, record, figures):
     figures["cold_starts_unlocked"] = len(unlocked)
     if unlocked:
         say(f"{len(unlocked)} of {len(starts)} starts did not lock within {lock_us:.0f} us, so lock_us gives the run's "
-            "length and headroom_pct and reserve_pct are not given")
+            "length, and headroom_pct and reserve_pct take the codes where those starts ended")
     else:
         say("headroom_pct and reserve_pct come from the starts without a start error, lock_us from every start")
+    if headroom is not None:
         figures["headroom_pct"] = headroom
         figures["reserve_pct"] = reserve
-    code = locked_code(starts)
+
+    # Stop here when N = 10 found no code, since the loop's own figures need one
+    try:
+        code = locked_code(starts)
+    except BenchError as error:
+        say(f"{error}; bandwidth_mhz, rj_ps and the step figures are not given")
+        record["failure"] = str(error)
+        return
     try:
         law_code, law_fine_i = ring.search_code(law, TARGET_HZ)
         placed = f"the law puts {TARGET_HZ / 1e6:g} MHz at band {law_code.band} y {law_code.y} fine_i {law_fine_i:.1f}"

@@ -34,7 +34,7 @@ def test_worst_start_in_either_order(order):
 
 
 def test_start_that_never_locks_fails_the_figures():
-    print("checking that a start without lock gives the run's length and no headroom")
+    print("checking that a start without lock gives the run's length, and no headroom without a start free of error")
     starts = [start(6, 0.015, 9.5), start(7, -0.015, 0.0, failure="not locked at the end of the run")]
     lock_us, headroom, reserve, unlocked = model_bench.judge_starts(starts, cycles=2000)
     assert lock_us == pytest.approx(40.0)
@@ -42,6 +42,16 @@ def test_start_that_never_locks_fails_the_figures():
     assert [entry.ratio for entry in unlocked] == [7]
     with pytest.raises(BenchError):
         model_bench.judge_starts([])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_start_that_never_locks_keeps_its_headroom(order):
+    print(f"checking that the code where an unlocked start ended counts toward headroom and reserve, in order {order}")
+    starts = [start(8, 0.0, 10.0, 10.0, 6.0), start(10, 0.0, 0.0, 5.3, 1.4, failure="calibration failed")][::order]
+    lock_us, headroom, reserve, unlocked = model_bench.judge_starts(starts, cycles=2000)
+    assert lock_us == pytest.approx(40.0)
+    assert (headroom, reserve) == (5.3, 1.4)
+    assert [entry.ratio for entry in unlocked] == [10]
 
 
 def test_locked_code_comes_from_the_start_without_error():
