@@ -101,21 +101,6 @@ class Drawing:
             self.box("met1", x - 0.115, low_m, x + 0.115, high_m)
         return low, high
 
-    def tap_row(self, kind, x0, x1, y):
-        """A tap strip 0.41 um high centred on y, contacted to li and met1 along its length."""
-        self.box("tap", x0, y - 0.205, x1, y + 0.205)
-        self.box("nsdm" if kind == "n" else "psdm", x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
-        count = max(1, int((x1 - x0 - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
-        first = (x0 + x1) / 2 - (count - 1) * 0.34 / 2
-        for k in range(count):
-            self.centred("licon", first + 0.34 * k, y, 0.17, 0.17)
-        self.box("li", x0 + 0.02, y - 0.085, x1 - 0.02, y + 0.085)
-        mcons = max(1, int((x1 - x0 - 0.3) / 0.36) + 1)
-        start = (x0 + x1) / 2 - (mcons - 1) * 0.36 / 2
-        for k in range(mcons):
-            self.centred("mcon", start + 0.36 * k, y, 0.17, 0.17)
-        self.box("met1", start - 0.145, y - 0.145, start + 0.36 * (mcons - 1) + 0.145, y + 0.145)
-
     def chain(self, x, y, kind, gates, regions, length=GATE, align="bottom", widths=None):
         """A row of gates on one diffusion.
 
@@ -509,7 +494,7 @@ CAPS = ["bot3"] * 4 + ["bot2"] * 2 + ["bot1", "bot0", "bot1"] + ["bot2"] * 2 + [
 
 
 def band_caps(d, x0, y0):
-    """MOS capacitors of the bands, 18 um by 2 um each, common-centroid, standing on y0."""
+    """MOS capacitors of the bands, 18 um by 2 um each, mirrored about the band-0 finger, standing on y0."""
     # Two rows with a tap between them, so no diffusion is more than 15 um from a tap
     half = d.chain(x0, y0, "n", [(net, 18.0) for net in CAPS[:7]], ["vss"] * 8, length=2.0)
     other = d.chain(half["x1"] + 1.6, y0, "n", [(net, 18.0) for net in CAPS[7:]], ["vss"] * 9, length=2.0)
