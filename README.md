@@ -45,15 +45,15 @@ The kick was one unit before. One unit moves the time error by only 0.49 to 0.85
 
 ## Results
 
-Every analog block except the ring stage is simulated from its schematic (transistors of the kit with junction areas and estimated wire loads). The ring stage is drawn (see Drawn stage below), and every bench that holds it simulates its extracted netlist five times. Where a row comes from such a bench, each cell gives the figure with the extracted stage first and the schematic stage's figure of the previous version after the slash. The extracted figures come from `signoff sim` runs of this version on the development machine: `osc` at commit 889a76f, `kick` at de6a423 (the same sources as 889a76f but for the notes), `loop` at b9992c3 and `model` at d0029a9. The commits between them change no source of those benches. The schematic figures come from the sign-off run of commit 9e1dcbe, and the `bbpd`, `div` and `bias` rows, whose benches hold no ring stage, come from that run too. Rows marked model come from the `model` bench, whose ring is fitted at that corner to the ring that the bench holds. Limits are the specification's, and the bounds of the kick rows are derived in `signoff/pll.toml`.
+Every analog block except the ring stage is simulated from its schematic (transistors of the kit with junction areas and estimated wire loads). The ring stage is drawn (see Drawn stage below), and every bench that holds it simulates its extracted netlist five times. Where a row comes from such a bench, each cell gives the figure with the extracted stage first and the schematic stage's figure of the previous version after the slash. The extracted figures come from the timed CI run of commit 956e346 (`.ci/run` on a clean clone pinned to two cores, see `doc/design_notes.md`), and `stage_ring_high` from that run's `signoff/stage.toml`. The schematic figures come from the sign-off run of commit 9e1dcbe. The `bbpd`, `div`, `bias` and `logic` rows hold no ring stage, and the CI run printed the figures given for them. Rows marked model come from the `model` bench, whose ring is fitted at that corner to the ring that the bench holds. Limits are the specification's, and the bounds of the kick rows are derived in `signoff/pll.toml`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| `stage_ring_high` | at least 600 MHz | 792.0 | 655.9 | 1008.2 | `stage` in `signoff/stage.toml`, five extracted stages with the header, sign-off run of commit b9992c3 |
+| `stage_ring_high` | at least 600 MHz | 792.0 | 655.9 | 1008.2 | `stage` in `signoff/stage.toml`, five extracted stages with the header |
 | `tuning_low` | at most 300 MHz | 219.2 / 231.1 | 182.1 / 192.6 | 267.6 / 281.8 | `osc`, lines driven through 100 ohm |
 | `tuning_high` | at least 600 MHz | 789.3 / 904.0 | 652.9 / 747.2 | 1006.0 / 1154.6 | `osc` |
 | `band_overlap` | at least 8 % | 23.6 / 24.0 | 26.2 / 26.6 | 20.0 / 20.3 | `osc` |
-| `fine_step` | at most 0.1 % | 0.0051 / 0.0087 | 0.0049 / 0.0080 | 0.0125 / 0.0131 | `osc`, band 0 |
+| `fine_step` | at most 0.1 % | 0.0051 / 0.0087 | 0.0057 / 0.0080 | 0.0100 / 0.0131 | `osc`, band 0 |
 | `kick_units` | 2 to 4.5 units, mean and 3 sigma | 3.07 to 3.28 / 3.08 to 3.24 | | | `kick`, 30 fixed-seed mismatch samples |
 | `kick_units_corners` | 2 to 4.5 units | 3.17 / 3.20 | 3.09 / 3.14 | 3.21 / 3.22 | `kick` |
 | `carry_step_units` | -5.5 to 2.75 units, mean and 3 sigma | -0.60 to 1.26 / -0.19 to 2.33 | | | `kick`, 30 fixed-seed mismatch samples |
@@ -70,11 +70,11 @@ Every analog block except the ring stage is simulated from its schematic (transi
 | `power` | under 16 mW | 11.7 / 11.5 mW | | | `loop`, transistor run, without the logic |
 | `phase_step_agreement` | at most 20 % | 79.0 (open) / 13.3 | 33.1 (open) / 27.0 (open) | 20.6 (open) / 10.9 | `loop`, model against the transistor run |
 | `period_law` | at most 10 % | 2.66 / 3.26 | 2.96 / 3.97 | 2.65 / 3.28 | `model`, five codes held out of the fit |
-| `bandwidth_low`, `bandwidth_high` | 2 to 5 MHz | 6.72 (open) / 6.58 (open) | 6.75 (open) / 6.89 (open) | 6.23 (open) / 6.68 (open) | `model`, final gear at N = 10 |
-| `random_jitter` | at most 12 ps | 1.29 ps / 1.27 ps | 1.45 ps / 1.56 ps | 1.17 ps / 1.28 ps | `model`, an estimate |
-| `lock_time` | at most 15 us | 13.6 us / 11.4 us | 12.0 us / 12.2 us | 13.0 us / 13.7 us | `model`, cold starts through the logic, N = 6 to 12 |
+| `bandwidth_low`, `bandwidth_high` | 2 to 5 MHz | 6.70 (open) / 6.58 (open) | 6.78 (open) / 6.89 (open) | 6.75 (open) / 6.68 (open) | `model`, final gear at N = 10 |
+| `random_jitter` | at most 12 ps | 1.29 ps / 1.27 ps | 1.47 ps / 1.56 ps | 1.29 ps / 1.28 ps | `model`, an estimate |
+| `lock_time` | at most 15 us | 12.9 us / 11.4 us | 12.0 us / 12.2 us | 13.3 us / 13.7 us | `model`, cold starts through the logic, N = 6 to 12 |
 | `drift_headroom` | at least 8 % | 12.3 / 11.8 | 11.9 / 13.0 | 8.5 / 9.6 | `model`, with 4.3, 5.7 and 3.2 % in reserve toward slower codes |
-| `logic_bench` | 0 failures | 0 | | | `logic`, no corner, on the corner parameters of the extracted ring (`signoff sim` at commit cb332be) |
+| `logic_bench` | 0 failures | 0 | | | `logic`, no corner, on the corner parameters of the extracted ring |
 | `logic_reset` | 0 unknown outputs | 0 | | | `logic`, no corner |
 
 The extracted stage adds 141.5 fF of wiring on each ring node where the schematic estimated 6 fF, so the ring runs about 13 % slower at its fastest code, and the 500 MHz code moves one band faster at tt and ff_cold (bands 3 and 6) and two at ss_hot (band 0). The fine unit at that code reads 0.00311, 0.00430 and 0.00234 % of the period in the `model` bench's fits (0.00318, 0.00409 and 0.00235 % before). The band scale table of the logic and the corner parameters of the model come from those fits, and the `kick` bench now runs in the new bands.
@@ -91,9 +91,9 @@ The plots in `doc/` are drawn by committed scripts from the runs of the previous
 
 | Figure | Value | Run |
 |---|---|---|
-| `vmc_stage.area_um2` | 12176 um^2 (about 99 by 123 um) | sign-off run of `signoff/stage.toml` at commit b9992c3 |
-| `vmc_stage.wiring_fF` | 1124 fF, most of it between the met4 sheet on vss and the met3 plates of the MIM tiles; 141.5 fF on the ring node | same run |
-| transistors | 141 in the extracted stage, 111 in the schematic | same run |
+| `vmc_stage.area_um2` | 12176 um^2 | timed CI run of commit 956e346, `signoff/stage.toml` |
+| `vmc_stage.wiring_fF` | 1124 fF, most of it between the met4 sheet on vss and the met3 plates of the MIM tiles; 141.5 fF on the ring node (sign-off run of commit b9992c3, the same drawing) | same run |
+| transistors | 141 in the extracted stage, 111 in the schematic | sign-off run of commit b9992c3 |
 | ring core, estimated | about 0.067 mm^2: five stages and about 5800 um^2 of the header's gate and resistor body area, without its wiring | from the figures above |
 
 ![Stage layout](doc/stage_layout.png)
@@ -127,7 +127,7 @@ The Python packages are listed in `requirements.txt` and are installed into `.ve
 | `loop` | command `benches/loop.py loop` | `locked`, `dj_pp_ps`, `spur_dbc`, `power_mw`, `phase_step_error_pct` |
 | `logic` | command `benches/logic_bench.py`, no corner | `failures`, `reset_unknown_outputs` |
 
-The `loop` bench first fits the period law to the transistor ring at its corner and takes the law's code for 500 MHz. It then holds that code with the logic in a preset run of the whole core, and measures once more at a code 64 units away when the first preset missed by more than a few kicks, which also gives the fine unit at that code. The whole transistor loop would take about 2.7 CPU hours for 70 reference cycles (see `doc/design_notes.md`), so the bench then makes two runs, as the specification allows. The settling run starts in final gear from the preset code with a 20 ps phase step and runs 300 reference cycles to settle and 60 to measure, with a ring and divider that follow the fitted law anchored at the preset's measured period, and with the detector and the logic real. The transistor run holds every analog block as transistors, every control line behind a kit buffer and the logic in closed loop for ten reference cycles. Each logic output starts at its preset level through a latch until the logic's first values arrive, `vring` and the header gate start at their levels in the preset run, and the first reference edge comes 40 ns in, after the ring has settled. The run takes a phase step of two gear-1 kicks (78 ps at tt), whose response stands well clear of the final gear's limit cycle, and `phase_step_error_pct` is the largest difference between the model's time error and the run's over the edges that follow, in per cent of the step. With the extracted stage the bench took 19.2, 17.8 and 24.2 CPU minutes at tt, ss_hot and ff_cold in the runs above, made while the machine ran other benches, against 14 to 19 minutes with the schematic stage.
+The `loop` bench first fits the period law to the transistor ring at its corner and takes the law's code for 500 MHz. It then holds that code with the logic in a preset run of the whole core, and measures once more at a code 64 units away when the first preset missed by more than a few kicks, which also gives the fine unit at that code. The whole transistor loop would take about 2.7 CPU hours for 70 reference cycles (see `doc/design_notes.md`), so the bench then makes two runs, as the specification allows. The settling run starts in final gear from the preset code with a 20 ps phase step and runs 300 reference cycles to settle and 60 to measure, with a ring and divider that follow the fitted law anchored at the preset's measured period, and with the detector and the logic real. The transistor run holds every analog block as transistors, every control line behind a kit buffer and the logic in closed loop for ten reference cycles. Each logic output starts at its preset level through a latch until the logic's first values arrive, `vring` and the header gate start at their levels in the preset run, and the first reference edge comes 40 ns in, after the ring has settled. The run takes a phase step of two gear-1 kicks (78 ps at tt), whose response stands well clear of the final gear's limit cycle, and `phase_step_error_pct` is the largest difference between the model's time error and the run's over the edges that follow, in per cent of the step. With the extracted stage the bench took 20.7, 20.9 and 25.0 CPU minutes at tt, ss_hot and ff_cold in the timed CI run, against 14 to 19 minutes with the schematic stage.
 
 `locked` is 1 only when the logic's lock flag is set and held over the measured cycles of the settling run, the time error stays within six kicks of its mean there, and the transistor run shows ten output cycles in every divider cycle and a correction of the right sign. The sign is checked link by link: one detector threshold within 40 ps of zero must explain every decision taken more than 1 ps from it (early when div leads), every code step must follow the decision before it (early adds capacitance), the time error must answer the phase step by crossing zero with both decisions seen, so a stuck detector fails, and the calibration runs at the same corner must show that added capacitance lengthens the period. `dj_pp_ps` and `spur_dbc` come from the settling run, and `power_mw` from the transistor run. The logic runs in `d_cosim`, so `power_mw` holds no logic power (1 mW is budgeted for it).
 

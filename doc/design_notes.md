@@ -20,14 +20,14 @@ With the ring started with one edge in flight and the divider's flops set (see t
 
 ## CI time
 
-CI may run on a machine with only two cores, where a run over 120 minutes does not land, so the whole `.ci/run` is held to 1.3 times the run of the version before this one on two cores. Both were run side by side from clean clones with an empty HOME on the 8-core development machine, each under `time taskset -c` on two cores of its own (0 and 1 for this version, 2 and 3 for the one before), with the previous version started 90 s later so that the two package installs did not meet.
+CI may run on a machine with only two cores, where a run over 120 minutes does not land, so the whole `.ci/run` is held to 1.3 times the run of the main before each change on two cores. Both were run side by side from clean clones with an empty HOME on the 8-core development machine, each under `time taskset -c` on two cores of its own (0 and 1 for this version, 2 and 3 for the one before), with the older version started 90 s later so that the two package installs did not meet.
 
 | Version | Commit | Wall time | CPU time (user and sys) | Verdict |
 |---|---|---|---|---|
-| before this one | 3703320 | 62.6 min | 119.3 min | SIGNOFF FAIL, on the lock check alone (its clone lacks `signoff/stage.limits.toml`, which the lock gained later), spec OPEN |
-| this one | fbb697d | 64.1 min | 118.3 min | SIGNOFF OPEN for `pll` and `stage`, exit 0 |
+| main before the drawn stage | 526806d | 76.8 min | 140.3 min | SIGNOFF OPEN for `pll` and `stage`, exit 0 |
+| this version | 956e346 | 87.4 min | 164.0 min | SIGNOFF OPEN for `pll` (faults 3 of 3), SIGNOFF PASS for `stage`, exit 0 |
 
-The ratio is 1.02 in wall time and 0.99 in CPU time. An earlier run of the version before this one, alone on the machine, took 52.6 minutes and 100 CPU minutes, so the side-by-side runs ran about 15 % slower than a quiet machine. In this version's run the `spec` group took 49.7 minutes and `faults` 12.2 minutes. In this run the `loop` bench took 14.2 to 17.7 CPU minutes a corner and the `model` bench 4.0 to 4.9, as they printed, and the whole run's CPU time did not grow although the `model` bench (run again under the group-width fault), the `kick` bench's 30 samples and the `logic` bench were added. The commits after fbb697d change only the documents and the file reader shared by the `kick` and `div` post-processors, which `make test` and both benches at tt were run on and which read the same figures.
+The ratio is 1.14 in wall time and 1.17 in CPU time. The machine ran slower during this pair than during a first one, made about 90 minutes earlier with this version at commit a2f8cea, which took 72.3 minutes and 135.6 CPU minutes against 66.5 and 122.2 and ended SIGNOFF FAIL for `pll` on the group-width fault alone (see the failures below). The drawn stage makes every bench that holds the ring slower, and the KLU solver in the ring decks wins back part of it (see Drawn stage). In the previous change the pair fbb697d and 3703320 took 64.1 and 62.6 minutes.
 
 ## Failures and fixes
 
@@ -105,7 +105,7 @@ The ring's core, five stages and the header, is estimated at about 0.067 mm^2: 6
 
 ## Loop bandwidth
 
-The model bench reads the final gear's linearised bandwidth at N = 10 as 6.58, 6.89 and 6.68 MHz at tt, ss_hot and ff_cold (the sign-off run of commit 9e1dcbe, model fitted on the schematic), against the specification's 2 to 5 MHz, so `bandwidth_high` stays open with these figures. With the extracted stage the bench reads 6.72, 6.75 and 6.23 MHz (`signoff sim` at commit d0029a9).
+The model bench reads the final gear's linearised bandwidth at N = 10 as 6.58, 6.89 and 6.68 MHz at tt, ss_hot and ff_cold (the sign-off run of commit 9e1dcbe, model fitted on the schematic), against the specification's 2 to 5 MHz, so `bandwidth_high` stays open with these figures. With the extracted stage the bench read 6.72, 6.75 and 6.23 MHz in a `signoff sim` run of commit d0029a9 and 6.70, 6.78 and 6.75 MHz in the timed CI run of commit 956e346, after the ring decks moved to KLU.
 
 A bang-bang detector that sees a time error of spread sigma has a linearised gain of sqrt(2/pi)/sigma, so a kick that moves the time error by dt a reference cycle gives a loop gain of sqrt(2/pi) dt/sigma a cycle. In these runs the limit cycle sets most of sigma (3.7, 4.6 and 2.7 ps against 1.3 to 1.6 ps of random jitter), and the limit cycle grows with the kick, so the loop gain and the bandwidth hardly move with the kick. They are set by the loop delay. A lower bandwidth needs more random jitter than limit cycle at the detector, which the random jitter row pays for, or a longer delay. Three attempts are recorded:
 
