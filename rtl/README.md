@@ -83,7 +83,7 @@ The cycles below count from the reset release. The search steps come from `tb_se
 | lock, twin worst after the latest preset the bound allows | 681 (13.6 us) | 705 (14.1 us) |
 | lock, `tb_search`, worst | 655 (13.1 us) | 654 (13.1 us) |
 
-Without detector noise the twin's worst preset-to-lock time is 239 cycles at ss_hot (0.00423 %), 249 at tt (0.00329 %) and 242 at ff_cold (0.00245 %), and the medians are 196, 191 and 195. With 1 ps rms of noise the worst cases are 240, 245 and 250. Every start locks within the 750 cycles (15 us) of the specification. `tb_search` checks that every fine preset comes within `BIAS_CYCLES` plus `RING_CYCLES` plus 375 cycles, which allows 3 cycles to start, four band windows and three code windows at their longest handshake of W + 7 cycles, and three code decisions. It lists a lock later than 750 cycles as a miss without failing.
+These figures come from runs on the units of the ring fits of the schematic, which the tests keep as fixed cases. Without detector noise the twin's worst preset-to-lock time is 239 cycles at ss_hot (0.00423 %), 249 at tt (0.00329 %) and 242 at ff_cold (0.00245 %), and the medians are 196, 191 and 195. With 1 ps rms of noise the worst cases are 240, 245 and 250. Every start locks within the 750 cycles (15 us) of the specification. `tb_search` checks that every fine preset comes within `BIAS_CYCLES` plus `RING_CYCLES` plus 375 cycles, which allows 3 cycles to start, four band windows and three code windows at their longest handshake of W + 7 cycles, and three code decisions. It lists a lock later than 750 cycles as a miss without failing.
 
 ## Frequency counter
 
