@@ -86,7 +86,7 @@ The ratio is 1.14 in wall time and 1.17 in CPU time. The machine ran slower duri
 | `vmc_stage` layout | Magic's latch-up rule LU.2 failed in the middle of the capacitor row and at the foot of the 40 um switch. | A row of 15 capacitors 2.3 um apart put its middle fingers 17 um from the taps at its ends. | The row is split in two with a tap between, and a tap stands beside the longest switch. |
 | `vmc_stage` layout | The MIM tiles' top plates were unconnected. | The met4 sheet over the tiles had no via down to vss. | The vss met3 strap rises beside the tiles and a via3 joins it to the sheet. |
 | `stage` bench | At ss_hot the extracted ring gave no figure. | The bench timed ten cycles between 10 and 25 ns, and the extracted ring at ss_hot runs below the 667 MHz that this needs. | The transient runs to 35 ns. |
-| `kick` bench | With the extracted stage 5 of 30 mismatch samples at tt gave no figure ("v(xdco.n4) has only 3 edges"). | The deck's run length (4.4 periods), running vring and node snapshot were those of the schematic ring in bands 4, 2 and 7, where the extracted ring runs about 3 % slower and needs other bands for 500 MHz. | The deck runs in bands 3, 0 and 6 with the extracted ring's period (1.711, 1.588 and 1.780 ns), vring and node snapshot, taken from a 40 ns run of the same deck. All 30 samples then gave figures. |
+| `kick` bench | With the extracted stage 5 of 30 mismatch samples at tt gave no figure ("v(xdco.n4) has only 3 edges"). | The deck's run length (4.4 periods), running vring and node snapshot were those of the schematic ring in bands 4, 2 and 7, where the extracted ring ran 1.859 ns against 1.656 ns at tt in band 4 and needs other bands for 500 MHz. | The deck runs in bands 3, 0 and 6 with the extracted ring's period (1.711, 1.588 and 1.780 ns), vring and node snapshot, taken from a 40 ns run of the same deck. All 30 samples then gave figures. |
 | search constants | With the corner parameters of the extracted ring, `test_search_constants_follow_the_fits` failed: `Y_STEP` was 23 where the tt beta asks for 24. | The constant is hand-kept beside the generated fits. | `Y_STEP` is 24, and `rtl/README.md` follows it. |
 | `model` bench, fault `stage_group_width` | In the timed CI run of commit a2f8cea the fault was not caught. At tt and ss_hot it moved `drift_headroom` to 5.05 and 7.63 %, but at ff_cold the bench stopped with an error, which is no catch. | With the groups at half width the fitted law reaches 500 MHz at no code, and the ring fit and the bench treated that, and an N = 10 start without lock, as their own failure rather than the design's. | The ring fit reports an unreachable target and goes on, the cold starts give `headroom_pct` and `reserve_pct` at the codes where they ended, locked or not (a minimum over more starts), and the bench stops after the cold starts without an error when N = 10 found no code, so the figures that need that code are missing and their rows fail. |
 | `loop` bench | With the extracted stage the model missed the transistor run's phase step by 79.0, 33.1 and 20.6 % of the step at tt, ss_hot and ff_cold (`signoff sim` at commit b9992c3), where the schematic stage gave 13.3, 27.0 and 10.9 %. | At tt the code change that reverses the step response showed only about 40 % of its effect at the next reference edge and the rest one edge later, while the model applies a change in full at the next edge. Why the extracted stage delays that change more is not established: it runs the 500 MHz code in another band, and it adds 10 to 29 fF of wiring to each of the decoupled lines fb4 to fb6 that `fine_p` drives. | Not mended. The row stays open with these figures. Modelling the measured delays of rising and falling lines apart is the third attempt and is not made. |
