@@ -1,0 +1,383 @@
+#!/usr/bin/env python3
+# Crossing runs
+
+import argparse
+import csv
+import datetime
+import json
+import os
+import resource
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = Path("build") / "crossings"
+SIGNOFF_OUT = Path("build") / "signoff"
+TABLE = Path("doc") / "crossings.md"
+RUN_FILE = "run.json"
+
+# Corners where the specification's ranges cross. The first two move the passives with the transistors,
+# the last two set them against the transistors at the supply and temperature of the signed-off corner
+# whose transistors they share.
+CROSSINGS = [
+    {"name": "ss_cold", "process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high",
+     "about": "slow and cold"},
+    {"name": "ff_hot", "process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low",
+     "about": "fast and hot at low supply"},
+    {"name": "ss_rc_low", "process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low",
+     "about": "slow transistors, low passives (ss_hot's supply and temperature)"},
+    {"name": "ff_rc_high", "process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high",
+     "about": "fast transistors, high passives (ff_cold's supply and temperature)"},
+]
+CORNER_KEYS = ("name", "process", "vdd", "temp", "res", "cap")
+
+# Each block's shortest bench, by configuration
+SOURCES = [
+    {"config": "signoff/stage.toml", "label": "stage", "benches": ["stage"], "kind": "models"},
+    {"config": "signoff/pll.toml", "label": "pll", "benches": ["osc", "div", "bbpd", "bias", "kick"]},
+]
+BLOCKS = {"stage": "ring stage, five extracted with the header",
+          "osc": "oscillator with header",
+          "div": "divider and output buffer",
+          "bbpd": "detector",
+          "bias": "bias",
+          "kick": "kick cell"}
+NOT_RUN = [
+    ("model", "the loop model is fitted to the block benches and is no block's bench"),
+    ("loop", "the closed loop is no block's bench"),
+    ("logic", "the logic takes no transistor corner"),
+]
+LOCKED_KEYS = ("kind", "kit", "models")
+
+# Kind analog refuses a configuration without a typical corner and two extremes of process, so the drawn
+# stage is run at one crossing at a time under kind models, which extracts the same layout
+STAGE_NO_LIBERTY = "the drawn stage is judged by its own ring bench at one crossing corner, and has no Liberty view"
+COPIED_KEYS = ("library", "cell", "spice")
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+
+
+class CrossingError(Exception):
+    pass
+
+
+def load_toml(path):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+# TOML writer for the few types a configuration holds
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+    raise CrossingError(f"cannot write {value!r} as TOML")
+
+
+def toml_table(lines, header, table):
+    lines.append(header)
+    for key, value in table.items():
+        lines.append(f"{key} = {toml_value(value)}")
+    lines.append("")
+
+
+def dump_toml(document):
+    lines = []
+    for key, value in document.items():
+        if not isinstance(value, (dict, list)) or (isinstance(value, list) and not all(isinstance(v, dict) for v in value)):
+            lines.append(f"{key} = {toml_value(value)}")
+    lines.append("")
+    for key, value in document.items():
+        if isinstance(value, dict):
+            toml_table(lines, f"[{key}]", value)
+        elif isinstance(value, list) and value and all(isinstance(v, dict) for v in value):
+            for item in value:
+                toml_table(lines, f"[[{key}]]", item)
+    return "\n".join(lines)
+
+
+def config_name(label, crossing):
+    return f"crossing_{label}_{crossing}"
+
+
+def split_rows(rows, benches):
+    """Rows of the chosen benches, and those left out with the reason."""
+    kept, left_out = [], []
+    for row in rows:
+        if row["figure"].split(".")[0] not in benches:
+            continue
+        if "samples" in row:
+            left_out.append((row["name"], "a mismatch row, and the crossings run without mismatch samples"))
+        elif "corners" in row:
+            left_out.append((row["name"], "held to the corners " + ", ".join(row["corners"]) + " alone"))
+        else:
+            kept.append(row)
+    return kept, left_out
+
+
+def make_configs(root, out):
+    """Write one configuration per source and crossing, and return what each holds."""
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for source in SOURCES:
+        config = load_toml(root / source["config"])
+        limits = load_toml(root / config["include"])
+        base = {key: limits[key] for key in LOCKED_KEYS if key in limits}
+        if source.get("kind", base["kind"]) != base["kind"]:
+            base["kind"] = source["kind"]
+            base["models"] = {"no_liberty": STAGE_NO_LIBERTY}
+        base.update({key: config[key] for key in COPIED_KEYS if key in config})
+        benches = [bench for bench in config["bench"] if bench["name"] in source["benches"]]
+        missing = set(source["benches"]) - {bench["name"] for bench in benches}
+        if missing:
+            raise CrossingError(f"{source['config']} has no bench " + ", ".join(sorted(missing)))
+        rows, left_out = split_rows(limits.get("spec", []) + config.get("spec", []), source["benches"])
+        for crossing in CROSSINGS:
+            name = config_name(source["label"], crossing["name"])
+            document = dict(base)
+            document["name"] = name
+            document["corner"] = [{key: crossing[key] for key in CORNER_KEYS}]
+            document["bench"] = benches
+            document["spec"] = rows
+            path = out / f"{name}.toml"
+            header = (f"# Crossing corner {crossing['name']}: generated by scripts/crossings.py from "
+                      f"{source['config']} and {config['include']}\n")
+            path.write_text(header + dump_toml(document))
+            written.append({"name": name, "path": str(path), "source": source["config"],
+                            "crossing": crossing["name"], "benches": source["benches"],
+                            "rows": [row["name"] for row in rows], "left_out": left_out})
+    return written
+
+
+def git(root, *args):
+    return subprocess.run(["git", *args], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+
+
+def run_configs(root, configs, out):
+    """Run the spec group of every configuration and keep the run's record."""
+    record = {"commit": git(root, "rev-parse", "--short", "HEAD"),
+              "dirty": bool(git(root, "status", "--porcelain", "--untracked-files=no")),
+              "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+              "configs": []}
+    for config in configs:
+        print(f"crossings: signoff run {config['path']} --only spec", flush=True)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        start = time.monotonic()
+        result = subprocess.run(["signoff", "run", config["path"], "--only", "spec"], cwd=root)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        entry = dict(config, exit=result.returncode, cpu_minutes=round(cpu / 60, 1),
+                     wall_minutes=round((time.monotonic() - start) / 60, 1))
+        record["configs"].append(entry)
+        print(f"crossings: {config['name']} exit {result.returncode}, {entry['cpu_minutes']} CPU minutes", flush=True)
+        (root / out / RUN_FILE).write_text(json.dumps(record, indent=1) + "\n")
+    return record
+
+
+# Reading signoff's own output
+def read_table(path):
+    """Rows of signoff's spec/table.md, keyed by row name."""
+    if not path.is_file():
+        raise CrossingError(f"{path}: missing")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise CrossingError(f"{path}: no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if header != TABLE_HEADER:
+        raise CrossingError(f"{path}: unexpected header {header}")
+    rows = {}
+    for line in lines[2:]:
+        if not (line.startswith("|") and line.endswith("|")):
+            raise CrossingError(f"{path}: unparsed line {line!r}")
+        cells = [cell.strip() for cell in line[1:-1].split("|")]
+        if len(cells) != len(TABLE_HEADER):
+            raise CrossingError(f"{path}: {len(cells)} cells in {line!r}")
+        rows[cells[0]] = dict(zip(TABLE_HEADER, cells))
+    return rows
+
+
+def read_values(path):
+    """Netlists that each row was measured on, from signoff's spec/values.csv."""
+    if not path.is_file():
+        raise CrossingError(f"{path}: missing")
+    netlists = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise CrossingError(f"{path}: unexpected columns {reader.fieldnames}")
+        for line in reader:
+            if not line["row"] or not line["netlist"]:
+                raise CrossingError(f"{path}: incomplete line {line}")
+            netlists.setdefault(line["row"], set()).add(line["netlist"])
+    return netlists
+
+
+def read_report(path):
+    if not path.is_file():
+        raise CrossingError(f"{path}: missing")
+    try:
+        report = json.loads(path.read_text())
+        spec = report["checks"]["spec"]
+        items = {item["name"]: item for item in spec["items"]}
+        return {"version": report["version"], "verdict": report["verdict"], "status": spec["status"],
+                "items": items, "notes": spec.get("notes", [])}
+    except (ValueError, KeyError, TypeError) as error:
+        raise CrossingError(f"{path}: unreadable report ({error!r})") from error
+
+
+def read_run(folder):
+    """One configuration's table, netlists and report, checked against each other."""
+    table = read_table(folder / "spec" / "table.md")
+    netlists = read_values(folder / "spec" / "values.csv")
+    report = read_report(folder / "report.json")
+    if set(table) != set(report["items"]):
+        raise CrossingError(f"{folder}: the table's rows {sorted(table)} differ from the report's "
+                            f"{sorted(report['items'])}")
+    return table, netlists, report
+
+
+# Writing the document
+def cell_text(row, item, netlists):
+    if item["status"] == "error" or not row["Worst"]:
+        return f"not measured ({row['Status']})"
+    unit = f" {row['Unit']}" if row["Unit"] else ""
+    return f"{row['Worst']}{unit}, {row['Status']}"
+
+
+def crossing_table():
+    lines = ["| Crossing | Process | Supply | Temperature | Resistors | Capacitors | Case |",
+             "|---|---|---|---|---|---|---|"]
+    for crossing in CROSSINGS:
+        lines.append(f"| {crossing['name']} | {crossing['process']} | {crossing['vdd']:.2f} V | "
+                     f"{crossing['temp']} C | {crossing['res']} | {crossing['cap']} | {crossing['about']} |")
+    return lines
+
+
+def render(record, signoff_out):
+    runs = {}
+    for config in record["configs"]:
+        runs[config["name"]] = read_run(signoff_out / config["name"])
+    versions = sorted({run[2]["version"] for run in runs.values()})
+    cpu = sum(config["cpu_minutes"] for config in record["configs"])
+    commit = record["commit"] + (" with uncommitted changes" if record["dirty"] else "")
+    lines = ["# Crossing runs", "",
+             "<!-- Generated by scripts/crossings.py (make crossings) from signoff's reports; do not edit. -->", "",
+             "Each block's shortest testbench is run once at the corners where the specification's ranges of "
+             "process, supply, temperature and passives cross, outside CI. The signed-off corners move the "
+             "passives with the transistors. Here the first two crossings do the same, and the last two set "
+             "them against the transistors.", ""]
+    lines += crossing_table()
+    lines += ["", "## Run", "",
+              f"The run was made on commit {commit} on {record['date']} with signoff {', '.join(versions)}, "
+              f"in {cpu:.1f} CPU minutes. For each crossing, `make crossings` generates a configuration under "
+              f"build/crossings/ from the benches and rows of the signed-off configuration, and runs "
+              f"`signoff run CONFIG --only spec` on it. Every figure and verdict below is signoff's own, "
+              f"from its spec table and report.", ""]
+    lines += ["| Configuration | Source | Benches | Verdict | CPU minutes |", "|---|---|---|---|---|"]
+    for config in record["configs"]:
+        report = runs[config["name"]][2]
+        lines.append(f"| {config['name']} | {config['source']} | {', '.join(config['benches'])} | "
+                     f"{report['verdict']} (exit {config['exit']}) | {config['cpu_minutes']} |")
+    lines += ["", "The verdict is PARTIAL where every row was met, because only the spec group runs.", ""]
+
+    # Results by block and row
+    names = [crossing["name"] for crossing in CROSSINGS]
+    lines += ["## Results", "",
+              "| Block | Row | Limit | Netlist | " + " | ".join(names) + " |",
+              "|---|---|---|---|" + "---|" * len(names)]
+    failures, notes = [], []
+    for source in SOURCES:
+        configs = [c for c in record["configs"] if c["source"] == source["config"]]
+        if not configs:
+            continue
+        by_crossing = {c["crossing"]: runs[c["name"]] for c in configs}
+        for name in configs[0]["rows"]:
+            first = next(iter(by_crossing.values()))
+            bench = next((b for b in source["benches"] if b in first[0].get(name, {}).get("Row", name)), None)
+            cells, netlists, limit = [], set(), ""
+            for crossing in names:
+                if crossing not in by_crossing:
+                    cells.append("not run")
+                    continue
+                table, values, report = by_crossing[crossing]
+                if name not in table:
+                    raise CrossingError(f"row {name} missing at {crossing}")
+                row, item = table[name], report["items"][name]
+                limit = row["Limit"]
+                netlists |= values.get(name, set())
+                cells.append(cell_text(row, item, values))
+                if item["status"] != "pass":
+                    failures.append(f"{name} at {crossing} ({item['status']}): {item['text']}")
+            block = BLOCKS.get(row_bench(name, source, configs[0]), "")
+            lines.append(f"| {block} | {name} | {limit} | {', '.join(sorted(netlists)) or 'none'} | "
+                         + " | ".join(cells) + " |")
+        for crossing, run in by_crossing.items():
+            notes += [note for note in run[2]["notes"] if note not in notes]
+    lines += ["", "## Failures", ""]
+    lines += [f"- {failure}" for failure in failures] or ["Every row was met at every crossing."]
+    lines += ["", "## Not run", "",
+              "These rows of the chosen benches are left out, because no mismatch run is made:", ""]
+    left_out = {}
+    for config in record["configs"]:
+        for name, reason in config["left_out"]:
+            left_out.setdefault(name, reason)
+    lines += [f"- {name}: {reason}" for name, reason in left_out.items()] or ["- none"]
+    lines += ["", "These benches are not blocks' benches and are not run at the crossings:", ""]
+    lines += [f"- `{name}`: {reason}" for name, reason in NOT_RUN]
+    lines += ["", "Only the spec group runs, so the lock, DRC, LVS and fault checks are left to the signed-off "
+              "configurations.", "", "## Notes from signoff", ""]
+    lines += [f"- {note}" for note in notes] or ["- none"]
+    return "\n".join(lines) + "\n"
+
+
+def row_bench(name, source, config):
+    """Bench of a row, from the configuration that was generated."""
+    document = load_toml(ROOT / config["path"]) if (ROOT / config["path"]).is_file() else None
+    if document:
+        for row in document.get("spec", []):
+            if row["name"] == name:
+                return row["figure"].split(".")[0]
+    return source["benches"][0] if len(source["benches"]) == 1 else ""
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run each block's shortest bench at the crossings")
+    parser.add_argument("step", choices=["configure", "run", "table"])
+    parser.add_argument("--record", default=str(OUT / RUN_FILE), help="run record that the table reads")
+    parser.add_argument("--signoff-out", default=str(SIGNOFF_OUT))
+    parser.add_argument("--output", default=str(TABLE))
+    args = parser.parse_args()
+    os.chdir(ROOT)
+
+    # Generate the configurations
+    configs = make_configs(ROOT, ROOT / OUT)
+    print(f"crossings: wrote {len(configs)} configurations under {OUT}", flush=True)
+    if args.step == "configure":
+        return 0
+
+    # Run them, then write the table from signoff's output
+    if args.step == "run":
+        record = run_configs(ROOT, configs, OUT)
+    else:
+        record = json.loads(Path(args.record).read_text())
+    try:
+        text = render(record, Path(args.signoff_out))
+    except CrossingError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    Path(args.output).write_text(text)
+    print(f"crossings: wrote {args.output}", flush=True)
+    return 0 if all(config["exit"] in (0, 1) for config in record["configs"]) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
