@@ -224,6 +224,35 @@ def read_values(path):
     return netlists
 
 
+def read_cells(path, bench):
+    """Cells of one bench's netlist, and those that signoff extracted from their layout."""
+    if not path.is_file():
+        raise CrossingError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].strip() != f"* The cells of bench {bench}":
+        raise CrossingError(f"{path}: no cell list for bench {bench}")
+    cells, extracted = [], set()
+    for line in lines[1:]:
+        if not line.startswith("* "):
+            break
+        name, _, how = line[2:].strip().partition(", ")
+        if not name or " " in name or how not in ("", "extracted by Magic"):
+            raise CrossingError(f"{path}: unparsed cell line {line!r}")
+        cells.append(name)
+        if how:
+            extracted.add(name)
+    if not cells:
+        raise CrossingError(f"{path}: empty cell list")
+    return cells, extracted
+
+
+def source_text(cells, extracted):
+    if not extracted:
+        return "schematic"
+    text = ", ".join(sorted(extracted)) + " extracted"
+    return text if set(cells) == extracted else text + ", the rest schematic"
+
+
 def read_report(path):
     if not path.is_file():
         raise CrossingError(f"{path}: missing")
@@ -241,14 +270,21 @@ def read_report(path):
 
 
 def read_run(folder, rows):
-    """Each row's limit, figure, status and netlists in one configuration's output."""
+    """Each row's limit, figure, status, netlists and source in one configuration's output."""
     table = read_table(folder / "spec" / "table.md")
     netlists = read_values(folder / "spec" / "values.csv")
     report = read_report(folder / "report.json")
     if set(report["items"]) != {row["name"] for row in rows}:
         raise CrossingError(f"{folder}: the report's rows {sorted(report['items'])} are not the configured ones")
-    results = {}
+    results, sources = {}, {}
     for row in rows:
+        if row["bench"] not in sources:
+            # Take the bench's one corner folder, since each configuration holds one crossing
+            found = sorted((folder / "spec" / row["bench"]).glob("*/cells.spice"))
+            if len(found) != 1:
+                raise CrossingError(f"{folder}: {len(found)} cell lists for bench {row['bench']}, not one")
+            cells = read_cells(found[0], row["bench"])
+            sources[row["bench"]] = source_text(*cells)
         line = table.get(row.get("about", row["name"]))
         if line is None:
             raise CrossingError(f"{folder}: row {row['name']} is not in the spec table")
@@ -257,7 +293,7 @@ def read_run(folder, rows):
             raise CrossingError(f"{folder}: row {row['name']} has status {item['status']!r}")
         results[row["name"]] = {"limit": line["Limit"], "worst": line["Worst"], "unit": line["Unit"],
                                 "status": line["Status"], "item": item,
-                                "netlists": netlists.get(row["name"], set())}
+                                "netlists": netlists.get(row["name"], set()), "source": sources[row["bench"]]}
     return results, report
 
 
@@ -299,12 +335,14 @@ def render(record, signoff_out):
 
     # Results by block and row
     lines += ["", "## Results", "",
-              "Each cell gives signoff's figure and status at that crossing. The Netlist column gives the "
-              "netlist that signoff names in its values: `schematic` for blocks simulated from their SPICE, "
-              "and `configured` for benches that hold the ring stage, which signoff extracts from "
-              "build/gds/vmc_stage.gds.", "",
-              "| Block | Bench | Row | Limit | Netlist | " + " | ".join(names) + " |",
-              "|---|---|---|---|---|" + "---|" * len(names)]
+              "Each cell gives signoff's figure and status at that crossing. The Source column names the "
+              "cells that signoff extracted from their layout for the bench (vmc_stage from "
+              "build/gds/vmc_stage.gds), as the cell list that it writes for each bench gives them. Every "
+              "other cell is simulated from its SPICE netlist. The Netlist column holds the word that signoff "
+              "writes in its values file: `schematic` where some cell of the bench has no layout, and "
+              "`configured` where every cell is simulated as configured.", "",
+              "| Block | Bench | Row | Limit | Source | Netlist | " + " | ".join(names) + " |",
+              "|---|---|---|---|---|---|" + "---|" * len(names)]
     failures, notes = [], []
     for source in SOURCES:
         configs = [config for config in record["configs"] if config["source"] == source["config"]]
@@ -312,7 +350,7 @@ def render(record, signoff_out):
             continue
         by_crossing = {config["crossing"]: runs[config["name"]] for config in configs}
         for row in configs[0]["rows"]:
-            cells, netlists, limit = [], set(), ""
+            cells, netlists, sources, limit = [], set(), [], ""
             for crossing in names:
                 if crossing not in by_crossing:
                     cells.append("not run")
@@ -323,12 +361,15 @@ def render(record, signoff_out):
                 result = results[row["name"]]
                 limit = limit or result["limit"]
                 netlists |= result["netlists"]
+                if result["source"] not in sources:
+                    sources.append(result["source"])
                 cells.append(cell_text(result))
                 if result["item"]["status"] != "pass":
                     failures.append(f"`{row['name']}` at {crossing} ({result['item']['status']}): "
                                     f"{result['item']['text']}")
             lines.append(f"| {BLOCKS[row['bench']]} | `{row['bench']}` | `{row['name']}` | {limit} | "
-                         f"{', '.join(sorted(netlists)) or 'none'} | " + " | ".join(cells) + " |")
+                         f"{'; '.join(sources)} | {', '.join(sorted(netlists)) or 'none'} | "
+                         + " | ".join(cells) + " |")
         for _, report in by_crossing.values():
             notes += [note for note in report["notes"] if note not in notes]
     lines += ["", "## Failures", ""]

@@ -36,9 +36,10 @@ def test_known_table(case):
 def test_cells_follow_crossings(case):
     print("checking the cells of each crossing")
     cells = [cell.strip() for cell in result_line(render(case), "stage_ring_high").strip("|").split("|")]
-    assert cells[5:] == ["585.03 MHz, missed", "842.5 MHz, met", "not run", "not run"]
+    assert cells[6:] == ["585.03 MHz, missed", "842.5 MHz, met", "not run", "not run"]
     assert cells[3] == "at least 600"
-    assert cells[4] == "configured"
+    assert cells[4] == "vmc_stage extracted"
+    assert cells[5] == "configured"
 
 
 def test_failures_listed(case):
@@ -55,11 +56,18 @@ def test_swapped_crossings(case):
     record = json.loads((case / "run.json").read_text())
     record["configs"][0]["crossing"], record["configs"][1]["crossing"] = "ff_hot", "ss_cold"
     cells = result_line(crossings.render(record, case / "signoff"), "stage_ring_high").split("|")
-    assert cells[6].strip() == "842.5 MHz, met"
-    assert cells[7].strip() == "585.03 MHz, missed"
+    assert cells[7].strip() == "842.5 MHz, met"
+    assert cells[8].strip() == "585.03 MHz, missed"
 
 
-@pytest.mark.parametrize("name", ["report.json", "spec/table.md", "spec/values.csv"])
+def test_sources(case):
+    print("checking the source of each bench")
+    text = render(case)
+    assert result_line(text, "divider_duty").split("|")[5].strip() == "schematic"
+    assert result_line(text, "bias_start").split("|")[5].strip() == "vmc_stage extracted, the rest schematic"
+
+
+@pytest.mark.parametrize("name", ["report.json", "spec/table.md", "spec/values.csv", "spec/stage/ff_hot/cells.spice"])
 def test_missing_input(case, name):
     print(f"removing {name}")
     (case / "signoff" / "crossing_stage_ff_hot" / name).unlink()
@@ -80,6 +88,30 @@ def test_garbled_header(case):
     path = case / "signoff" / "crossing_stage_ss_cold" / "spec" / "table.md"
     path.write_text(path.read_text().replace("| Worst |", "| Value |"))
     with pytest.raises(crossings.CrossingError, match="header"):
+        render(case)
+
+
+def test_garbled_cells(case):
+    print("garbling a cell list")
+    path = case / "signoff" / "crossing_stage_ss_cold" / "spec" / "stage" / "ss_cold" / "cells.spice"
+    path.write_text(path.read_text().replace("extracted by Magic", "extracted by hand"))
+    with pytest.raises(crossings.CrossingError, match="unparsed cell line"):
+        render(case)
+
+
+def test_cells_of_another_bench(case):
+    print("giving a bench another bench's cell list")
+    path = case / "signoff" / "crossing_pll_ss_cold" / "spec" / "div" / "ss_cold" / "cells.spice"
+    path.write_text(path.read_text().replace("bench div", "bench bias"))
+    with pytest.raises(crossings.CrossingError, match="no cell list"):
+        render(case)
+
+
+def test_two_corner_folders(case):
+    print("adding a second corner folder")
+    folder = case / "signoff" / "crossing_stage_ff_hot" / "spec" / "stage"
+    shutil.copytree(folder / "ff_hot", folder / "tt")
+    with pytest.raises(crossings.CrossingError, match="not one"):
         render(case)
 
 

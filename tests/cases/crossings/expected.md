@@ -13,13 +13,13 @@ Each block's shortest testbench is run once at the corners where the specificati
 
 ## Results
 
-Each cell gives signoff's figure and status at that crossing. The Netlist column gives the netlist that signoff names in its values: `schematic` for blocks simulated from their SPICE, and `configured` for benches that hold the ring stage, which signoff extracts from build/gds/vmc_stage.gds.
+Each cell gives signoff's figure and status at that crossing. The Source column names the cells that signoff extracted from their layout for the bench (vmc_stage from build/gds/vmc_stage.gds), as the cell list that it writes for each bench gives them. Every other cell is simulated from its SPICE netlist. The Netlist column holds the word that signoff writes in its values file: `schematic` where some cell of the bench has no layout, and `configured` where every cell is simulated as configured.
 
-| Block | Bench | Row | Limit | Netlist | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
-|---|---|---|---|---|---|---|---|---|
-| ring stage, five extracted with the header | `stage` | `stage_ring_high` | at least 600 | configured | 585.03 MHz, missed | 842.5 MHz, met | not run | not run |
-| divider and output buffer | `div` | `divider_duty` | at most 4 | none | not measured | not run | not run | not run |
-| bias | `bias` | `bias_start` | at least 1 | schematic | 1, met on the schematic | not run | not run | not run |
+| Block | Bench | Row | Limit | Source | Netlist | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|---|---|
+| ring stage, five extracted with the header | `stage` | `stage_ring_high` | at least 600 | vmc_stage extracted | configured | 585.03 MHz, missed | 842.5 MHz, met | not run | not run |
+| divider and output buffer | `div` | `divider_duty` | at most 4 | schematic | none | not measured | not run | not run | not run |
+| bias | `bias` | `bias_start` | at least 1 | vmc_stage extracted, the rest schematic | schematic | 1, met on the schematic | not run | not run | not run |
 
 ## Failures
 
