@@ -231,12 +231,15 @@ def read_cells(path, bench):
     lines = path.read_text().splitlines()
     if not lines or lines[0].strip() != f"* The cells of bench {bench}":
         raise CrossingError(f"{path}: no cell list for bench {bench}")
+
+    # Each cell's file follows a line that names the cell and says how it was made
     cells, extracted = [], set()
-    for line in lines[1:]:
-        if not line.startswith("* "):
-            break
+    defined = {line.split()[1] for line in lines if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    for number, line in enumerate(lines[1:-1], start=1):
+        if not (line.startswith("* ") and lines[number + 1].lower().startswith(".subckt")):
+            continue
         name, _, how = line[2:].strip().partition(", ")
-        if not name or " " in name or how not in ("", "extracted by Magic"):
+        if name not in defined or how not in ("", "extracted by Magic"):
             raise CrossingError(f"{path}: unparsed cell line {line!r}")
         cells.append(name)
         if how:

@@ -99,6 +99,14 @@ def test_garbled_cells(case):
         render(case)
 
 
+def test_cell_not_defined(case):
+    print("naming a cell that the list does not define")
+    path = case / "signoff" / "crossing_pll_ss_cold" / "spec" / "div" / "ss_cold" / "cells.spice"
+    path.write_text(path.read_text().replace("* vmc_outbuf", "* vmc_outbuf_x4"))
+    with pytest.raises(crossings.CrossingError, match="unparsed cell line"):
+        render(case)
+
+
 def test_cells_of_another_bench(case):
     print("giving a bench another bench's cell list")
     path = case / "signoff" / "crossing_pll_ss_cold" / "spec" / "div" / "ss_cold" / "cells.spice"
