@@ -90,6 +90,10 @@ The ratio is 1.14 in wall time and 1.17 in CPU time. The machine ran slower duri
 | search constants | With the corner parameters of the extracted ring, `test_search_constants_follow_the_fits` failed: `Y_STEP` was 23 where the tt beta asks for 24. | The constant is hand-kept beside the generated fits. | `Y_STEP` is 24, and `rtl/README.md` follows it. |
 | `model` bench, fault `stage_group_width` | In the timed CI run of commit a2f8cea the fault was not caught. At tt and ss_hot it moved `drift_headroom` to 5.05 and 7.63 %, but at ff_cold the bench stopped with an error, which is no catch. | With the groups at half width the fitted law reaches 500 MHz at no code, and the ring fit and the bench treated that, and an N = 10 start without lock, as their own failure rather than the design's. | The ring fit reports an unreachable target and goes on, the cold starts give `headroom_pct` and `reserve_pct` at the codes where they ended, locked or not (a minimum over more starts), and the bench stops after the cold starts without an error when N = 10 found no code, so the figures that need that code are missing and their rows fail. |
 | `loop` bench | With the extracted stage the model missed the transistor run's phase step by 79.0, 33.1 and 20.6 % of the step at tt, ss_hot and ff_cold (`signoff sim` at commit b9992c3), where the schematic stage gave 13.3, 27.0 and 10.9 %. | At tt the code change that reverses the step response showed only about 40 % of its effect at the next reference edge and the rest one edge later, while the model applies a change in full at the next edge. Why the extracted stage delays that change more is not established: it runs the 500 MHz code in another band, and it adds 10 to 29 fF of wiring to each of the decoupled lines fb4 to fb6 that `fine_p` drives. | Not mended. The row stays open with these figures. Modelling the measured delays of rising and falling lines apart is the third attempt and is not made. |
+| `vmc_header`, ring at ss, 1.71 V, -40 C | In the crossing runs the fastest code ran at 585.0 MHz (`stage`) and 582.8 MHz (`osc`) against at least 600 MHz. | The ring is slower cold at ss and low supply, and the 320 um header drops 132 mV at 4.5 mA there. vring moves by only 6 mV from -40 to 125 C. | Not made yet. A 480 um header gave 627.6 MHz (`stage`) and 625.4 MHz (`osc`) there in diagnostic runs, but it lowers the bottom margin at ff_cold (291.8 against at most 300 MHz) and moves every ring figure. Listed as `crossing_ss_cold_high`. |
+| crossing table | The table step stopped on the stage run ("the table's rows differ from the report's"). | signoff's spec table names each row by its `about` text. | The script looks rows up by their `about` text and checks the report's item names against the configured rows. |
+| crossing table | The Source column called every cell of the `osc` bench extracted. | signoff's cell list heads each cell's file with a label line, and the first parse stopped at the first definition, while vmc_div's file defines vmc_tspc_dff first. | The parse follows the label lines, and each named cell must be defined in the list. |
+| header and bias resistors | The xhigh_po bodies read the same at -40, 27 and 125 C. | The kit writes the body as a voltage-dependent resistance, so ngspice leaves out the card's tc1 and tc2. | None in the kit. The swing is listed under `poly_tempco`. |
 
 ## Drawn stage
 
