@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
 GENERATED = spice/vmc_dco.spice spice/vmc_pll.spice benches/osc.sp rtl/vmc_lock_limits.sv
 
-.PHONY: all venv netlists decks rtl gds layout-plot tables test loop signoff clean
+.PHONY: all venv netlists decks rtl gds layout-plot plots coldstart-trace tables test loop signoff clean
 
 all: netlists decks rtl gds
 
@@ -42,7 +42,30 @@ build/gds/vmc_stage.gds: scripts/draw_stage.py | venv
 # Redraw the layout picture in doc/ with KLayout's Python module
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 layout-plot: gds
-	$(PYTHON_KLAYOUT) scripts/plot_layout.py build/gds/vmc_stage.gds doc/stage_layout.png --width 760 --height 860
+	$(PYTHON_KLAYOUT) scripts/plot_layout.py build/gds/vmc_stage.gds doc/stage_layout.png --width 600 --height 680
+
+# Redraw the datasheet plots from run folders: copies of build/signoff/pll.sim.osc after `signoff sim
+# signoff/pll.toml osc --corner C`, of build/signoff/pll.sim.model after the model bench at tt, and the
+# cold start written by `make coldstart-trace`
+RUNS ?= build/runs
+OSC_TT ?= $(RUNS)/osc_tt
+OSC_SS_HOT ?= $(RUNS)/osc_ss_hot
+OSC_FF_COLD ?= $(RUNS)/osc_ff_cold
+MODEL_TT ?= $(RUNS)/model_tt
+COLDSTART ?= $(RUNS)/coldstart_tt
+MATRIX_RUN ?= $(RUNS)/matrix_jitter
+PLOT_LABEL ?= runs of commit $(shell git rev-parse --short HEAD), extracted stage
+# dj_pp_ps of the loop bench's settling runs in the timed CI run of commit 956e346
+LOOP_DJ ?= tt=15.3 ss_hot=17.2 ff_cold=9.8
+LOOP_RUN ?= timed CI run of commit 956e346
+
+coldstart-trace: rtl
+	$(PYTHON) scripts/coldstart_trace.py $(COLDSTART) --corner tt --ratio 10
+
+plots: venv
+	$(PYTHON) scripts/plot_datasheet.py --osc tt=$(OSC_TT) ss_hot=$(OSC_SS_HOT) ff_cold=$(OSC_FF_COLD) \
+		--coldstart $(COLDSTART) --model $(MODEL_TT) --matrix-run $(MATRIX_RUN) --loop-dj $(LOOP_DJ) \
+		--loop-run "$(LOOP_RUN)" --label "$(PLOT_LABEL)" --out doc
 
 # Regenerate the sizing tables from the kit's models
 tables: venv

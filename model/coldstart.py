@@ -225,7 +225,7 @@ def run_cocotb(runner, build_dir, test_module, job, seed=1):
     return json.loads(results_file.read_text())
 
 
-def cold_starts(law, runs, scale_table=None, cycles=COLD_START_CYCLES, build_dir=None):
+def cold_starts(law, runs, scale_table=None, cycles=COLD_START_CYCLES, build_dir=None, trace=None):
     """Cold starts of the real logic, one for each (ratio, start_error) in runs, in one simulation.
 
     The ring follows law, with its frequency moved by start_error (a fraction, +0.015 is 1.5 % fast) from
@@ -233,7 +233,8 @@ def cold_starts(law, runs, scale_table=None, cycles=COLD_START_CYCLES, build_dir
     W = 64 count of the search can leave up to about 1.5 % in either sign, so the model bench takes
     the worst of +-START_ERROR. scale_table (16 ints) is written to the band scale registers during the
     start-up wait, and None keeps the reset values. Each run lasts cycles reference cycles from the reset
-    release. A run that does not lock returns a ColdStart whose failure says so, never an exception.
+    release. A run that does not lock returns a ColdStart whose failure says so, never an exception. trace, a
+    file name, keeps every reference cycle of every start there as JSON.
     """
     if law is None or not callable(getattr(law, "period", None)):
         raise ColdStartError(f"no usable law given: {law!r}")
@@ -250,7 +251,11 @@ def cold_starts(law, runs, scale_table=None, cycles=COLD_START_CYCLES, build_dir
         runner = build(folder)
         job = {"law": law.to_dict(), "runs": runs, "cycles": int(cycles),
                "scale_table": None if scale_table is None else [int(value) for value in scale_table]}
+        if trace is not None:
+            job["trace"] = str(Path(trace).resolve())
         results = run_cocotb(runner, folder, "coldstart_runs", job)
+    if trace is not None and not Path(trace).exists():
+        raise ColdStartError(f"the cold starts wrote no trace to {trace}")
     records = results.get("runs")
     if not isinstance(records, list) or len(records) != len(runs):
         raise ColdStartError(f"cold start results hold {results!r}")

@@ -38,7 +38,7 @@ def main():
         raise SystemExit(f"plot_phase_noise: {source} has a curve of the wrong length")
 
     # Draw the sources and the closed loop
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=85)
     for name, (colour, line) in STYLES.items():
         points = [(f, level) for f, level in zip(frequency, curves[name]) if level is not None and f <= 1e8]
         axes.semilogx([f for f, _ in points], [level for _, level in points], line, color=colour,

@@ -88,4 +88,5 @@ def main():
     lock_transient(run, out)
 
 
-main()
+if __name__ == "__main__":
+    main()

@@ -1,5 +1,6 @@
 # Cold starts for the model bench
 
+import dataclasses
 import json
 import os
 from pathlib import Path
@@ -16,7 +17,7 @@ async def cold_starts(dut):
     job = json.loads(Path(os.environ["LOGIC_JOB"]).read_text())
     law = RingLaw.from_dict(job["law"])
 
-    results = []
+    results, traces = [], []
     for ratio, start_error in job["runs"]:
         loop = ClosedLoop(dut, law)
         await cold_start(loop, ratio, start_error, job["cycles"], job["scale_table"])
@@ -27,5 +28,12 @@ async def cold_starts(dut):
                       ratio, 100 * start_error, result.lock_us, final.band, final.y, final.fine_i,
                       result.headroom_pct, result.failure or "locked")
         results.append(result.to_dict())
+        if job.get("trace"):
+            traces.append({"ratio": ratio, "start_error": start_error, "release_edge": loop.release_edge,
+                           "cycles": [dataclasses.asdict(record) for record in loop.records]})
 
     Path(os.environ["LOGIC_RESULTS"]).write_text(json.dumps({"runs": results}, indent=1))
+
+    # Keep every cycle of each start when the job asks for it
+    if job.get("trace"):
+        Path(job["trace"]).write_text(json.dumps({"law": job["law"], "runs": traces}) + "\n")
