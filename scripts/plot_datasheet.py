@@ -119,8 +119,9 @@ def cold_start(folder, out, label):
         phases[-1][2] = time + REF_PERIOD * 1e6
     locked = next((time for time, cycle in zip(time_us, cycles) if cycle["locked"]), None)
     lock_us = summary["result"]["lock_us"]
+    preset = next((time for time, cycle in zip(time_us, cycles) if cycle["state"] == 4), None)
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.4), dpi=90, sharex=True,
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.6), dpi=88, sharex=True,
                                          gridspec_kw={"height_ratios": (3, 2)})
     top.plot(time_us, error, lw=1, color="C0", drawstyle="steps-post")
     top.set_yscale("symlog", linthresh=0.01, linscale=0.5)
@@ -137,6 +138,11 @@ def cold_start(folder, out, label):
             axis.axvspan(start, stop, color=shades[index % 2], zorder=0, lw=0)
         top.text((start + stop) / 2, 1.02, name, transform=top.get_xaxis_transform(), fontsize=6, ha="center",
                  va="bottom", rotation=30)
+    if preset is not None:
+        for axis in (top, bottom):
+            axis.axvline(preset, color="k", lw=0.7, ls=":")
+        top.annotate("fine preset", (preset, 0.9), xycoords=("data", "axes fraction"), fontsize=6,
+                     xytext=(-3, 0), textcoords="offset points", ha="right")
     if locked is not None:
         for axis in (top, bottom):
             axis.axvline(locked, color="g", lw=0.9, ls="--")
@@ -144,7 +150,7 @@ def cold_start(folder, out, label):
                      xytext=(3, 0), textcoords="offset points")
     codes = summary["result"]["codes"]
     top.set_title(f"Cold start at {summary['corner']}, N = {run['ratio']}: logic (RTL) around the fitted law, "
-                  f"locks at band {codes['band']} x {codes['x']} y {codes['y']}", fontsize=8, pad=22)
+                  f"locks at band {codes['band']} x {codes['x']} y {codes['y']}", fontsize=8, pad=30)
     figure.text(0.01, 0.01, f"model; law {summary['law_run']}; {label}", fontsize=5.5, color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, out / "cold_start.png", f"the cold start trace in {folder}")
