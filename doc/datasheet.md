@@ -100,11 +100,11 @@ Hold `rst_n` low while the supply and the reference come up, then release it. Yo
 
 1. The logic sets `en_bias` at the first rising edge after the release and `en_ring` `BIAS_CYCLES` (8, 160 ns) later. It waits `RING_CYCLES` (48, 0.96 us) more while the header's start-up pulse ends and its gate settles.
 2. Band search: with x = 5 and y = 6 a binary search over the four band bits, one window of 32 reference cycles a bit, counts divider edges and keeps the slowest band that runs at most about 6 % slow.
-3. Code search: one to three windows of 64 cycles choose y from 4 to 8 so that the predicted lock point of fine_i keeps its margins (8 % of range toward faster codes and 2 % toward slower ones), looking once at the next band when a margin is short.
+3. Code search: one to three windows of 64 cycles choose y from 4 to 8 so that the predicted lock point of fine_i keeps its margins, at least 8 % of the period in hand toward faster codes and about 2 % toward slower ones. When a margin is short the search looks once at the next band.
 4. Fine preset: fine_i is preset from the last count, which leaves the ring within one count (1.6 %) of its frequency.
 5. Pull-in and lock: the loop filter runs from gear 0 to gear 3, each gear with a smaller kick, and `locked` is set when gear 3 indicates lock and the frequency count is within one of its target.
 
-Lock from the reset release takes at most 13.3 us over every ratio and corner in the model (see Results), against 15 us allowed. The plot below shows one cold start at tt.
+Lock from the reset release takes at most 13.3 us over every ratio and corner in the model (see Results), against 15 us allowed. The cold start plot under Plots shows one start at tt.
 
 | Status | Meaning | What to do |
 |---|---|---|
