@@ -46,7 +46,8 @@ layout-plot: gds
 
 # Redraw the datasheet plots from run folders: copies of build/signoff/pll.sim.osc after `signoff sim
 # signoff/pll.toml osc --corner C`, of build/signoff/pll.sim.model after the model bench at tt, and the
-# cold start written by `make coldstart-trace`
+# cold start written by `make coldstart-trace`; LOOP_TT, a copy of build/signoff/pll.sim.loop at tt, also redraws
+# the settling run
 RUNS ?= build/runs
 OSC_TT ?= $(RUNS)/osc_tt
 OSC_SS_HOT ?= $(RUNS)/osc_ss_hot
@@ -65,7 +66,7 @@ coldstart-trace: rtl
 plots: venv
 	$(PYTHON) scripts/plot_datasheet.py --osc tt=$(OSC_TT) ss_hot=$(OSC_SS_HOT) ff_cold=$(OSC_FF_COLD) \
 		--coldstart $(COLDSTART) --model $(MODEL_TT) --matrix-run $(MATRIX_RUN) --loop-dj $(LOOP_DJ) \
-		--loop-run "$(LOOP_RUN)" --label "$(PLOT_LABEL)" --out doc
+		--loop-run "$(LOOP_RUN)" --label "$(PLOT_LABEL)" --out doc $(if $(LOOP_TT),--loop $(LOOP_TT))
 
 # Regenerate the sizing tables from the kit's models
 tables: venv

@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from model import matrix_jitter, ring  # noqa: E402
 from model.ring import Code, RingLaw  # noqa: E402
-from plot_results import CORNERS, band_windows  # noqa: E402
+from plot_results import CORNERS, band_windows, lock_transient  # noqa: E402
 
 RATIO = 10
 REF_PERIOD = 20e-9
@@ -240,6 +240,7 @@ def main():
     parser.add_argument("--coldstart", required=True, type=Path, help="folder written by scripts/coldstart_trace.py")
     parser.add_argument("--model", required=True, type=Path, help="model bench run at tt (build/signoff/pll.sim.model)")
     parser.add_argument("--matrix-run", required=True, type=Path, help="folder for the matrix jitter figures")
+    parser.add_argument("--loop", type=Path, help="loop bench run at tt (build/signoff/pll.sim.loop), for its settling run")
     parser.add_argument("--loop-dj", nargs="*", default=[], metavar="CORNER=PS", help="loop bench dj_pp_ps to mark")
     parser.add_argument("--loop-run", default="", help="run that printed the --loop-dj figures")
     parser.add_argument("--label", default="", help="run and commit, printed under every plot")
@@ -252,6 +253,11 @@ def main():
     matrix(arguments.matrix_run, arguments.out, loop_figures(arguments.loop_dj), arguments.loop_run,
            arguments.label)
     phase_noise(arguments.model, arguments.out, arguments.label)
+    if arguments.loop is not None:
+        lock_transient(arguments.loop, arguments.out)
+        size = (arguments.out / "lock_transient.png").stat().st_size
+        if size > SIZE_LIMIT:
+            raise SystemExit(f"plot_datasheet: lock_transient.png is {size / 1024:.0f} kB, above {SIZE_LIMIT / 1024:.0f} kB")
 
 
 if __name__ == "__main__":

@@ -60,10 +60,10 @@ def lock_transient(run, out):
     fine = np.array([row["fine_i"] + row["fraction"] / 256 for row in rows])
     locked = np.array([row["locked"] for row in rows])
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=110, sharex=True)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=90, sharex=True)
     top.plot(error, ".-", ms=3, lw=0.8)
     top.set_ylabel("div - ref (ps)")
-    top.set_title("Settling run at tt, 20 ps phase step in final gear (loop bench: behavioural ring\nand divider fitted to the transistor ring, transistor detector, logic in d_cosim)", fontsize=8)
+    top.set_title("Settling run at tt, 20 ps phase step in final gear (loop bench: behavioural ring\nand divider fitted to the transistor ring of extracted stages, transistor detector, logic in d_cosim)", fontsize=8)
     bottom.plot(fine, lw=1, label="fine_i")
     bottom.set_ylabel("fine_i (units)")
     bottom.set_xlabel("reference cycle")

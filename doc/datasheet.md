@@ -211,6 +211,10 @@ A cold start at tt with N = 10, the logic's RTL in cocotb around the tt law fitt
 
 Phase noise by source at tt, an estimate (model, `model` run at commit bd4245f, ring noise simulated on the extracted stage).
 
+![Settling run](lock_transient.png)
+
+The time error and fine_i in the `loop` bench's settling run at tt after a 20 ps phase step in final gear (behavioural ring and divider fitted to the ring of extracted stages, transistor detector, logic in `d_cosim`, run of commit bd4245f, which printed a deterministic jitter of 15.28 ps).
+
 ![Jitter across the matrix](matrix_jitter.png)
 
 Deterministic jitter against the locked code's position in the matrix (model, fitted laws of the extracted ring at commit ffa4575), with the loop bench's settling runs of CI marked as stars.
