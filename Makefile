@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
 GENERATED = spice/vmc_dco.spice spice/vmc_pll.spice benches/osc.sp rtl/vmc_lock_limits.sv
 
-.PHONY: all venv netlists decks rtl gds layout-plot tables test loop signoff clean
+.PHONY: all venv netlists decks rtl gds layout-plot tables test loop flow signoff clean
 
 all: netlists decks rtl gds
 
@@ -55,6 +55,10 @@ test: all
 # Run the typical-corner loop
 loop: all
 	signoff sim signoff/pll.toml loop --corner tt
+
+# Take the logic through the stock flow to a routed layout
+flow: venv
+	$(PYTHON) flow/run_flow.py
 
 # Run every check of the sign-off
 signoff: all
