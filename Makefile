@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
 GENERATED = spice/vmc_dco.spice spice/vmc_pll.spice benches/osc.sp rtl/vmc_lock_limits.sv
 
-.PHONY: all venv netlists decks rtl gds layout-plot plots coldstart-trace tables test loop crossings signoff clean
+.PHONY: all venv netlists decks rtl gds layout-plot plots coldstart-trace tables test loop flow crossings signoff clean
 
 all: netlists decks rtl gds
 
@@ -83,6 +83,10 @@ loop: all
 # Run each block's shortest bench at the crossings of the corners and write doc/crossings.md
 crossings: all
 	$(PYTHON) scripts/crossings.py run
+
+# Take the logic through the stock flow to a routed layout
+flow: venv
+	$(PYTHON) flow/run_flow.py
 
 # Run every check of the sign-off
 signoff: all
