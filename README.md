@@ -76,14 +76,35 @@ Every analog block except the ring stage is simulated from its schematic (transi
 | `drift_headroom` | at least 8 % | 12.3 / 11.8 | 11.9 / 13.0 | 8.5 / 9.6 | `model`, with 4.3, 5.7 and 3.2 % in reserve toward slower codes |
 | `logic_bench` | 0 failures | 0 | | | `logic`, no corner, on the corner parameters of the extracted ring |
 | `logic_reset` | 0 unknown outputs | 0 | | | `logic`, no corner |
+| `logic_setup_slack` | at least 0 ns | -23.09 (open) | | | `flow`, routed logic at the library's slow corner (+4.32 ns at its fast corner) |
+| `logic_hold_slack` | at least 0 ns | +0.15 | | | `flow`, worst of the slow and fast corners |
+| `logic_route_violations` | 0 | 0 | | | `flow`, routing and antenna violations |
 
 The extracted stage adds 141.5 fF of wiring on each ring node where the schematic estimated 6 fF, so the ring runs about 13 % slower at its fastest code, and the 500 MHz code moves one band faster at tt and ff_cold (bands 3 and 6) and two at ss_hot (band 0). The fine unit at that code reads 0.00311, 0.00430 and 0.00234 % of the period in the `model` bench's fits (0.00318, 0.00409 and 0.00235 % before). The band scale table of the logic and the corner parameters of the model come from those fits, and the `kick` bench now runs in the new bands.
 
 In the transistor runs of the `loop` bench every divider cycle held ten output cycles, and every decision and code step had the right sign. Each run starts within 1.4 fine units of its frequency (the final gear kicks three), so before its first code change the time error moves by the same amount every cycle. The run then takes a phase step of 78 ps in gear 1 for the model to follow. With the extracted stage the run's answer to the decision that reverses the step response reaches the ring later in the reference cycle than the model assumes: at tt only about 40 % of the change shows at the next edge and the rest one edge later, so the model misses the run by 79 % of the step there, 33 % at ss_hot and 21 % at ff_cold, where the schematic stage gave 13, 27 and 11 % (see `doc/design_notes.md`). The row stays open in `signoff/pending`. A 0.1 % step of the ring in lock rides through without a search (`model`).
 
-The `osc` bench drives the control lines through 100 ohm each, and the fine lines' decoupling in the stage makes the bank's capacitance nearly independent of the driver (see `doc/design_notes.md`). The logic's flow is not built yet, and stands in `signoff/pending` with the unmet rows.
+The `osc` bench drives the control lines through 100 ohm each, and the fine lines' decoupling in the stage makes the bank's capacitance nearly independent of the driver (see `doc/design_notes.md`). 
 
-The plots in `doc/` are drawn by committed scripts from the runs of the previous version above: `tuning.png` (each band's lock window at the three corners, `osc`, schematic stage), `lock_transient.png` (time error and fine_i in the settling run at tt, `loop`, schematic stage) and `phase_noise.png` (phase noise by source, `model`, schematic stage). `stage_layout.png` is drawn by `scripts/plot_layout.py` (`make layout-plot`) from the GDS that `make gds` writes.
+The datasheet, `doc/datasheet.md`, is the integrator's guide, with the pins, registers, start-up and results by corner. Its plots are drawn by `scripts/plot_datasheet.py` (`make plots`) from the run folders given to it: `tuning.png` (each band's lock window at the three corners, `osc` runs of commit bd4245f, extracted stage), `cold_start.png` (a cold start at tt with N = 10, the logic's RTL around the tt law fitted to the extracted ring, model), `phase_noise.png` (phase noise by source at tt, an estimate from the `model` run of commit bd4245f), `matrix_jitter.png` (deterministic jitter against the locked code's position in the matrix, model, from the fitted laws of the extracted ring, with the `loop` bench's settling runs of the timed CI run of commit 956e346 marked) and `lock_transient.png` (time error and fine_i in the `loop` bench's settling run at tt, run of commit bd4245f, behavioural ring and divider fitted to the ring of extracted stages, transistor detector). `stage_layout.png` is drawn by `scripts/plot_layout.py` (`make layout-plot`) from the GDS that `make gds` writes.
+
+## Logic flow
+
+`make flow`, which is also the `flow` bench of `signoff/pll.toml`, takes `vmc_ctrl` through OpenROAD-flow-scripts on sky130hd with `flow/run_flow.py`, from the SystemVerilog through synthesis, floorplan, placement, clock tree, routing and finish, into `build/flow`. `clk_ref` is timed at 20 ns and `clk_div` at 6.0 ns, the fastest divider output that the counter can see (about 1006 MHz over 6). The two clocks are asynchronous, because every crossing passes a two-flop synchroniser. The flow repairs at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, and the routed design is then timed with its extracted parasitics at each of them with a 5 % derate, one corner a session. The flow's LVS step is left out, because it fails as installed.
+
+| Figure | Value | Run |
+|---|---|---|
+| worst setup slack, slow / fast | -23.09 ns / +4.32 ns | `flow` bench, commit 0e98b00, routed layout with extracted parasitics |
+| worst hold slack, slow / fast | +0.43 ns / +0.15 ns | same |
+| `clk_div` setup slack, slow | +1.12 ns | same |
+| routing and antenna violations | 0 | same |
+| cells, core area | 8278, 141586 um^2 | same |
+| power at tt, 0.1 toggles a cycle on every net, `early` at 0.5 | 3.7 mW | same, activity assumed |
+| flow time on 2 cores | 24 min wall, 44 CPU min | same |
+
+The setup slack at the slow corner misses the specification by 23 ns. The loop filter computes the band-scaled kick, the integral step, the accumulator with its clamp and the thermometer code in one reference cycle, and the search predicts the lock point from the count in one cycle, so both datapaths must be pipelined. The row stays open in `signoff/pending`.
+
+The loop's transistor run draws 11.7 mW at tt without the logic, and the flow's estimate for the logic is 3.7 mW, so the two add up to 15.4 mW against the specification's 16 mW. That estimate rests on an assumed activity. With OpenSTA's default propagation from the inputs the same layout reads 24.9 mW, which would exceed the limit, so the logic's power is listed in `signoff/pending` until a gate-level activity from a tracking run settles it.
 
 ## Crossings
 
@@ -114,6 +135,8 @@ You need the design tools of the machine on your `PATH` (ngspice with `d_cosim`,
 | `make test` | builds the generated netlists and decks, checks the logic, and runs the tests |
 | `make gds` | draws the ring stage into `build/gds/vmc_stage.gds` (part of `make all`) |
 | `make signoff` | runs every check of the sign-off (`signoff run` on `signoff/pll.toml` and `signoff/stage.toml`) |
+| `make flow` | takes the logic through the stock OpenROAD flow and prints its slack and violations (about 24 minutes on 2 cores) |
+| `make plots` | redraws the datasheet's plots from given run folders |
 | `make crossings` | runs each block's shortest bench at the four crossings of the corners and writes `doc/crossings.md` (about 28 CPU minutes, outside CI) |
 | `make tables` | remakes the gm/ID and delay tables in `tables/` from the kit's models |
 | `bash .ci/run` | what CI runs: installs the packages, builds, tests, prints `signoff/pending` and runs the sign-off |
@@ -133,6 +156,7 @@ The Python packages are listed in `requirements.txt` and are installed into `.ve
 | `model` | command `benches/loop.py model` | `period_law_error_pct`, `bandwidth_mhz`, `rj_ps`, `lock_us`, `headroom_pct` |
 | `loop` | command `benches/loop.py loop` | `locked`, `dj_pp_ps`, `spur_dbc`, `power_mw`, `phase_step_error_pct` |
 | `logic` | command `benches/logic_bench.py`, no corner | `failures`, `reset_unknown_outputs` |
+| `flow` | command `flow/run_flow.py`, no corner | `setup_slack_ns`, `hold_slack_ns`, `route_violations` |
 
 The `loop` bench first fits the period law to the transistor ring at its corner and takes the law's code for 500 MHz. It then holds that code with the logic in a preset run of the whole core, and measures once more at a code 64 units away when the first preset missed by more than a few kicks, which also gives the fine unit at that code. The whole transistor loop would take about 2.7 CPU hours for 70 reference cycles (see `doc/design_notes.md`), so the bench then makes two runs, as the specification allows. The settling run starts in final gear from the preset code with a 20 ps phase step and runs 300 reference cycles to settle and 60 to measure, with a ring and divider that follow the fitted law anchored at the preset's measured period, and with the detector and the logic real. The transistor run holds every analog block as transistors, every control line behind a kit buffer and the logic in closed loop for ten reference cycles. Each logic output starts at its preset level through a latch until the logic's first values arrive, `vring` and the header gate start at their levels in the preset run, and the first reference edge comes 40 ns in, after the ring has settled. The run takes a phase step of two gear-1 kicks (78 ps at tt), whose response stands well clear of the final gear's limit cycle, and `phase_step_error_pct` is the largest difference between the model's time error and the run's over the edges that follow, in per cent of the step. With the extracted stage the bench took 20.7, 20.9 and 25.0 CPU minutes at tt, ss_hot and ff_cold in the timed CI run, against 14 to 19 minutes with the schematic stage.
 
@@ -153,6 +177,7 @@ Each fault is a patch that the sign-off applies to a copy of the project, and it
 
 | File | Contents |
 |---|---|
+| `doc/datasheet.md` | the datasheet: pins, registers, start-up, modes, results by corner, area and plots |
 | `doc/design_review.rst` | the review of the plan, its failing cases, fixes and covering tests |
 | `doc/crossings.md` | the block benches at the crossings of the corners, generated by `make crossings` |
 | `doc/design_notes.md` | design failures with their causes and fixes, and the loop's CPU time |
