@@ -76,13 +76,13 @@ Every analog block except the ring stage is simulated from its schematic (transi
 | `drift_headroom` | at least 8 % | 12.3 / 11.8 | 11.9 / 13.0 | 8.5 / 9.6 | `model`, with 4.3, 5.7 and 3.2 % in reserve toward slower codes |
 | `logic_bench` | 0 failures | 0 | | | `logic`, no corner, on the corner parameters of the extracted ring |
 | `logic_reset` | 0 unknown outputs | 0 | | | `logic`, no corner |
-| `logic_setup_slack` | at least 0 ns | -23.09 (open) | | | `flow`, routed logic at the library's slow corner (+4.32 ns at its fast corner) |
-| `logic_hold_slack` | at least 0 ns | +0.15 | | | `flow`, worst of the slow and fast corners |
-| `logic_route_violations` | 0 | 0 | | | `flow`, routing and antenna violations |
+| `logic_setup_slack` | at least 0 ns | -23.09 (open) | | | `make flow`, outside CI, routed logic at the library's slow corner (+4.32 ns at its fast corner) |
+| `logic_hold_slack` | at least 0 ns | +0.15 | | | `make flow`, outside CI, worst of the slow and fast corners |
+| `logic_route_violations` | 0 | 0 | | | `make flow`, outside CI, routing and antenna violations |
 
 The extracted stage adds 141.5 fF of wiring on each ring node where the schematic estimated 6 fF, so the ring runs about 13 % slower at its fastest code, and the 500 MHz code moves one band faster at tt and ff_cold (bands 3 and 6) and two at ss_hot (band 0). The fine unit at that code reads 0.00311, 0.00430 and 0.00234 % of the period in the `model` bench's fits (0.00318, 0.00409 and 0.00235 % before). The band scale table of the logic and the corner parameters of the model come from those fits, and the `kick` bench now runs in the new bands.
 
-In the transistor runs of the `loop` bench every divider cycle held ten output cycles, and every decision and code step had the right sign. Each run starts within 1.4 fine units of its frequency (the final gear kicks three), so before its first code change the time error moves by the same amount every cycle. The run then takes a phase step of 78 ps in gear 1 for the model to follow. With the extracted stage the run's answer to the decision that reverses the step response reaches the ring later in the reference cycle than the model assumes: at tt only about 40 % of the change shows at the next edge and the rest one edge later, so the model misses the run by 79 % of the step there, 33 % at ss_hot and 21 % at ff_cold, where the schematic stage gave 13, 27 and 11 % (see `doc/design_notes.md`). The row stays open in `signoff/pending`. A 0.1 % step of the ring in lock rides through without a search (`model`).
+In the transistor runs of the `loop` bench every divider cycle held ten output cycles, and every decision and code step had the right sign. Each run starts within 1.4 fine units of its frequency (the final gear kicks three), so before its first code change the time error moves by the same amount every cycle. The run then takes a phase step of 78 ps in gear 1 for the model to follow. With the extracted stage the run's answer to the decision that reverses the step response reaches the ring later in the reference cycle than the model assumes: at tt only about 40 % of the change shows at the next edge and the rest one edge later, so the model misses the run by 79 % of the step there, 33 % at ss_hot and 21 % at ff_cold, where the schematic stage gave 13, 27 and 11 % (see `doc/design_notes.md`). The row stays open in `signoff/pending`. While setup fails the flow takes 21 to 24 minutes on two cores, because its timing repair works on every failing endpoint, which is more than CI's time allows, so the flow is not yet a bench of `signoff/pll.toml`. Its three rows stand in `signoff/pending` with the figures above until it is. A 0.1 % step of the ring in lock rides through without a search (`model`).
 
 The `osc` bench drives the control lines through 100 ohm each, and the fine lines' decoupling in the stage makes the bank's capacitance nearly independent of the driver (see `doc/design_notes.md`). 
 
@@ -90,11 +90,11 @@ The datasheet, `doc/datasheet.md`, is the integrator's guide, with the pins, reg
 
 ## Logic flow
 
-`make flow`, which is also the `flow` bench of `signoff/pll.toml`, takes `vmc_ctrl` through OpenROAD-flow-scripts on sky130hd with `flow/run_flow.py`, from the SystemVerilog through synthesis, floorplan, placement, clock tree, routing and finish, into `build/flow`. `clk_ref` is timed at 20 ns and `clk_div` at 6.0 ns, the fastest divider output that the counter can see (about 1006 MHz over 6). The two clocks are asynchronous, because every crossing passes a two-flop synchroniser. The flow repairs at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, and the routed design is then timed with its extracted parasitics at each of them with a 5 % derate, one corner a session. The flow's LVS step is left out, because it fails as installed.
+`make flow` takes `vmc_ctrl` through OpenROAD-flow-scripts on sky130hd with `flow/run_flow.py`, from the SystemVerilog through synthesis, floorplan, placement, clock tree, routing and finish, into `build/flow`. `clk_ref` is timed at 20 ns and `clk_div` at 6.0 ns, the fastest divider output that the counter can see (about 1006 MHz over 6). The two clocks are asynchronous, because every crossing passes a two-flop synchroniser. The flow repairs at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, and the routed design is then timed with its extracted parasitics at each of them with a 5 % derate, one corner a session. The flow's LVS step is left out, because it fails as installed.
 
 | Figure | Value | Run |
 |---|---|---|
-| worst setup slack, slow / fast | -23.09 ns / +4.32 ns | `flow` bench, commit 0e98b00, routed layout with extracted parasitics |
+| worst setup slack, slow / fast | -23.09 ns / +4.32 ns | `make flow` run of commit 0e98b00, routed layout with extracted parasitics |
 | worst hold slack, slow / fast | +0.43 ns / +0.15 ns | same |
 | `clk_div` setup slack, slow | +1.12 ns | same |
 | routing and antenna violations | 0 | same |
@@ -102,7 +102,7 @@ The datasheet, `doc/datasheet.md`, is the integrator's guide, with the pins, reg
 | power at tt, 0.1 toggles a cycle on every net, `early` at 0.5 | 3.7 mW | same, activity assumed |
 | flow time on 2 cores | 24 min wall, 44 CPU min | same |
 
-The setup slack at the slow corner misses the specification by 23 ns. The loop filter computes the band-scaled kick, the integral step, the accumulator with its clamp and the thermometer code in one reference cycle, and the search predicts the lock point from the count in one cycle, so both datapaths must be pipelined. The row stays open in `signoff/pending`.
+The setup slack at the slow corner misses the specification by 23 ns. The loop filter computes the band-scaled kick, the integral step, the accumulator with its clamp and the thermometer code in one reference cycle, and the search predicts the lock point from the count in one cycle, so both datapaths must be pipelined. The row stays open in `signoff/pending`. While setup fails the flow takes 21 to 24 minutes on two cores, because its timing repair works on every failing endpoint, which is more than CI's time allows, so the flow is not yet a bench of `signoff/pll.toml`. Its three rows stand in `signoff/pending` with the figures above until it is.
 
 The loop's transistor run draws 11.7 mW at tt without the logic, and the flow's estimate for the logic is 3.7 mW, so the two add up to 15.4 mW against the specification's 16 mW. That estimate rests on an assumed activity. With OpenSTA's default propagation from the inputs the same layout reads 24.9 mW, which would exceed the limit, so the logic's power is listed in `signoff/pending` until a gate-level activity from a tracking run settles it.
 
@@ -156,7 +156,6 @@ The Python packages are listed in `requirements.txt` and are installed into `.ve
 | `model` | command `benches/loop.py model` | `period_law_error_pct`, `bandwidth_mhz`, `rj_ps`, `lock_us`, `headroom_pct` |
 | `loop` | command `benches/loop.py loop` | `locked`, `dj_pp_ps`, `spur_dbc`, `power_mw`, `phase_step_error_pct` |
 | `logic` | command `benches/logic_bench.py`, no corner | `failures`, `reset_unknown_outputs` |
-| `flow` | command `flow/run_flow.py`, no corner | `setup_slack_ns`, `hold_slack_ns`, `route_violations` |
 
 The `loop` bench first fits the period law to the transistor ring at its corner and takes the law's code for 500 MHz. It then holds that code with the logic in a preset run of the whole core, and measures once more at a code 64 units away when the first preset missed by more than a few kicks, which also gives the fine unit at that code. The whole transistor loop would take about 2.7 CPU hours for 70 reference cycles (see `doc/design_notes.md`), so the bench then makes two runs, as the specification allows. The settling run starts in final gear from the preset code with a 20 ps phase step and runs 300 reference cycles to settle and 60 to measure, with a ring and divider that follow the fitted law anchored at the preset's measured period, and with the detector and the logic real. The transistor run holds every analog block as transistors, every control line behind a kit buffer and the logic in closed loop for ten reference cycles. Each logic output starts at its preset level through a latch until the logic's first values arrive, `vring` and the header gate start at their levels in the preset run, and the first reference edge comes 40 ns in, after the ring has settled. The run takes a phase step of two gear-1 kicks (78 ps at tt), whose response stands well clear of the final gear's limit cycle, and `phase_step_error_pct` is the largest difference between the model's time error and the run's over the edges that follow, in per cent of the step. With the extracted stage the bench took 20.7, 20.9 and 25.0 CPU minutes at tt, ss_hot and ff_cold in the timed CI run, against 14 to 19 minutes with the schematic stage.
 

@@ -151,16 +151,16 @@ Every analog block except the ring stage is simulated from its schematic (kit tr
 | deterministic jitter | under 30 ps | 15.3 ps | 17.2 ps | 9.8 ps | settling run: behavioural ring and divider fitted to the extracted ring, transistor detector | CI, `loop` bench |
 | spur | under -30 dBc | -42.4 dBc | -40.7 dBc | -46.0 dBc | as deterministic jitter | CI, `loop` bench |
 | power, without the logic | under 16 mW | 11.7 mW | | | extracted layout | CI, `loop` bench, transistor run (1 mW is budgeted for the logic) |
-| power of the logic, activity assumed | | 3.7 mW | | | routed logic, 0.1 toggles a cycle on every net, `early` at 0.5 | `flow` bench, commit 0e98b00 |
+| power of the logic, activity assumed | | 3.7 mW | | | routed logic, 0.1 toggles a cycle on every net, `early` at 0.5 | `make flow` run of commit 0e98b00 |
 | model against transistors, phase step | at most 20 % | 79.0 % (open) | 33.1 % (open) | 20.6 % (open) | model against extracted layout | CI, `loop` bench |
 | period law error | at most 10 % | 2.66 % | 2.96 % | 2.65 % | model | CI, `model` bench |
 | loop bandwidth | 2 to 5 MHz | 6.70 MHz (open) | 6.78 MHz (open) | 6.75 MHz (open) | model | CI, `model` bench, final gear at N = 10 |
 | random jitter, an estimate | at most 12 ps | 1.29 ps | 1.47 ps | 1.29 ps | model | CI, `model` bench |
 | lock time from cold start, N = 6 to 12 | at most 15 us | 12.9 us | 12.0 us | 13.3 us | model | CI, `model` bench |
 | drift headroom | at least 8 % | 12.3 % | 11.9 % | 8.5 % | model | CI, `model` bench |
-| logic setup slack, 5 % derate | at least 0 ns | -23.09 ns (open) at the library's slow corner, +4.32 ns at its fast corner | | | routed logic with extracted parasitics | `flow` bench, commit 0e98b00 |
-| logic hold slack, 5 % derate | at least 0 ns | +0.43 ns at the slow corner, +0.15 ns at the fast corner | | | routed logic with extracted parasitics | `flow` bench, commit 0e98b00 |
-| logic routing and antenna violations | 0 | 0 | | | routed logic | `flow` bench, commit 0e98b00 |
+| logic setup slack, 5 % derate | at least 0 ns | -23.09 ns (open) at the library's slow corner, +4.32 ns at its fast corner | | | routed logic with extracted parasitics | `make flow` run of commit 0e98b00 |
+| logic hold slack, 5 % derate | at least 0 ns | +0.43 ns at the slow corner, +0.15 ns at the fast corner | | | routed logic with extracted parasitics | `make flow` run of commit 0e98b00 |
+| logic routing and antenna violations | 0 | 0 | | | routed logic | `make flow` run of commit 0e98b00 |
 
 Rows marked open do not meet their limit yet. The logic's setup slack misses at the library's slow corner by 23 ns, because the loop filter and the search each compute a long chain of products in one reference cycle. The logic's power rests on an assumed activity, and with OpenSTA's default propagation from the inputs the same layout reads 24.9 mW, so the sum with the core's 11.7 mW is not yet known to stay under 16 mW. The loop bandwidth stays near 6.7 MHz because the final gear's limit cycle sets the detector's spread, so the bang-bang gain times the kick hardly moves with the kick. With the extracted stage the model misses the transistor run's answer to a phase step by more than 20 % at tt and ss_hot, because the code change reaches the ring later in the reference cycle than the model assumes.
 
@@ -191,7 +191,7 @@ The search always uses x = 5, and the law reaches 500 MHz at x = 4 too, at every
 |---|---|---|
 | `vmc_stage` | 12176 um² | extracted layout, CI, `signoff/stage.toml` |
 | ring core (five stages and the header) | about 0.067 mm² | estimate from five stages and about 5800 um² of the header's gate and resistor body area, without its wiring |
-| `vmc_ctrl` | 0.142 mm² of core, 8278 cells | routed layout, `flow` bench, commit 0e98b00 (core at 40 % utilisation) |
+| `vmc_ctrl` | 0.142 mm² of core, 8278 cells | routed layout, `make flow` run of commit 0e98b00 (core at 40 % utilisation) |
 | detector, divider, bias, output buffer | not yet measured | not drawn yet |
 
 ## Plots

@@ -95,7 +95,7 @@ The ratio is 1.14 in wall time and 1.17 in CPU time. The machine ran slower duri
 | crossing table | The Source column called every cell of the `osc` bench extracted. | signoff's cell list heads each cell's file with a label line, and the first parse stopped at the first definition, while vmc_div's file defines vmc_tspc_dff first. | The parse follows the label lines, and each named cell must be defined in the list. |
 | header and bias resistors | The xhigh_po bodies read the same at -40, 27 and 125 C. | The kit writes the body as a voltage-dependent resistance, so ngspice leaves out the card's tc1 and tc2. | None in the kit. The swing is listed under `poly_tempco`. |
 | logic, stock flow | The first flow run of the logic missed setup by 23 ns at the slow corner (ss, 100 C, 1.60 V) and by 2.2 ns at tt. | The loop filter computes the band-scaled kick, the integral step, the accumulator with its clamp and the thermometer code in one reference cycle, and the search predicts the lock point from the count in one cycle. Registering the gear products alone moved the miss to the search (-22 ns) and the counter's control (-15.5 ns). | Not made yet. Both datapaths need pipelining. Listed as `logic_setup_slack`. |
-| logic, stock flow | The flow took 24 minutes on two cores. | repair_timing works on every failing endpoint after the clock tree and after global routing, and detailed routing takes about 10 minutes. | None yet; the time should fall once setup closes. |
+| logic, stock flow | The flow took 24 minutes on two cores. | repair_timing works on every failing endpoint after the clock tree and after global routing, and detailed routing takes about 10 minutes. | Repairing only the worst 5 % of endpoints without the last-gasp pass (a trial, not committed) took 21 minutes with the same slack (-23.05 ns, hold +0.155 ns, 0 violations). The flow stays out of CI until setup closes, and its rows stand in `signoff/pending`. |
 | flow reports | A clean detailed-route report read as missing. | The router writes an empty report when it finds no violation. | The parser accepts an empty report and checks it against the router's last violation count in its log. |
 | flow padding | set_placement_padding stopped with DPL-0039. | `-masters` takes master names, not Liberty cell objects. | The padding script names the tie cell's master. |
 
