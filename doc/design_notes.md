@@ -29,7 +29,7 @@ CI may run on a machine with only two cores, where a run over 120 minutes does n
 
 The ratio is 1.14 in wall time and 1.17 in CPU time. The machine ran slower during this pair than during a first one, made about 90 minutes earlier with this version at commit a2f8cea, which took 72.3 minutes and 135.6 CPU minutes against 66.5 and 122.2 and ended SIGNOFF FAIL for `pll` on the group-width fault alone (see the failures below). The drawn stage makes every bench that holds the ring slower, and the KLU solver in the ring decks wins back part of it (see Drawn stage). In the previous change the pair fbb697d and 3703320 took 64.1 and 62.6 minutes.
 
-For the crossing runs, the datasheet and the flow script (commit 63e2482) the timed pair was not run, because the session ran out of time for two runs of about 90 minutes each. What was run instead is one whole `.ci/run` of 63e2482 on a clean clone with an empty HOME, not pinned, on the 8-core development machine while another job used up to four of its cores: 23.2 minutes of wall time and 112 CPU minutes, exit 0, SIGNOFF OPEN for `pll` (spec 25 of 30, every failure on `signoff/pending`, faults 3 of 3) and SIGNOFF PASS for `stage`, with the same figures as the timed run of 956e346. That change leaves `.ci/run`, `signoff/pll.toml`, `signoff/stage.toml`, every bench and every circuit as they were at bd4245f, and adds only tests (575 against 563 in `make test`, 70.5 seconds in that run). The flow is kept out of CI for now (see Logic flow in the README), because it alone takes 21 to 24 minutes on two cores while its setup fails.
+For the crossing runs, the datasheet and the flow script (commit 63e2482) the timed pair was not run, because the session ran out of time for two runs of about 90 minutes each. What was run instead is one whole `.ci/run` of 63e2482 on a clean clone with an empty HOME, not pinned, on the 8-core development machine while another job used up to four of its cores: 23.2 minutes of wall time and 112 CPU minutes, exit 0, SIGNOFF OPEN for `pll` (spec 25 of 30, every failure on `signoff/pending`, faults 3 of 3) and SIGNOFF PASS for `stage`, with the same figures as the timed run of 956e346. That change leaves `.ci/run`, `signoff/pll.toml`, `signoff/stage.toml`, every bench and every circuit as they were at bd4245f, and adds only tests (575 against 537 in `make test`, 70.5 seconds for all 575 in that run). The flow is kept out of CI for now (see Logic flow in the README), because it alone takes 21 to 24 minutes on two cores while its setup fails.
 
 ## Failures and fixes
 
