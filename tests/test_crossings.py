@@ -83,35 +83,26 @@ def test_garbled_table(case):
         render(case)
 
 
-def test_garbled_header(case):
-    print("renaming a table column")
-    path = case / "signoff" / "crossing_stage_ss_cold" / "spec" / "table.md"
-    path.write_text(path.read_text().replace("| Worst |", "| Value |"))
-    with pytest.raises(crossings.CrossingError, match="header"):
-        render(case)
+GARBLED = [
+    ("renaming a table column", ("crossing_stage_ss_cold", "spec", "table.md"),
+     "| Worst |", "| Value |", "header"),
+    ("garbling a cell list", ("crossing_stage_ss_cold", "spec", "stage", "ss_cold", "cells.spice"),
+     "extracted by Magic", "extracted by hand", "unparsed cell line"),
+    ("naming a cell that the list does not define", ("crossing_pll_ss_cold", "spec", "div", "ss_cold", "cells.spice"),
+     "* vmc_outbuf", "* vmc_outbuf_x4", "unparsed cell line"),
+    ("giving a bench another bench's cell list", ("crossing_pll_ss_cold", "spec", "div", "ss_cold", "cells.spice"),
+     "bench div", "bench bias", "no cell list"),
+]
 
 
-def test_garbled_cells(case):
-    print("garbling a cell list")
-    path = case / "signoff" / "crossing_stage_ss_cold" / "spec" / "stage" / "ss_cold" / "cells.spice"
-    path.write_text(path.read_text().replace("extracted by Magic", "extracted by hand"))
-    with pytest.raises(crossings.CrossingError, match="unparsed cell line"):
-        render(case)
-
-
-def test_cell_not_defined(case):
-    print("naming a cell that the list does not define")
-    path = case / "signoff" / "crossing_pll_ss_cold" / "spec" / "div" / "ss_cold" / "cells.spice"
-    path.write_text(path.read_text().replace("* vmc_outbuf", "* vmc_outbuf_x4"))
-    with pytest.raises(crossings.CrossingError, match="unparsed cell line"):
-        render(case)
-
-
-def test_cells_of_another_bench(case):
-    print("giving a bench another bench's cell list")
-    path = case / "signoff" / "crossing_pll_ss_cold" / "spec" / "div" / "ss_cold" / "cells.spice"
-    path.write_text(path.read_text().replace("bench div", "bench bias"))
-    with pytest.raises(crossings.CrossingError, match="no cell list"):
+@pytest.mark.parametrize("what, parts, old, new, message", GARBLED, ids=[entry[0] for entry in GARBLED])
+def test_garbled_input(case, what, parts, old, new, message):
+    print(what)
+    path = case.joinpath("signoff", *parts)
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(crossings.CrossingError, match=message):
         render(case)
 
 
