@@ -9,7 +9,7 @@ XDC selb x dmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 XDD dmid y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDE sel selb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDF sel selb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTP ptop in vring vring sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98     $ W3p, beta 3.2/48 by width, fitted near 0.08 with the stack
+XTP ptop in vring vring sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98     $ W3p, beta 3.2/48 by width, fitted 0.025 to 0.028 with the stack on the extracted ring
 XTQ out selb ptop vring sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 ad=1.86 as=1.86 pd=13.4 ps=13.4    $ enable twice W3 so the stack follows W3
 XTM out sel nbot vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98       $ enable twice W3n
 XTN nbot in vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78         $ W3n, half of W3p for equal edges
