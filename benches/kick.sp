@@ -33,114 +33,118 @@ cwire ring 0 10f   $ wire estimate
 vband0 s_band0 0 {(1 - ff - ss) * vdd}
 vband1 s_band1 0 {(1 - ss) * vdd}
 vband2 s_band2 0 {ff * vdd}
-rband0 s_band0 band0 100
-rband1 s_band1 band1 100
-rband2 s_band2 band2 100
-rband3 0 band3 100
-
-* Hold the other static lines through 100 ohm
-r_x0 high x0 100
-r_x1 high x1 100
-r_x2 high x2 100
-r_x3 high x3 100
-r_x4 high x4 100
-r_y0 high y0 100
-r_y1 high y1 100
-r_y2 high y2 100
-r_y3 high y3 100
-r_y4 high y4 100
-r_y5 high y5 100
-r_fp6 high fp6 100
-r_y6 0 y6 100
-r_y7 0 y7 100
-r_fit1 0 fit1 100
-r_fit2 0 fit2 100
-r_fit3 0 fit3 100
-r_fit4 0 fit4 100
-r_fit5 0 fit5 100
-r_fit6 0 fit6 100
-r_fit7 0 fit7 100
-r_fit8 0 fit8 100
-r_fit9 0 fit9 100
-r_fit10 0 fit10 100
-r_fit11 0 fit11 100
-r_fit12 0 fit12 100
-r_fit13 0 fit13 100
-r_fit14 0 fit14 100
-r_fit15 0 fit15 100
-r_fit16 0 fit16 100
-r_fit17 0 fit17 100
-r_fit18 0 fit18 100
-r_fit19 0 fit19 100
-r_fit20 0 fit20 100
-r_fit21 0 fit21 100
-r_fit22 0 fit22 100
-r_fit23 0 fit23 100
-r_fit24 0 fit24 100
-r_fit25 0 fit25 100
-r_fit26 0 fit26 100
-r_fit27 0 fit27 100
-r_fit28 0 fit28 100
-r_fit29 0 fit29 100
-r_fit30 0 fit30 100
-r_fit31 0 fit31 100
-r_fit32 0 fit32 100
-r_fit33 0 fit33 100
-r_fit34 0 fit34 100
-r_fit35 0 fit35 100
-r_fit36 0 fit36 100
-r_fit37 0 fit37 100
-r_fit38 0 fit38 100
-r_fit39 0 fit39 100
-r_fit40 0 fit40 100
-r_fit41 0 fit41 100
-r_fit42 0 fit42 100
-r_fit43 0 fit43 100
-r_fit44 0 fit44 100
-r_fit45 0 fit45 100
-r_fit46 0 fit46 100
-r_fit47 0 fit47 100
-r_fit48 0 fit48 100
-r_fit49 0 fit49 100
-r_fit50 0 fit50 100
-r_fit51 0 fit51 100
-r_fit52 0 fit52 100
-r_fit53 0 fit53 100
-r_fit54 0 fit54 100
-r_fit55 0 fit55 100
-r_fit56 0 fit56 100
-r_fit57 0 fit57 100
-r_fit58 0 fit58 100
-r_fit59 0 fit59 100
-r_fit60 0 fit60 100
-r_fit61 0 fit61 100
-r_fit62 0 fit62 100
-r_fp0 0 fp0 100
-r_fp1 0 fp1 100
-r_fp2 0 fp2 100
-r_fp3 0 fp3 100
-r_fp4 0 fp4 100
-r_fp5 0 fp5 100
 
 * Set fine_i = 127 and fine_k = 1 for the first run
 vbinary binary 0 {vdd}
 vgroup group 0 0
 vkick kick 0 {vdd}
 
-* Drive the stepped lines through kit buffers
-* Each line takes the smallest buffer whose max_capacitance in the library covers it, as synthesis would
-* choose: buf_1 up to 0.13 pF, buf_2 for fib5 and fib6 with their MIM capacitors, buf_8 for a group line
-* (0.52 pF of MIM and 128 units). The driver's impedance sets how far each line follows the ring node
-* through its varactors, so it moves the group against the binary bits.
-xbk kick 0 0 vdd vdd fk sky130_fd_sc_hd__buf_1
-xbb0 binary 0 0 vdd vdd fib0 sky130_fd_sc_hd__buf_1
-xbb1 binary 0 0 vdd vdd fib1 sky130_fd_sc_hd__buf_1
-xbb2 binary 0 0 vdd vdd fib2 sky130_fd_sc_hd__buf_1
-xbb3 binary 0 0 vdd vdd fib3 sky130_fd_sc_hd__buf_1
-xbb4 binary 0 0 vdd vdd fib4 sky130_fd_sc_hd__buf_1
-xbb5 binary 0 0 vdd vdd fib5 sky130_fd_sc_hd__buf_2
-xbb6 binary 0 0 vdd vdd fib6 sky130_fd_sc_hd__buf_2
-xbg group 0 0 vdd vdd fit0 sky130_fd_sc_hd__buf_8
+* Drive every line through the core's drivers
+* Each driver's input is fed through 2 kohm, which stands for the logic's output cell as in the loop's decks.
+* The driver's output impedance sets how far each line follows the ring node through its varactors, so it
+* moves the group against the binary bits.
+r_x0 high in_x0 2k
+r_x1 high in_x1 2k
+r_x2 high in_x2 2k
+r_x3 high in_x3 2k
+r_x4 high in_x4 2k
+r_y0 high in_y0 2k
+r_y1 high in_y1 2k
+r_y2 high in_y2 2k
+r_y3 high in_y3 2k
+r_y4 high in_y4 2k
+r_y5 high in_y5 2k
+r_y6 0 in_y6 2k
+r_y7 0 in_y7 2k
+r_band0 s_band0 in_band0 2k
+r_band1 s_band1 in_band1 2k
+r_band2 s_band2 in_band2 2k
+r_band3 0 in_band3 2k
+r_fib0 binary in_fib0 2k
+r_fib1 binary in_fib1 2k
+r_fib2 binary in_fib2 2k
+r_fib3 binary in_fib3 2k
+r_fib4 binary in_fib4 2k
+r_fib5 binary in_fib5 2k
+r_fib6 binary in_fib6 2k
+r_fit0 group in_fit0 2k
+r_fit1 0 in_fit1 2k
+r_fit2 0 in_fit2 2k
+r_fit3 0 in_fit3 2k
+r_fit4 0 in_fit4 2k
+r_fit5 0 in_fit5 2k
+r_fit6 0 in_fit6 2k
+r_fit7 0 in_fit7 2k
+r_fit8 0 in_fit8 2k
+r_fit9 0 in_fit9 2k
+r_fit10 0 in_fit10 2k
+r_fit11 0 in_fit11 2k
+r_fit12 0 in_fit12 2k
+r_fit13 0 in_fit13 2k
+r_fit14 0 in_fit14 2k
+r_fit15 0 in_fit15 2k
+r_fit16 0 in_fit16 2k
+r_fit17 0 in_fit17 2k
+r_fit18 0 in_fit18 2k
+r_fit19 0 in_fit19 2k
+r_fit20 0 in_fit20 2k
+r_fit21 0 in_fit21 2k
+r_fit22 0 in_fit22 2k
+r_fit23 0 in_fit23 2k
+r_fit24 0 in_fit24 2k
+r_fit25 0 in_fit25 2k
+r_fit26 0 in_fit26 2k
+r_fit27 0 in_fit27 2k
+r_fit28 0 in_fit28 2k
+r_fit29 0 in_fit29 2k
+r_fit30 0 in_fit30 2k
+r_fit31 0 in_fit31 2k
+r_fit32 0 in_fit32 2k
+r_fit33 0 in_fit33 2k
+r_fit34 0 in_fit34 2k
+r_fit35 0 in_fit35 2k
+r_fit36 0 in_fit36 2k
+r_fit37 0 in_fit37 2k
+r_fit38 0 in_fit38 2k
+r_fit39 0 in_fit39 2k
+r_fit40 0 in_fit40 2k
+r_fit41 0 in_fit41 2k
+r_fit42 0 in_fit42 2k
+r_fit43 0 in_fit43 2k
+r_fit44 0 in_fit44 2k
+r_fit45 0 in_fit45 2k
+r_fit46 0 in_fit46 2k
+r_fit47 0 in_fit47 2k
+r_fit48 0 in_fit48 2k
+r_fit49 0 in_fit49 2k
+r_fit50 0 in_fit50 2k
+r_fit51 0 in_fit51 2k
+r_fit52 0 in_fit52 2k
+r_fit53 0 in_fit53 2k
+r_fit54 0 in_fit54 2k
+r_fit55 0 in_fit55 2k
+r_fit56 0 in_fit56 2k
+r_fit57 0 in_fit57 2k
+r_fit58 0 in_fit58 2k
+r_fit59 0 in_fit59 2k
+r_fit60 0 in_fit60 2k
+r_fit61 0 in_fit61 2k
+r_fit62 0 in_fit62 2k
+r_fp0 0 in_fp0 2k
+r_fp1 0 in_fp1 2k
+r_fp2 0 in_fp2 2k
+r_fp3 0 in_fp3 2k
+r_fp4 0 in_fp4 2k
+r_fp5 0 in_fp5 2k
+r_fp6 high in_fp6 2k
+r_fk kick in_fk 2k
+r_en_bias high in_en_bias 2k
+r_en_ring high in_en_ring 2k
+r_n0 0 in_n0 2k
+r_n1 0 in_n1 2k
+r_n2 0 in_n2 2k
+r_n3 0 in_n3 2k
+xlines vdd 0 in_x0 in_x1 in_x2 in_x3 in_x4 in_y0 in_y1 in_y2 in_y3 in_y4 in_y5 in_y6 in_y7 in_band0 in_band1 in_band2 in_band3 in_fib0 in_fib1 in_fib2 in_fib3 in_fib4 in_fib5 in_fib6 in_fit0 in_fit1 in_fit2 in_fit3 in_fit4 in_fit5 in_fit6 in_fit7 in_fit8 in_fit9 in_fit10 in_fit11 in_fit12 in_fit13 in_fit14 in_fit15 in_fit16 in_fit17 in_fit18 in_fit19 in_fit20 in_fit21 in_fit22 in_fit23 in_fit24 in_fit25 in_fit26 in_fit27 in_fit28 in_fit29 in_fit30 in_fit31 in_fit32 in_fit33 in_fit34 in_fit35 in_fit36 in_fit37 in_fit38 in_fit39 in_fit40 in_fit41 in_fit42 in_fit43 in_fit44 in_fit45 in_fit46 in_fit47 in_fit48 in_fit49 in_fit50 in_fit51 in_fit52 in_fit53 in_fit54 in_fit55 in_fit56 in_fit57 in_fit58 in_fit59 in_fit60 in_fit61 in_fit62 in_fp0 in_fp1 in_fp2 in_fp3 in_fp4 in_fp5 in_fp6 in_fk in_en_bias in_en_ring in_n0 in_n1 in_n2 in_n3 x0 x1 x2 x3 x4 y0 y1 y2 y3 y4 y5 y6 y7 band0 band1 band2 band3 fib0 fib1 fib2 fib3 fib4 fib5 fib6 fit0 fit1 fit2 fit3 fit4 fit5 fit6 fit7 fit8 fit9 fit10 fit11 fit12 fit13 fit14 fit15 fit16 fit17 fit18 fit19 fit20 fit21 fit22 fit23 fit24 fit25 fit26 fit27 fit28 fit29 fit30 fit31 fit32 fit33 fit34 fit35 fit36 fit37 fit38 fit39 fit40 fit41 fit42 fit43 fit44 fit45 fit46 fit47 fit48 fit49 fit50 fit51 fit52 fit53 fit54 fit55 fit56 fit57 fit58 fit59 fit60 fit61 fit62 fp0 fp1 fp2 fp3 fp4 fp5 fp6 fk en_bias_line en_ring_line n0_line n1_line n2_line n3_line vmc_linedrv
 
 * Keep the time step at its bound
 * The truncation limit is set so loose that every step is 20 ps and every run takes the same grid. At

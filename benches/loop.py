@@ -405,7 +405,7 @@ def loop_bench(settings):
     print("loop: locked needs the settling run locked and held, and the right count and sign in the transistor run")
     print("loop: dj_pp_ps and spur_dbc come from the settling run (behavioural ring and divider, transistor detector)")
     stage = ringfit.stage_source(settings["netlist"])
-    print(f"loop: power_mw and the transistor_ figures come from the transistor run (every analog block and control buffer, "
+    print(f"loop: power_mw and the transistor_ figures come from the transistor run (every analog block and the core's line drivers, "
           f"ring stage from its {stage})")
     print(f"locked = {int(settled_ok and transistor.ok)}")
     print(f"loop_cpu_min = {sum(cpu.values()) / 60:.2f}")

@@ -30,6 +30,9 @@ BRIDGE_EDGE = 10e-12
 # holds the preset level until then. The latches open a few logic delays after the start.
 HOLD_RELEASE = 10e-12
 
+# Stand-in for the logic's output cell in front of each line driver's input
+LOGIC_OUTPUT_RESISTANCE = 2000
+
 # Logic modes of the wrapper
 COLD, TRACK, HOLD = 0, 1, 2
 
@@ -211,7 +214,7 @@ def preset_levels(code):
 def logic_lines(vvp, code, reset_release, divider="div"):
     """The logic through d_cosim, its inputs through bridges, its outputs as logic-level nets a0 to a101.
 
-    Each output passes a latch whose initial state is its preset level, so the control buffers see the preset
+    Each output passes a latch whose initial state is its preset level, so the line drivers see the preset
     in the operating point. An unknown output bit shows its preset level rather than half supply, so two bridge
     models are used and no switch is added. With four inputs the divider reaches the logic's clk_div through
     its own bridge.
@@ -305,27 +308,17 @@ def ring_start(vring=None, gate=None):
     return f"{supply}v(xpll.ring)=0 v(xpll.xdco.n1)={high} v(xpll.xdco.n2)=0 v(xpll.xdco.n3)={high} v(xpll.xdco.n4)=0"
 
 
-def buffer_start(netlist, levels, cell="sky130_fd_sc_hd__buf_1"):
-    """Initial conditions on each control buffer's inner node, consistent with its output level.
+def driver_start(levels, prefix="xpll"):
+    """Initial conditions on each of the core's line drivers, consistent with its line's level.
 
-    d_cosim's outputs read 0 in the operating point, so without these the buffers of high lines start from
-    an inner node that turns their outputs low, and the enable lines dip for tens of picoseconds. The header
+    d_cosim's outputs read 0 in the operating point, so without these the drivers of high lines start from
+    an inner node that turns their lines low, and the enable lines dip for tens of picoseconds. The header
     gate then takes about 20 ns to recover.
     """
-    text = Path(netlist).read_text()
-    match = re.search(rf"(?ms)^\.subckt {cell} (.*?)$(.*?)^\.ends", text)
-    if not match:
-        raise RuntimeError(f"{netlist}: no .subckt {cell}")
-    ports = match[1].split()
-    nodes = set()
-    for line in match[2].splitlines():
-        words = line.split()
-        if words and words[0][0].lower() == "x":
-            nodes.update(words[1:5])
-    inner = sorted(nodes - set(ports))
-    if len(inner) != 1:
-        raise RuntimeError(f"{cell} has inner nodes {inner}, expected one")
-    return " ".join(f"v(xb_{name}.{inner[0]})={'0' if level else '{vdd}'}" for name, level in levels.items())
+    state = []
+    for name, level in levels.items():
+        state.append(f"v({prefix}.xlines.x{name}.mid)={'0' if level else '{vdd}'} v({prefix}.{name}_line)={'{vdd}' if level else 0}")
+    return " ".join(state)
 
 
 def divider_start(prefix="xpll.xdivider"):
@@ -344,10 +337,11 @@ def divider_start(prefix="xpll.xdivider"):
 
 def transistor_deck(header, netlist, vvp, code, reference_delay, reset_release, stop, wrdata, vring, step=10e-12,
                     options="", gate=None):
-    """Every analog block as transistors, every control line through a kit buffer.
+    """Every analog block as transistors, every control line through the core's own driver.
 
-    With vvp, the logic drives every control buffer through d_cosim, the enables included; with vvp None, each
-    buffer's input is tied to the preset level, which holds the code for an open-loop run without the logic.
+    With vvp, the logic drives every driver's input through d_cosim and a resistor for its output cell, the
+    enables included; with vvp None, each input is tied to its preset level through the same resistor, which
+    holds the code for an open-loop run without the logic.
     The operating point starts from the preset code on every control line and with both enables high, so the
     bias and the header gate begin settled rather than from power-up.
     """
@@ -363,14 +357,14 @@ def transistor_deck(header, netlist, vvp, code, reference_delay, reset_release, 
         logic = []
         inputs = {name: "high" if preset[name] else "0" for name in nets}
         probes = ""
-    buffers = [f"xb_{name} {inputs[name]} 0 0 vdd vdd {nets[name]} sky130_fd_sc_hd__buf_1" for name in names if name in nets]
+    outputs = [f"r_{name} {inputs[name]} {nets[name]} {LOGIC_OUTPUT_RESISTANCE:g}" for name in names if name in nets]
     ports = ["ref", "early", "div", "clk_out", "vdd", "0", nets["en_bias"], nets["en_ring"]] + [nets[port] for port in control_ports()]
     lines = ["transistor loop" if vvp else "transistor ring, codes held", *includes(header, netlist), "vdd vdd 0 {vdd}", "vhigh high 0 {vdd}",
-             *reference_source(reference_delay), *logic, *buffers,
+             *reference_source(reference_delay), *logic, *outputs,
              "xpll " + " ".join(ports) + " vmc_pll", "cload clk_out 0 100f", "cearly early 0 5f",
              *([f".options {options}"] if options else []),
              f".ic {ring_start(vring, gate)} {start}", f".ic {divider_start()}",
-             f".ic {buffer_start(netlist, {name: preset[name] for name in nets})}", f".tran {step:.3e} {stop:.6e}",
+             f".ic {driver_start({name: preset[name] for name in nets})}", f".tran {step:.3e} {stop:.6e}",
              ".control", "run", "set wr_singlescale", "set wr_vecnames",
              f"wrdata {wrdata} v(clk_out) v(div) v(ref) v(early) i(vdd) v(xpll.vring) v(xpll.xheader.gate) {probes}",
              "rusage all",

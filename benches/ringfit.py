@@ -21,7 +21,7 @@ from model import ring, waveform  # noqa: E402
 from model.ring import Code  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-BUFFER = "sky130_fd_sc_hd__buf_1"
+DRIVERS = "the core's line drivers"
 FIT_FILE = "ring_fit.json"
 TARGET_HZ = 500e6
 CORES = 2
@@ -30,8 +30,8 @@ EDGE = 50e-12
 SUPPLY_STEP = 0.01
 HEADER_DROP = 0.15
 
-# The group lines recover from the ring's start through their buffers in about 12 ns, and the
-# period with them
+# The group lines took about 12 ns to recover from the ring's start through kit buffers. The wait is kept
+# with the core's drivers, so the first step's start is unchanged
 START_SETTLE = 12e-9
 
 # Size the steps from the tt fit, scaled by the corner's speed from the osc bench
@@ -61,9 +61,8 @@ def code_set():
     """The fit decks, each a transient over codes of a similar period.
 
     Each deck keeps its time step at 50 a cycle of its own fastest code, so slow codes cost no more than
-    fast ones. Within a deck no band line or fine group line ever rises. A kit buffer charges a group
-    line's 0.52 pF through its weak pMOS, and the ring then took about ten cycles to settle after a
-    rising step, against three after a falling one.
+    fast ones. Within a deck no band line or fine group line ever rises. That order dates from kit buffers
+    on the lines, behind which the ring took about ten cycles to settle after a rising step, and is kept.
     """
     return {"band15": [Step("b15_y6_f6144", Code(15, fine_i=6144), "fit"),
                        Step("b15_y4_f6144", Code(15, y=4, fine_i=6144), "held out"),
@@ -136,12 +135,14 @@ def pwl(changes, high, low="0"):
 
 
 def driver_lines(port, changes, drivers):
-    """One control line's driver: a kit buffer, or a rail through 100 ohm."""
+    """One control line's source: the input of the core's driver through the logic's stand-in, or the line
+    itself through 100 ohm."""
     static = len(changes) == 1
-    if drivers == "buffer":
+    if drivers == "core":
+        resistance = f"{plldeck.LOGIC_OUTPUT_RESISTANCE:g}"
         if static:
-            return [f"xb_{port} {'vdd' if changes[0][1] else '0'} 0 0 vdd vdd {port} {BUFFER}"]
-        return [f"v_{port} in_{port} 0 {pwl(changes, '{vdd}')}", f"xb_{port} in_{port} 0 0 vdd vdd {port} {BUFFER}"]
+            return [f"r_{port} {'vdd' if changes[0][1] else '0'} {port} {resistance}"]
+        return [f"v_{port} vdd s_{port} {pwl(changes, '0', '{vdd}')}", f"r_{port} s_{port} {port} {resistance}"]
     if static:
         return [f"r_{port} {'vdd' if changes[0][1] else '0'} {port} 100"]
 
@@ -164,13 +165,18 @@ def deck_text(header, netlist, timed, drivers, step):
     lines = ["ring fit, codes stepped in one transient", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{ROOT / "spice" / "vmc_dco.spice"}"', supply_source(timed)]
 
-    # Enable the bias and the header
-    if drivers == "buffer":
-        lines.append(f"xb_en vdd 0 0 vdd vdd en {BUFFER}")
+    # Enable the bias and the header, through the core's drivers as in the core
+    if drivers == "core":
+        driven = ports + ["en_bias", "en_ring"] + [f"n{bit}" for bit in range(4)]
+        lines += [f"r_en_bias vdd en_bias {plldeck.LOGIC_OUTPUT_RESISTANCE:g}", f"r_en_ring vdd en_ring {plldeck.LOGIC_OUTPUT_RESISTANCE:g}"]
+        lines += [f"r_n{bit} 0 n{bit} {plldeck.LOGIC_OUTPUT_RESISTANCE:g}" for bit in range(4)]
+        lines.append(f"xlines vdd 0 {' '.join(driven)} {' '.join(f'{port}_line' for port in driven)} vmc_linedrv")
+        enables, lines_of = ("en_bias_line", "en_ring_line"), [f"{port}_line" for port in ports]
     else:
         lines.append("r_en vdd en 100")
-    lines += ["xbias vdd 0 en vbp vmc_bias", "xheader vdd 0 vbp en vring vmc_header",
-              f"xdco vring vdd 0 ring {' '.join(ports)} vmc_dco",
+        enables, lines_of = ("en", "en"), ports
+    lines += [f"xbias vdd 0 {enables[0]} vbp vmc_bias", f"xheader vdd 0 vbp {enables[1]} vring vmc_header",
+              f"xdco vring vdd 0 ring {' '.join(lines_of)} vmc_dco",
               "cwire ring 0 10f", "xbuffer ring clk vdd 0 vmc_outbuf", "cload clk 0 120f"]
 
     # Drive every control line
@@ -261,10 +267,10 @@ def run_deck(folder, header, netlist, vdd, process, steps, drivers):
     return measurements, vring
 
 
-def characterise(folder, header, netlist, vdd, process, drivers="buffer"):
+def characterise(folder, header, netlist, vdd, process, drivers="core"):
     """Run the fit decks, two at a time, in folders under folder, and collect every step in order."""
     decks = code_set()
-    print(f"ringfit: lines driven by {BUFFER if drivers == 'buffer' else '100 ohm'}", flush=True)
+    print(f"ringfit: lines driven by {DRIVERS if drivers == 'core' else '100 ohm'}", flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with concurrent.futures.ThreadPoolExecutor(max_workers=CORES) as pool:
         runs = {name: pool.submit(run_deck, Path(folder) / name, header, netlist, vdd, process, steps, drivers)
@@ -355,7 +361,7 @@ def stage_source(netlist):
     return "extracted layout" if re.search(r"^\*\s*vmc_stage, extracted\b", text, re.M) else "schematic"
 
 
-def write_fit(folder, result, law, errors, corner, drivers="buffer", source="schematic"):
+def write_fit(folder, result, law, errors, corner, drivers="core", source="schematic"):
     """Write the fit and the measurements it came from to folder/ring_fit.json."""
     folder = Path(folder)
     try:
@@ -368,7 +374,7 @@ def write_fit(folder, result, law, errors, corner, drivers="buffer", source="sch
     except ValueError:
         run = str(folder.resolve())
     record = {"corner": corner, "source": source, "run": run, "commit": commit(),
-              "drivers": BUFFER if drivers == "buffer" else "100 ohm", "law": law.to_dict(),
+              "drivers": DRIVERS if drivers == "core" else "100 ohm", "law": law.to_dict(),
               "band_scale_fine_i": ring.LOCK_FINE_I, "band_scale": law.band_scale(),
               "period_law_error_pct": ring.period_law_error_pct(law, result.measurements),
               "preset_500mhz": preset,
@@ -383,8 +389,8 @@ def write_fit(folder, result, law, errors, corner, drivers="buffer", source="sch
 
 def main():
     parser = argparse.ArgumentParser(description="Fit the ring's period law at one corner, in signoff's run folder")
-    parser.add_argument("--drivers", choices=("buffer", "resistor"), default="buffer",
-                        help="drive the control lines through kit buffers (as the loop deck does) or 100 ohm")
+    parser.add_argument("--drivers", choices=("core", "resistor"), default="core",
+                        help="drive the control lines through the core's drivers (as the loop deck does) or 100 ohm")
     arguments = parser.parse_args()
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]

@@ -376,7 +376,7 @@ def fake_decks(monkeypatch, resolutions):
 def test_a_fast_deck_runs_again_with_a_finer_step(tmp_path, monkeypatch):
     steps_seen = fake_decks(monkeypatch, [40, 60])
     name, steps = next(iter(ringfit.code_set().items()))
-    ringfit.run_deck(tmp_path / name, "header", "netlist", 1.8, "tt", steps, "buffer")
+    ringfit.run_deck(tmp_path / name, "header", "netlist", 1.8, "tt", steps, "core")
     assert len(steps_seen) == 2
     assert steps_seen[1] == pytest.approx(steps_seen[0] * 0.9 * 40 / ringfit.STEPS_PER_CYCLE)
 
@@ -385,14 +385,14 @@ def test_a_deck_fast_twice_fails(tmp_path, monkeypatch):
     steps_seen = fake_decks(monkeypatch, [40, 45])
     name, steps = next(iter(ringfit.code_set().items()))
     with pytest.raises(RuntimeError, match="time steps"):
-        ringfit.run_deck(tmp_path / name, "header", "netlist", 1.8, "tt", steps, "buffer")
+        ringfit.run_deck(tmp_path / name, "header", "netlist", 1.8, "tt", steps, "core")
     assert len(steps_seen) == 2
 
 
 def test_a_deck_fine_enough_runs_once(tmp_path, monkeypatch):
     steps_seen = fake_decks(monkeypatch, [ringfit.STEPS_PER_CYCLE, 10])
     name, steps = next(iter(ringfit.code_set().items()))
-    ringfit.run_deck(tmp_path / name, "header", "netlist", 1.8, "tt", steps, "buffer")
+    ringfit.run_deck(tmp_path / name, "header", "netlist", 1.8, "tt", steps, "core")
     assert len(steps_seen) == 1
 
 
