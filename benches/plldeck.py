@@ -315,9 +315,10 @@ def driver_start(levels, prefix="xpll"):
     an inner node that turns their lines low, and the enable lines dip for tens of picoseconds. The header
     gate then takes about 20 ns to recover.
     """
+    path = f"{prefix}." if prefix else ""
     state = []
     for name, level in levels.items():
-        state.append(f"v({prefix}.xlines.x{name}.mid)={'0' if level else '{vdd}'} v({prefix}.{name}_line)={'{vdd}' if level else 0}")
+        state.append(f"v({path}xlines.x{name}.mid)={'0' if level else '{vdd}'} v({path}{name}_line)={'{vdd}' if level else 0}")
     return " ".join(state)
 
 

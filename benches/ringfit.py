@@ -142,7 +142,7 @@ def driver_lines(port, changes, drivers):
         resistance = f"{plldeck.LOGIC_OUTPUT_RESISTANCE:g}"
         if static:
             return [f"r_{port} {'vdd' if changes[0][1] else '0'} {port} {resistance}"]
-        return [f"v_{port} vdd s_{port} {pwl(changes, '0', '{vdd}')}", f"r_{port} s_{port} {port} {resistance}"]
+        return [f"v_{port} s_{port} 0 {pwl(changes, '{vdd}')}", f"r_{port} s_{port} {port} {resistance}"]
     if static:
         return [f"r_{port} {'vdd' if changes[0][1] else '0'} {port} 100"]
 
@@ -185,7 +185,13 @@ def deck_text(header, netlist, timed, drivers, step):
         lines += driver_lines(port, edges_of(timed, [level[port] for level in levels]), drivers)
 
     # Start the ring with one edge in flight, high nodes near the running vring rather than at vdd
-    lines += [f".ic v(ring)=0 v(xdco.n1)={high} v(xdco.n2)=0 v(xdco.n3)={high} v(xdco.n4)=0",
+    lines.append(f".ic v(ring)=0 v(xdco.n1)={high} v(xdco.n2)=0 v(xdco.n3)={high} v(xdco.n4)=0")
+
+    # Start every driver at its first level, which the ring's start otherwise upset at the first time step
+    if drivers == "core":
+        first = {port: levels[0][port] for port in ports} | {"en_bias": 1, "en_ring": 1} | {f"n{bit}": 0 for bit in range(4)}
+        lines.append(f".ic {plldeck.driver_start(first, prefix='')}")
+    lines += [
               ".options klu",
               f".tran {step:.4e} {timed[-1].end:.6e}",
               ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata wave.txt v(ring) v(vring)", ".endc", ".end"]
