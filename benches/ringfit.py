@@ -34,9 +34,10 @@ HEADER_DROP = 0.15
 # with the core's drivers, so the first step's start is unchanged
 START_SETTLE = 12e-9
 
-# Size the steps from the tt fit, scaled by the corner's speed from the osc bench
-# A step whose cycles run past its end fails the run, so the margin only saves a rerun.
-GUESS = ring.RingLaw(tau_p0=106.7e-12, band_weights=(0.155, 0.233, 0.504, 1.280), unit_weight=5.61e-5, beta=0.0263)
+# Size the steps from the tt fit of the extracted ring, scaled by the corner's speed from the osc bench
+# A step whose cycles run past its end fails the run, so the margin only saves a rerun. The schematic ring's
+# guess left b0_y8_f0 19 % short of its period once the lines had the core's drivers.
+GUESS = ring.RingLaw(tau_p0=122.99e-12, band_weights=(0.1314, 0.2164, 0.4553, 1.1135), unit_weight=4.833e-5, beta=0.0278)
 STRETCH = {"tt": 1.0, "ss": 1.22, "ff": 0.82}
 MARGIN = 1.15
 

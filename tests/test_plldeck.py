@@ -47,3 +47,47 @@ def test_code_out_of_range_fails(field, value):
     print(f"checking that {field} = {value} is refused")
     with pytest.raises(ValueError):
         plldeck.Code(**{"band": 4, field: value})
+
+
+def test_transistor_deck_drives_lines_through_the_core():
+    print("checking that the logic reaches every control port through a resistor and no kit buffer")
+    deck = plldeck.transistor_deck("header.spice", "cells.spice", "logic.vvp", CODE, 5e-9, 10e-9, 50e-9, "wave.txt", 1.6)
+    assert "sky130_fd_sc_hd__buf_1" not in deck
+    names = [name for name in plldeck.output_names() if name != "locked"]
+    for bit, name in enumerate(plldeck.output_names()):
+        if name != "locked":
+            assert re.search(rf"(?m)^r_{name} a{bit} c_{name} {plldeck.LOGIC_OUTPUT_RESISTANCE:g}$", deck), name
+    pll = next(line for line in deck.splitlines() if line.startswith("xpll "))
+    assert all(f" c_{name} " in pll for name in names)
+
+
+def test_drivers_start_at_the_preset():
+    print("checking each driver's inner node and line start at levels that agree with its input")
+    levels = plldeck.preset_levels(CODE)
+    state = plldeck.driver_start({"fit0": levels["fit0"], "fit62": levels["fit62"], "en_ring": 1})
+    assert levels["fit0"] and not levels["fit62"]
+    assert "v(xpll.xlines.xfit0.mid)=0 v(xpll.fit0_line)={vdd}" in state
+    assert "v(xpll.xlines.xfit62.mid)={vdd} v(xpll.fit62_line)=0" in state
+    assert "v(xlines.xen_ring.mid)=0" in plldeck.driver_start({"en_ring": 1}, prefix="")
+
+
+def test_core_drives_every_ring_line_through_its_driver():
+    print("checking that vmc_pll puts its driver bank between its ports and the ring")
+    text = (plldeck.ROOT / "spice" / "vmc_pll.spice").read_text()
+    bank = re.search(r"(?m)^Xlines vdd vss (.*) vmc_linedrv$", text)[1].split()
+    inputs, outputs = bank[:len(bank) // 2], bank[len(bank) // 2:]
+    assert outputs == [f"{name}_line" for name in inputs]
+    assert set(plldeck.control_ports()) <= set(inputs)
+    dco = re.search(r"(?m)^Xdco vring vdd vss ring (.*) vmc_dco$", text)[1].split()
+    assert dco == [f"{name}_line" for name in plldeck.control_ports()[4:]]
+    cells = (plldeck.ROOT / "spice" / "vmc_linedrv.spice").read_text()
+    ports = re.search(r"(?m)^\.subckt vmc_linedrv vdd vss (.*)$", cells)[1].split()
+    assert ports == bank
+
+
+@pytest.mark.parametrize("line, cell", [("fit0", "group"), ("fit62", "group"), ("fib6", "msb"), ("fp6", "msb"), ("fib4", "mid"),
+                                        ("fp5", "mid"), ("fib3", "small"), ("fp0", "small"), ("fk", "small"), ("band3", "static")])
+def test_each_line_has_its_kind_of_driver(line, cell):
+    print(f"checking that {line} is driven by vmc_linedrv_{cell}")
+    cells = (plldeck.ROOT / "spice" / "vmc_linedrv.spice").read_text()
+    assert re.search(rf"(?m)^X{line} {line} {line}_line vdd vss vmc_linedrv_{cell}$", cells)
