@@ -73,6 +73,9 @@ For the crossing runs, the datasheet and the flow script (commit 63e2482) the ti
 | `noise` bench | The bench stopped at its first search of an ngspice log. | The deck runner returns a run record with the log inside it, and the bench searched the record. | The bench reads the record's log text. |
 | noise estimate | The header's 2.9 Mohm filter resistor gave almost no noise in `.noise` (1.93 nV/sqrt(Hz) open-circuit where 219 nV/sqrt(Hz) is due). | The kit models a poly resistor's body as a voltage-dependent behavioural resistance between two small end resistors, and a behavioural source carries no noise. | The estimate places a noise source of the missing share of 4kT/R beside every kit resistor of the header and bias. At tt the body noise is 13.9 % of the header and bias noise into vring at 10 kHz and 37.9 % at 1 MHz (model bench at tt). A test checks the filtered 4kTR of the 2.9 Mohm and 7.6 pF low-pass against its closed form. |
 | ring fit | Under the group-width fault the model bench gave no figure, because the ring fit refused its band 0 deck with 45 time steps in a measured cycle. | The deck's time step comes from a guess of the period, and the faulted ring ran far faster than the guess. | A deck with too few steps a cycle runs once more with a step scaled to what it took, and fails only if the second run is short too. |
+| `vmc_linedrv` | With the first sizes the step of fine_i from 4096 to 4095 cost about 0.48 ps of time error at ss_hot, estimated from the line waveforms of a scratch run into five extracted stages. | Every falling line was the slower edge: the group line's mean delay was 284 ps falling against 234 to 241 ps for the rising fib5 and fib6. | The output and first-stage nMOS were widened (group 15 to 19.5 um). The estimate is now +0.21 and -0.25 ps for the two directions of the carry. |
+| ring fit | With the core's line drivers in place of kit buffers, the first band 0 fit deck stopped at its first time step ("timestep too small" on a group line's source). | Not isolated. The deck started with the drivers' inner nodes left to the operating point and its line sources hung from the supply. | Every driver starts at its first level, as in the loop's decks, and the sources are referred to ground. The deck then ran. |
+| ring fit | The next band 0 fit deck stopped at b0_y8_f0 with five of the six rising edges it needs inside its step. | The steps were timed from a guess of the schematic ring's law, which put that code at 1071 ps where the extracted ring ran at 1270 ps, past the 15 % margin. | The guess is the extracted ring's tt fit, within 3 % of every code that deck measured. |
 | `loop` bench | With the three-unit kick in the logic, the loop no longer locked at tt: the settling run's time error spanned -18.9 to +14.5 ps over its last 60 cycles, the lock flag was never set, and dj_pp_ps read 33.4 ps. | The behavioural ring still weighed `fine_k` as the old two-unit cell, so the final gear kicked one unit instead of three. The settling code and the settled bound were still set for the one-unit kick. | `fine_k` weighs six units in the decks and in the code's unit count, the settling code takes the three units of the toggling cell's mean, and the bound is six kicks of three units (the twin's noiseless limit cycle stays within 4.3 kicks of its mean at tt). The settling run then locked at cycle 157 with 15.1 ps of dj. |
 | `loop` bench | The model missed the transistor run's phase step by 219 % of the step at tt. | The twin registered a decision one edge before the run's first, so its first code change showed at edge k + 2 of the run's decision instead of k + 3. Its plant was anchored at the final gear's mean, three units faster than the held `fine_k` cell of the run's gear. The detector threshold that the run's own decisions give (-40 to -10 ps, from the div pin's slow edge) was not used. | The twin starts two edges before the edge in which the run's first code change shows, and takes the held cell's three units and the run's threshold. The error fell to 36 % at tt. |
 | `loop` bench | The model still missed the phase step by 36 % at tt, growing by about 3.5 ps a cycle after the first kick. | The law's fine unit at the preset code was 7 % under the ring's own (0.00316 % against 0.00340 % between fine_i 4322 and 4689). | The unit now comes from two preset runs at least 64 units apart, and the model's law is anchored at it. The error is then 12.6 % at tt, 26.0 % at ss_hot and 6.4 % at ff_cold. |
