@@ -9,7 +9,7 @@ vhigh high 0 {vdd}
 .param ff = {vdd > 1.85 ? 1 : 0}
 .param ss = {vdd < 1.75 ? 1 : 0}
 .param v_ring = {ff ? 1.7070 : (ss ? 1.5806 : 1.6460)}
-.param t_ring = {ff ? 1.958n : (ss ? 1.871n : 1.9913n)}
+.param t_ring = {ff ? 1.9922n : (ss ? 1.9318n : 1.9912n)}
 
 * Start the bias and the header
 ven en_source 0 {vdd}
