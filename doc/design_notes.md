@@ -100,7 +100,7 @@ For the crossing runs, the datasheet and the flow script (commit 63e2482) the ti
 | logic, stock flow | The flow took 24 minutes on two cores. | repair_timing works on every failing endpoint after the clock tree and after global routing, and detailed routing takes about 10 minutes. | Repairing only the worst 5 % of endpoints without the last-gasp pass (a trial, not committed) took 21 minutes with the same slack (-23.05 ns, hold +0.155 ns, 0 violations). The flow stays out of CI until setup closes, and its rows stand in `signoff/pending`. |
 | flow reports | A clean detailed-route report read as missing. | The router writes an empty report when it finds no violation. | The parser accepts an empty report and checks it against the router's last violation count in its log. |
 | flow padding | set_placement_padding stopped with DPL-0039. | `-masters` takes master names, not Liberty cell objects. | The padding script names the tie cell's master. |
-| `vmc_stage`, `carry` bench | A step of fine_i from 4095 to 4096 or back, through the core's line drivers, moved the divider's clock by up to 9.4 ps at tt, 7.3 ps at ss_hot and 4.6 ps at ff_cold, against one final-gear kick of 0.94 ps at ff_cold. The shift changed sign with the ring phase at which the lines switched. | Every line settled to 90 % within 0.5 ns, and in a study run at tt the same step on lines driven through 100 ohm moved the clock about as much, so the drivers' lag is not the cause. The falling binary lines draw charge from node n1 through their 127 units while group 31 pushes charge into n2 through its 128 units, and n1 and n2 are adjacent, inverted nodes, so the two shifts add. The major carry of the binary bits switches 127 and 128 units on one node and moved the clock by at most 1.8 ps. | Not made yet. Listed as `carry_loss`. |
+| `vmc_stage`, `carry` bench | A step of fine_i from 4095 to 4096 or back, through the core's line drivers, moved the divider's clock by up to 9.4 ps at tt, 10.5 ps at ss_hot and 7.8 ps at ff_cold (`signoff sim` of the `carry` bench at commit 313f546, extracted stage), against one final-gear kick of 0.94 ps at ff_cold. The shift changed sign with the ring phase at which the lines switched. | Every line settled to 90 % within 0.50 ns, and in a study run at tt the same step on lines driven through 100 ohm moved the clock about as much, so the drivers' lag is not the cause. The falling binary lines draw charge from node n1 through their 127 units while group 31 pushes charge into n2 through its 128 units, and n1 and n2 are adjacent, inverted nodes, so the two shifts add. The major carry of the binary bits switches 127 and 128 units on one node and moved the clock by at most 1.76 ps. | Not made yet. Listed as `carry_loss`. |
 
 ## Drawn stage
 
