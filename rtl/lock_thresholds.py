@@ -6,8 +6,8 @@ import math
 import sys
 
 GEAR_KICK = (512, 64, 8, 1)
-# Final-gear kick, half the step of the 6-unit fine_k cell
-FINE_K_UNITS = 3
+# Final-gear kick, half the step of the 4-unit fine_k cell
+FINE_K_UNITS = 2
 INT_RATIO = (32, 32, 32, 32)
 FRAC = 8
 WINDOW = 32
@@ -41,11 +41,12 @@ def codes(gear, kick, early, integral):
 
 
 def run_loop(gear, scale, offset):
-    """Iterate the loop in one gear with D = 2, as the logic times it."""
+    """Iterate the loop in one gear with D = 3, as the logic times it."""
     kick = kick_of(gear, scale)
     step = kick * INT_RATIO[gear]
     acc = FINE_START << FRAC
     fine_i, fine_p, fine_k = FINE_START, P_MID, 1
+    ring = (fine_i, fine_p, fine_k)
     mean = FINE_K_UNITS if gear == 3 else 2 * FINE_K_UNITS
     target = FINE_START + P_MID + mean + RESIDUE + offset
 
@@ -55,10 +56,11 @@ def run_loop(gear, scale, offset):
     decisions, fine_codes = [], []
     for _ in range(CYCLES):
         # Time error over the last cycle, sampled at this edge
-        time_error += fine_i + fine_p + 2 * FINE_K_UNITS * fine_k - target
+        time_error += ring[0] + ring[1] + 2 * FINE_K_UNITS * ring[2] - target
         sampled = time_error < 0
 
-        # Codes from the decision registered one edge earlier
+        # Move the filter's codes to the ring, then set them from the decision registered one edge earlier
+        ring = (fine_i, fine_p, fine_k)
         acc += step if early_q else -step
         acc = min(max(acc, 0), (8192 << FRAC) - 1)
         fine_i, fine_p, fine_k = codes(gear, kick, early_q, acc >> FRAC)
@@ -138,7 +140,7 @@ def main():
     parser.add_argument("--check", metavar="PATH", help="fail if the table differs")
     args = parser.parse_args()
 
-    print(f"iterating the noiseless loop, D = 2, residue {RESIDUE} unit, offsets {OFFSETS}, band scales {SCALES}")
+    print(f"iterating the noiseless loop, D = 3, residue {RESIDUE} unit, offsets {OFFSETS}, band scales {SCALES}")
     text = package(*thresholds())
     if args.write:
         with open(args.write, "w") as table:

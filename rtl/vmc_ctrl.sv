@@ -19,8 +19,8 @@ module vmc_ctrl #(
     parameter logic [31:0]  MOVE_RATIO    = vmc_lock_limits::MOVE_RATIO,
     parameter logic [3:0]   MOVE_EXTRA    = vmc_lock_limits::MOVE_EXTRA,
     parameter logic [127:0] BAND_SCALE    = vmc_band_table::BAND_SCALE,
-    // Final-gear kick, half the step of the stage's 6-unit fine_k cell
-    parameter int           FINE_K_UNITS  = 3,
+    // Final-gear kick, half the step of the stage's 4-unit fine_k cell
+    parameter int           FINE_K_UNITS  = 2,
     // Start-up waits in reference cycles (see vmc_sequencer)
     parameter int           BIAS_CYCLES   = 8,
     parameter int           RING_CYCLES   = 48
@@ -68,6 +68,8 @@ module vmc_ctrl #(
     logic [3:0]   state;
     logic         count_start;
     logic [7:0]   count_window;
+    logic         count_start_q;
+    logic [7:0]   count_window_q;
     logic         count_abort;
     logic         count_busy;
     logic         count_done;
@@ -87,6 +89,14 @@ module vmc_ctrl #(
     logic         gear_advance;
     logic         gear_backoff;
     logic         final_indication;
+
+    logic [3:0]   code_band;
+    logic [4:0]   code_x;
+    logic [7:0]   code_y;
+    logic [6:0]   code_fine_ib;
+    logic [62:0]  code_fine_it;
+    logic [6:0]   code_fine_p;
+    logic         code_fine_k;
 
     vmc_regs #(
         .RESET_MANUAL (RESET_MANUAL),
@@ -154,8 +164,8 @@ module vmc_ctrl #(
         .clk_ref   (clk_ref),
         .rst_n     (rst_n),
         .clk_div   (clk_div),
-        .start     (count_start),
-        .window    (count_window),
+        .start     (count_start_q),
+        .window    (count_window_q),
         .abort     (count_abort),
         .busy      (count_busy),
         .done      (count_done),
@@ -192,9 +202,9 @@ module vmc_ctrl #(
         .load_gear        (load_gear),
         .fine_at_end      (fine_at_end),
         .final_indication (final_indication),
-        .band             (band),
-        .x                (x),
-        .y                (y),
+        .band             (code_band),
+        .x                (code_x),
+        .y                (code_y),
         .locked           (locked),
         .lost             (lost),
         .cal_fail         (cal_fail),
@@ -216,7 +226,7 @@ module vmc_ctrl #(
         .load_gear    (load_gear),
         .gear_kick    (gear_kick),
         .int_ratio    (int_ratio),
-        .band_scale   (band_scale_table[band * 8 +: 8]),
+        .band_scale   (band_scale_table[code_band * 8 +: 8]),
         .gear_advance (gear_advance),
         .gear_backoff (gear_backoff),
         .early_q      (early_q),
@@ -225,10 +235,10 @@ module vmc_ctrl #(
         .kick         (kick),
         .fine_acc     (fine_acc),
         .fine_at_end  (fine_at_end),
-        .fine_ib      (fine_ib),
-        .fine_it      (fine_it),
-        .fine_p       (fine_p),
-        .fine_k       (fine_k)
+        .fine_ib      (code_fine_ib),
+        .fine_it      (code_fine_it),
+        .fine_p       (code_fine_p),
+        .fine_k       (code_fine_k)
     );
 
     vmc_lock_detect #(
@@ -249,5 +259,32 @@ module vmc_ctrl #(
         .gear_backoff     (gear_backoff),
         .final_indication (final_indication)
     );
+
+    // Retime every code line on one edge, a cycle after the search and the filter set it. The
+    // counter's start goes with the codes, so each window still opens at the edge that brings its
+    // codes to the ring.
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            band           <= RESET_BAND;
+            x              <= RESET_X;
+            y              <= RESET_Y;
+            fine_ib        <= RESET_FINE_I[6:0];
+            fine_it        <= (63'd1 << RESET_FINE_I[12:7]) - 63'd1;
+            fine_p         <= 7'd64;
+            fine_k         <= 1'b1;
+            count_start_q  <= 1'b0;
+            count_window_q <= '0;
+        end else begin
+            band           <= code_band;
+            x              <= code_x;
+            y              <= code_y;
+            fine_ib        <= code_fine_ib;
+            fine_it        <= code_fine_it;
+            fine_p         <= code_fine_p;
+            fine_k         <= code_fine_k;
+            count_start_q  <= count_start;
+            count_window_q <= count_window;
+        end
+    end
 
 endmodule

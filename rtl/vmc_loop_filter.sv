@@ -4,7 +4,7 @@ module vmc_loop_filter #(
     parameter logic [12:0] RESET_FINE_I = 13'd4096,
     parameter logic [1:0]  RESET_GEAR   = 2'd0,
     // Half the step of the fine_k cell, the final gear's kick in units
-    parameter int          FINE_K_UNITS = 3
+    parameter int          FINE_K_UNITS = 2
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -53,7 +53,7 @@ XFB5 fb5 out fb5 vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.
 XFB6 fb6 out fb6 vdd sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.3 ps=54.3
 
 * Final-gear kick cell, six units
-XFK fk out fk vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62   $ kicks three units either side of its mean, because a one-unit kick loses its bang-bang gain to a few ps of ring jitter
+XFK fk out fk vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * Fine groups of 128 units, thermometer
 * Each group is 128 one-unit devices side by side less 0.19 um (about 0.45 units), because at the full 53.76 um

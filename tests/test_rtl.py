@@ -152,11 +152,11 @@ def test_wrapper_in_ngspice(tmp_path):
     figures = dict(re.findall(r"^(\w+)\s+=\s+([-+.\deE]+)", result.stdout, re.MULTILINE))
     print(figures)
 
-    # The preset loads at 70 ns, early from 82 ns is registered at 90 ns and applied at 110 ns, so the
-    # late registered at 110 ns clears fine_k at 130 ns plus the 300 ps delay
-    assert abs(float(figures["fine_k_fall"]) - 130.35e-9) < 0.2e-9
-    # Early from 142 ns is registered at 150 ns and applied at 170 ns
-    assert abs(float(figures["fine_k_rise"]) - 170.35e-9) < 0.2e-9
+    # The preset loads at 70 ns and early from 82 ns is registered at 90 ns. The late registered at 110 ns
+    # sets the filter's fine_k at 130 ns, and the output flops clear the pin at 150 ns plus the 300 ps delay.
+    assert abs(float(figures["fine_k_fall"]) - 150.35e-9) < 0.2e-9
+    # Early from 142 ns is registered at 150 ns, acted on at 170 ns and on the pin at 190 ns
+    assert abs(float(figures["fine_k_rise"]) - 190.35e-9) < 0.2e-9
     assert float(figures["fine_p6_level"]) > 1.7 and float(figures["fine_p0_level"]) < 0.1
     assert float(figures["band0_level"]) > 1.7 and float(figures["band2_level"]) > 1.7
     assert float(figures["en_ring_level"]) > 1.7

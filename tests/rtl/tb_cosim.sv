@@ -99,13 +99,15 @@ module tb_cosim;
                 first_edge = edge_count;
         end
         $display("tb_cosim:   late from the release moves fine_k at edge %0d", first_edge);
-        check(first_edge == 4, "the first decision acts at the fourth edge after the release");
+        check(first_edge == 5, "the first decision acts at the fifth edge after the release");
         @(negedge clk_ref);
         #1 early = 1'b1;
         @(posedge clk_ref);
         #1 check(!outputs[1][94], "codes hold at the first edge after early");
         @(posedge clk_ref);
-        #1 check(outputs[1][94] && outputs[1][93:87] == 7'd64, "early sets fine_k at the second edge");
+        #1 check(!outputs[1][94], "codes hold at the second edge after early");
+        @(posedge clk_ref);
+        #1 check(outputs[1][94] && outputs[1][93:87] == 7'd64, "early sets fine_k at the third edge");
 
         $display("tb_cosim: hold mode");
         check(fine_i_of(2) == 1234 && outputs[2][94] == 1'b1 && hold.ctrl.fine_acc == {13'd1234, 8'd0},

@@ -60,8 +60,8 @@ module tb_loop_filter;
     int expected_i [4][2] = '{'{3520, 4672}, '{4088, 4103}, '{4095, 4097}, '{4095, 4096}};
     int expected_p [4][2] = '{'{64, 64}, '{1, 127}, '{56, 72}, '{64, 64}};
     int expected_k [4][2] = '{'{1, 1}, '{1, 1}, '{1, 1}, '{0, 1}};
-    int expected_kick [4] = '{512, 63, 8, 3};
-    int steps [4] = '{512 * 32, 63 * 32, 8 * 32, 3 * 32};
+    int expected_kick [4] = '{512, 63, 8, 2};
+    int steps [4] = '{512 * 32, 63 * 32, 8 * 32, 2 * 32};
     int pattern [8] = '{1, 0, 0, 1, 1, 1, 0, 1};
     int acc_start;
     int acc_end;
@@ -118,10 +118,10 @@ module tb_loop_filter;
         end
         preset(3, 127);
         present(1'b1);
-        for (int i = 1; i <= 3; i++) begin
+        for (int i = 1; i <= 4; i++) begin
             present(1'b1);
-            check(fine_acc == 127 * 256 + 96 * i && fine_i_of() == (i < 3 ? 127 : 128),
-                  $sformatf("fine_i %0d after %0d steps of 3/8", fine_i_of(), i));
+            check(fine_acc == 127 * 256 + 64 * i && fine_i_of() == (i < 4 ? 127 : 128),
+                  $sformatf("fine_i %0d after %0d steps of 1/4", fine_i_of(), i));
         end
         check(fine_ib == 7'd0 && $countones(fine_it) == 1 && fine_it[0], "carry into the first thermometer group");
 
@@ -161,7 +161,7 @@ module tb_loop_filter;
         preset(3, 4096, 64);
         present(1'b1);
         present(1'b1);
-        check(kick == 13'd3 && fine_p == 7'd64 && fine_k, "scale 64, final gear still kicks three units");
+        check(kick == 13'd2 && fine_p == 7'd64 && fine_k, "scale 64, final gear still kicks two units");
 
         // Gear-0 kick clipped at both ends of fine_i
         $display("tb_loop_filter: gear-0 kick at the ends");
@@ -174,7 +174,8 @@ module tb_loop_filter;
         present(1'b1);
         check(fine_i_of() == 8191 && fine_acc == (7900 + 64) * 256, $sformatf("clipped at 8191: fine_i %0d", fine_i_of()));
 
-        // Loop delay, counted in rising edges after the decision reaches the pin
+        // Filter's share of the loop delay, counted in rising edges after the decision reaches the pin. The
+        // output flops of vmc_ctrl add the third edge.
         $display("tb_loop_filter: loop delay");
         preset(1, 4096);
         present(1'b0);
@@ -198,7 +199,7 @@ module tb_loop_filter;
             present(1'b1);
             gear_advance = 1'b0;
             check(gear == g + 1, $sformatf("gear %0d advances", g));
-            check(fine_acc - acc_start == steps[g] + (g == 2 ? 3 * 256 : 0),
+            check(fine_acc - acc_start == steps[g] + (g == 2 ? 2 * 256 : 0),
                   $sformatf("gear %0d to %0d: fine_acc moved %0d/256", g, g + 1, fine_acc - acc_start));
         end
         for (int g = 3; g > 0; g--) begin
@@ -209,7 +210,7 @@ module tb_loop_filter;
             present(1'b0);
             gear_backoff = 1'b0;
             check(gear == g - 1, $sformatf("gear %0d backs off", g));
-            check(fine_acc - acc_start == -steps[g] - (g == 3 ? 3 * 256 : 0),
+            check(fine_acc - acc_start == -steps[g] - (g == 3 ? 2 * 256 : 0),
                   $sformatf("gear %0d to %0d: fine_acc moved %0d/256", g, g - 1, fine_acc - acc_start));
         end
         preset(0, 4096);

@@ -44,9 +44,10 @@ module tb_search #(
     localparam int  LIMIT         = 3000;
 
     localparam int  BUDGET        = 750;
-    // Most cycles from the reset release to the fine preset, less the two start-up waits: 3 to start, four
-    // band windows and three code windows each at its longest handshake of 7 cycles, and three code decisions
-    localparam int  SEARCH_CYCLES = 3 + 4 * (32 + 7) + 3 * (64 + 7) + 3;
+    // Most cycles from the reset release to the fine preset on the ring, less the two start-up waits: 3 to
+    // start, four band windows and three code windows each at its longest handshake of 8 cycles (the start
+    // is retimed with the codes), three code decisions and one edge through the output flops
+    localparam int  SEARCH_CYCLES = 3 + 4 * (32 + 8) + 3 * (64 + 8) + 3 + 1;
 
     localparam logic [3:0] CODE    = 4'd2;
     localparam logic [3:0] PULL_IN = 4'd4;
@@ -102,8 +103,8 @@ module tb_search #(
             if (dut.state == CODE && band != code_band)
                 band_switched = 1'b1;
 
-            // The fine preset loads one edge after the search enters pull-in
-            if (dut.state == PULL_IN && mark[PULL_IN] == cycle - 1) begin
+            // The fine preset loads one edge after the search enters pull-in and reaches the ring one edge later
+            if (dut.state == PULL_IN && mark[PULL_IN] == cycle - 2) begin
                 preset_cycle = cycle;
                 error = 1.0 - divider_period() / 20.0;
             end
