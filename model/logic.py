@@ -23,8 +23,8 @@ GEAR_KICK = (512, 64, 8, 1)
 INT_RATIO = (32, 32, 32, 32)
 BACKOFF_RUN = (127, 48, 12, 32)
 
-# Final-gear kick, half the step of the 6-unit fine_k cell
-FINE_K_UNITS = 3
+# Final-gear kick, half the step of the 4-unit fine_k cell
+FINE_K_UNITS = 2
 
 
 class LogicError(ValueError):
@@ -74,6 +74,9 @@ def scaled_kick(gear, gear_kick, band_scale):
 
 @dataclasses.dataclass(frozen=True)
 class Codes:
+    """fine_i, fine_p and fine_k as the ring sees them, behind the output flops. integral, fraction and gear
+    are the filter's, a cycle ahead of them."""
+
     fine_i: int
     integral: int
     fraction: int
@@ -93,9 +96,9 @@ class Codes:
 class Tracking:
     """Loop filter, lock indication, gear back-off and the lock flags, from a preset onward.
 
-    The state after construction is the state right after the edge that loads the preset. band_scale is the
-    band's entry of the scale table (fine units per 1/1024 of the period). fine_i is the code on the ring,
-    which in gear 0 carries the kick on top of the integral path.
+    The state after construction is the state right after the edge that loads the preset, with the preset
+    also on the ring. band_scale is the band's entry of the scale table (fine units per 1/1024 of the
+    period). fine_i is the code on the ring, which in gear 0 carries the kick on top of the integral path.
     """
 
     def __init__(self, fine_i=4096, gear=0, band_scale=32, gear_kick=GEAR_KICK, int_ratio=INT_RATIO,
@@ -123,6 +126,9 @@ class Tracking:
         self.fine_at_end = False
         self.early_q = False
         self.decision_valid = False
+
+        # Output flops
+        self.ring = (fine_i, P_MID, 1)
 
         # Lock detector
         self.window_count = 0
@@ -157,18 +163,25 @@ class Tracking:
         return not (self.lost or self.cal_fail)
 
     def codes(self):
-        return Codes(self.fine_i, self.acc >> FRAC, self.acc & 0xFF, self.fine_p, self.fine_k, self.gear,
+        fine_i, fine_p, fine_k = self.ring
+        return Codes(fine_i, self.acc >> FRAC, self.acc & 0xFF, fine_p, fine_k, self.gear,
                      self.locked, self.lost, self.cal_fail)
 
     def step(self, early, count=None, hold=False):
         """One rising edge of the reference clock, returning the codes after it.
 
-        early is the decision presented after the falling edge before this rising edge, so this call registers
-        it and the next call acts on it (loop delay D = 2). count is the count of a 128-cycle window whose done
-        pulse precedes this edge, or None, and hold is the HOLD bit during the cycle before the edge.
+        early is the decision presented after the falling edge before this rising edge. This call registers
+        it, the next call acts on it in the filter, and the call after that puts the new codes on the ring
+        (loop delay D = 3). count is the count of a 128-cycle window whose done pulse precedes this edge, or
+        None, and hold is the HOLD bit during the cycle before the edge.
         """
-        if not self.tracking:
-            return self.codes()
+        ring = (self.fine_i, self.fine_p, self.fine_k)
+        if self.tracking:
+            self._filter(early, count, hold)
+        self.ring = ring
+        return self.codes()
+
+    def _filter(self, early, count, hold):
         update = self.decision_valid and not hold
         gear = self.gear
         integral = self.acc >> FRAC
@@ -250,7 +263,4 @@ class Tracking:
 
         # Register the decision
         self.early_q = bool(early)
-        self.decision_valid = True
-        if not self.tracking:
-            self.decision_valid = False
-        return self.codes()
+        self.decision_valid = self.tracking

@@ -121,7 +121,7 @@ def test_twin_matches_rtl(name, replay_bench, tmp_path):
     assert loads, "the preset was never loaded"
     start = loads[0]
     first = rows[start]
-    assert (first["fine_i"], first["gear"]) == (case["fine_i"], case["gear"])
+    assert (first["integral"], first["gear"]) == (case["fine_i"], case["gear"])
 
     twin = logic.Tracking(fine_i=case["fine_i"], gear=case["gear"], band_scale=case["scale"])
     compared, gears, backoffs = 0, {first["gear"]}, 0

@@ -331,13 +331,15 @@ async def cold_start(loop, ratio, start_error=0.0, cycles=1000, scale_table=None
             await loop.write(REGISTERS["SCALE0"] + word, scale_table[2 * word] | scale_table[2 * word + 1] << 8)
     await loop.write(REGISTERS["N"], ratio)
 
-    preset = False
+    # The search enters pull-in, the filter loads the preset at the next edge, and the output flops bring it
+    # to the ring at the edge after that
+    edges_in_pull_in = 0
     while len(loop.since_release()) < cycles:
         record = await loop.step()
         if watch is not None:
             watch(record)
-        if not preset and record.state == PULL_IN:
-            preset = True
-            if start_error:
+        if edges_in_pull_in < 2 and (edges_in_pull_in or record.state == PULL_IN):
+            edges_in_pull_in += 1
+            if edges_in_pull_in == 2 and start_error:
                 loop.step_frequency(1 + start_error)
     return loop.since_release()

@@ -38,9 +38,10 @@ UNREACHABLE_HZ = 550e6
 # of the header's one-shot range
 BIAS_START_US = 0.043
 HEADER_SHOT_US = 0.8
-# Most cycles from the reset release to the fine preset, less the two waits: 3 to start, four band windows and
-# three code windows each at its longest handshake of 7 cycles, and three code decisions
-SEARCH_CYCLES = 3 + 4 * (32 + 7) + 3 * (64 + 7) + 3
+# Most cycles from the reset release to the fine preset on the ring, less the two waits: 3 to start, four band
+# windows and three code windows each at its longest handshake of 8 cycles (the start is retimed with the
+# codes), three code decisions and one edge through the output flops
+SEARCH_CYCLES = 3 + 4 * (32 + 8) + 3 * (64 + 8) + 3 + 1
 
 RESET_WORDS = {"CTRL": 0x0000, "N": 10, "PRESET_BAND": 8, "PRESET_X": 0x1F, "PRESET_Y": 0x3F,
                "PRESET_FINE_I": 4096, "PRESET_GEAR": 0}
@@ -158,8 +159,9 @@ def start_up(case, records):
     if not case.check(None not in (bias, ring, window, pull_in), "bias, ring, band search and preset all reached"):
         return
 
-    # The preset loads one edge after the search enters pull-in, and records[0] is the first edge
-    preset_cycle = pull_in + 2
+    # The preset loads one edge after the search enters pull-in and reaches the ring one edge later, and
+    # records[0] is the first edge
+    preset_cycle = pull_in + 3
     bound = sum(dut_waits) + SEARCH_CYCLES
     case.check(bias == 0, f"en_bias at the first edge after the release (edge {bias + 1})")
     case.check(us(ring - bias) >= BIAS_START_US,

@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench runs `vmc_ctrl` in Icarus under cocotb and closes its loop around the model's ring, divider and detector (`model/plant.py`). The ring follows the period law of a corner, the divider's rising and falling edges are driven on `clk_div` at the model's times, and the detector samples the level of div at each rising edge of `clk_ref` and drives its decision on `early` 0.2 ns after the falling edge, as the retime flop does. The logic's codes reach the ring at the rising edge that sets them, so a decision moves the codes two reference cycles after the edge that sampled it (D = 2). Every case runs without noise, and every seed is fixed.
+The logic bench runs `vmc_ctrl` in Icarus under cocotb and closes its loop around the model's ring, divider and detector (`model/plant.py`). The ring follows the period law of a corner, the divider's rising and falling edges are driven on `clk_div` at the model's times, and the detector samples the level of div at each rising edge of `clk_ref` and drives its decision on `early` 0.2 ns after the falling edge, as the retime flop does. The logic's codes reach the ring at the rising edge of its output flops, so a decision moves the codes three reference cycles after the edge that sampled it (D = 3). Every case runs without noise, and every seed is fixed.
 
 You run it with `.venv/bin/python benches/logic_bench.py`, or through the sign-off as the `logic` bench (`signoff sim signoff/pll.toml logic`). It takes about 20 s. It prints each failed check as it happens, one line for each case, and then the two figures of the sign-off:
 
@@ -24,7 +24,7 @@ A cold start holds reset for four cycles, releases it on a falling edge, writes 
 | Check of a lock | Bound |
 |---|---|
 | start-up of a cold start | `en_bias` at the first edge after the release, `en_ring` at least 43 ns later (the slowest bias start), the first band window at least 0.8 us after `en_ring` (the top of the header one-shot's range) |
-| fine preset of a cold start | within `BIAS_CYCLES` plus `RING_CYCLES` plus 375 cycles of the release, both waits read from the logic, which allows 3 cycles to start, four band windows and three code windows at their longest handshake of W + 7 cycles, and three code decisions |
+| fine preset of a cold start | on the ring within `BIAS_CYCLES` plus `RING_CYCLES` plus 383 cycles of the release, both waits read from the logic, which allows 3 cycles to start, four band windows and three code windows at their longest handshake of W + 8 cycles, three code decisions and one edge through the output flops |
 | lock time, from the release (or the disturbance) to the last setting of `locked` | at most 15 us |
 | `locked` | held from its first setting to the end, no `cal_fail`, no `lost` in a cold start |
 | locked code | `x` = 11111, `y` a thermometer of 4 to 8 columns, `n` as written |
