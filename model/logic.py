@@ -21,7 +21,7 @@ END_LIMIT = 64
 # Reset values of the gear table, gear 0 first
 GEAR_KICK = (512, 64, 8, 1)
 INT_RATIO = (32, 32, 32, 32)
-BACKOFF_RUN = (127, 48, 12, 32)
+BACKOFF_RUN = (127, 48, 15, 32)
 
 # Final-gear kick, half the step of the 4-unit fine_k cell
 FINE_K_UNITS = 2

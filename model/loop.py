@@ -17,7 +17,7 @@ RATIO = 10
 # Final gear's kick and integral step in units, as the logic's reset table sets them
 KICK = float(FINE_K_UNITS)
 INTEGRAL = FINE_K_UNITS * INT_RATIO[FINAL_GEAR] / 256
-DELAY = 2
+DELAY = 3
 BANDWIDTH_POINTS = 4000
 TRACK_WINDOW = 128
 COUNT_GAP = 6
@@ -132,8 +132,9 @@ def run(plant, logic, cycles, kick=math.nan, code_delay=0.0, counter=None):
     """Close the loop for cycles reference edges.
 
     At edge k the detector samples div, and the logic is clocked with the decision of edge k - 1, which
-    the retime flop presented after the falling edge between them. The logic registers it before use,
-    so a decision moves the codes at the second rising edge after the one that sampled it (D = 2).
+    the retime flop presented after the falling edge between them. The logic registers it, acts on it at
+    the next edge and puts the codes on the ring through its output flops one edge later, so a decision
+    moves the codes at the third rising edge after the one that sampled it (D = 3).
     kick is the time error that one unit moves in a cycle, kept with the record. The codes leave the
     logic code_delay after the edge. With a counter, the logic is clocked as step(early, count).
     """

@@ -15,7 +15,7 @@ STAGES = 5
 COLUMNS = 8
 FINE_I_TOP = 8191
 # Fine units of the fine_k cell, twice the final gear's kick
-FINE_K_CELL = 6
+FINE_K_CELL = 4
 
 # The band scale table is taken at the lock point of the fine bank: fine_i = 4096, fine_p = 64, fine_k = 1
 LOCK_FINE_I = 4096

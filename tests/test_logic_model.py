@@ -213,6 +213,11 @@ def settle_and_step(unit, step_units, noise_ps=0.0, seed=1, settle=1000, after=1
     return records, twin
 
 
+# The step leaves another frequency residue, and over residues the peak of the noiseless final-gear limit
+# cycle moves by up to 1.77 kicks at D = 3 with the 2-unit kick, so the settled band is two kicks wider
+SETTLED_KICKS = 2
+
+
 def ride_through(records, settle, kick_ps):
     before = max(abs(time_error) for time_error, _ in records[settle - 300:settle])
     after = records[settle:]
@@ -237,7 +242,7 @@ def test_ride_through_small_step(corner, noise_ps):
             records, twin = settle_and_step(unit, sign * step_units, noise_ps, seed=settle, settle=settle,
                                             offset=offset)
             assert records[settle - 1][1].locked, "not locked before the step"
-            before, peak, recovery, lowest = ride_through(records, settle, T_REF_PS * unit * logic.FINE_K_UNITS)
+            before, peak, recovery, lowest = ride_through(records, settle, SETTLED_KICKS * T_REF_PS * unit * logic.FINE_K_UNITS)
             print(f"  step {sign * step_units:+d} units: settled {before:.1f} ps, peak {peak:.0f} ps, "
                   f"back in final gear and settled after {recovery} cycles, lowest gear {lowest}")
             assert all(codes.locked and not codes.lost for _, codes in records[settle:])
@@ -363,15 +368,18 @@ def test_advance_waits_for_middle_of_run():
 
 
 def test_window_restarts_after_long_run():
-    # A run of 12 decisions in gear 2 restarts the window, which then indicates 32 decisions after the run
+    # A run two over the limit in gear 2, still short of the back-off, restarts the window, which then
+    # indicates 32 decisions after the run
     twin = logic.Tracking(fine_i=4000, gear=2, band_scale=32)
-    symbols = [1] * 12 + [0, 0, 1, 1] * 12
+    run = twin.limits.run_limit[2] + 2
+    assert run <= logic.BACKOFF_RUN[2]
+    symbols = [1] * run + [0, 0, 1, 1] * 12
     gears = []
     for symbol in symbols:
         gears.append(twin.step(symbol).gear)
     first = gears.index(3)
-    # The run of 12 is registered one edge late, the window opens with its first opposite decision
-    assert 12 + 32 <= first <= 12 + 32 + 3, f"advance after {first} decisions"
+    # The run is registered one edge late, the window opens with its first opposite decision
+    assert run + 32 <= first <= run + 32 + 3, f"advance after {first} decisions"
 
 
 def test_pull_in_fails_after_a_rest_at_an_end():
@@ -392,12 +400,17 @@ def test_pull_in_fails_after_a_rest_at_an_end():
 def test_hold_freezes_codes():
     twin = logic.Tracking(fine_i=3000, gear=2, band_scale=32)
     twin.step(1)
+    twin.step(1)
     before = twin.step(1)
     assert before.fine_p == 72
+
+    # Check that the filter stops at once and the ring takes its last codes one edge later
+    frozen = twin.step(0, hold=True)
+    assert (frozen.integral, frozen.fraction, frozen.gear) == (before.integral, before.fraction, before.gear)
+    assert frozen.fine_i == frozen.integral != before.fine_i
     for symbol in [1, 0, 1, 1, 0] * 4:
         codes = twin.step(symbol, hold=True)
-        assert (codes.fine_i, codes.fraction, codes.fine_p, codes.gear) == \
-            (before.fine_i, before.fraction, before.fine_p, before.gear)
+        assert codes == frozen
 
 
 def test_defaults_match_rtl():
@@ -443,9 +456,9 @@ def test_lock_limits_missing_or_garbled(tmp_path):
     with pytest.raises(logic.LogicError):
         logic.lock_limits(no_extra)
     limits = logic.lock_limits()
-    assert limits == logic.LockLimits((9, 9, 9, 9), (28, 28, 32, 32), 2)
-    # A 480-unit gear-0 kick allows a move of 420 units, one residue unit and one for the strict comparison
-    assert limits.move_limit(0, 480) == 422 and limits.move_limit(3, logic.FINE_K_UNITS) == 5
+    assert limits == logic.LockLimits((12, 12, 12, 12), (36, 37, 40, 32), 2)
+    # A 480-unit gear-0 kick allows a move of 540 units, one residue unit and one for the strict comparison
+    assert limits.move_limit(0, 480) == 542 and limits.move_limit(3, logic.FINE_K_UNITS) == 4
     assert limits.move_limit(1, 64) < limits.move_limit(0, 64 * 8)
 
 

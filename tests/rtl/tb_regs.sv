@@ -84,7 +84,7 @@ module tb_regs;
         expect_read(6'h0a, {6'd32, 10'd8}, "GEAR2");
         expect_read(6'h0b, {6'd32, 10'd1}, "GEAR3");
         expect_read(6'h0d, 16'd48, "BACKOFF1");
-        expect_read(6'h0e, 16'd12, "BACKOFF2");
+        expect_read(6'h0e, 16'd15, "BACKOFF2");
         expect_read(6'h0f, 16'd32, "BACKOFF3");
         for (int word = 0; word < 8; word++)
             expect_read(6'h10 + word[5:0], vmc_band_table::BAND_SCALE[word * 16 +: 16], $sformatf("SCALE%0d", word));
