@@ -20,8 +20,8 @@ END_LIMIT = 64
 
 # Reset values of the gear table, gear 0 first
 GEAR_KICK = (512, 64, 8, 1)
-INT_RATIO = (32, 32, 32, 32)
-BACKOFF_RUN = (127, 48, 15, 32)
+INT_RATIO = (16, 16, 16, 32)
+BACKOFF_RUN = (127, 48, 13, 32)
 
 # Final-gear kick, half the step of the 4-unit fine_k cell
 FINE_K_UNITS = 2

@@ -8,7 +8,7 @@ import sys
 GEAR_KICK = (512, 64, 8, 1)
 # Final-gear kick, half the step of the 4-unit fine_k cell
 FINE_K_UNITS = 2
-INT_RATIO = (32, 32, 32, 32)
+INT_RATIO = (16, 16, 16, 32)
 FRAC = 8
 WINDOW = 32
 P_MID = 64

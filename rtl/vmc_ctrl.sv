@@ -13,8 +13,8 @@ module vmc_ctrl #(
     parameter logic [1:0]   RESET_GEAR    = 2'd0,
     // Per gear, gear 0 in the low bits
     parameter logic [39:0]  GEAR_KICK     = {10'd1, 10'd8, 10'd64, 10'd512},
-    parameter logic [23:0]  INT_RATIO     = {6'd32, 6'd32, 6'd32, 6'd32},
-    parameter logic [27:0]  BACKOFF_RUN   = {7'd32, 7'd15, 7'd48, 7'd127},
+    parameter logic [23:0]  INT_RATIO     = {6'd32, 6'd16, 6'd16, 6'd16},
+    parameter logic [27:0]  BACKOFF_RUN   = {7'd32, 7'd13, 7'd48, 7'd127},
     parameter logic [27:0]  RUN_LIMIT     = vmc_lock_limits::RUN_LIMIT,
     parameter logic [31:0]  MOVE_RATIO    = vmc_lock_limits::MOVE_RATIO,
     parameter logic [3:0]   MOVE_EXTRA    = vmc_lock_limits::MOVE_EXTRA,

@@ -4,8 +4,8 @@
 package vmc_lock_limits;
 
     // Gear 0 in the low bits. The move limit is ceil(kick MOVE_RATIO / 32) + MOVE_EXTRA units.
-    localparam logic [27:0] RUN_LIMIT  = {7'd12, 7'd12, 7'd12, 7'd12};
-    localparam logic [31:0] MOVE_RATIO = {8'd32, 8'd40, 8'd37, 8'd36};
+    localparam logic [27:0] RUN_LIMIT  = {7'd12, 7'd11, 7'd11, 7'd11};
+    localparam logic [31:0] MOVE_RATIO = {8'd32, 8'd16, 8'd10, 8'd6};
     localparam logic [3:0]  MOVE_EXTRA = 4'd2;
 
 endpackage

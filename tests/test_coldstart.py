@@ -24,15 +24,15 @@ def run(ratio=10, start_error=0.0, lock_us=20.0, headroom=12.0):
 
 def test_headroom_known_answer():
     print("checking the headroom at fine_i 1000 on a law of 1e-4 a unit")
-    # (1 + 1070e-4) / (1 + 70e-4) - 1, with fine_p 64 and the 6-unit fine_k cell on
-    assert coldstart.headroom_pct(PLAIN, 0, 5, 6, 1000) == pytest.approx(9.9305, abs=1e-3)
+    # (1 + 1068e-4) / (1 + 68e-4) - 1, with fine_p 64 and the 4-unit fine_k cell on
+    assert coldstart.headroom_pct(PLAIN, 0, 5, 6, 1000) == pytest.approx(9.9325, abs=1e-3)
     assert coldstart.headroom_pct(PLAIN, 0, 5, 6, 0) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_reserve_known_answer():
     print("checking the reserve at fine_i 1000 on a law of 1e-4 a unit")
-    # (1 + 8261e-4) / (1 + 1070e-4) - 1
-    assert coldstart.reserve_pct(PLAIN, 0, 5, 6, 1000) == pytest.approx(64.959, abs=1e-2)
+    # (1 + 8259e-4) / (1 + 1068e-4) - 1
+    assert coldstart.reserve_pct(PLAIN, 0, 5, 6, 1000) == pytest.approx(64.971, abs=1e-2)
     assert coldstart.reserve_pct(PLAIN, 0, 5, 6, 8191) == pytest.approx(0.0, abs=1e-12)
 
 
@@ -78,7 +78,7 @@ def test_summary_of_a_lock():
     result = coldstart.summarise(PLAIN, 10, 0.0, [0, 0, 1, 1], 1, CODES, STATUS)
     assert result.locked and result.failure is None
     assert result.lock_us == pytest.approx(1.5 * 0.02)
-    assert result.headroom_pct == pytest.approx(9.9305, abs=1e-3)
+    assert result.headroom_pct == pytest.approx(9.9325, abs=1e-3)
 
 
 def test_summary_of_failures():

@@ -63,7 +63,7 @@ def sequence_count_miss():
 
 
 def sequence_stuck():
-    return dict(symbols=run_of(1, 700), fine_i=2000, gear=0, scale=8)
+    return dict(symbols=run_of(1, 1200), fine_i=2000, gear=0, scale=8)
 
 
 def sequence_end_rest():
@@ -456,9 +456,9 @@ def test_lock_limits_missing_or_garbled(tmp_path):
     with pytest.raises(logic.LogicError):
         logic.lock_limits(no_extra)
     limits = logic.lock_limits()
-    assert limits == logic.LockLimits((12, 12, 12, 12), (36, 37, 40, 32), 2)
-    # A 480-unit gear-0 kick allows a move of 540 units, one residue unit and one for the strict comparison
-    assert limits.move_limit(0, 480) == 542 and limits.move_limit(3, logic.FINE_K_UNITS) == 4
+    assert limits == logic.LockLimits((11, 11, 11, 12), (6, 10, 16, 32), 2)
+    # A 480-unit gear-0 kick allows a move of 90 units, one residue unit and one for the strict comparison
+    assert limits.move_limit(0, 480) == 92 and limits.move_limit(3, logic.FINE_K_UNITS) == 4
     assert limits.move_limit(1, 64) < limits.move_limit(0, 64 * 8)
 
 

@@ -45,7 +45,7 @@ def test_proportional_limit_cycle_follows_delay(extra_delay, kicks):
 
 
 def test_proportional_limit_cycle_double_kick():
-    print("checking that a six-unit kick doubles the span")
+    print("checking that a kick of twice the final gear's doubles the span")
     span, _ = settled_cycle(integral=0, kick=2 * FINE_K_UNITS)
     assert span == pytest.approx(10, abs=0.1)
 
@@ -82,7 +82,7 @@ def test_run_records_codes():
     print("checking the record of a held loop")
     codes = {"fine_i": 4100, "fine_p": 64, "fine_k": 1}
     record = loop.sampled_loop(StepLaw(), CODE, Held(codes), 20)
-    assert set(record.units) == {4170}
+    assert set(record.units) == {4168}
     assert set(record.gear) == {loop.UNKNOWN}
     assert np.all(np.diff(record.time_error) > 0)
 
@@ -153,7 +153,8 @@ def test_sampled_step_matches_linear():
         inputs.append(record.detector_input[40:before])
     errors = np.array(errors)
     measured = errors[:, 1:].mean(axis=0) - errors[:, 0].mean()
-    linear = LinearLoop(unit=law.share, sigma=float(np.std(inputs)), integral=0)
+    # The stand-in filter registers and acts like the logic's filter alone, so its loop delay is D = 2
+    linear = LinearLoop(unit=law.share, sigma=float(np.std(inputs)), integral=0, delay=2)
     predicted = linear.phase_step_response(step, cycles)
     print("sampled", np.round(measured / PS, 2))
     print("linear ", np.round(predicted / PS, 2))

@@ -15,7 +15,7 @@ SCALES = [24, 27, 29, 31, 33, 36, 38, 41, 47, 49, 51, 54, 56, 59, 60, 63]
 
 
 def kick_move(law, code):
-    """Time error that the final gear's three-unit kick moves in one reference cycle."""
+    """Time error that the final gear's two-unit kick moves in one reference cycle."""
     return matrix_jitter.REF_PERIOD * loop.unit_share(law, code) * loop.KICK
 
 
@@ -32,8 +32,9 @@ def test_dj_known_answer():
     dj = matrix_jitter.final_gear_dj(LAW, code, SCALES[code.band])
     ratio = dj / kick_move(LAW, code)
     print(f"dj {dj * 1e12:.2f} ps, {ratio:.2f} kick moves")
-    # D = 2 and a kick of three units: the span holds 6 to 8.5 moves of one kick
-    assert 6.0 < ratio < 8.5
+    # D = 3 and a kick of two units: the proportional path alone spans 2D + 1 = 7 moves of one kick, and the
+    # integral's swing over the longer cycle widens it to about 12 (11.99 on this law)
+    assert 9.0 < ratio < 14.0
 
 
 def test_dj_follows_the_unit():

@@ -152,7 +152,8 @@ def test_bandwidth_without_noise_is_the_limit_cycle_alone():
     assert len(history) == 1
 
 
-@pytest.mark.parametrize("start", [1 * PS, 30 * PS])
+# The low start lies below the fixed point but inside the range where the linear loop at D = 3 is stable
+@pytest.mark.parametrize("start", [2.5 * PS, 30 * PS])
 def test_bandwidth_fixed_point_known(start):
     print(f"checking the fixed point of a random part that falls as sigma grows, from {start / PS:.0f} ps")
     limit_cycle, scale = 1 * PS, 16 * PS ** 2

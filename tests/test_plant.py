@@ -29,17 +29,17 @@ def test_ring_period_from_law():
     ring = ring_at()
     assert ring.edge(5) == pytest.approx(5 * PERIOD, rel=1e-12)
 
-    # Add five fine_i units and take fine_k off: one unit down in all
-    ring.set_codes(ring.edge(5), {"fine_i": 4101, "fine_p": 64, "fine_k": 0})
+    # Add three fine_i units and take fine_k off: one unit down in all
+    ring.set_codes(ring.edge(5), {"fine_i": 4099, "fine_p": 64, "fine_k": 0})
     assert ring.edge(6) - ring.edge(5) == pytest.approx(PERIOD / (1 + SHARE), rel=1e-12)
 
 
-def test_fine_k_counts_six_units():
-    print("checking that fine_k carries six units and fine_p one")
-    assert fine_units({"fine_i": 4096, "fine_p": 64, "fine_k": 1}) == 4166
+def test_fine_k_counts_four_units():
+    print("checking that fine_k carries four units and fine_p one")
+    assert fine_units({"fine_i": 4096, "fine_p": 64, "fine_k": 1}) == 4164
     ring = ring_at()
     ring.set_codes(0.0, {"fine_i": 4096, "fine_p": 64, "fine_k": 0})
-    assert ring.edge(1) == pytest.approx(PERIOD / (1 + SHARE) ** 6, rel=1e-12)
+    assert ring.edge(1) == pytest.approx(PERIOD / (1 + SHARE) ** 4, rel=1e-12)
     ring = ring_at()
     ring.set_codes(0.0, {"fine_i": 4096, "fine_p": 65, "fine_k": 1})
     assert ring.edge(1) == pytest.approx(PERIOD * (1 + SHARE), rel=1e-12)

@@ -9,11 +9,11 @@ from benches import plldeck
 CODE = plldeck.Code(band=5, x=5, y=5, fine_i=4668, n=10)
 
 
-def test_fine_units_count_the_six_unit_cell():
-    print("checking that fine_k adds six units and fine_p its own count")
-    assert plldeck.Code(band=4, fine_i=4096, fine_p=64, fine_k=1).fine_units == 4166
+def test_fine_units_count_the_four_unit_cell():
+    print("checking that fine_k adds four units and fine_p its own count")
+    assert plldeck.Code(band=4, fine_i=4096, fine_p=64, fine_k=1).fine_units == 4164
     assert plldeck.Code(band=4, fine_i=4096, fine_p=64, fine_k=0).fine_units == 4160
-    assert plldeck.Code(band=4, fine_i=4096, fine_p=4, fine_k=1).fine_units == 4106
+    assert plldeck.Code(band=4, fine_i=4096, fine_p=4, fine_k=1).fine_units == 4104
 
 
 def test_behavioural_ring_weighs_each_line():
@@ -23,7 +23,7 @@ def test_behavioural_ring_weighs_each_line():
                                     {"period": 2e-9, "unit": 3.3e-5, "units": CODE.fine_units}, 5e-9, 5.1e-9, 1e-6,
                                     "wave.txt", 2e-10)
     units = next(line for line in deck.splitlines() if line.startswith("bunits"))
-    assert f" 6*v(a{names.index('fk')})" in units
+    assert f" 4*v(a{names.index('fk')})" in units
     assert f" 128*v(a{names.index('fit0')})" in units
     assert f" 32*v(a{names.index('fp5')})" in units
 

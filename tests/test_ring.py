@@ -37,7 +37,7 @@ def held_codes():
 # Codes
 
 def test_code_units_count_every_fine_cell():
-    assert Code(4).units == 4096 + 64 + 6
+    assert Code(4).units == 4096 + 64 + 4
     assert Code(4, fine_i=100, fine_p=0, fine_k=0).units == 100
 
 

@@ -79,12 +79,12 @@ module tb_regs;
         expect_read(6'h04, 16'h003f, "PRESET_Y");
         expect_read(6'h05, 16'd4096, "PRESET_FINE_I");
         expect_read(6'h06, 16'd0, "PRESET_GEAR");
-        expect_read(6'h08, {6'd32, 10'd512}, "GEAR0");
-        expect_read(6'h09, {6'd32, 10'd64}, "GEAR1");
-        expect_read(6'h0a, {6'd32, 10'd8}, "GEAR2");
+        expect_read(6'h08, {6'd16, 10'd512}, "GEAR0");
+        expect_read(6'h09, {6'd16, 10'd64}, "GEAR1");
+        expect_read(6'h0a, {6'd16, 10'd8}, "GEAR2");
         expect_read(6'h0b, {6'd32, 10'd1}, "GEAR3");
         expect_read(6'h0d, 16'd48, "BACKOFF1");
-        expect_read(6'h0e, 16'd15, "BACKOFF2");
+        expect_read(6'h0e, 16'd13, "BACKOFF2");
         expect_read(6'h0f, 16'd32, "BACKOFF3");
         for (int word = 0; word < 8; word++)
             expect_read(6'h10 + word[5:0], vmc_band_table::BAND_SCALE[word * 16 +: 16], $sformatf("SCALE%0d", word));
@@ -191,7 +191,7 @@ module tb_regs;
         #3 rst_n = 1'b0;
         #1 rst_n = 1'b1;
         expect_read(6'h01, 16'd10, "N after reset");
-        expect_read(6'h0a, {6'd32, 10'd8}, "GEAR2 after reset");
+        expect_read(6'h0a, {6'd16, 10'd8}, "GEAR2 after reset");
         expect_read(6'h20, {4'b0, 4'd5, 1'b0, 1'b1, 2'd2, 1'b0, 1'b1, 1'b0, 1'b1}, "ERROR cleared by reset");
 
         finish_bench();
