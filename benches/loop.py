@@ -306,9 +306,10 @@ def judge_transistor(settings, folder, delay, code, unit, step):
         kick_units = logic.scaled_kick(TRANSISTOR_GEAR, logic.GEAR_KICK[TRANSISTOR_GEAR], plldeck.band_scale(code.band))
         kick_ps = kick_units * unit * REFERENCE_PERIOD * 1e12
         shown = loopcheck.first_response(result.error_ps, kick_ps)
-        result.model_start = shown - 2
-        print(f"loop: transistor run decision at edge {first - 2} registered at edge {first - 1}, codes moved at edge "
-              f"{first}, first seen in the time error at edge {shown}, so {shown - first + 2} edges from decision to "
+        result.model_start = shown - 3
+        print(f"loop: transistor run decision at edge {first - 2} registered at edge {first - 1}, filter codes moved at "
+              f"edge {first} and reached the ring at {first + 1}, first seen in the time error at edge {shown}, so "
+              f"{shown - first + 2} edges from decision to "
               f"time error", flush=True)
 
         # Check the response to the step as a whole

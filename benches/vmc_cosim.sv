@@ -92,11 +92,17 @@ module vmc_cosim #(
     logic [1:0]  gear;
     logic [12:0] fine_i;
     logic [7:0]  fine_frac;
+    logic [6:0]  filter_fine_p;
+    logic        filter_fine_k;
 
     assign early_q   = ctrl.early_q;
     assign gear      = ctrl.gear;
     assign fine_i    = ctrl.fine_acc[20:8];
     assign fine_frac = ctrl.fine_acc[7:0];
+
+    // Log the filter's fine_p and fine_k with its accumulator, an edge ahead of the outputs
+    assign filter_fine_p = ctrl.code_fine_p;
+    assign filter_fine_k = ctrl.code_fine_k;
 
     initial begin
         log = $fopen(LOG_FILE, "w");
@@ -106,7 +112,7 @@ module vmc_cosim #(
     always @(posedge din[0]) begin
         time_ps = $rtoi($realtime * 1000.0 + 0.5);
         $fstrobe(log, "%0d %0d %0d %0d %0d %0d %0d %0d %0d",
-                 time_ps, early_q, gear, fine_i, fine_frac, fine_p, fine_k, locked, lost);
+                 time_ps, early_q, gear, fine_i, fine_frac, filter_fine_p, filter_fine_k, locked, lost);
     end
 
 endmodule

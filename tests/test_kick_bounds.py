@@ -154,7 +154,7 @@ def test_carry_bounds_hold(row):
 
 
 def test_one_unit_kick_loses_windows():
-    print("checking that a one-unit kick fails lock windows against the 3/8-unit integral step")
+    print("checking that a one-unit kick fails lock windows against the 1/4-unit integral step")
     assert worst_case(1.0, 1.0)[3] > 10 * WINDOW_SHARE
 
 

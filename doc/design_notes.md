@@ -100,6 +100,8 @@ For the crossing runs, the datasheet and the flow script (commit 63e2482) the ti
 | logic, stock flow | The flow took 24 minutes on two cores. | repair_timing works on every failing endpoint after the clock tree and after global routing, and detailed routing takes about 10 minutes. | Repairing only the worst 5 % of endpoints without the last-gasp pass (a trial, not committed) took 21 minutes with the same slack (-23.05 ns, hold +0.155 ns, 0 violations). The flow stays out of CI until setup closes, and its rows stand in `signoff/pending`. |
 | flow reports | A clean detailed-route report read as missing. | The router writes an empty report when it finds no violation. | The parser accepts an empty report and checks it against the router's last violation count in its log. |
 | flow padding | set_placement_padding stopped with DPL-0039. | `-masters` takes master names, not Liberty cell objects. | The padding script names the tie cell's master. |
+| logic at D = 3 | With the output flops added (D = 3), the 2-unit kick and an integral ratio of 1/8 in every gear, the `model` bench at tt read a lock time of 15.15 us (commit a461775, model), and in the twin the worst start took 366 cycles from the preset to lock, 805 cycles after the latest preset that the search allows. | The longer delay stretches every gear's limit cycle. After each advance the transient left runs over the regenerated run limit, which restarted the lock window once in most gears. | Gears 0 to 2 take an integral ratio of 1/16 (gear 3 keeps 1/8 of its kick), the thresholds are regenerated for it and the gear-2 back-off is derived again (13). The twin's worst start now takes 304 cycles, and the `model` bench at tt reads 13.97 us (commit 483b147). |
+| logic bench at D = 3 | The cold start at ss_hot with N = 12 ends in `cal_fail`: the code window in band 0 counts 60, where the version before counted 61, and with 60 no y keeps the widened margin toward faster codes. | The true count lies between 60 and 61, so the divider's phase at the window's start decides it, and the extra flop moves that phase. The start of the counter was tried without retiming and counted 60 as well. Band 0 is the fastest band, so the search has no band to look at next. | Not fixed. The case stays in the bench as a failure. |
 
 ## Drawn stage
 
@@ -123,13 +125,13 @@ A bang-bang detector that sees a time error of spread sigma has a linearised gai
 
 1. One-unit kick from a 2-unit `fine_k` cell, the first loop's design. With the supply noise of the unfiltered header the model bench at tt gave 0.21 MHz and 202 ps of random jitter (the run before the header filter). In the sampled-loop study of the kick with the ring noise of the noise runs at the three corners and the supply part cut by 20 dB, it gave 3.9 to 4.8 MHz at tt and 3.1 to 6.1 MHz over the corners, and it fell under 2 MHz with less cut. A one-unit kick therefore sits on either side of both bounds, depending on the noise.
 2. Three-unit kick with integral ratios of 1/8, 1/16 and 1/32 in the same study, supply part cut by 20 dB: 6.2 to 7.6 MHz over the corners. The design keeps the ratio of 1/8 (3/8 unit), which the model bench reads as above.
-3. One more cycle of loop delay (D = 3) in the same study: 4.5 to 5.5 MHz over the corners, still over 5 MHz at some of them and with a wider limit cycle. The logic keeps D = 2, the delay of the plan (see the design review, case 9).
+3. One more cycle of loop delay (D = 3) in the same study: 4.5 to 5.5 MHz over the corners, still over 5 MHz at some of them and with a wider limit cycle. The logic then kept D = 2, the delay of the plan at that time.
 
 ## Lock at every corner, and what stays open
 
 The `loop` bench locks at tt, ss_hot and ff_cold, the logic calibrates itself from a cold start in the `model` and `logic` benches, and the figures and their runs are in the README's results. These points stay open:
 
-- The fine unit at the 500 MHz code reads 0.00234, 0.00311 and 0.00430 % of the period (bands 6, 3 and 0 at ff_cold, tt and ss_hot, `model` bench on the extracted stage), below the aim of 0.005 to 0.015 % in the architecture's period control. A node there carries an estimated 2.5 pF, most of it band capacitance, where the plan's band 0 has about 0.4 pF. The final gear therefore kicks three units.
+- The fine unit at the 500 MHz code reads 0.00234, 0.00311 and 0.00430 % of the period (bands 6, 3 and 0 at ff_cold, tt and ss_hot, `model` bench on the extracted stage), below the aim of 0.005 to 0.015 % in the architecture's period control. A node there carries an estimated 2.5 pF, most of it band capacitance, where the plan's band 0 has about 0.4 pF. The final gear therefore kicks more than one unit (two units at D = 3 in this version).
 - The final gear's linearised bandwidth stays above 5 MHz (see Loop bandwidth).
 - The model misses the transistor run's phase step by more than 20 % at every corner with the extracted stage (below, and the failures above).
 - The logic's flow, the spread-spectrum mode, the crossing runs and the datasheet are not built yet (`signoff/pending`).

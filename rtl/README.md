@@ -36,13 +36,13 @@ The tracking part (loop filter, lock indication, back-off and the lock flags) ha
 | `fine_ib` | 7 | out | the 7 binary LSBs of fine_i |
 | `fine_it` | 63 | out | thermometer groups of 128 units, fine_i = fine_ib + 128 popcount(fine_it) |
 | `fine_p` | 7 | out | proportional path, binary, 0 to 127 units |
-| `fine_k` | 1 | out | 6-unit kick cell of the final gear |
+| `fine_k` | 1 | out | 4-unit kick cell of the final gear |
 | `n` | 4 | out | divider ratio |
 | `locked` | 1 | out | loop locked |
 | `lost` | 1 | out | lock was lost since the last restart |
 | `cal_fail` | 1 | out | calibration failed, the loop is stopped |
 
-Every output is a flip-flop output, and a reset puts a defined value on every output without a clock edge. Until the search sets them, the coarse and fine codes hold their reset values (`RESET_BAND`, `RESET_X`, `RESET_Y`, `RESET_FINE_I`, fine_p at 64 and fine_k at 1).
+Every output is a flip-flop output, and every code line (`band`, `x`, `y`, `fine_ib`, `fine_it`, `fine_p`, `fine_k`) leaves its own output flop on the same edge. A reset puts a defined value on every output without a clock edge. Until the search sets them, the coarse and fine codes hold their reset values (`RESET_BAND`, `RESET_X`, `RESET_Y`, `RESET_FINE_I`, fine_p at 64 and fine_k at 1).
 
 ## Start-up and search
 
@@ -59,7 +59,7 @@ The margins are widened because the table carries the tt fit at every corner. On
 
 `Y_STEP` comes from the tt fit of the ring's beta (0.0278, ring of extracted stages). The other corners' fits give 2.21 to 2.39 % a column, close enough for the choice. If the ring's matrix changes, update `Y_STEP` with it.
 
-Each window opens at the same edge as the codes it measures, and its gate reaches the divider domain two divider edges later. A window costs W plus 5 to 7 cycles for the synchronisers and the handshake. The preset leaves the ring up to one count (1.6 %) off frequency with a random phase, and the loop then pulls in through gears 0 to 3.
+Each window opens at the same edge as the codes it measures, and its gate reaches the divider domain two divider edges later. A window costs W plus 6 to 8 cycles for the synchronisers, the handshake and the start, which leaves with the codes through the output flops. The preset leaves the ring up to one count (1.6 %) off frequency with a random phase, and the loop then pulls in through gears 0 to 3.
 
 | Wait | Default | Covers |
 |---|---|---|
@@ -73,17 +73,17 @@ The cycles below count from the reset release. The search steps come from `tb_se
 | Step | Waits 8 and 48 cycles (default) | Waits 20 and 60 cycles |
 |---|---|---|
 | start-up, to the first band window | 58 or 59 | 82 or 83 |
-| band search, 4 windows of W = 32 | 147 to 150 | 147 to 151 |
-| code search and preset, 1, 2 or 3 windows of W = 64 | about 70 (not met in `tb_search`), 140 to 141, or 210 to 211 | about 70, 140 to 142, or 211 |
-| fine preset, at most | 420 (8.4 us) | 445 (8.9 us) |
-| fine preset, bound checked by `tb_search` | 431 | 455 |
-| preset to lock, twin, median over each corner | 191 to 196 | 191 to 196 |
-| preset to lock, twin, worst | 250 | 250 |
-| preset to lock, `tb_search` (23 starts) | 152 to 245 | 164 to 268 |
-| lock, twin worst after the latest preset the bound allows | 681 (13.6 us) | 705 (14.1 us) |
-| lock, `tb_search`, worst | 655 (13.1 us) | 654 (13.1 us) |
+| band search, 4 windows of W = 32 | 151 to 154 | 151 to 155 |
+| code search and preset on the ring, 1, 2 or 3 windows of W = 64 | about 72 (not met in `tb_search`), 143 to 144, or 215 | about 72, 143 to 145, or 214 to 216 |
+| fine preset on the ring, at most | 428 (8.6 us) | 453 (9.1 us) |
+| fine preset, bound checked by `tb_search` | 439 | 463 |
+| preset to lock, twin, median over each corner | 201 to 212 | 201 to 212 |
+| preset to lock, twin, worst | 304 | 304 |
+| preset to lock, `tb_search` (23 starts) | 155 to 265 | 148 to 251 |
+| lock, twin worst after the latest preset the bound allows | 743 (14.9 us) | 767 (15.3 us) |
+| lock, `tb_search`, worst | 692 (13.8 us) | 704 (14.1 us) |
 
-These figures come from runs on the units of the ring fits of the schematic, which the tests keep as fixed cases. Without detector noise the twin's worst preset-to-lock time is 239 cycles at ss_hot (0.00423 %), 249 at tt (0.00329 %) and 242 at ff_cold (0.00245 %), and the medians are 196, 191 and 195. With 1 ps rms of noise the worst cases are 240, 245 and 250. Every start locks within the 750 cycles (15 us) of the specification. `tb_search` checks that every fine preset comes within `BIAS_CYCLES` plus `RING_CYCLES` plus 375 cycles, which allows 3 cycles to start, four band windows and three code windows at their longest handshake of W + 7 cycles, and three code decisions. It lists a lock later than 750 cycles as a miss without failing.
+These figures come from runs on the units of the ring fits of the schematic, which the tests keep as fixed cases. Without detector noise the twin's worst preset-to-lock time is 299 cycles at ss_hot (0.00423 %), 288 at tt (0.00329 %) and 298 at ff_cold (0.00245 %), and the medians are 211, 201 and 211. With 1 ps rms of noise the worst cases are 299, 283 and 304. With the default waits every twin start locks within the 750 cycles (15 us) of the specification after the latest preset the bound allows, with 7 cycles to spare. With waits of 20 and 60 cycles that sum passes 750, although every `tb_search` start still locks by 704. `tb_search` checks that every fine preset reaches the ring within `BIAS_CYCLES` plus `RING_CYCLES` plus 383 cycles, which allows 3 cycles to start, four band windows and three code windows at their longest handshake of W + 8 cycles, three code decisions and one edge through the output flops. It lists a lock later than 750 cycles as a miss without failing.
 
 ## Frequency counter
 
@@ -93,52 +93,56 @@ A window whose acknowledge has not risen, or has not fallen again 16 reference c
 
 An aborted window (a restart, a loss of lock or a calibration failure) keeps the gate low until the acknowledge has fallen, or for 16 cycles when it never rose, and only then accepts a new start. A gate that dropped for one reference cycle could otherwise pass unseen through the synchroniser of a slow divider clock, and the next window would count on from the aborted one.
 
-From the fine preset on, the counter runs back-to-back windows of W = 128 with a gap of about 6 cycles. A frequency error of 2 % reads at least two counts off in every such window.
+From the fine preset on, the counter runs back-to-back windows of W = 128 with a gap of about 7 cycles. A frequency error of 2 % reads at least two counts off in every such window.
 
 ## Loop timing
 
-The loop delay D is two reference cycles. The detector samples div at rising edge k of ref and presents `early` after the falling edge that follows. The filter registers it at edge k + 1 (`early_q`), and the new codes leave their flip-flops at edge k + 2. If you drive `early` at the pins after a falling edge, the codes therefore hold at the first rising edge and move at the second. After every preset the first decision is only registered, so the filter acts from the second edge after the preset is loaded.
+The loop delay D is three reference cycles. The detector samples div at rising edge k of ref and presents `early` after the falling edge that follows. The filter registers it at edge k + 1 (`early_q`) and computes the new codes at edge k + 2, and the output flops of `vmc_ctrl` put them on the code lines at edge k + 3. If you drive `early` at the pins after a falling edge, the codes therefore hold at the first and second rising edges and move at the third. After every preset the first decision is only registered, so the filter acts from the second edge after the preset is loaded and the ring sees it one edge later.
+
+The output flops also retime the counter's start, so each search window still opens at the edge that brings its codes to the ring. A window's handshake therefore takes one cycle more than the counter alone needs (W + 6 to W + 8 cycles). The register block reads `band`, `x`, `y`, `fine_p` and `fine_k` at the output flops, as the ring sees them.
 
 ## Proportional path and gears
 
-The kick is set by the gear and scaled by the band. `GEARg` holds the kick in 1/32768 of the period, and the band's scale s (fine units per 1/1024 of the period) turns it into round(kick s / 32) fine units, at least 1. Gear 0 kicks fine_i itself, so its kick can exceed fine_p's range. Gears 1 and 2 swing fine_p symmetrically about 64 and are held to 63 units. Gear 3 kicks `FINE_K_UNITS` (3) units through `fine_k`, whatever the band. `FINE_K_UNITS` is a parameter of `vmc_ctrl` and must be half the units of the stage's `fine_k` cell. The figures below are those at s = 32.
+The kick is set by the gear and scaled by the band. `GEARg` holds the kick in 1/32768 of the period, and the band's scale s (fine units per 1/1024 of the period) turns it into round(kick s / 32) fine units, at least 1. Gear 0 kicks fine_i itself, so its kick can exceed fine_p's range. Gears 1 and 2 swing fine_p symmetrically about 64 and are held to 63 units. Gear 3 kicks `FINE_K_UNITS` (2) units through `fine_k`, whatever the band. `FINE_K_UNITS` is a parameter of `vmc_ctrl` and must be half the units of the stage's `fine_k` cell. The figures below are those at s = 32.
 
 | Gear | Table kick | Path | Kick, units | Code early | Code late | fine_k | Integral step, units |
 |---|---|---|---|---|---|---|---|
-| 0 | 512 | fine_i | 512 | fine_i + 512 | fine_i - 512 | 1 | 64 |
-| 1 | 64 | fine_p | 63 | fine_p 127 | fine_p 1 | 1 | 7.875 |
-| 2 | 8 | fine_p | 8 | fine_p 72 | fine_p 56 | 1 | 1 |
-| 3 | (`FINE_K_UNITS`) | fine_k | 3 | fine_k 1 | fine_k 0 | early | 0.375 |
+| 0 | 512 | fine_i | 512 | fine_i + 512 | fine_i - 512 | 1 | 32 |
+| 1 | 64 | fine_p | 63 | fine_p 127 | fine_p 1 | 1 | 3.94 |
+| 2 | 8 | fine_p | 8 | fine_p 72 | fine_p 56 | 1 | 0.5 |
+| 3 | (`FINE_K_UNITS`) | fine_k | 2 | fine_k 1 | fine_k 0 | early | 0.25 |
 
-Gear 0 has to close up to one count (1.6 %) of frequency error and half a divider period of phase, so its kick of 512 is 1.56 % of the period (it moves the time error by 312 ps a reference cycle). Near an end of fine_i the gear-0 code is clipped at 0 or 8191, while the accumulator is not. In gears 0 to 2 fine_p rests at 64 with the 6-unit `fine_k` cell on. In gear 3 fine_p stays at 64 while `fine_k` carries the decision, because a swing of fine_p around 64 would cross its major carry (63 is 0111111, 64 is 1000000), where a 3 % mismatch of the 64-unit bit is about two units, most of the kick.
+Gear 0 has to close up to one count (1.6 %) of frequency error and half a divider period of phase, so its kick of 512 is 1.56 % of the period (it moves the time error by 312 ps a reference cycle). Near an end of fine_i the gear-0 code is clipped at 0 or 8191, while the accumulator is not. In gears 0 to 2 fine_p rests at 64 with the 4-unit `fine_k` cell on. In gear 3 fine_p stays at 64 while `fine_k` carries the decision, because a swing of fine_p around 64 would cross its major carry (63 is 0111111, 64 is 1000000), where a 3 % mismatch of the 64-unit bit is about two units, the whole kick.
 
 ## Integral path
 
-The integral path is the accumulator behind fine_i. It moves one step per decision, up for early and down for late. The step is the kick times the gear's integral ratio, in 1/256 of the kick (32 is 1/8, the default and the largest value accepted). The accumulator keeps 8 fractional bits below the fine_i LSB, so the gear 3 step of 3/8 unit (96/256) carries into fine_i on every second or third equal decision. The accumulator saturates at 0 and at 8191 plus 255/256.
+The integral path is the accumulator behind fine_i. It moves one step per decision, up for early and down for late. The step is the kick times the gear's integral ratio, in 1/256 of the kick (32 is 1/8, the largest value accepted). The reset table sets 1/8 in gear 3 and 1/16 in gears 0 to 2. The accumulator keeps 8 fractional bits below the fine_i LSB, so the gear 3 step of 1/4 unit (64/256) carries into fine_i on every fourth equal decision.
+
+The coarser gears take half the final ratio because at D = 3 the pull-in with 1/8 in every gear left a transient after each advance whose runs restarted the lock window. In the twin with the simple plant (400 starts per corner unit, 1.5 % fast or slow at the preset, random phase, no noise), 1/8 in every gear gave a median of 268 to 285 and at most 366 cycles from the preset to lock, and 1/16 in gears 0 to 2 gives 201 to 211 and at most 299. The accumulator saturates at 0 and at 8191 plus 255/256.
 
 ## Gear changes and back-off
 
-The mean capacitance of fine_p and the 6-unit `fine_k` cell is 70 units in gears 0 to 2 and 67 in gear 3, and the gear-0 kick on fine_i is symmetric. At a change to gear 3 the filter adds `FINE_K_UNITS` (3) units to fine_i, and at a change from gear 3 it takes them away, together with the normal step of that decision. The mean period is then unchanged across every change, and only the size of the kick differs. The codes applied at the edge of a change still carry the kick of the old gear.
+The mean capacitance of fine_p and the 4-unit `fine_k` cell is 68 units in gears 0 to 2 and 66 in gear 3, and the gear-0 kick on fine_i is symmetric. At a change to gear 3 the filter adds `FINE_K_UNITS` (2) units to fine_i, and at a change from gear 3 it takes them away, together with the normal step of that decision. The mean period is then unchanged across every change, and only the size of the kick differs. The codes applied at the edge of a change still carry the kick of the old gear.
 
 A lock indication in gears 0 to 2 moves the filter to the next gear (see Lock detection for its timing). A run of equal decisions longer than the gear's back-off length moves it one gear back (gear g to g - 1) and restarts the lock window, and the normal lock indications then step it forward again. The back-off is armed after every preset, in a gear that was entered by a back-off, and in gear 3 once gear 3 has indicated lock. It is disarmed by every advance, because the time error left by the previous gear makes runs in the gear that follows that are longer than those of its settled limit cycle.
 
 | Gear | Back-off after a run longer than |
 |---|---|
 | 3 | 32 |
-| 2 | 12 |
+| 2 | 13 |
 | 1 | 48 |
 
-The gear 3 length comes from the model study of the three-unit kick, which compared lengths of 20, 32 and 48 in ring noise and on the 0.1 % step. The other lengths come from the twin with the simple plant. In settled final gear over 18000 cycles at each of the three units, the longest run was 6 decisions without noise and 8 to 12 with 1 to 3 ps rms of detector noise, and no back-off occurred (`test_settled_final_gear_never_backs_off`). The gear 1 length lets the time error return after a 0.1 % step without falling into gear 0.
+The lengths come from the twin with the simple plant at D = 3. The gear 2 length is the longest run of a settled gear 2 with up to 3 ps rms of detector noise (11 decisions at each of the three units, 9 without noise) plus two, the margin that the same rule gave at D = 2 (10 plus 2). The gear 3 length was chosen in a model study of the three-unit kick at D = 2, which compared 20, 32 and 48 in ring noise and on the 0.1 % step, and it is kept because in settled final gear over 18000 cycles at each of the three units the longest run is 10 decisions without noise and 14 to 17 with 1 to 3 ps rms of detector noise, and no back-off occurs (`test_settled_final_gear_never_backs_off`). The gear 1 length lets the time error return after a 0.1 % step without falling into gear 0.
 
-A step of the ring's frequency of 0.1 % rides through without a search at every corner. The units in the table are those of the ring fits of the schematic, which the tests keep as fixed cases; the fits of the ring of extracted stages give 0.00430, 0.00311 and 0.00234 % at ss_hot, tt and ff_cold. The figures below come from the twin with the simple plant, noiseless and with 1 ps rms of detector noise, both signs of the step and three phases of the limit cycle (`test_ride_through_small_step`). The loop counts as settled once it stays in final gear and within one final-gear kick of its time error before the step.
+A step of the ring's frequency of 0.1 % rides through without a search at every corner. The units in the table are those of the ring fits of the schematic, which the tests keep as fixed cases; the fits of the ring of extracted stages give 0.00430, 0.00311 and 0.00234 % at ss_hot, tt and ff_cold. The figures below come from the twin with the simple plant, noiseless and with 1 ps rms of detector noise, both signs of the step and three phases of the limit cycle (`test_ride_through_small_step`). The loop counts as settled once it stays in final gear and within two final-gear kicks of its time error before the step, because over frequency residues the peak of the noiseless final-gear limit cycle moves by up to 1.77 kicks.
 
 | Corner | Unit, % of the period | Step, units | Peak time error | Back in final gear and settled | Lowest gear |
 |---|---|---|---|---|---|
-| ss_hot | 0.00423 | 24 | 426 to 519 ps | 129 to 165 cycles | 1 |
-| tt | 0.00329 | 30 | 472 to 559 ps | 139 to 168 cycles | 1 |
-| ff_cold | 0.00245 | 41 | 529 to 668 ps | 148 to 185 cycles | 1 |
+| ss_hot | 0.00423 | 24 | 526 to 715 ps | 149 to 175 cycles | 1 |
+| tt | 0.00329 | 30 | 547 to 728 ps | 141 to 173 cycles | 1 |
+| ff_cold | 0.00245 | 41 | 614 to 798 ps | 150 to 176 cycles | 1 |
 
-In `tb_track` the RTL with the behavioural ring rides through the same steps at three unit sizes with peaks of 363 to 668 ps, and it is back in final gear and within four final-gear kicks of its band before the step after 142 to 164 cycles. `locked` stays asserted through every back-off. In the logic bench a step of 2 % is declared a loss of lock by the counter 133 to 206 cycles after the step.
+`tb_track` runs the RTL with the behavioural ring through the same steps at three unit sizes, and it checks that the loop is back in final gear and within four final-gear kicks of its band before the step. `locked` stays asserted through every back-off. In the twin a step of 2 % is declared a loss of lock by the counter 88 cycles after the step.
 
 ## Lock detection
 
@@ -146,14 +150,16 @@ The detector judges windows of 32 decisions. A window indicates lock when no run
 
 An indication in gears 0 to 2 does not advance the gear at once. The advance waits for the middle of a run of equal decisions, that is the decision whose place in its run is half the length of the run before, rounded up. In the limit cycle the time error and the integral path both pass their centre there, so the finer gear starts close to lock. A run over the limit while the advance waits cancels it. An indication in gear 3 acts at once.
 
-The move limit scales with the kick, so that it holds in every band. It is ceil(k `MOVE_RATIO` / 32) + `MOVE_EXTRA` units, where k is the gear's kick in units after the band scale. The limits come from `lock_thresholds.py`, which iterates the noiseless loop bit for bit as the logic runs it (D = 2, the kick and integral ratio of each gear, band scales of 8 to 64, a one-unit frequency residue plus fractional offsets of 0 to 0.75 unit). The run limit is half the longest mean limit-cycle period, rounded up, plus 2. `MOVE_RATIO` is the largest net move of fine_i over any settled window in 1/32 of the kick, rounded up, and `MOVE_EXTRA` is the one-unit residue plus 1 because the comparison is strict.
+The move limit scales with the kick, so that it holds in every band. It is ceil(k `MOVE_RATIO` / 32) + `MOVE_EXTRA` units, where k is the gear's kick in units after the band scale. The limits come from `lock_thresholds.py`, which iterates the noiseless loop bit for bit as the logic runs it (D = 3, the kick and integral ratio of each gear, band scales of 8 to 64, a one-unit frequency residue plus fractional offsets of 0 to 0.75 unit). The run limit is half the longest mean limit-cycle period, rounded up, plus 2. `MOVE_RATIO` is the largest net move of fine_i over any settled window in 1/32 of the kick, rounded up, and `MOVE_EXTRA` is the one-unit residue plus 1 because the comparison is strict.
 
 | Gear | Kick at s = 32 | Limit-cycle period, cycles | Longest run | Run limit | `MOVE_RATIO` | Move limit at s = 32, units |
 |---|---|---|---|---|---|---|
-| 0 | 512 | up to 12.3 | 7 | 9 | 28 | 450 |
-| 1 | 63 | up to 12.5 | 7 | 9 | 28 | 58 |
-| 2 | 8 | up to 14.0 | 7 | 9 | 32 | 10 |
-| 3 | 3 | up to 12.8 | 7 | 9 | 32 | 5 |
+| 0 | 512 | up to 16.0 | 9 | 11 | 6 | 98 |
+| 1 | 63 | up to 18.0 | 9 | 11 | 10 | 22 |
+| 2 | 8 | up to 18.0 | 9 | 11 | 16 | 6 |
+| 3 | 2 | up to 18.4 | 10 | 12 | 32 | 4 |
+
+At D = 2 the run limit was 9 in every gear. The longer delay stretches the limit cycle, and the noiseless runs of 10 in gear 3 and of 10 and 11 in gears 0 to 2 with an integral ratio of 1/8 would have restarted every window against that limit.
 
 After you change the reset values of the gear table, regenerate the package with `python3 rtl/lock_thresholds.py --write rtl/vmc_lock_limits.sv`. The tests run the script with `--check` and fail if the committed table is out of date. The limits are fixed at synthesis, so a gear table written through the registers runs with the limits of the reset table.
 
@@ -236,7 +242,7 @@ With `MANUAL` set, a restart skips the search. It applies `PRESET_BAND`, `PRESET
 | `MODE` | 0 | 0 cold start through the sequencer and the search, 1 track from the preset, 2 hold the preset |
 | `LOG_FILE` | `cosim.log` | per-cycle log |
 
-The preset values are the reset values of `vmc_ctrl`, so every output holds its preset value while rst_n is low, from time zero. The shim writes 0 to din when the simulation starts, and that counts as the reset edge. In modes 1 and 2 both enables are on from reset, and the preset is applied in manual mode. In mode 1 the loop starts tracking right after the release: the preset is loaded at the second rising edge after it and the first decision acts at the fourth. In mode 2 the codes never move. In mode 0 the enables come from the sequencer and the codes from the search. Compile the wrapper with, for example:
+The preset values are the reset values of `vmc_ctrl`, so every output holds its preset value while rst_n is low, from time zero. The shim writes 0 to din when the simulation starts, and that counts as the reset edge. In modes 1 and 2 both enables are on from reset, and the preset is applied in manual mode. In mode 1 the loop starts tracking right after the release: the preset is loaded at the second rising edge after it, and the first decision reaches the outputs at the fifth. In mode 2 the codes never move. In mode 0 the enables come from the sequencer and the codes from the search. Compile the wrapper with, for example:
 
 ```
 iverilog -g2012 -o vmc_cosim.vvp -s vmc_cosim -Pvmc_cosim.MODE=1 -Pvmc_cosim.PRESET_FINE_I=4100 \
@@ -245,7 +251,7 @@ iverilog -g2012 -o vmc_cosim.vvp -s vmc_cosim -Pvmc_cosim.MODE=1 -Pvmc_cosim.PRE
     rtl/vmc_regs.sv rtl/vmc_ctrl.sv benches/vmc_cosim.sv
 ```
 
-Icarus needs the package files ahead of the files that use them. The wrapper writes its log in the working directory, one line per rising edge of clk_ref after the edge has taken effect. Its columns are the time in ps, `early_q`, the gear, the integer part of the accumulator behind fine_i (fine_i without the gear-0 kick), its fraction in 1/256 units, fine_p, fine_k, locked and lost.
+Icarus needs the package files ahead of the files that use them. The wrapper writes its log in the working directory, one line per rising edge of clk_ref after the edge has taken effect. Its columns are the time in ps, `early_q`, the gear, the integer part of the accumulator behind fine_i (fine_i without the gear-0 kick), its fraction in 1/256 units, the filter's fine_p and fine_k (on the outputs one edge later), locked and lost.
 
 Give every XSPICE delay and edge explicitly, because the bridges and `d_cosim` default to 1 ns. The d_cosim `delay` stands for the clock-to-output time of the flip-flops.
 
@@ -279,4 +285,4 @@ actrl [din3 din2 din1 din0] [d101 d100 ... d1 d0] ctrl
 
 The search testbenches use a behavioural ring in `tests/rtl/ring_model.svh`. Its period is proportional to (1 + 0.11 band + 6.5e-5 units) / (1 + 0.026 y), so one y column near y = 6 adds about 2.2 % of frequency as on the fitted rings. Its speed is scaled to the schematic's f_high at each corner, and the testbench writes the scale table that a fit of it would give. The divider's phase advances at the frequency of the codes in force, so a code change acts inside a divider period as it does in the ring, and the detector samples the divider's level at the reference edge.
 
-`test_logic_model.py` replays five decision sequences (lock through every gear and a cascade of back-offs, random decisions in final gear, a count miss, a stuck detector, a pull-in that rests 48 cycles at the top of fine_i) through the RTL and the twin and compares fine_i, the accumulator with its fraction, fine_p, fine_k, the gear and the three flags at every cycle. It also runs the twin on a simple sampled plant for the cold start, the ride-through, the 2 % step, the settled limit cycle with noise and a lock from gear 0, and checks the held advance, the window restart and the pull-in failure after `END_LIMIT` cycles at an end. The plant hands each decision to the twin at the edge after the one that sampled it, so a decision moves the time error three samples later, as in the logic with D = 2.
+`test_logic_model.py` replays five decision sequences (lock through every gear and a cascade of back-offs, random decisions in final gear, a count miss, a stuck detector, a pull-in that rests 48 cycles at the top of fine_i) through the RTL and the twin and compares fine_i, the accumulator with its fraction, fine_p, fine_k, the gear and the three flags at every cycle. It also runs the twin on a simple sampled plant for the cold start, the ride-through, the 2 % step, the settled limit cycle with noise and a lock from gear 0, and checks the held advance, the window restart and the pull-in failure after `END_LIMIT` cycles at an end. The plant hands each decision to the twin at the edge after the one that sampled it, and the twin's codes are those of the output flops, so a decision moves the time error four samples later, as in the logic with D = 3.
