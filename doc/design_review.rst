@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was drawn, by reviewers who had no part in it and worked only from the specification and the plan. Each finding below was shown with a worked case. A second reading of the plan found cases 12 to 15, and each of them was checked against the design as it stands. The first closed loop on transistors was then reviewed as a whole (netlists, benches, the loop bench's script and the waveforms of a ``make loop`` run at tt), which found cases 16 to 20. The fixes are in the plan and in the design. No limit was eased.
+The architecture was reviewed before any circuit was drawn, by reviewers who had no part in it and worked only from the specification and the plan. Each finding below was shown with a worked case. A second reading of the plan found cases 12 to 15, and each of them was checked against the design as it stands. The first closed loop on transistors was then reviewed as a whole (netlists, benches, the loop bench's script and the waveforms of a ``make loop`` run at tt), which found cases 16 to 20. The self-calibrating loop with its drawn stage and the logic's flow was reviewed in the same way, from a whole CI run pinned to two cores with its waveforms and cosim logs, which found cases 21 to 25. The fixes are in the plan and in the design. No limit was eased.
 
 A test or run marked *later* belongs to a part that is not built yet. Its item stands in ``signoff/pending`` until it runs.
 
@@ -114,3 +114,28 @@ A test or run marked *later* belongs to a part that is not built yet. Its item s
      - moderate
      - The bench command calls the project's environment itself, and the loop bench prints every figure.
      - ``make loop`` at tt.
+   * - 21
+     - The code lines' drivers set a delay of their own. Kit buf_1 cells lift a 0.64 pF group line to 90 % in 12.4 ns at tt and 16.4 ns at ss_hot while the binary bits fall within a few nanoseconds, so a step of fine_i from 4095 to 4096 loses 42 to 60 ps of time error, and a lock point beside a group boundary dithers across it.
+     - serious
+     - The analog core holds its own line drivers (``vmc_linedrv``), each sized to its extracted line load and to one common delay, so every fine, proportional and kick line settles to 90 % within about 0.5 ns at ss_hot, rising and falling. All code lines leave the logic's output flops on one edge. The carry still moves the clock by up to about 10 ps, because the switching lines push charge into two adjacent ring nodes (see the design notes). That part is not mended and stands as ``pll:spec:carry_loss``.
+     - ``carry`` bench at every corner: settling by kind of line (row ``line_settling``) and the time error of the steps 4095 to 4096 and back and of the binary major carry (row ``carry_loss``).
+   * - 22
+     - The final gear's bandwidth follows the loop delay, not the kick, because the limit cycle sets most of the detector's spread. With D = 2 the model read 6.7 to 6.8 MHz at every corner.
+     - serious
+     - D = 3 from a register on every code output, a final-gear kick of 2 units from a 4-unit ``fine_k`` cell with the integral step at 1/8 of it, lock thresholds regenerated for the new delay, and the kick rows' bounds derived again (they tightened).
+     - ``model`` bench, ``bandwidth_mhz`` at every corner. ``loop`` bench, ``dj_pp_ps`` and ``spur_dbc`` at every corner. Logic bench at D = 3. ``tests/test_kick_bounds.py``.
+   * - 23
+     - The logic computes its gear products and the search's prediction in one reference cycle, so setup misses by 23 ns at the library's slow corner, the flow is too slow for CI and its power rests on an assumed activity.
+     - serious
+     - Register the products that change only with the gear or the band, serialise the search's arithmetic, and take the logic's power from its own switching activity.
+     - Not built yet. Stands as ``pll:spec:logic_setup_slack`` and ``logic_power_activity`` in ``signoff/pending``.
+   * - 24
+     - ngspice drops the temperature coefficient of the kit's xhigh_po resistor from the combined model card, so the bias and header runs at -40 and 125 C miss the resistor's swing, and with it emulated the top of the range at ss, 1.71 V and -40 C falls to 576.7 MHz.
+     - serious
+     - Apply the kit's coefficient in every deck that holds the bias or the header, then widen the header and rebalance the band capacitance so the range holds with 3 % to spare at every crossing.
+     - Not built yet. Stands as ``poly_tempco`` and ``crossing_ss_cold_high`` in ``signoff/pending``.
+   * - 25
+     - The matrix's fitted beta is about 0.028, not the 0.08 of the first sizing, so the filled corner spans 1.10 in period and a column moves the period by about 2.4 %. Along x = 5 the jitter's share of the period does not depend on y, and the final gear's deterministic jitter follows the kick's share of the period, so the datasheet's plot across the matrix is flat within a band.
+     - moderate
+     - The stage's comment gives the fitted beta (0.025 to 0.028), and the README's period control and the datasheet explain what the filled corner buys: the period, its jitter and its step fall together, and the spread in the plot comes from the band and the code's frequency residue.
+     - ``model/corners.json`` against the stage's comment, the README's period control and the datasheet's matrix table, read when they were written.
