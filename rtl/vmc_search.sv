@@ -164,7 +164,10 @@ module vmc_search #(
         lock_point   = $signed({9'b0, point}) + 22'sd16 * offset_product;
         lock_step    = $signed(22'((Y_STEP * gain_product) >> 6));
         centre_twice = 22'sd8191 + 22'(IN_HAND - RESERVE) * $signed({14'b0, scale});
-        low_limit    = $signed(22'((IN_HAND * (64 + UNIT_SPREAD) * scale) >> 6));
+        // Keep band 0's margin toward faster codes unwidened. Only a ring slower than the tt fit ends in band 0,
+        // and its unit is then larger than the table's, so the plain margin already holds 8 % or more.
+        low_limit    = (band == 4'd0) ? $signed(22'(IN_HAND * scale))
+                                      : $signed(22'((IN_HAND * (64 + UNIT_SPREAD) * scale) >> 6));
         high_limit   = 22'sd8191 - $signed(22'((RESERVE * (64 + UNIT_SPREAD) * scale) >> 6));
 
         // Take the y whose lock point lies nearest the middle of the free range, by comparing twice the

@@ -50,7 +50,7 @@ The sequencer sets `en_bias` at the first rising edge after the reset release, w
 
 1. Band search. With x = 5 and y = 6, a binary search over the four band bits keeps each bit whose count at W = 32 reaches 31. The search ends in the slowest band that runs at most about 6 % slow at y = 6.
 2. Code search. One window of W = 64 at y = 6 gives the count c. A count is 16 s units of fine_i, and one more y column raises the count by `Y_STEP` / 1024 (2.34 %), so the lock point of each y from 4 to 8 is predicted as L(y) = 102 s + 16 s (c (1 + 24 (y - 6) / 1024) - 64). The search takes the y whose L lies nearest the middle of the free range, which runs from `IN_HAND` s (8.0 %) to 8191 - `RESERVE` s (2.05 % below the top).
-3. Check of the margins. The margins are widened by `UNIT_SPREAD` / 64 (14 %), to 93.5 s units toward faster codes and 23.9 s units toward slower codes. When L clears both of them by `SPARE` s more (one count), the band is kept. Otherwise the search looks once at the next band toward the short margin, the faster band when L lies below the middle and the slower band when it lies above. It measures that band at y = 6 and chooses y in the same way. It keeps the new band when its y clears the margins by `SPARE`, or when its y keeps the margins and the first band's did not. It goes back to the first band when only that band's y keeps the margins or when both keep them without `SPARE`. When neither keeps them, or when the first band's y misses them and the next band would lie beyond band 0 or 15, the search ends in `cal_fail`.
+3. Check of the margins. The margins are widened by `UNIT_SPREAD` / 64 (14 %), to 93.5 s units toward faster codes and 23.9 s units toward slower codes. In band 0 the margin toward faster codes is not widened (82 s units). Only a ring slower than the tt fit ends in band 0, and its unit is then larger than the table's, so 82 s units hold 8 % or more there. When L clears both of them by `SPARE` s more (one count), the band is kept. Otherwise the search looks once at the next band toward the short margin, the faster band when L lies below the middle and the slower band when it lies above. It measures that band at y = 6 and chooses y in the same way. It keeps the new band when its y clears the margins by `SPARE`, or when its y keeps the margins and the first band's did not. It goes back to the first band when only that band's y keeps the margins or when both keep them without `SPARE`. When neither keeps them, or when the first band's y misses them and the next band would lie beyond band 0 or 15, the search ends in `cal_fail`.
 4. Fine preset. When the kept y is 6 in the band just measured, fine_i is preset from the same count to 102 s + 16 s (c - 64). Otherwise one more window of W = 64 is run at the kept band and y, and the preset comes from its count. A preset outside 0 to 8191 ends in `cal_fail`.
 
 The code search therefore takes one, two or three windows. After each code window the products of the count are registered in one cycle, and the next window or the preset follows in the cycle after. The preset is applied together with the chosen y and band.
