@@ -105,7 +105,7 @@ For the crossing runs, the datasheet and the flow script (commit 63e2482) the ti
 | flow padding | set_placement_padding stopped with DPL-0039. | `-masters` takes master names, not Liberty cell objects. | The padding script names the tie cell's master. |
 | `vmc_stage`, `carry` bench | A step of fine_i from 4095 to 4096 or back, through the core's line drivers, moved the divider's clock by up to 9.4 ps at tt, 10.5 ps at ss_hot and 7.8 ps at ff_cold (`signoff sim` of the `carry` bench at commit 313f546, extracted stage), against one final-gear kick of 0.94 ps at ff_cold. The shift changed sign with the ring phase at which the lines switched. | Every line settled to 90 % within 0.50 ns, and in a study run at tt the same step on lines driven through 100 ohm moved the clock about as much, so the drivers' lag is not the cause. The falling binary lines draw charge from node n1 through their 127 units while group 31 pushes charge into n2 through its 128 units, and n1 and n2 are adjacent, inverted nodes, so the two shifts add. The major carry of the binary bits switches 127 and 128 units on one node and moved the clock by at most 1.76 ps. | Not made yet. Listed as `carry_loss`. |
 | logic at D = 3 | With the output flops added (D = 3), the 2-unit kick and an integral ratio of 1/8 in every gear, the `model` bench at tt read a lock time of 15.15 us (commit a461775, model), and in the twin the worst start took 366 cycles from the preset to lock, 805 cycles after the latest preset that the search allows. | The longer delay stretches every gear's limit cycle. After each advance the transient left runs over the regenerated run limit, which restarted the lock window once in most gears. | Gears 0 to 2 take an integral ratio of 1/16 (gear 3 keeps 1/8 of its kick), the thresholds are regenerated for it and the gear-2 back-off is derived again (13). The twin's worst start now takes 304 cycles, and the `model` bench at tt reads 13.97 us (commit 483b147). |
-| logic bench at D = 3 | The cold start at ss_hot with N = 12 ends in `cal_fail`: the code window in band 0 counts 60, where the version before counted 61, and with 60 no y keeps the widened margin toward faster codes. | The true count lies between 60 and 61, so the divider's phase at the window's start decides it, and the extra flop moves that phase. The start of the counter was tried without retiming and counted 60 as well. Band 0 is the fastest band, so the search has no band to look at next. | Not fixed. The case stays in the bench as a failure. |
+| logic bench at D = 3 | The cold start at ss_hot with N = 12 ends in `cal_fail`: the code window in band 0 counts 60, where the version before counted 61, and with 60 no y keeps the widened margin toward faster codes. | The true count lies between 60 and 61, so the divider's phase at the window's start decides it, and the extra flop moves that phase. The start of the counter was tried without retiming and counted 60 as well. Band 0 is the fastest band, so the search has no band to look at next. The margin toward faster codes is widened by 14 % for the ff_cold unit, which is smaller than the table's, while at ss_hot the unit is about 9 % larger than the table's. | In band 0 the margin toward faster codes is no longer widened, because only a ring slower than the tt fit ends there. With the corner parameters generated again from the fits with the core's drivers, the case locks in band 0 at y = 8 with 12.05 % in hand and every case of the logic bench passes (`signoff sim signoff/pll.toml logic` at commit b461890). |
 
 ## Drawn stage
 
