@@ -378,7 +378,7 @@ def driver(d):
 
 # Fine bank: one island a control line, both ends of every gate on the ring node
 FINE = {"fb0": [0.42], "fb1": [0.84], "fb2": [1.68], "fb3": [3.36], "fb4": [6.72], "fb5": [13.44], "fb6": [26.88],
-        "fk": [1.68]} | {f"ft{k}": [26.785, 26.785] for k in range(13)}
+        "fk": [1.8]} | {f"ft{k}": [26.785, 26.785] for k in range(13)}
 BANK = 26.88
 
 # MIM tiles, four columns by four rows; each line rises on met2 to the strip under its own tile

@@ -52,9 +52,11 @@ XFB4 fb4 out fb4 vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14
 XFB5 fb5 out fb5 vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.5 ps=27.5
 XFB6 fb6 out fb6 vdd sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.3 ps=54.3
 
-* Final-gear kick cell, four units
+* Final-gear kick cell, four units and a trim
 * The loop delay of three reference cycles, more than the kick, sets the final gear's bandwidth.
-XFK fk out fk vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ kicks two units either side of its mean, because three reach about 30 ps of limit cycle at ss_hot in the loop model, at the jitter limit
+* The device is 0.12 um wider than four units, because at 1.68 um the kick read 2.04 units at tt and 1.97 at
+* 3 sigma over mismatch behind the core's drivers, under the kick rows' lower bound of 2.
+XFK fk out fk vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ kicks about 2.2 units either side of its mean, because three reach about 30 ps of limit cycle at ss_hot in the loop model
 
 * Fine groups of 128 units, thermometer
 * Each group is 128 one-unit devices side by side less 0.19 um (about 0.45 units), because at the full 53.76 um

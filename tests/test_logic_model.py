@@ -438,7 +438,8 @@ def test_fine_k_cell_matches_the_kick():
     unit = re.search(r"^XFB0 .* w=([\d.]+) ", stage, re.MULTILINE)
     cell = re.search(r"^XFK .* w=([\d.]+) ", stage, re.MULTILINE)
     assert unit and cell
-    assert float(cell[1]) / float(unit[1]) == pytest.approx(2 * logic.FINE_K_UNITS)
+    # The cell may carry a trim of under half a unit over its nominal units
+    assert 2 * logic.FINE_K_UNITS <= float(cell[1]) / float(unit[1]) < 2 * logic.FINE_K_UNITS + 0.5
     assert FINE_K_CELL == 2 * logic.FINE_K_UNITS == 2 * lock_thresholds.FINE_K_UNITS
     assert logic.Tracking(gear=3).kick(3) == logic.FINE_K_UNITS
 
