@@ -158,6 +158,7 @@ The Python packages are listed in `requirements.txt` and are installed into `.ve
 | `bbpd` | deck, bisection on the div-to-ref offset | `offset_ps` |
 | `bias` | deck, fast and slow supply ramps | `started` |
 | `kick` | deck, the oscillator at fixed codes with and without the final-gear kick and across the carry of fine_i, 30 mismatch samples | `kick_units`, `carry_step_units` |
+| `carry` | deck, the oscillator with its stepped lines through the core's drivers, fine_i stepped 4095 to 4096 and back and across the binary major carry, 16 times each way at eight ring phases | `carry_loss_ps`, the signed loss of each step, `settle_ns` and the settling of each kind of line, rising and falling |
 | `model` | command `benches/loop.py model` | `period_law_error_pct`, `bandwidth_mhz`, `rj_ps`, `lock_us`, `headroom_pct` |
 | `loop` | command `benches/loop.py loop` | `locked`, `dj_pp_ps`, `spur_dbc`, `power_mw`, `phase_step_error_pct` |
 | `logic` | command `benches/logic_bench.py`, no corner | `failures`, `reset_unknown_outputs` |

@@ -31,9 +31,9 @@ The oscillator is a five-stage ring. Each stage carries a main inverter and eigh
 | `fib0` to `fib6` | 7 | in | the 7 binary LSBs of fine_i |
 | `fit0` to `fit62` | 63 | in | fine_i's thermometer groups of 128 units |
 | `fp0` to `fp6` | 7 | in | proportional path, binary |
-| `fk` | 1 | in | the 6-unit kick cell of the final gear |
+| `fk` | 1 | in | the 4-unit kick cell of the final gear |
 
-Connect every control input to the logic output of the same name, bit for bit (`fine_ib[k]` to `fib`k, `fine_it[k]` to `fit`k, `fine_p[k]` to `fp`k, `fine_k` to `fk`). The fine lines carry their own decoupling inside the stage, so the capacitance of the bank hardly depends on the driver.
+Connect every control input to the logic output of the same name, bit for bit (`fine_ib[k]` to `fib`k, `fine_it[k]` to `fit`k, `fine_p[k]` to `fp`k, `fine_k` to `fk`). Each control input drives its line through the core's own driver, so you can connect the logic's outputs directly and the core settles every fine, proportional and kick line within about 0.5 ns of the logic's clock edge. Every code line leaves an output flop of the logic on the same edge of `clk_ref`. The fine lines also carry their own decoupling inside the stage, so the capacitance of the bank hardly depends on the driver.
 
 ### Logic `vmc_ctrl`
 
@@ -71,7 +71,7 @@ The bus is synchronous to `clk_ref`. A write takes effect at the rising edge whe
 | 0x04 | `PRESET_Y` | rw | [7:0] y, thermometer | 0b00111111 |
 | 0x05 | `PRESET_FINE_I` | rw | [12:0] fine_i | 4096 |
 | 0x06 | `PRESET_GEAR` | rw | [1:0] gear | 0 |
-| 0x08 to 0x0B | `GEAR0` to `GEAR3` | rw | [9:0] kick in 1/32768 of the period (no effect in `GEAR3`), [15:10] integral ratio in 1/256 of the kick, at most 32 | kicks 512, 64, 8, 1; ratios 32 |
+| 0x08 to 0x0B | `GEAR0` to `GEAR3` | rw | [9:0] kick in 1/32768 of the period (no effect in `GEAR3`), [15:10] integral ratio in 1/256 of the kick, at most 32 | kicks 512, 64, 8, 1; ratios 16, 16, 16 and 32 |
 | 0x0C to 0x0F | `BACKOFF0` to `BACKOFF3` | rw | [6:0] back-off run length of the gear (no effect in `BACKOFF0`) | 127, 48, 12, 32 |
 | 0x10 to 0x17 | `SCALE0` to `SCALE7` | rw | [7:0] scale of band 2i, [15:8] scale of band 2i + 1, each 1 to 255 | the tt fit (24 in band 0 up to 63 in band 15) |
 | 0x20 | `STATUS` | r, bit 3 w1c | [0] `LOCKED`, [1] `LOST`, [2] `CAL_FAIL`, [3] `ERROR`, [5:4] gear, [6] `en_bias`, [7] `en_ring`, [11:8] search state | 0 |

@@ -106,7 +106,7 @@ For the crossing runs, the datasheet and the flow script (commit 63e2482) the ti
 | `vmc_stage`, `carry` bench | A step of fine_i from 4095 to 4096 or back, through the core's line drivers, moved the divider's clock by up to 9.4 ps at tt, 10.5 ps at ss_hot and 7.8 ps at ff_cold (`signoff sim` of the `carry` bench at commit 313f546, extracted stage), against one final-gear kick of 0.94 ps at ff_cold. The shift changed sign with the ring phase at which the lines switched. | Every line settled to 90 % within 0.50 ns, and in a study run at tt the same step on lines driven through 100 ohm moved the clock about as much, so the drivers' lag is not the cause. The falling binary lines draw charge from node n1 through their 127 units while group 31 pushes charge into n2 through its 128 units, and n1 and n2 are adjacent, inverted nodes, so the two shifts add. The major carry of the binary bits switches 127 and 128 units on one node and moved the clock by at most 1.76 ps. | Not made yet. Listed as `carry_loss`. |
 | logic at D = 3 | With the output flops added (D = 3), the 2-unit kick and an integral ratio of 1/8 in every gear, the `model` bench at tt read a lock time of 15.15 us (commit a461775, model), and in the twin the worst start took 366 cycles from the preset to lock, 805 cycles after the latest preset that the search allows. | The longer delay stretches every gear's limit cycle. After each advance the transient left runs over the regenerated run limit, which restarted the lock window once in most gears. | Gears 0 to 2 take an integral ratio of 1/16 (gear 3 keeps 1/8 of its kick), the thresholds are regenerated for it and the gear-2 back-off is derived again (13). The twin's worst start now takes 304 cycles, and the `model` bench at tt reads 13.97 us (commit 483b147). |
 | logic bench at D = 3 | The cold start at ss_hot with N = 12 ends in `cal_fail`: the code window in band 0 counts 60, where the version before counted 61, and with 60 no y keeps the widened margin toward faster codes. | The true count lies between 60 and 61, so the divider's phase at the window's start decides it, and the extra flop moves that phase. The start of the counter was tried without retiming and counted 60 as well. Band 0 is the fastest band, so the search has no band to look at next. The margin toward faster codes is widened by 14 % for the ff_cold unit, which is smaller than the table's, while at ss_hot the unit is about 9 % larger than the table's. | In band 0 the margin toward faster codes is no longer widened, because only a ring slower than the tt fit ends there. With the corner parameters generated again from the fits with the core's drivers, the case locks in band 0 at y = 8 with 12.05 % in hand and every case of the logic bench passes (`signoff sim signoff/pll.toml logic` at commit b461890). |
-
+| `vmc_stage` fine_k cell | With the 4-unit cell (1.68 um) behind the core's drivers the kick read 2.036 units at tt and 1.969 units at 3 sigma over 30 mismatch samples (`signoff sim signoff/pll.toml kick` at commit 06a2173), under the kick rows' lower bound of 2. | The core's drivers hold the kick line stiffer than the kit buf_1 did, which read 2.15 units with the same cell, and the cell had no margin over the bound. | The device is 1.8 um wide, 0.12 um over four units, in the schematic and the drawing. The logic still kicks by `FINE_K_UNITS` = 2 in its arithmetic, so its integral step is about 1/8.8 of the measured kick. |
 ## Drawn stage
 
 `scripts/draw_stage.py` draws `vmc_stage` with gdstk, and `make gds` writes `build/gds/vmc_stage.gds`, which is never committed. The floorplan puts the ring node's wiring first. The main inverter and the tri-state column sit in one block on the left, with the stack's N row, a gap for the input contacts and the stack's P row in the `vring` well, and the X AND Y decode above them in its own `vdd` well. The tri-state cells are mirrored in pairs about a shared output diffusion, and the series devices share a diffusion with a jog, so each device of the schematic is one finger there. Each decode cell's enable runs up from the stack as one poly line. The fine bank is spread under four columns of MIM tiles, and each line rises on met2 to the met3 plate of its own tile. The band switches and the capacitor row sit under the bank.
@@ -130,16 +130,17 @@ A bang-bang detector that sees a time error of spread sigma has a linearised gai
 1. One-unit kick from a 2-unit `fine_k` cell, the first loop's design. With the supply noise of the unfiltered header the model bench at tt gave 0.21 MHz and 202 ps of random jitter (the run before the header filter). In the sampled-loop study of the kick with the ring noise of the noise runs at the three corners and the supply part cut by 20 dB, it gave 3.9 to 4.8 MHz at tt and 3.1 to 6.1 MHz over the corners, and it fell under 2 MHz with less cut. A one-unit kick therefore sits on either side of both bounds, depending on the noise.
 2. Three-unit kick with integral ratios of 1/8, 1/16 and 1/32 in the same study, supply part cut by 20 dB: 6.2 to 7.6 MHz over the corners. The design keeps the ratio of 1/8 (3/8 unit), which the model bench reads as above.
 3. One more cycle of loop delay (D = 3) in the same study: 4.5 to 5.5 MHz over the corners, still over 5 MHz at some of them and with a wider limit cycle. The logic then kept D = 2, the delay of the plan at that time.
+4. D = 3 by an output flop on every code line of the logic, with a 2-unit kick from a 4-unit `fine_k` cell, the final gear's integral step at 1/8 of the kick and gears 0 to 2 at 1/16 (see the failures above). The `model` bench read 4.40, 4.43 and 4.27 MHz at tt, ss_hot and ff_cold (`signoff sim` at commit a64dafe, extracted stage, with the band scale table of the fits before the core's line drivers) and 4.43 and 4.38 MHz at ss_hot and ff_cold with the table generated again (commits b461890 and 06a2173), so `bandwidth_high` is met. The limit cycle still holds most of the detector's spread (4.1, 5.4 and 3.2 ps against 1.8, 2.1 and 1.7 ps of random jitter).
 
 ## Lock at every corner, and what stays open
 
 The `loop` bench locks at tt, ss_hot and ff_cold, the logic calibrates itself from a cold start in the `model` and `logic` benches, and the figures and their runs are in the README's results. These points stay open:
 
 - The fine unit at the 500 MHz code reads 0.00234, 0.00311 and 0.00430 % of the period (bands 6, 3 and 0 at ff_cold, tt and ss_hot, `model` bench on the extracted stage), below the aim of 0.005 to 0.015 % in the architecture's period control. A node there carries an estimated 2.5 pF, most of it band capacitance, where the plan's band 0 has about 0.4 pF. The final gear therefore kicks more than one unit (two units at D = 3 in this version).
-- The final gear's linearised bandwidth stays above 5 MHz (see Loop bandwidth).
-- The model misses the transistor run's phase step by more than 20 % at every corner with the extracted stage (below, and the failures above).
+- The model applies every code change in full at the reference edge after the logic's output flop. It does not yet take each kind of line's settling from the `carry` bench, which measures 90 % within 0.5 ns at ss_hot (2.5 % of a reference cycle). This stands in `signoff/pending` as `model_line_settling`.
+- A carry of fine_i from its binary bits to a group moves the ring's phase by up to about 10 ps (`carry` bench, see the failures above).
 - The logic's flow, the spread-spectrum mode, the crossing runs and the datasheet are not built yet (`signoff/pending`).
 
 With the header's filtered gate, the ring at a fixed code settles within about eight cycles (16 ns) of its start. In the `loop` runs of this version the two halves of each preset window differ by under 0.02 ps a period, and the transistor run's time error moves by the same amount every cycle, to within 0.3 ps, until the first code change. The drift of 0.02 % over the first 100 ns seen on the previous version is gone.
 
-The phase step row (`phase_step_error_pct`) is the largest difference between the model's time error and the transistor run's, over the edges from the model's start to the end of the run, in per cent of the 78 ps step. The model is the corner's fitted law, anchored at the preset run's measured period and at the fine unit of the two preset runs, with the logic's twin in gear 1. It starts two edges before the edge in which the run's first code change shows, so the twin registers the decision of the same edge as the logic, and its detector threshold is the middle of the thresholds that explain every decision of the run. In the project's tests a run with twice or half the kick misses the model by over 170 %, and a run that acts one cycle later by 144 %. The row is met at tt and ff_cold and missed at ss_hot, where the slow rising `fine_p` lines (see the failures above) leave about 20 ps at the run's last edges. In the sign-off run of commit 9e1dcbe it reads 13.3, 27.0 and 10.9 % at tt, ss_hot and ff_cold. With the extracted stage (`signoff sim` at commit b9992c3) it reads 79.0, 33.1 and 20.6 %. Two attempts are recorded in the failures above: the alignment of the first decision (219 to 36 % at tt) and the fine unit from the preset runs (12.7, 26.0 and 6.4 % before the divider's new output stage). Modelling the line's lag, measured from the run, is the third and is not made yet. As a check of that cause, the model's time-error sequences of that sign-off run were redrawn offline with each cycle's period change split between that cycle and the next, as a code delay of a share d of the reference cycle would split it. With d = 0.3 the error reads 15.5, 17.0 and 19.2 %, and with d = 0.5, about the rising line's lag, 31 to 32 % at every corner, because the falling lines act sooner. The model therefore needs the two edges' delays measured apart, and a single delay chosen to fit the answer is not used.
+The phase step row (`phase_step_error_pct`) is the largest difference between the model's time error and the transistor run's, over the edges from the model's start to the end of the run, in per cent of the 78 ps step. The model is the corner's fitted law, anchored at the preset run's measured period and at the fine unit of the two preset runs, with the logic's twin in gear 1. It starts two edges before the edge in which the run's first code change shows, so the twin registers the decision of the same edge as the logic, and its detector threshold is the middle of the thresholds that explain every decision of the run. In the project's tests a run with twice or half the kick misses the model by over 170 %, and a run that acts one cycle later by 144 %. With the core's line drivers the rising and falling lines settle alike within 0.5 ns, and the row is met at every corner: 7.73 % at tt with D = 2 (`signoff sim` at commit 4d49fd8), and with D = 3 and the 2-unit kick 2.97 % at tt (commit b461890, after the band scale table was generated again), 9.45 % at ss_hot and 1.27 % at ff_cold (commit a64dafe, a run during which the table was generated again). That is the third recorded attempt. The figures below are from the kit buf_1 drivers. Behind kit buf_1 drivers the row was met at tt and ff_cold and missed at ss_hot, where the slow rising `fine_p` lines (see the failures above) leave about 20 ps at the run's last edges. In the sign-off run of commit 9e1dcbe it reads 13.3, 27.0 and 10.9 % at tt, ss_hot and ff_cold. With the extracted stage (`signoff sim` at commit b9992c3) it reads 79.0, 33.1 and 20.6 %. Two attempts are recorded in the failures above: the alignment of the first decision (219 to 36 % at tt) and the fine unit from the preset runs (12.7, 26.0 and 6.4 % before the divider's new output stage). Modelling the line's lag, measured from the run, is the third and is not made yet. As a check of that cause, the model's time-error sequences of that sign-off run were redrawn offline with each cycle's period change split between that cycle and the next, as a code delay of a share d of the reference cycle would split it. With d = 0.3 the error reads 15.5, 17.0 and 19.2 %, and with d = 0.5, about the rising line's lag, 31 to 32 % at every corner, because the falling lines act sooner. The model therefore needs the two edges' delays measured apart, and a single delay chosen to fit the answer is not used.
