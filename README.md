@@ -50,48 +50,50 @@ A carry still moves the clock. At a step of fine_i from 4095 to 4096, 127 binary
 
 ## Results
 
-Every analog block except the ring stage is simulated from its schematic (transistors of the kit with junction areas and estimated wire loads). The ring stage is drawn (see Drawn stage below), and every bench that holds it simulates its extracted netlist five times. Where a row comes from such a bench, each cell gives the figure with the extracted stage first and the schematic stage's figure of the previous version after the slash. The extracted figures come from the timed CI run of commit 956e346 (`.ci/run` on a clean clone pinned to two cores, see `doc/design_notes.md`), and `stage_ring_high` from that run's `signoff/stage.toml`. The schematic figures come from the sign-off run of commit 9e1dcbe. The `bbpd`, `div`, `bias` and `logic` rows hold no ring stage, and the CI run printed the figures given for them. Rows marked model come from the `model` bench, whose ring is fitted at that corner to the ring that the bench holds. Limits are the specification's, and the bounds of the kick rows are derived in `signoff/pll.toml`.
+Every analog block except the ring stage is simulated from its schematic (transistors of the kit with junction areas and estimated wire loads). The ring stage is drawn (see Drawn stage below), and every bench that holds it simulates its extracted netlist five times. The figures come from the timed CI run of commit bd2ed19 (`.ci/run` on a clean clone pinned to two cores, see `doc/design_notes.md`), and `stage_ring_high` from `signoff run signoff/stage.toml` of commit 5bd5571, which holds the same stage. The `bbpd`, `div`, `bias` and `logic` rows hold no ring stage. Rows marked model come from the `model` bench, whose ring is fitted at that corner to the ring that the bench holds. Limits are the specification's, and the bounds of the kick, carry and settling rows are derived in `signoff/pll.toml`. The figures of the version before, with kit buf_1 cells on the lines, D = 2 and a 3-unit kick, are in the README of commit 69d01fb.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| `stage_ring_high` | at least 600 MHz | 792.0 | 655.9 | 1008.2 | `stage` in `signoff/stage.toml`, five extracted stages with the header |
-| `tuning_low` | at most 300 MHz | 219.2 / 231.1 | 182.1 / 192.6 | 267.6 / 281.8 | `osc`, lines driven through 100 ohm |
-| `tuning_high` | at least 600 MHz | 789.3 / 904.0 | 652.9 / 747.2 | 1006.0 / 1154.6 | `osc` |
-| `band_overlap` | at least 8 % | 23.6 / 24.0 | 26.2 / 26.6 | 20.0 / 20.3 | `osc` |
-| `fine_step` | at most 0.1 % | 0.0051 / 0.0087 | 0.0057 / 0.0080 | 0.0100 / 0.0131 | `osc`, band 0 |
-| `kick_units` | 2 to 4.5 units, mean and 3 sigma | 3.07 to 3.28 / 3.08 to 3.24 | | | `kick`, 30 fixed-seed mismatch samples |
-| `kick_units_corners` | 2 to 4.5 units | 3.17 / 3.20 | 3.09 / 3.14 | 3.21 / 3.22 | `kick` |
-| `carry_step_units` | -5.5 to 2.75 units, mean and 3 sigma | -0.60 to 1.26 / -0.19 to 2.33 | | | `kick`, 30 fixed-seed mismatch samples |
-| `carry_step_units_corners` | -5.5 to 2.75 units | 0.34 / 1.01 | -0.18 / 0.54 | 0.94 / 1.47 | `kick` |
-| `static_phase_error` | within 40 ps, mean and 3 sigma | -15.2 to +12.7 ps | | | `bbpd`, 30 fixed-seed mismatch samples |
-| `static_phase_error_corners` | within 40 ps | -0.50 ps | +1.53 ps | -3.42 ps | `bbpd` |
+| `stage_ring_high` | at least 600 MHz | 792.2 | 656.1 | 1008.5 | `stage` in `signoff/stage.toml`, five extracted stages with the header (`signoff run` of commit 5bd5571, the same stage as the CI run) |
+| `tuning_low` | at most 300 MHz | 219.3 | 182.1 | 267.7 | `osc`, lines driven through 100 ohm |
+| `tuning_high` | at least 600 MHz | 789.6 | 653.2 | 1006.4 | `osc` |
+| `band_overlap` | at least 8 % | 23.6 | 26.2 | 20.0 | `osc` |
+| `fine_step` | at most 0.1 % | 0.0066 | 0.0045 | 0.0041 | `osc`, band 0 |
+| `kick_units` | 2 to 3.5 units, mean and 3 sigma | 2.11 to 2.26 |  |  | `kick`, 30 fixed-seed mismatch samples |
+| `kick_units_corners` | 2 to 3.5 units | 2.17 | 2.17 | 2.19 | `kick` |
+| `carry_step_units` | -3 to 1.5 units, mean and 3 sigma | -0.80 to 1.04 |  |  | `kick`, 30 fixed-seed mismatch samples |
+| `carry_step_units_corners` | -3 to 1.5 units | 0.14 | 0.36 | -0.11 | `kick` |
+| `line_settling` | at most 1 ns | 0.36 ns | 0.46 ns | 0.27 ns | `carry`, slowest line to 90 % of its swing |
+| `carry_loss` | at most 0.93 ps | 9.66 ps (open) | 10.73 ps (open) | 7.79 ps (open) | `carry`, worst step of fine_i 4095 to 4096 and back and across the binary major carry |
+| `static_phase_error` | within 40 ps, mean and 3 sigma | -15.2 to +12.7 ps |  |  | `bbpd`, 30 fixed-seed mismatch samples |
+| `static_phase_error_corners` | within 40 ps | -0.50 ps | +1.52 ps | -3.42 ps | `bbpd` |
 | `divider_ratios` | 0 miscounts | 0 | 0 | 0 | `div`, ratios 5 to 12 from the ring at its fastest code |
 | `divider_duty` | at most 4 % | 0.64 | 0.65 | 0.40 | `div` |
 | `bias_start` | 1 | 1 | 1 | 1 | `bias`, 1 us and 100 us supply ramps |
-| `lock_typical` | 1 | 1 / 1 | | | `loop`, settling and transistor runs |
-| `lock_every_corner` | 1 | 1 / 1 | 1 / 1 | 1 / 1 | `loop` |
-| `deterministic_jitter` | under 30 ps | 15.3 / 15.5 ps | 17.2 / 19.1 ps | 9.8 / 11.1 ps | `loop`, settling run (behavioural ring and divider, transistor detector) |
-| `spur` | under -30 dBc | -42.4 / -44.0 dBc | -40.7 / -41.0 dBc | -46.0 / -44.7 dBc | `loop`, settling run |
-| `power` | under 16 mW | 11.7 / 11.5 mW | | | `loop`, transistor run, without the logic |
-| `phase_step_agreement` | at most 20 % | 79.0 (open) / 13.3 | 33.1 (open) / 27.0 (open) | 20.6 (open) / 10.9 | `loop`, model against the transistor run |
-| `period_law` | at most 10 % | 2.66 / 3.26 | 2.96 / 3.97 | 2.65 / 3.28 | `model`, five codes held out of the fit |
-| `bandwidth_low`, `bandwidth_high` | 2 to 5 MHz | 6.70 (open) / 6.58 (open) | 6.78 (open) / 6.89 (open) | 6.75 (open) / 6.68 (open) | `model`, final gear at N = 10 |
-| `random_jitter` | at most 12 ps | 1.29 ps / 1.27 ps | 1.47 ps / 1.56 ps | 1.29 ps / 1.28 ps | `model`, an estimate |
-| `lock_time` | at most 15 us | 12.9 us / 11.4 us | 12.0 us / 12.2 us | 13.3 us / 13.7 us | `model`, cold starts through the logic, N = 6 to 12 |
-| `drift_headroom` | at least 8 % | 12.3 / 11.8 | 11.9 / 13.0 | 8.5 / 9.6 | `model`, with 4.3, 5.7 and 3.2 % in reserve toward slower codes |
-| `logic_bench` | 0 failures | 0 | | | `logic`, no corner, on the corner parameters of the extracted ring |
-| `logic_reset` | 0 unknown outputs | 0 | | | `logic`, no corner |
-| `logic_setup_slack` | at least 0 ns | -23.09 (open) | | | `make flow`, outside CI, routed logic at the library's slow corner (+4.32 ns at its fast corner) |
-| `logic_hold_slack` | at least 0 ns | +0.15 | | | `make flow`, outside CI, worst of the slow and fast corners |
-| `logic_route_violations` | 0 | 0 | | | `make flow`, outside CI, routing and antenna violations |
+| `lock_typical` | 1 | 1 |  |  | `loop`, settling and transistor runs |
+| `lock_every_corner` | 1 | 1 | 1 | 1 | `loop` |
+| `deterministic_jitter` | under 30 ps | 17.4 ps | 19.7 ps | 11.4 ps | `loop`, settling run (behavioural ring and divider, transistor detector) |
+| `spur` | under -30 dBc | -39.3 dBc | -37.8 dBc | -42.3 dBc | `loop`, settling run |
+| `power` | under 16 mW | 10.97 mW |  |  | `loop`, transistor run with the core's line drivers, without the logic |
+| `phase_step_agreement` | at most 20 % | 3.4 | 2.9 | 1.4 | `loop`, model against the transistor run |
+| `period_law` | at most 10 % | 2.70 | 3.04 | 2.63 | `model`, five codes held out of the fit |
+| `bandwidth_low`, `bandwidth_high` | 2 to 5 MHz | 4.27 | 4.48 | 4.34 | `model`, final gear at N = 10 |
+| `random_jitter` | at most 12 ps | 1.69 ps | 2.05 ps | 1.68 ps | `model`, an estimate |
+| `lock_time` | at most 15 us | 14.0 us | 12.5 us | 13.3 us | `model`, cold starts through the logic, N = 6 to 12 |
+| `drift_headroom` | at least 8 % | 13.6 | 12.0 | 8.7 | `model` |
+| `logic_bench` | 0 failures | 0 |  |  | `logic`, no corner, on the corner parameters of the extracted ring |
+| `logic_reset` | 0 unknown outputs | 0 |  |  | `logic`, no corner |
+| `logic_setup_slack` | at least 0 ns | -23.09 (open) | | | `make flow`, outside CI, routed logic at the library's slow corner (+4.32 ns at its fast corner), logic before D = 3 |
+| `logic_hold_slack` | at least 0 ns | +0.15 | | | `make flow`, outside CI, worst of the slow and fast corners, logic before D = 3 |
+| `logic_route_violations` | 0 | 0 | | | `make flow`, outside CI, routing and antenna violations, logic before D = 3 |
 
-The extracted stage adds 141.5 fF of wiring on each ring node where the schematic estimated 6 fF, so the ring runs about 13 % slower at its fastest code, and the 500 MHz code moves one band faster at tt and ff_cold (bands 3 and 6) and two at ss_hot (band 0). The fine unit at that code reads 0.00311, 0.00430 and 0.00234 % of the period in the `model` bench's fits (0.00318, 0.00409 and 0.00235 % before). The band scale table of the logic and the corner parameters of the model come from those fits, and the `kick` bench now runs in the new bands.
+With the core's line drivers the fine bank's lines are stiffer than behind kit buf_1 cells, so the fine unit at the 500 MHz code grew to 0.00358, 0.00461 and 0.00252 % of the period at tt, ss_hot and ff_cold in the `model` bench's fits (0.00311, 0.00430 and 0.00234 % before), and the 500 MHz code moved to band 2 at tt. The band scale table of the logic and the corner parameters of the model were generated again from those fits (`signoff sim` of the `model` bench at commit a64dafe).
 
-In the transistor runs of the `loop` bench every divider cycle held ten output cycles, and every decision and code step had the right sign. Each run starts within 1.4 fine units of its frequency (the final gear kicks three), so before its first code change the time error moves by the same amount every cycle. The run then takes a phase step of 78 ps in gear 1 for the model to follow. With the extracted stage the run's answer to the decision that reverses the step response reaches the ring later in the reference cycle than the model assumes: at tt only about 40 % of the change shows at the next edge and the rest one edge later, so the model misses the run by 79 % of the step there, 33 % at ss_hot and 21 % at ff_cold, where the schematic stage gave 13, 27 and 11 % (see `doc/design_notes.md`). The row stays open in `signoff/pending`. While setup fails the flow takes 21 to 24 minutes on two cores, because its timing repair works on every failing endpoint, which is more than CI's time allows, so the flow is not yet a bench of `signoff/pll.toml`. Its three rows stand in `signoff/pending` with the figures above until it is. A 0.1 % step of the ring in lock rides through without a search (`model`).
+In the transistor runs of the `loop` bench every divider cycle held ten output cycles, and every decision and code step had the right sign. The run takes a phase step of two gear-1 kicks (about 78 ps) for the model to follow. Behind kit buf_1 cells the lines of the proportional path rose several nanoseconds late and the model missed the run by up to 79 % of the step. With the core's drivers every line settles within 0.5 ns, and the model at D = 3 follows the run within the figures above, although it still applies each code change in full at the reference edge (`model_line_settling` in `signoff/pending`). A 0.1 % step of the ring in lock rides through without a search (`model`).
 
-The `osc` bench drives the control lines through 100 ohm each, and the fine lines' decoupling in the stage makes the bank's capacitance nearly independent of the driver (see `doc/design_notes.md`). 
+The `osc` bench drives the control lines through 100 ohm each, and the fine lines' decoupling in the stage makes the bank's capacitance nearly independent of the driver (see `doc/design_notes.md`).
 
-The datasheet, `doc/datasheet.md`, is the integrator's guide, with the pins, registers, start-up and results by corner. Its plots are drawn by `scripts/plot_datasheet.py` (`make plots`) from the run folders given to it: `tuning.png` (each band's lock window at the three corners, `osc` runs of commit bd4245f, extracted stage), `cold_start.png` (a cold start at tt with N = 10, the logic's RTL around the tt law fitted to the extracted ring, model), `phase_noise.png` (phase noise by source at tt, an estimate from the `model` run of commit bd4245f), `matrix_jitter.png` (deterministic jitter against the locked code's position in the matrix, model, from the fitted laws of the extracted ring, with the `loop` bench's settling runs of the timed CI run of commit 956e346 marked) and `lock_transient.png` (time error and fine_i in the `loop` bench's settling run at tt, run of commit bd4245f, behavioural ring and divider fitted to the ring of extracted stages, transistor detector). `stage_layout.png` is drawn by `scripts/plot_layout.py` (`make layout-plot`) from the GDS that `make gds` writes.
+The datasheet, `doc/datasheet.md`, is the integrator's guide, with the pins, registers, start-up and results by corner. Its plots are drawn by `scripts/plot_datasheet.py` (`make plots`) from the run folders given to it: `tuning.png` (each band's lock window at the three corners, `osc` runs of commit bd4245f, extracted stage), `cold_start.png` (a cold start at tt with N = 10, the logic's RTL around the tt law fitted to the extracted ring, model), `phase_noise.png` (phase noise by source at tt, an estimate from the `model` run of commit bd4245f), `matrix_jitter.png` (deterministic jitter against the locked code's position in the matrix at D = 3 with the 2-unit kick, model, from the fitted laws of the extracted ring with the core's line drivers, drawn by the matrix part of the script on commit bd2ed19, with the `loop` bench's settling runs of the timed CI run of commit bd2ed19 marked) and `lock_transient.png` (time error and fine_i in the `loop` bench's settling run at tt, run of commit bd4245f, before the line drivers and D = 3, behavioural ring and divider fitted to the ring of extracted stages, transistor detector). `stage_layout.png` is drawn by `scripts/plot_layout.py` (`make layout-plot`) from the GDS that `make gds` writes.
 
 ## Logic flow
 
@@ -163,7 +165,7 @@ The Python packages are listed in `requirements.txt` and are installed into `.ve
 | `loop` | command `benches/loop.py loop` | `locked`, `dj_pp_ps`, `spur_dbc`, `power_mw`, `phase_step_error_pct` |
 | `logic` | command `benches/logic_bench.py`, no corner | `failures`, `reset_unknown_outputs` |
 
-The `loop` bench first fits the period law to the transistor ring at its corner and takes the law's code for 500 MHz. It then holds that code with the logic in a preset run of the whole core, and measures once more at a code 64 units away when the first preset missed by more than a few kicks, which also gives the fine unit at that code. The whole transistor loop would take about 2.7 CPU hours for 70 reference cycles (see `doc/design_notes.md`), so the bench then makes two runs, as the specification allows. The settling run starts in final gear from the preset code with a 20 ps phase step and runs 300 reference cycles to settle and 60 to measure, with a ring and divider that follow the fitted law anchored at the preset's measured period, and with the detector and the logic real. The transistor run holds every analog block as transistors, every control line behind a kit buffer and the logic in closed loop for ten reference cycles. Each logic output starts at its preset level through a latch until the logic's first values arrive, `vring` and the header gate start at their levels in the preset run, and the first reference edge comes 40 ns in, after the ring has settled. The run takes a phase step of two gear-1 kicks (78 ps at tt), whose response stands well clear of the final gear's limit cycle, and `phase_step_error_pct` is the largest difference between the model's time error and the run's over the edges that follow, in per cent of the step. With the extracted stage the bench took 20.7, 20.9 and 25.0 CPU minutes at tt, ss_hot and ff_cold in the timed CI run, against 14 to 19 minutes with the schematic stage.
+The `loop` bench first fits the period law to the transistor ring at its corner and takes the law's code for 500 MHz. It then holds that code with the logic in a preset run of the whole core, and measures once more at a code 64 units away when the first preset missed by more than a few kicks, which also gives the fine unit at that code. The whole transistor loop would take about 2.7 CPU hours for 70 reference cycles (see `doc/design_notes.md`), so the bench then makes two runs, as the specification allows. The settling run starts in final gear from the preset code with a 20 ps phase step and runs 300 reference cycles to settle and 60 to measure, with a ring and divider that follow the fitted law anchored at the preset's measured period, and with the detector and the logic real. The transistor run holds every analog block as transistors, every control line behind the core's own line driver, fed from the logic's output through 2 kohm, and the logic in closed loop for ten reference cycles. Each logic output starts at its preset level through a latch until the logic's first values arrive, `vring` and the header gate start at their levels in the preset run, and the first reference edge comes 40 ns in, after the ring has settled. The run takes a phase step of two gear-1 kicks (78 ps at tt), whose response stands well clear of the final gear's limit cycle, and `phase_step_error_pct` is the largest difference between the model's time error and the run's over the edges that follow, in per cent of the step. With the extracted stage and the core's drivers the bench took 19.8 CPU minutes at tt in a `signoff sim` run of commit b461890, and 22.1 and 29.7 at ss_hot and ff_cold in one of commit a64dafe.
 
 `locked` is 1 only when the logic's lock flag is set and held over the measured cycles of the settling run, the time error stays within six kicks of its mean there, and the transistor run shows ten output cycles in every divider cycle and a correction of the right sign. The sign is checked link by link: one detector threshold within 40 ps of zero must explain every decision taken more than 1 ps from it (early when div leads), every code step must follow the decision before it (early adds capacitance), the time error must answer the phase step by crossing zero with both decisions seen, so a stuck detector fails, and the calibration runs at the same corner must show that added capacitance lengthens the period. `dj_pp_ps` and `spur_dbc` come from the settling run, and `power_mw` from the transistor run. The logic runs in `d_cosim`, so `power_mw` holds no logic power (1 mW is budgeted for it).
 

@@ -131,59 +131,61 @@ This version has no spread-spectrum mode. It is planned as a 0.5 % down-spread t
 
 ## Results
 
-Every analog block except the ring stage is simulated from its schematic (kit transistors with junction areas and estimated wire loads). The ring stage is drawn, and every bench that holds it simulates its extracted netlist. The Source column says whether a figure comes from the model, the schematic or the extracted layout, and the Run column names the run. Extracted layout means the ring stage's extracted netlist with the bench's other blocks as schematics. CI means the timed CI run of commit 956e346 (`.ci/run` on a clean clone pinned to two cores). Model figures come from the `model` bench, whose ring law is fitted at each corner to the ring of extracted stages. Limits are the specification's.
+Every analog block except the ring stage is simulated from its schematic (kit transistors with junction areas and estimated wire loads). The ring stage is drawn, and every bench that holds it simulates its extracted netlist. The Source column says whether a figure comes from the model, the schematic or the extracted layout, and the Run column names the run. Extracted layout means the ring stage's extracted netlist with the bench's other blocks as schematics. CI means the timed CI run of commit bd2ed19 (`.ci/run` on a clean clone pinned to two cores), with the ring at its fastest code from `signoff run signoff/stage.toml` of commit 5bd5571, the same stage. Model figures come from the `model` bench, whose ring law is fitted at each corner to the ring of extracted stages. Limits are the specification's.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|
-| ring at its fastest code | at least 600 MHz | 792.0 MHz | 655.9 MHz | 1008.2 MHz | extracted layout | CI, `stage` bench |
-| lowest frequency | at most 300 MHz | 219.2 MHz | 182.1 MHz | 267.6 MHz | extracted layout | CI, `osc` bench |
-| highest frequency | at least 600 MHz | 789.3 MHz | 652.9 MHz | 1006.0 MHz | extracted layout | CI, `osc` bench |
+| ring at its fastest code | at least 600 MHz | 792.2 MHz | 656.1 MHz | 1008.5 MHz | extracted layout | CI, `stage` bench |
+| lowest frequency | at most 300 MHz | 219.3 MHz | 182.1 MHz | 267.7 MHz | extracted layout | CI, `osc` bench |
+| highest frequency | at least 600 MHz | 789.6 MHz | 653.2 MHz | 1006.4 MHz | extracted layout | CI, `osc` bench |
 | band overlap | at least 8 % | 23.6 % | 26.2 % | 20.0 % | extracted layout | CI, `osc` bench |
-| fine step | at most 0.1 % | 0.0051 % | 0.0057 % | 0.0100 % | extracted layout | CI, `osc` bench, band 0 |
-| final-gear kick | 2 to 4.5 units | 3.17 | 3.09 | 3.21 | extracted layout | CI, `kick` bench |
-| final-gear kick, 30 mismatch samples | 2 to 4.5 units, mean and 3 sigma | 3.07 to 3.28 | | | extracted layout | CI, `kick` bench |
-| static phase error | within 40 ps | -0.50 ps | +1.53 ps | -3.42 ps | schematic | CI, `bbpd` bench |
-| static phase error, 30 mismatch samples | within 40 ps, mean and 3 sigma | -15.2 to +12.7 ps | | | schematic | CI, `bbpd` bench |
+| fine step | at most 0.1 % | 0.0066 % | 0.0045 % | 0.0041 % | extracted layout | CI, `osc` bench, band 0 |
+| final-gear kick | 2 to 3.5 units | 2.17 | 2.17 | 2.19 | extracted layout | CI, `kick` bench |
+| final-gear kick, 30 mismatch samples | 2 to 3.5 units, mean and 3 sigma | 2.11 to 2.26 |  |  | extracted layout | CI, `kick` bench |
+| code-line settling to 90 % | at most 1 ns | 0.36 ns | 0.46 ns | 0.27 ns | extracted layout, schematic drivers | CI, `carry` bench |
+| phase hit of a carry of fine_i | at most 0.93 ps | 9.66 ps (open) | 10.73 ps (open) | 7.79 ps (open) | extracted layout, schematic drivers | CI, `carry` bench |
+| static phase error | within 40 ps | -0.50 ps | +1.52 ps | -3.42 ps | schematic | CI, `bbpd` bench |
+| static phase error, 30 mismatch samples | within 40 ps, mean and 3 sigma | -15.2 to +12.7 ps |  |  | schematic | CI, `bbpd` bench |
 | divider miscounts, ratios 5 to 12 | 0 | 0 | 0 | 0 | schematic, driven by the extracted ring | CI, `div` bench |
 | divider duty error | at most 4 % | 0.64 % | 0.65 % | 0.40 % | schematic | CI, `div` bench |
 | bias start, 1 us and 100 us ramps | starts | yes | yes | yes | schematic | CI, `bias` bench |
 | lock on transistors | locks | yes | yes | yes | extracted layout in the transistor run, behavioural ring and divider in the settling run | CI, `loop` bench |
-| deterministic jitter | under 30 ps | 15.3 ps | 17.2 ps | 9.8 ps | settling run: behavioural ring and divider fitted to the extracted ring, transistor detector | CI, `loop` bench |
-| spur | under -30 dBc | -42.4 dBc | -40.7 dBc | -46.0 dBc | as deterministic jitter | CI, `loop` bench |
-| power, without the logic | under 16 mW | 11.7 mW | | | extracted layout | CI, `loop` bench, transistor run (1 mW is budgeted for the logic) |
-| power of the logic, activity assumed | | 3.7 mW | | | routed logic, 0.1 toggles a cycle on every net, `early` at 0.5 | `make flow` run of commit 0e98b00 |
-| model against transistors, phase step | at most 20 % | 79.0 % (open) | 33.1 % (open) | 20.6 % (open) | model against extracted layout | CI, `loop` bench |
-| period law error | at most 10 % | 2.66 % | 2.96 % | 2.65 % | model | CI, `model` bench |
-| loop bandwidth | 2 to 5 MHz | 6.70 MHz (open) | 6.78 MHz (open) | 6.75 MHz (open) | model | CI, `model` bench, final gear at N = 10 |
-| random jitter, an estimate | at most 12 ps | 1.29 ps | 1.47 ps | 1.29 ps | model | CI, `model` bench |
-| lock time from cold start, N = 6 to 12 | at most 15 us | 12.9 us | 12.0 us | 13.3 us | model | CI, `model` bench |
-| drift headroom | at least 8 % | 12.3 % | 11.9 % | 8.5 % | model | CI, `model` bench |
-| logic setup slack, 5 % derate | at least 0 ns | -23.09 ns (open) at the library's slow corner, +4.32 ns at its fast corner | | | routed logic with extracted parasitics | `make flow` run of commit 0e98b00 |
-| logic hold slack, 5 % derate | at least 0 ns | +0.43 ns at the slow corner, +0.15 ns at the fast corner | | | routed logic with extracted parasitics | `make flow` run of commit 0e98b00 |
-| logic routing and antenna violations | 0 | 0 | | | routed logic | `make flow` run of commit 0e98b00 |
+| deterministic jitter | under 30 ps | 17.4 ps | 19.7 ps | 11.4 ps | settling run: behavioural ring and divider fitted to the extracted ring, transistor detector | CI, `loop` bench |
+| spur | under -30 dBc | -39.3 dBc | -37.8 dBc | -42.3 dBc | as deterministic jitter | CI, `loop` bench |
+| power, without the logic | under 16 mW | 10.97 mW |  |  | extracted layout, with the core's line drivers | CI, `loop` bench, transistor run (1 mW is budgeted for the logic) |
+| power of the logic, activity assumed |  | 3.7 mW |  |  | routed logic before D = 3, 0.1 toggles a cycle on every net, `early` at 0.5 | `make flow` run of commit 0e98b00 |
+| model against transistors, phase step | at most 20 % | 3.4 % | 2.9 % | 1.4 % | model against extracted layout | CI, `loop` bench |
+| period law error | at most 10 % | 2.70 % | 3.04 % | 2.63 % | model | CI, `model` bench |
+| loop bandwidth | 2 to 5 MHz | 4.27 MHz | 4.48 MHz | 4.34 MHz | model | CI, `model` bench, final gear at N = 10, D = 3 |
+| random jitter, an estimate | at most 12 ps | 1.69 ps | 2.05 ps | 1.68 ps | model | CI, `model` bench |
+| lock time from cold start, N = 6 to 12 | at most 15 us | 14.0 us | 12.5 us | 13.3 us | model | CI, `model` bench |
+| drift headroom | at least 8 % | 13.6 % | 12.0 % | 8.7 % | model | CI, `model` bench |
+| logic setup slack, 5 % derate | at least 0 ns | -23.09 ns (open) at the library's slow corner, +4.32 ns at its fast corner | | | routed logic before D = 3 with extracted parasitics | `make flow` run of commit 0e98b00 |
+| logic hold slack, 5 % derate | at least 0 ns | +0.43 ns at the slow corner, +0.15 ns at the fast corner | | | routed logic before D = 3 with extracted parasitics | `make flow` run of commit 0e98b00 |
+| logic routing and antenna violations | 0 | 0 | | | routed logic before D = 3 | `make flow` run of commit 0e98b00 |
 
-Rows marked open do not meet their limit yet. The logic's setup slack misses at the library's slow corner by 23 ns, because the loop filter and the search each compute a long chain of products in one reference cycle. The logic's power rests on an assumed activity, and with OpenSTA's default propagation from the inputs the same layout reads 24.9 mW, so the sum with the core's 11.7 mW is not yet known to stay under 16 mW. The loop bandwidth stays near 6.7 MHz because the final gear's limit cycle sets the detector's spread, so the bang-bang gain times the kick hardly moves with the kick. With the extracted stage the model misses the transistor run's answer to a phase step by more than 20 % at tt and ss_hot, because the code change reaches the ring later in the reference cycle than the model assumes.
+Rows marked open do not meet their limit yet. The logic's setup slack misses at the library's slow corner by 23 ns, because the loop filter and the search each compute a long chain of products in one reference cycle. The logic's power rests on an assumed activity, and with OpenSTA's default propagation from the inputs the same layout reads 24.9 mW, so the sum with the core's power is not yet known to stay under 16 mW. A carry of fine_i from its binary bits to the next 128-unit group moves the ring's phase by up to the figure above, because the switching lines push charge into two adjacent ring nodes. Keep this in mind where a lock point sits within a unit or two of a multiple of 128 in fine_i (the `FINE_I` register).
 
-A second `model` run at tt on commit bd4245f, made for the plots below, printed the same lock time (12.87 us), random jitter (1.285 ps), bandwidth (6.70 MHz) and headroom (12.34 %). Three `osc` runs on the same commit printed the same window figures as CI.
+The plots below, except the matrix plot, come from the version before the core's line drivers and D = 3 (runs of commit bd4245f, kit buf_1 cells on the lines, D = 2, a 3-unit kick) and have not been drawn again.
 
 ## Deterministic jitter across the matrix
 
-The limit cycle of the final gear moves the time error by three fine units a cycle, so the deterministic jitter follows the unit's share of the period at the locked code. The table gives the model's peak-to-peak time error of the noiseless final gear at the 500 MHz code of each filled corner of the matrix, x columns by y rows, with the fine unit and the period at that code taken from the fitted law of the corner. These are model figures (the law fits of the extracted ring at commit ffa4575, in `model/corners.json`, and the logic's twin), from `scripts/plot_datasheet.py` on commit bd4245f. The loop bench's settling run, with the transistor detector, gave 15.3, 17.2 and 9.8 ps at the law's 500 MHz codes (x = 5 and y = 6, 4 and 5).
+The limit cycle of the final gear moves the time error by two fine units a cycle with a loop delay of three cycles, so the deterministic jitter follows the unit's share of the period at the locked code. The table gives the model's peak-to-peak time error of the noiseless final gear at the 500 MHz code of each filled corner of the matrix, x columns by y rows, with the fine unit and the period at that code taken from the fitted law of the corner. These are model figures (the law fits of the extracted ring with the core's line drivers at commit a64dafe, in `model/corners.json`, and the logic's twin at D = 3), drawn by the matrix part of `scripts/plot_datasheet.py` on commit bd2ed19.
 
 | x, y | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 5, 4 | 15.7 ps | 20.6 ps | 10.2 ps |
-| 5, 5 | 15.2 ps | 19.3 ps | 9.6 ps |
-| 5, 6 | 13.7 ps | 19.6 ps | 10.8 ps |
-| 5, 7 | 14.5 ps | 18.3 ps | 10.7 ps |
-| 5, 8 | 13.7 ps | 18.7 ps | 9.7 ps |
-| 4, 4 | 15.2 ps | 20.2 ps | 11.7 ps |
-| 4, 5 | 13.5 ps | 20.7 ps | 10.8 ps |
-| 4, 6 | 13.1 ps | 19.3 ps | 9.7 ps |
-| 4, 7 | 14.0 ps | 19.9 ps | 10.7 ps |
-| 4, 8 | 14.9 ps | 19.4 ps | 10.4 ps |
+| 5, 4 | 17.1 ps | 21.4 ps | 12.0 ps |
+| 5, 5 | 15.9 ps | 22.1 ps | 11.7 ps |
+| 5, 6 | 16.2 ps | 21.5 ps | 12.1 ps |
+| 5, 7 | 15.9 ps | 20.1 ps | 11.8 ps |
+| 5, 8 | 14.8 ps | 20.5 ps | 10.8 ps |
+| 4, 4 | 17.5 ps | 22.0 ps | 12.9 ps |
+| 4, 5 | 17.1 ps | 21.4 ps | 12.7 ps |
+| 4, 6 | 16.9 ps | 20.9 ps | 12.4 ps |
+| 4, 7 | 15.8 ps | 20.7 ps | 11.8 ps |
+| 4, 8 | 15.4 ps | 21.4 ps | 12.1 ps |
 
-The search always uses x = 5, and the law reaches 500 MHz at x = 4 too, at every y and corner. Across y the jitter moves by under 2.5 ps at a corner, mostly with the sub-unit frequency residue of each code, so the code's position in the matrix matters far less than the corner.
+The matrix's fitted beta is 0.028 at tt and ss_hot and 0.025 at ff_cold (`model/corners.json`), so the filled corner from y = 4 to y = 8 spans about 1.10 in period and one more y column shortens the period by about 2.4 %. Along x = 5 the period law and the jitter law keep the ring's jitter as a share of the period at sigma_TP / (10 tau_P sqrt(1 + 8 beta)), whatever y is. Filling the matrix therefore lowers the period, its jitter and its step together, and their ratio stays. The final gear's kick is a share of the period too, so the plot is flat within a corner. Its spread of 1 to 2 ps at a corner comes from the band that each code lands in, whose unit share differs by a few per cent, and from the sub-unit frequency residue of each code, which moves the limit cycle's shape. The corner matters far more than the position in the matrix. The search always uses x = 5, and the law reaches 500 MHz at x = 4 too, at every y and corner.
 
 ## Area
 
@@ -216,7 +218,7 @@ The time error and fine_i in the `loop` bench's settling run at tt after a 20 ps
 
 ![Jitter across the matrix](matrix_jitter.png)
 
-Deterministic jitter against the locked code's position in the matrix (model, fitted laws of the extracted ring at commit ffa4575), with the loop bench's settling runs of CI marked as stars.
+Deterministic jitter against the locked code's position in the matrix (model, D = 3 and the 2-unit kick, fitted laws of the extracted ring with the core's line drivers at commit a64dafe), with the loop bench's settling runs of the CI run of commit bd2ed19 marked as stars.
 
 ![Stage layout](stage_layout.png)
 
