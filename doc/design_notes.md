@@ -31,6 +31,15 @@ The ratio is 1.14 in wall time and 1.17 in CPU time. The machine ran slower duri
 
 For the crossing runs, the datasheet and the flow script (commit 63e2482) the timed pair was not run, because the session ran out of time for two runs of about 90 minutes each. What was run instead is one whole `.ci/run` of 63e2482 on a clean clone with an empty HOME, not pinned, on the 8-core development machine while another job used up to four of its cores: 23.2 minutes of wall time and 112 CPU minutes, exit 0, SIGNOFF OPEN for `pll` (spec 25 of 30, every failure on `signoff/pending`, faults 3 of 3) and SIGNOFF PASS for `stage`, with the same figures as the timed run of 956e346. That change leaves `.ci/run`, `signoff/pll.toml`, `signoff/stage.toml`, every bench and every circuit as they were at bd4245f, and adds only tests (575 against 537 in `make test`, 70.5 seconds for all 575 in that run). The flow is kept out of CI for now (see Logic flow in the README), because it alone takes 21 to 24 minutes on two cores while its setup fails.
 
+For the line drivers, D = 3 and the 2-unit kick the pair was run side by side from clean clones with an empty HOME on the 8-core development machine, this version (commit bd2ed19) under `time taskset -c 0,1` and the main before it (commit 69d01fb) under `time taskset -c 2,3`, started 90 s later. The machine was shared: during the first 30 minutes one more process ran now and then on the other cores, and the rest of the time they were idle but for document edits and a 5-second model run.
+
+| Version | Commit | Wall time | CPU time (user and sys) | Verdict |
+|---|---|---|---|---|
+| main before the line drivers | 69d01fb | 81.0 min | 152.0 min | SIGNOFF OPEN for `pll`, SIGNOFF PASS for `stage`, exit 0 |
+| this version | bd2ed19 | 101.0 min | 187.1 min | SIGNOFF OPEN for `pll` (spec 28 of 32, every failure on `signoff/pending`, faults 3 of 3), SIGNOFF PASS for `stage` (with its layout fault caught), exit 0 |
+
+The spec group alone took 79.5 minutes against 66.0, because the `carry` bench is new (about 6 CPU minutes) and the `loop` bench at ff_cold takes longer with the drivers in its decks. The ratio is 1.25 in wall time and 1.23 in CPU time, within the 1.3 that each change may take. The wall time of this version is 1.0 minute over the 100 minutes that leave a margin under CI's 120, so the next change must win time back before it adds any.
+
 ## Failures and fixes
 
 | Block | What failed | Cause | Fix |
