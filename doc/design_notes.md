@@ -112,7 +112,7 @@ The spec group alone took 79.5 minutes against 66.0, because the `carry` bench i
 | logic, stock flow | The flow took 24 minutes on two cores. | repair_timing works on every failing endpoint after the clock tree and after global routing, and detailed routing takes about 10 minutes. | Repairing only the worst 5 % of endpoints without the last-gasp pass (a trial, not committed) took 21 minutes with the same slack (-23.05 ns, hold +0.155 ns, 0 violations). The flow stays out of CI until setup closes, and its rows stand in `signoff/pending`. |
 | flow reports | A clean detailed-route report read as missing. | The router writes an empty report when it finds no violation. | The parser accepts an empty report and checks it against the router's last violation count in its log. |
 | flow padding | set_placement_padding stopped with DPL-0039. | `-masters` takes master names, not Liberty cell objects. | The padding script names the tie cell's master. |
-| `vmc_stage`, `carry` bench | A step of fine_i from 4095 to 4096 or back, through the core's line drivers, moved the divider's clock by up to 9.4 ps at tt, 10.5 ps at ss_hot and 7.8 ps at ff_cold (`signoff sim` of the `carry` bench at commit 313f546, extracted stage), against one final-gear kick of 0.94 ps at ff_cold. The shift changed sign with the ring phase at which the lines switched. | Every line settled to 90 % within 0.50 ns, and in a study run at tt the same step on lines driven through 100 ohm moved the clock about as much, so the drivers' lag is not the cause. The falling binary lines draw charge from node n1 through their 127 units while group 31 pushes charge into n2 through its 128 units, and n1 and n2 are adjacent, inverted nodes, so the two shifts add. The major carry of the binary bits switches 127 and 128 units on one node and moved the clock by at most 1.76 ps. | Not made yet. Listed as `carry_loss`. |
+| `vmc_stage`, `carry` bench | A step of fine_i from 4095 to 4096 or back, through the core's line drivers, moved the divider's clock by up to 9.4 ps at tt, 10.5 ps at ss_hot and 7.8 ps at ff_cold (`signoff sim` of the `carry` bench at commit 313f546, extracted stage), against one final-gear kick of 0.94 ps at ff_cold. The shift changed sign with the ring phase at which the lines switched. | Every line settled to 90 % within 0.50 ns, and in a study run at tt the same step on lines driven through 100 ohm moved the clock about as much, so the drivers' lag is not the cause. The falling binary lines draw charge from node n1 through their 127 units while group 31 pushes charge into n2 through its 128 units, and n1 and n2 are adjacent, inverted nodes, so the two shifts add. The major carry of the binary bits switches 127 and 128 units on one node and moved the clock by at most 1.76 ps. | Not met, listed as `carry_loss`. Three attempts are recorded. First, the drivers were matched in delay (figures above, 9.66, 10.74 and 7.79 ps in the timed CI run of bd2ed19). Second, in study runs of a copy of the carry deck at commit b1d0622 (extracted stage, one run a corner), the binary bits were moved onto the node of group 31 by swapping fine_i's and fine_p's binary lines at the ring's ports, so both sides of the carry sit on one node. The worst step then read 2.14, 3.13 and 1.33 ps at tt, ss_hot and ff_cold, and the large errors came from steps whose lines switched between 0.9 and 0.45 of a period after a clock edge. Third, the same runs read only at the steps whose lines switched between 0.58 and 0.86 of a period after a clock edge gave at most 0.32, 0.34 and 0.45 ps. At ff_cold the clock and the ring node disagreed by 0.33 ps on one step, so those figures were read with the bench's lane check relaxed. The third arrangement meets the row but is not built. It needs a copy of fine_i's binary bits on every stage, driven only on the stage of the next group (stage 1 would carry a second bank beside fine_p's), and a register at the ring that switches the code lines at a fixed ring phase once a reference cycle. |
 | logic at D = 3 | With the output flops added (D = 3), the 2-unit kick and an integral ratio of 1/8 in every gear, the `model` bench at tt read a lock time of 15.15 us (commit a461775, model), and in the twin the worst start took 366 cycles from the preset to lock, 805 cycles after the latest preset that the search allows. | The longer delay stretches every gear's limit cycle. After each advance the transient left runs over the regenerated run limit, which restarted the lock window once in most gears. | Gears 0 to 2 take an integral ratio of 1/16 (gear 3 keeps 1/8 of its kick), the thresholds are regenerated for it and the gear-2 back-off is derived again (13). The twin's worst start now takes 304 cycles, and the `model` bench at tt reads 13.97 us (commit 483b147). |
 | logic bench at D = 3 | The cold start at ss_hot with N = 12 ends in `cal_fail`: the code window in band 0 counts 60, where the version before counted 61, and with 60 no y keeps the widened margin toward faster codes. | The true count lies between 60 and 61, so the divider's phase at the window's start decides it, and the extra flop moves that phase. The start of the counter was tried without retiming and counted 60 as well. Band 0 is the fastest band, so the search has no band to look at next. The margin toward faster codes is widened by 14 % for the ff_cold unit, which is smaller than the table's, while at ss_hot the unit is about 9 % larger than the table's. | In band 0 the margin toward faster codes is no longer widened, because only a ring slower than the tt fit ends there. With the corner parameters generated again from the fits with the core's drivers, the case locks in band 0 at y = 8 with 12.05 % in hand and every case of the logic bench passes (`signoff sim signoff/pll.toml logic` at commit b461890). |
 | `vmc_stage` fine_k cell | With the 4-unit cell (1.68 um) behind the core's drivers the kick read 2.036 units at tt and 1.969 units at 3 sigma over 30 mismatch samples (`signoff sim signoff/pll.toml kick` at commit 06a2173), under the kick rows' lower bound of 2. | The core's drivers hold the kick line stiffer than the kit buf_1 did, which read 2.15 units with the same cell, and the cell had no margin over the bound. | The device is 1.8 um wide, 0.12 um over four units, in the schematic and the drawing. The logic still kicks by `FINE_K_UNITS` = 2 in its arithmetic, so its integral step is about 1/8.8 of the measured kick. |
