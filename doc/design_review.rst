@@ -117,7 +117,7 @@ A test or run marked *later* belongs to a part that is not built yet. Its item s
    * - 21
      - The code lines' drivers set a delay of their own. Kit buf_1 cells lift a 0.64 pF group line to 90 % in 12.4 ns at tt and 16.4 ns at ss_hot while the binary bits fall within a few nanoseconds, so a step of fine_i from 4095 to 4096 loses 42 to 60 ps of time error, and a lock point beside a group boundary dithers across it.
      - serious
-     - The analog core holds its own line drivers (``vmc_linedrv``), each sized to its extracted line load and to one common delay, so every fine, proportional and kick line settles to 90 % within about 0.5 ns at ss_hot, rising and falling. All code lines leave the logic's output flops on one edge. The carry still moves the clock by up to about 10 ps, because the switching lines push charge into two adjacent ring nodes (see the design notes). That part is not mended and stands as ``pll:spec:carry_loss``.
+     - The analog core holds its own line drivers (``vmc_linedrv``), each sized to its extracted line load and to one common delay, so every fine, proportional and kick line settles to 90 % within about 0.5 ns at ss_hot, rising and falling. All code lines leave the logic's output flops on one edge. The carry still moves the clock by up to about 10 ps, because its two sides switch on two adjacent ring nodes. Study runs with both sides on one node, switched in a fixed window of the ring's phase, stayed within 0.45 ps at every corner, but that arrangement is not built, so the part stands as ``pll:spec:carry_loss`` with its three attempts in the design notes.
      - ``carry`` bench at every corner: settling by kind of line (row ``line_settling``) and the time error of the steps 4095 to 4096 and back and of the binary major carry (row ``carry_loss``).
    * - 22
      - The final gear's bandwidth follows the loop delay, not the kick, because the limit cycle sets most of the detector's spread. With D = 2 the model read 6.7 to 6.8 MHz at every corner.

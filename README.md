@@ -46,7 +46,7 @@ The loop delay D is three reference cycles. The detector's decision of edge k is
 
 The analog core drives its own code lines (`vmc_linedrv`). A fine_i group line carries about 0.64 pF (0.52 pF of MIM, 128 units and about 47 fF of extracted wiring), fb6 and fp6 about 0.31 pF, and the low bits and the kick line under 20 fF. Each kind of line has a driver sized for about the same delay, rising and falling, so at a carry of fine_i the falling binary bits and the rising group move together, and every fine, proportional and kick line settles to 90 % within 0.5 ns of its input edge at ss_hot. The x, y, band, ratio and enable lines, which change only during the search, take a smaller driver. Behind kit buf_1 cells a group line took 12 to 16 ns to rise, and a carry lost 42 to 60 ps of time error. The drivers sit on `vdd` inside `vmc_pll`, so their power is part of the loop's power.
 
-A carry still moves the clock. At a step of fine_i from 4095 to 4096, 127 binary units on stage 0 fall while the 128 units of group 31 on stage 1 rise, and the charge that the two lines push through their varactors into two adjacent, inverted ring nodes shifts the ring's phase by up to about 10 ps, depending on the ring phase at which the lines switch. Lines driven through 100 ohm give the same shift, so it is not the drivers' lag. The `carry` bench measures it, and the row stays open (see `doc/design_notes.md`).
+A carry still moves the clock. At a step of fine_i from 4095 to 4096, 127 binary units on stage 0 fall while the 128 units of group 31 on stage 1 rise, and the two switching lines act on two adjacent, inverted ring nodes, so the ring's phase shifts by up to about 10 ps, depending on the ring phase at which the lines switch. Lines driven through 100 ohm give the same shift, so it is not the drivers' lag. In study runs with the binary bits on the node of group 31 the worst step fell to 1.3 to 3.1 ps, and steps switched between 0.58 and 0.86 of a ring period after a clock edge stayed within 0.45 ps. Meeting the row therefore needs a copy of the binary bits on the stage of the next group and a register at the ring that switches the lines at a fixed phase, which is not built. The `carry` bench measures the shift, and the row stays open (see `doc/design_notes.md`).
 
 ## Results
 

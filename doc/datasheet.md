@@ -164,7 +164,7 @@ Every analog block except the ring stage is simulated from its schematic (kit tr
 | logic hold slack, 5 % derate | at least 0 ns | +0.43 ns at the slow corner, +0.15 ns at the fast corner | | | routed logic before D = 3 with extracted parasitics | `make flow` run of commit 0e98b00 |
 | logic routing and antenna violations | 0 | 0 | | | routed logic before D = 3 | `make flow` run of commit 0e98b00 |
 
-Rows marked open do not meet their limit yet. The logic's setup slack misses at the library's slow corner by 23 ns, because the loop filter and the search each compute a long chain of products in one reference cycle. The logic's power rests on an assumed activity, and with OpenSTA's default propagation from the inputs the same layout reads 24.9 mW, so the sum with the core's power is not yet known to stay under 16 mW. A carry of fine_i from its binary bits to the next 128-unit group moves the ring's phase by up to the figure above, because the switching lines push charge into two adjacent ring nodes. Keep this in mind where a lock point sits within a unit or two of a multiple of 128 in fine_i (the `FINE_I` register).
+Rows marked open do not meet their limit yet. The logic's setup slack misses at the library's slow corner by 23 ns, because the loop filter and the search each compute a long chain of products in one reference cycle. The logic's power rests on an assumed activity, and with OpenSTA's default propagation from the inputs the same layout reads 24.9 mW, so the sum with the core's power is not yet known to stay under 16 mW. A carry of fine_i from its binary bits to the next 128-unit group moves the ring's phase by up to the figure above, because its two sides switch on two adjacent ring nodes. Keep this in mind where a lock point sits within a unit or two of a multiple of 128 in fine_i (the `FINE_I` register).
 
 The plots below, except the matrix plot, come from the version before the core's line drivers and D = 3 (runs of commit bd4245f, kit buf_1 cells on the lines, D = 2, a 3-unit kick) and have not been drawn again.
 
