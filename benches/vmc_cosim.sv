@@ -14,7 +14,8 @@ module vmc_cosim #(
     parameter logic [3:0]  PRESET_N      = 4'd10,
     // 0 cold start, 1 track from the preset, 2 hold the preset
     parameter int          MODE          = 0,
-    parameter string       LOG_FILE      = "cosim.log"
+    parameter string       LOG_FILE      = "cosim.log",
+    parameter string       COUNT_FILE    = "counts.log"
 ) (
     input  logic [3:0]  din,
     output logic [31:0] dout_101_70,
@@ -113,6 +114,25 @@ module vmc_cosim #(
         time_ps = $rtoi($realtime * 1000.0 + 0.5);
         $fstrobe(log, "%0d %0d %0d %0d %0d %0d %0d %0d %0d",
                  time_ps, early_q, gear, fine_i, fine_frac, filter_fine_p, filter_fine_k, locked, lost);
+    end
+
+    // Log every count of the frequency counter
+    integer     count_log;
+    longint     count_time_ps;
+    logic [8:0] count;
+    logic       count_timed_out;
+
+    assign count           = ctrl.count;
+    assign count_timed_out = ctrl.count_timed_out;
+
+    initial begin
+        count_log = $fopen(COUNT_FILE, "w");
+        $fdisplay(count_log, "# time_ps count timed_out");
+    end
+
+    always @(posedge ctrl.count_done) begin
+        count_time_ps = $rtoi($realtime * 1000.0 + 0.5);
+        $fstrobe(count_log, "%0d %0d %0d", count_time_ps, count, count_timed_out);
     end
 
 endmodule
