@@ -223,6 +223,13 @@ def judge_settling(settings, folder, fit, div_delay, unit):
     first = flags.index(1) if 1 in flags else None
     print(f"loop: lock flag first set at cycle {first}, held over the last {MEASURE_CYCLES} cycles: {flag_held}", flush=True)
 
+    # Read the counter's windows from the logic's count log
+    counts = loopcheck.read_counts(folder / "counts.log")
+    cycles = loopcheck.count_cycles(counts, rows)
+    listed = ", ".join(f"{entry['count']}{' (timed out)' if entry['timed_out'] else ''} at cycle {cycle}"
+                       for entry, cycle in zip(counts, cycles))
+    print(f"loop: settling run counts {listed}, in range {logic.TRACK_WINDOW - 1} to {logic.TRACK_WINDOW + 1}", flush=True)
+
     # Measure the output clock over the settled cycles
     phase = (wave["time"] - div_delay) / fit["period"] + wave["v(deviation)"]
     edges = waveform.phase_edges(wave["time"], phase)

@@ -31,6 +31,36 @@ def read_log(path):
     return rows
 
 
+def read_counts(path):
+    """The frequency counter's windows from the logic wrapper's count log, as dicts of time_ps, count and timed_out."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: count log not found")
+    counts = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("#") or not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 3 or not all(field.isdigit() for field in fields):
+            raise LoopCheckError(f"{path}:{number}: garbled line {line!r}")
+        counts.append(dict(zip(("time_ps", "count", "timed_out"), map(int, fields))))
+    if not counts:
+        raise LoopCheckError(f"{path}: no count logged")
+    return counts
+
+
+def count_cycles(counts, rows):
+    """The reference cycle of the logic's log at which each count was done."""
+    times = np.array([row["time_ps"] for row in rows])
+    cycles = []
+    for entry in counts:
+        match = np.flatnonzero(np.abs(times - entry["time_ps"]) <= 1)
+        if match.size != 1:
+            raise LoopCheckError(f"count at {entry['time_ps']} ps matches {match.size} logged cycles")
+        cycles.append(int(match[0]))
+    return cycles
+
+
 def cycles_per_division(divider_edges, clock_edges):
     """Clock rising edges counted in each divider period, from one divider rising edge to the next."""
     divider_edges, clock_edges = np.asarray(divider_edges, float), np.asarray(clock_edges, float)

@@ -33,6 +33,37 @@ def test_log_missing_fails(tmp_path):
         loopcheck.read_log(tmp_path / "absent.log")
 
 
+COUNTS = "# time_ps count timed_out\n2665000 127 0\n5345000 128 0\n"
+
+
+def test_counts_read_in_order(tmp_path):
+    print("checking that the count log gives each count with its time and cycle")
+    path = tmp_path / "counts.log"
+    path.write_text(COUNTS)
+    counts = loopcheck.read_counts(path)
+    assert [entry["count"] for entry in counts] == [127, 128]
+    rows = [{"time_ps": 5000 + 20000 * cycle} for cycle in range(300)]
+    assert loopcheck.count_cycles(counts, rows) == [133, 267]
+    assert loopcheck.count_cycles(counts[::-1], rows) == [267, 133]
+
+
+@pytest.mark.parametrize("text", ["", "# time_ps count timed_out\n", "2665000 127\n", "2665000 -127 0\n", "2665000 12x 0\n"])
+def test_counts_garbled_fail(tmp_path, text):
+    print(f"checking that the count log {text!r} is refused")
+    path = tmp_path / "counts.log"
+    path.write_text(text)
+    with pytest.raises(loopcheck.LoopCheckError):
+        loopcheck.read_counts(path)
+
+
+def test_counts_missing_or_off_the_log_fail(tmp_path):
+    print("checking that a missing count log and a count between logged cycles are refused")
+    with pytest.raises(FileNotFoundError):
+        loopcheck.read_counts(tmp_path / "absent.log")
+    with pytest.raises(loopcheck.LoopCheckError):
+        loopcheck.count_cycles([{"time_ps": 2675000, "count": 128, "timed_out": 0}], [{"time_ps": 5000 + 20000 * cycle} for cycle in range(300)])
+
+
 def test_count_known_ratio():
     clock = np.arange(0, 100) * 2e-9 + 0.1e-9
     divider = np.arange(0, 9) * 20e-9
