@@ -35,8 +35,8 @@ DETECTOR_OFFSET_LIMIT_PS = 40.0
 # Settling run
 REFERENCE_DELAY = 5e-9
 PHASE_STEP = 20e-12
-# The logic's first count after its reset can read two short, because the divider domain leaves its reset
-# while the first window is open, so lock is only possible from the second count near cycle 270
+# The lock flag waits for a count in range, done near cycle 134 and again near cycle 268, so the run settles
+# past the second count
 SETTLE_CYCLES = 300
 MEASURE_CYCLES = 60
 SETTLE_MAX_STEP = 200e-12

@@ -42,9 +42,12 @@ module vmc_freq_counter #(
     );
 
     // Pass the gate over and back
+    // The gate's synchroniser is released by rst_n itself. Behind div_rst_n it missed the first one or two
+    // divider edges of a window opened within two divider edges of the reset's release, and that count read
+    // short. Its release is safe, because gate stays low for at least a reference cycle after rst_n rises.
     vmc_sync2 gate_to_div (
         .clk   (clk_div),
-        .rst_n (div_rst_n),
+        .rst_n (rst_n),
         .d     (gate),
         .q     (gate_sync)
     );

@@ -177,6 +177,22 @@ module tb_counter;
         measure(32, result, late);
         check(!timed_out && result >= 9 && result <= 11, $sformatf("16 MHz divider reads %0d at W = 32", result));
 
+        // Open the first window within two divider edges of the reset's release, divider on frequency
+        $display("tb_counter: first window after reset");
+        div_period = 20.0;
+        for (int shift = 0; shift < 8; shift++) begin
+            @(posedge clk_div);
+            #1 div_period = 22.5;
+            @(posedge clk_div);
+            #1 div_period = 20.0;
+            @(posedge clk_div);
+            #1 rst_n = 1'b0;
+            #1 rst_n = 1'b1;
+            measure(128, result, late);
+            $display("tb_counter: divider shifted by %0.1f ns: first count %0d", 2.5 * (shift + 1), result);
+            check(!late && !timed_out && result == 128, $sformatf("first window after reset reads %0d", result));
+        end
+
         finish_bench();
     end
 

@@ -87,7 +87,7 @@ These figures come from runs on the units of the ring fits of the schematic, whi
 
 ## Frequency counter
 
-The counter's gate is a reference-domain flop that is high for exactly W cycles. It reaches the `clk_div` domain through a two-flop synchroniser, and the divider-domain counter counts every rising edge of `clk_div` while the synchronised gate is high. The synchronised gate returns through a second synchroniser as the acknowledge. When the acknowledge has risen and fallen again, the count has stopped, and it is copied into the reference domain. The divider-domain flops are reset asynchronously by `rst_n` and released two `clk_div` edges later.
+The counter's gate is a reference-domain flop that is high for exactly W cycles. It reaches the `clk_div` domain through a two-flop synchroniser, and the divider-domain counter counts every rising edge of `clk_div` while the synchronised gate is high. The synchronised gate returns through a second synchroniser as the acknowledge. When the acknowledge has risen and fallen again, the count has stopped, and it is copied into the reference domain. The divider-domain flops are reset asynchronously by `rst_n`. The counting flops are released two `clk_div` edges later, and the gate's synchroniser is released with `rst_n` itself, so a window opened right after the reset counts from its first synchronised edge. The gate stays low for at least a reference cycle after the release, so that synchroniser never leaves its reset with a changing input.
 
 A window whose acknowledge has not risen, or has not fallen again 16 reference cycles after the gate closed, reports a count of 0. A dead ring therefore reads as far too slow, and the search ends in `cal_fail` within about 420 cycles instead of hanging. The counter saturates at 511. Note that the `clk_div` domain runs at up to about 190 MHz during the band search (band 0 at ff_cold with N = 6).
 
@@ -274,7 +274,7 @@ actrl [din3 din2 din1 din0] [d101 d100 ... d1 d0] ctrl
 | Testbench | Covers |
 |---|---|
 | `tb_sequencer.sv` | enables off in reset, bias at the first edge, ring 8 cycles later, ready 48 cycles after that, preset start |
-| `tb_counter.sv` | counts within one at W = 32, 64 and 128 on frequency, 2 % off and 30 % off, a 2 % error at least two counts off, back-to-back windows, a stopped divider clock before and inside a window, an abort, an abort 0 to 5 cycles into a window at 50, 25 and 16.7 MHz followed by a new window, a 16 MHz divider |
+| `tb_counter.sv` | counts within one at W = 32, 64 and 128 on frequency, 2 % off and 30 % off, a 2 % error at least two counts off, back-to-back windows, a stopped divider clock before and inside a window, an abort, an abort 0 to 5 cycles into a window at 50, 25 and 16.7 MHz followed by a new window, a 16 MHz divider, and a window opened within two divider edges of the reset's release at eight divider phases, which must read exactly 128 |
 | `tb_loop_filter.sv` | kick sign, codes and kick of every gear, final kick through fine_k, integral step and its fractional bits, programmed gear table, band scale and the 63-unit hold of fine_p, the gear-0 kick clipped at both ends of fine_i, loop delay, mean shift on advance and back-off, hold, stop of tracking, both ends of fine_i |
 | `tb_regs.sv` | reset values, status words, read timing, write and read back of every table, refused ratios, integral ratios and scales, `ERROR` clear, restart pulses |
 | `tb_reset.sv` | every output of `vmc_ctrl` (cold and preset start) and of the wrapper (three modes) known right after reset without a clock edge |
