@@ -1,6 +1,7 @@
 # Loop deck writer tests
 
 import re
+import tomllib
 
 import pytest
 
@@ -59,6 +60,20 @@ def test_transistor_deck_drives_lines_through_the_core():
             assert re.search(rf"(?m)^r_{name} a{bit} c_{name} {plldeck.LOGIC_OUTPUT_RESISTANCE:g}$", deck), name
     pll = next(line for line in deck.splitlines() if line.startswith("xpll "))
     assert all(f" c_{name} " in pll for name in names)
+
+
+@pytest.mark.parametrize("vvp", ["logic.vvp", None])
+def test_transistor_deck_loads_div_with_the_logic_clock_pin(vvp):
+    print(f"checking that div carries the logic's clkbuf_1 clock pin, as in the bbpd bench, with vvp {vvp}")
+    deck = plldeck.transistor_deck("header.spice", "cells.spice", vvp, CODE, 5e-9, 10e-9, 50e-9, "wave.txt", 1.6)
+    pins = re.findall(r"(?m)^x\S+ div 0 0 vdd vdd \S+ sky130_fd_sc_hd__clkbuf_1$", deck)
+    assert len(pins) == 1
+    assert not re.search(r"(?m)^c\S* div ", deck)
+    bench = (plldeck.ROOT / "benches" / "bbpd.sp").read_text()
+    assert re.search(r"(?m)^X\S+ div 0 0 vaux vaux \S+ sky130_fd_sc_hd__clkbuf_1$", bench)
+    config = tomllib.loads((plldeck.ROOT / "signoff" / "pll.toml").read_text())
+    loop = next(bench for bench in config["bench"] if bench["name"] == "loop")
+    assert "sky130_fd_sc_hd__clkbuf_1" in loop["cell"]
 
 
 def test_drivers_start_at_the_preset():
