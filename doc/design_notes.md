@@ -116,6 +116,7 @@ The spec group alone took 79.5 minutes against 66.0, because the `carry` bench i
 | logic at D = 3 | With the output flops added (D = 3), the 2-unit kick and an integral ratio of 1/8 in every gear, the `model` bench at tt read a lock time of 15.15 us (commit a461775, model), and in the twin the worst start took 366 cycles from the preset to lock, 805 cycles after the latest preset that the search allows. | The longer delay stretches every gear's limit cycle. After each advance the transient left runs over the regenerated run limit, which restarted the lock window once in most gears. | Gears 0 to 2 take an integral ratio of 1/16 (gear 3 keeps 1/8 of its kick), the thresholds are regenerated for it and the gear-2 back-off is derived again (13). The twin's worst start now takes 304 cycles, and the `model` bench at tt reads 13.97 us (commit 483b147). |
 | logic bench at D = 3 | The cold start at ss_hot with N = 12 ends in `cal_fail`: the code window in band 0 counts 60, where the version before counted 61, and with 60 no y keeps the widened margin toward faster codes. | The true count lies between 60 and 61, so the divider's phase at the window's start decides it, and the extra flop moves that phase. The start of the counter was tried without retiming and counted 60 as well. Band 0 is the fastest band, so the search has no band to look at next. The margin toward faster codes is widened by 14 % for the ff_cold unit, which is smaller than the table's, while at ss_hot the unit is about 9 % larger than the table's. | In band 0 the margin toward faster codes is no longer widened, because only a ring slower than the tt fit ends there. With the corner parameters generated again from the fits with the core's drivers, the case locks in band 0 at y = 8 with 12.05 % in hand and every case of the logic bench passes (`signoff sim signoff/pll.toml logic` at commit b461890). |
 | `vmc_stage` fine_k cell | With the 4-unit cell (1.68 um) behind the core's drivers the kick read 2.036 units at tt and 1.969 units at 3 sigma over 30 mismatch samples (`signoff sim signoff/pll.toml kick` at commit 06a2173), under the kick rows' lower bound of 2. | The core's drivers hold the kick line stiffer than the kit buf_1 did, which read 2.15 units with the same cell, and the cell had no margin over the bound. | The device is 1.8 um wide, 0.12 um over four units, in the schematic and the drawing. The logic still kicks by `FINE_K_UNITS` = 2 in its arithmetic, so its integral step is about 1/8.8 of the measured kick. |
+| `vmc_freq_counter` | The logic's first count after its reset could read one or two short of the 128 that every later window read. The `loop` bench's settling run saw 126 at tt before the counter's start was retimed with the codes, and a testbench of the wrapper that starts tracking like that run (Icarus, outside the benches) read 126 on that logic and 127 on the logic of commit 2d1d0a9 with the divider 20 ps behind the reference. | The settling run starts tracking two reference edges after the reset's release, while the gate's synchroniser in the divider domain was reset by the counter's own divider-domain reset, released two divider edges after `rst_n`. A gate that rose before that release was first sampled one or two divider edges late. A cold start is not affected, because the search starts long after the ring. | The gate's synchroniser is released by `rst_n` itself, which is safe because the gate stays low for at least a reference cycle after the release. `tb_counter` opens a window within two divider edges of the release at eight divider phases and needs exactly 128, where the counter before read 126 or 127. In the `loop` bench at tt (`signoff sim`, settling run) the first count read 128 before the change (commit 15c0bd4) and 129 after it (commit eef1441), and the lock flag was set at cycle 139 in both. The divider moves from 22 ps behind the reference to 2 ps ahead of it during that window, so 129 is the true count, and an Icarus replay of the run's own edges reads 128 on the counter before and 129 on this one. |
 ## Drawn stage
 
 `scripts/draw_stage.py` draws `vmc_stage` with gdstk, and `make gds` writes `build/gds/vmc_stage.gds`, which is never committed. The floorplan puts the ring node's wiring first. The main inverter and the tri-state column sit in one block on the left, with the stack's N row, a gap for the input contacts and the stack's P row in the `vring` well, and the X AND Y decode above them in its own `vdd` well. The tri-state cells are mirrored in pairs about a shared output diffusion, and the series devices share a diffusion with a jog, so each device of the schematic is one finger there. Each decode cell's enable runs up from the stack as one poly line. The fine bank is spread under four columns of MIM tiles, and each line rises on met2 to the met3 plate of its own tile. The band switches and the capacitor row sit under the bank.
