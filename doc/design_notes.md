@@ -40,6 +40,8 @@ For the line drivers, D = 3 and the 2-unit kick the pair was run side by side fr
 
 The spec group alone took 79.5 minutes against 66.0, because the `carry` bench is new (about 6 CPU minutes) and the `loop` bench at ff_cold takes longer with the drivers in its decks. The ratio is 1.25 in wall time and 1.23 in CPU time, within the 1.3 that each change may take. The wall time of this version is 1.0 minute over the 100 minutes that leave a margin under CI's 120, so the next change must win time back before it adds any.
 
+The group-width fault (`tests/faults/stage_group_width.patch`) is judged on the `kick` bench's `carry_step_units_corners` instead of the `model` bench's `drift_headroom`, which made it rerun the `model` bench at three corners. With the patch planted in a copy of commit 0436909 and `make gds` run there, the `kick` bench (`signoff sim` at each corner, extracted stage) read a carry step of -124.03, -122.09 and -125.69 units at tt, ss_hot and ff_cold against -3 to 1.5, in 30 to 38 s a corner on one core. In `signoff run signoff/pll.toml --only faults` of commit c07f5c4 the fault's copy, build and three `kick` runs took 115 s on one core and failed the row at every corner. That run was stopped before its clean `spec` group ended, because without the `spec` results of a whole run `--only faults` first runs the whole `spec` group on a clean copy.
+
 ## Failures and fixes
 
 | Block | What failed | Cause | Fix |
