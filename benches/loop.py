@@ -35,8 +35,8 @@ DETECTOR_OFFSET_LIMIT_PS = 40.0
 # Settling run
 REFERENCE_DELAY = 5e-9
 PHASE_STEP = 20e-12
-# The logic's first count after its reset can read two short, because the divider domain leaves its reset
-# while the first window is open, so lock is only possible from the second count near cycle 270
+# The lock flag waits for a count in range, done near cycle 134 and again near cycle 268, so the run settles
+# past the second count
 SETTLE_CYCLES = 300
 MEASURE_CYCLES = 60
 SETTLE_MAX_STEP = 200e-12
@@ -222,6 +222,13 @@ def judge_settling(settings, folder, fit, div_delay, unit):
     flag_held = len(flags) >= SETTLE_CYCLES + MEASURE_CYCLES and all(flags[-MEASURE_CYCLES:])
     first = flags.index(1) if 1 in flags else None
     print(f"loop: lock flag first set at cycle {first}, held over the last {MEASURE_CYCLES} cycles: {flag_held}", flush=True)
+
+    # Read the counter's windows from the logic's count log
+    counts = loopcheck.read_counts(folder / "counts.log")
+    cycles = loopcheck.count_cycles(counts, rows)
+    listed = ", ".join(f"{entry['count']}{' (timed out)' if entry['timed_out'] else ''} at cycle {cycle}"
+                       for entry, cycle in zip(counts, cycles))
+    print(f"loop: settling run counts {listed}, in range {logic.TRACK_WINDOW - 1} to {logic.TRACK_WINDOW + 1}", flush=True)
 
     # Measure the output clock over the settled cycles
     phase = (wave["time"] - div_delay) / fit["period"] + wave["v(deviation)"]
