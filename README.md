@@ -176,7 +176,7 @@ Each fault is a patch that the sign-off applies to a copy of the project, and it
 | Fault | Slip | Row that catches it |
 |---|---|---|
 | `bias_startup_enable` | the start-up pull-up of `vmc_bias` has its gate on `en` instead of `enb`, so the start-up never injects current | `bias_start` |
-| `stage_group_width` | the 128-unit fine groups take the 64-unit bit's device line, in the schematic and in the drawing | `drift_headroom` (model) |
+| `stage_group_width` | the 128-unit fine groups take the 64-unit bit's device line, in the schematic and in the drawing | `carry_step_units_corners` (kick) |
 | `logic_count_check` | the lock supervision joins the two bounds of its count check with OR instead of AND, so every count passes | `logic_bench` |
 | `layout_enable_contact` | the poly contact that joins tri-state cell 5's enable line to its NAND output is left out of the drawing | LVS of `vmc_stage` (`signoff/stage.toml`) |
 
