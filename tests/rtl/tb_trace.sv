@@ -68,9 +68,16 @@ module tb_trace;
         return (seed % 100) < percent;
     endfunction
 
+    // Close the running case with its length in cycles
+    task automatic end_case();
+        if (logging)
+            $fdisplay(trace, "end %0d", cycle);
+        logging = 1'b0;
+    endtask
+
     task automatic begin_case(input string name);
         $display("tb_trace: %s", name);
-        logging = 1'b0;
+        end_case();
         detector_stuck = 1'b0;
         ring_dead = 1'b0;
         ring_factor = 1.0;
@@ -198,6 +205,7 @@ module tb_trace;
         cold_start("too slow N = 12", TAU_SS_HOT * 1.6, 12, 500);
         cold_start("too fast N = 6", TAU_FF_COLD, 6, 500);
 
+        end_case();
         $fclose(trace);
         finish_bench();
     end
