@@ -84,6 +84,8 @@ module vmc_ctrl #(
     logic         update;
     logic [1:0]   gear;
     logic [12:0]  kick;
+    logic [51:0]  kicks;
+    logic         table_write;
     logic [20:0]  fine_acc;
     logic         fine_at_end;
     logic         gear_advance;
@@ -132,6 +134,7 @@ module vmc_ctrl #(
         .int_ratio        (int_ratio),
         .backoff_run      (backoff_run),
         .band_scale_table (band_scale_table),
+        .table_write      (table_write),
         .locked           (locked),
         .lost             (lost),
         .cal_fail         (cal_fail),
@@ -227,12 +230,14 @@ module vmc_ctrl #(
         .gear_kick    (gear_kick),
         .int_ratio    (int_ratio),
         .band_scale   (band_scale_table[code_band * 8 +: 8]),
+        .table_write  (table_write),
         .gear_advance (gear_advance),
         .gear_backoff (gear_backoff),
         .early_q      (early_q),
         .update       (update),
         .gear         (gear),
         .kick         (kick),
+        .kicks        (kicks),
         .fine_acc     (fine_acc),
         .fine_at_end  (fine_at_end),
         .fine_ib      (code_fine_ib),
@@ -252,7 +257,7 @@ module vmc_ctrl #(
         .enable           (update),
         .early_q          (early_q),
         .gear             (gear),
-        .kick             (kick),
+        .kicks            (kicks),
         .fine_i           (fine_acc[20:8]),
         .backoff_run      (backoff_run),
         .gear_advance     (gear_advance),

@@ -13,7 +13,8 @@ module vmc_lock_detect #(
     input  logic        enable,
     input  logic        early_q,
     input  logic [1:0]  gear,
-    input  logic [12:0] kick,
+    // Kick of every gear after the band scale, gear 0 in the low bits
+    input  logic [51:0] kicks,
     input  logic [12:0] fine_i,
     // Back-off run length per gear, gear 0 in the low bits (gear 0 unused)
     input  logic [27:0] backoff_run,
@@ -42,7 +43,7 @@ module vmc_lock_detect #(
     logic        run_over;
     logic        window_full;
     logic [12:0] moved;
-    logic [20:0] move_product;
+    logic [63:0] move_limits;
     logic [15:0] move_limit;
     logic        indication;
     logic        held;
@@ -58,8 +59,7 @@ module vmc_lock_detect #(
         run_over     = run_next > RUN_LIMIT[gear * 7 +: 7];
         window_full  = enable && !pending && window_count == $bits(window_count)'(WINDOW - 1);
         moved        = (fine_i > window_start) ? fine_i - window_start : window_start - fine_i;
-        move_product = kick * MOVE_RATIO[gear * 8 +: 8];
-        move_limit   = 16'((move_product + 21'd31) >> 5) + 16'(MOVE_EXTRA);
+        move_limit   = move_limits[gear * 16 +: 16];
         indication   = window_full && !run_over && {3'b0, moved} < move_limit;
 
         // Hold an advance until the middle of a run, judged by the run before it. The time error and
@@ -71,6 +71,22 @@ module vmc_lock_detect #(
         final_indication = indication && gear == 2'd3;
         gear_backoff     = enable && armed && !held && gear != 2'd0
                          && streak_next > backoff_run[gear * 7 +: 7];
+    end
+
+    function automatic logic [15:0] move_limit_of(input logic [12:0] kick, input logic [7:0] ratio);
+        logic [20:0] product;
+        product = kick * ratio;
+        return 16'((product + 21'd31) >> 5) + 16'(MOVE_EXTRA);
+    endfunction
+
+    // Register the move limit of every gear. It follows the registered kicks one cycle later, together with
+    // the filter's integral steps.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            move_limits <= '0;
+        else
+            for (int g = 0; g < 4; g++)
+                move_limits[g * 16 +: 16] <= move_limit_of(kicks[g * 13 +: 13], MOVE_RATIO[g * 8 +: 8]);
     end
 
     // Track the window, run and streak. The window restarts after every run over the limit, so it

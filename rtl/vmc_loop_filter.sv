@@ -22,6 +22,8 @@ module vmc_loop_filter #(
     input  logic [23:0] int_ratio,
     // Kick scale of the current band, unsigned with 5 fractional bits
     input  logic [7:0]  band_scale,
+    // A write to the gear or scale table
+    input  logic        table_write,
     input  logic        gear_advance,
     input  logic        gear_backoff,
 
@@ -29,6 +31,8 @@ module vmc_loop_filter #(
     output logic        update,
     output logic [1:0]  gear,
     output logic [12:0] kick,
+    // Kick of every gear, gear 0 in the low bits
+    output logic [51:0] kicks,
     output logic [20:0] fine_acc,
     output logic        fine_at_end,
     output logic [6:0]  fine_ib,
@@ -55,6 +59,13 @@ module vmc_loop_filter #(
         return rounded[12:0];
     endfunction
 
+    // Clamp the accumulator to 0 and the top of fine_i
+    function automatic logic [20:0] clamp(input logic signed [22:0] sum);
+        if (sum < 0) return '0;
+        if (sum > $signed({2'b0, ACC_MAX})) return ACC_MAX;
+        return sum[20:0];
+    endfunction
+
     // Register the decision
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -69,57 +80,106 @@ module vmc_loop_filter #(
         end
     end
 
+    // Register the kick and step of every gear, and the sums that the accumulator needs
+    // The products take two cycles to follow the band or a table. A new band always comes with a load, and
+    // neither the load's cycle nor the next one updates, so no decision sees a stale product. A table
+    // written while the loop tracks holds the update for those two cycles instead.
+    localparam logic signed [22:0] SHIFT = 23'(FINE_K_UNITS * 256);
+
+    logic [51:0]        gear_kicks;
+    logic [83:0]        gear_steps;
+    logic [83:0]        products;
+    // Gear-0 step plus its kick on the integer bits
+    logic signed [22:0] kicked_step;
+    // Steps of gears 2 and 3 with the mean shift of a change to or from gear 3
+    logic signed [22:0] advance_early;
+    logic signed [22:0] advance_late;
+    logic signed [22:0] backoff_early;
+    logic signed [22:0] backoff_late;
+    logic               settling;
+
+    always_comb
+        for (int g = 0; g < 4; g++)
+            products[g * 21 +: 21] = gear_kicks[g * 13 +: 13] * int_ratio[g * 6 +: 6];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gear_kicks    <= {13'(FINE_K_UNITS), 39'b0};
+            gear_steps    <= '0;
+            kicked_step   <= '0;
+            advance_early <= '0;
+            advance_late  <= '0;
+            backoff_early <= '0;
+            backoff_late  <= '0;
+            settling      <= 1'b1;
+        end else begin
+            for (int g = 0; g < 4; g++)
+                gear_kicks[g * 13 +: 13] <= kick_of(2'(g), gear_kick[g * 10 +: 10], band_scale);
+            gear_steps    <= products;
+            kicked_step   <= $signed({2'b0, products[20:0]}) + $signed({2'b0, gear_kicks[12:0], 8'h00});
+            advance_early <= $signed({2'b0, products[62:42]}) + SHIFT;
+            advance_late  <= $signed({2'b0, products[62:42]}) - SHIFT;
+            backoff_early <= $signed({2'b0, products[83:63]}) - SHIFT;
+            backoff_late  <= $signed({2'b0, products[83:63]}) + SHIFT;
+            settling      <= table_write;
+        end
+    end
+
+    assign kicks = gear_kicks;
+
     // Compute both paths
-    logic [20:0]        step;
-    logic [1:0]         gear_next;
-    logic signed [11:0] mean_shift;
-    logic signed [22:0] acc_sum;
+    logic signed [22:0] acc;
+    logic signed [22:0] step;
+    logic [20:0]        acc_keep;
     logic [20:0]        acc_next;
-    logic [13:0]        fine_up;
+    logic signed [22:0] fine_sum;
+    logic [12:0]        fine_kicked;
     logic [12:0]        fine_next;
+    logic [1:0]         gear_next;
 
     // Keep these outside the block below, which reads the gear change they lead to
-    assign update = decision_valid && track && !hold && !load;
-    assign kick   = kick_of(gear, gear_kick[gear * 10 +: 10], band_scale);
+    assign update = decision_valid && track && !hold && !load && !table_write && !settling;
+    assign kick   = gear_kicks[gear * 13 +: 13];
 
+    // Every sum below adds one registered operand to the accumulator, so the late gear change only picks
+    // among finished sums. A change to gear 3 adds FINE_K_UNITS and a change from it takes them away,
+    // which keeps the mean period, because the fine_k cell averages half its units.
     always_comb begin
-        step      = kick * int_ratio[gear * 6 +: 6];
+        acc  = $signed({2'b0, fine_acc});
+        step = $signed({2'b0, gear_steps[gear * 21 +: 21]});
+
+        acc_keep = clamp(early_q ? acc + step : acc - step);
+        if (gear == 2'd2 && gear_advance)
+            acc_next = clamp(early_q ? acc + advance_early : acc - advance_late);
+        else if (gear == 2'd3 && gear_backoff)
+            acc_next = clamp(early_q ? acc + backoff_early : acc - backoff_late);
+        else
+            acc_next = acc_keep;
+
+        // Add the gear-0 kick to fine_i, clipped at both ends
+        fine_sum = early_q ? acc + kicked_step : acc - kicked_step;
+        if (fine_sum < 0)
+            fine_kicked = '0;
+        else if (fine_sum > $signed({2'b0, ACC_MAX}))
+            fine_kicked = FINE_MAX;
+        else
+            fine_kicked = fine_sum[20:FRAC];
+        fine_next = (gear == 2'd0) ? fine_kicked : acc_next[20:FRAC];
 
         gear_next = gear;
         if (gear_advance && gear != 2'd3)
             gear_next = gear + 2'd1;
         else if (gear_backoff && gear != 2'd0)
             gear_next = gear - 2'd1;
-
-        // Keep the mean period across a change to or from gear 3, where the fine_k cell averages half its units
-        if (gear_next == 2'd3 && gear != 2'd3)
-            mean_shift = 12'(FINE_K_UNITS * 256);
-        else if (gear == 2'd3 && gear_next != 2'd3)
-            mean_shift = -12'(FINE_K_UNITS * 256);
-        else
-            mean_shift = '0;
-
-        acc_sum = $signed({2'b0, fine_acc})
-                + (early_q ? $signed({2'b0, step}) : -$signed({2'b0, step}))
-                + 23'(mean_shift);
-
-        if (acc_sum < 0)
-            acc_next = '0;
-        else if (acc_sum > $signed({2'b0, ACC_MAX}))
-            acc_next = ACC_MAX;
-        else
-            acc_next = acc_sum[20:0];
-
-        // Add the gear-0 kick to fine_i, clipped at both ends
-        fine_up   = {1'b0, acc_next[20:FRAC]} + {1'b0, kick};
-        fine_next = acc_next[20:FRAC];
-        if (gear == 2'd0) begin
-            if (early_q)
-                fine_next = fine_up[13] ? FINE_MAX : fine_up[12:0];
-            else
-                fine_next = (acc_next[20:FRAC] < kick) ? '0 : acc_next[20:FRAC] - kick;
-        end
     end
+
+    // Decode the thermometer groups by comparison
+    function automatic logic [62:0] groups_of(input logic [5:0] count);
+        logic [62:0] groups;
+        for (int i = 0; i < 63; i++)
+            groups[i] = count > 6'(i);
+        return groups;
+    endfunction
 
     // Apply the codes
     always_ff @(posedge clk or negedge rst_n) begin
@@ -135,7 +195,7 @@ module vmc_loop_filter #(
             gear        <= load_gear;
             fine_acc    <= {load_fine_i, 8'h00};
             fine_ib     <= load_fine_i[6:0];
-            fine_it     <= (63'd1 << load_fine_i[12:7]) - 63'd1;
+            fine_it     <= groups_of(load_fine_i[12:7]);
             fine_p      <= P_MID;
             fine_k      <= 1'b1;
             fine_at_end <= 1'b0;
@@ -143,7 +203,7 @@ module vmc_loop_filter #(
             gear        <= gear_next;
             fine_acc    <= acc_next;
             fine_ib     <= fine_next[6:0];
-            fine_it     <= (63'd1 << fine_next[12:7]) - 63'd1;
+            fine_it     <= groups_of(fine_next[12:7]);
             fine_at_end <= acc_next[20:FRAC] == 13'd0 || acc_next[20:FRAC] == FINE_MAX;
             fine_p      <= P_MID;
             fine_k      <= 1'b1;

@@ -36,6 +36,8 @@ module vmc_regs #(
     output logic [23:0]  int_ratio,
     output logic [27:0]  backoff_run,
     output logic [127:0] band_scale_table,
+    // A gear or scale word was written at the last edge
+    output logic         table_write,
 
     input  logic         locked,
     input  logic         lost,
@@ -121,8 +123,10 @@ module vmc_regs #(
             backoff_run      <= BACKOFF_RUN;
             band_scale_table <= BAND_SCALE;
             error            <= 1'b0;
+            table_write      <= 1'b0;
         end else begin
-            restart <= 1'b0;
+            restart     <= 1'b0;
+            table_write <= 1'b0;
             if (write) begin
                 case (reg_addr)
                     CTRL: begin
@@ -151,6 +155,7 @@ module vmc_regs #(
                     default: begin
                         if (reg_addr[5:2] == GEAR_BASE[5:2]) begin
                             if (ratio_legal) begin
+                                table_write <= 1'b1;
                                 gear_kick[reg_addr[1:0] * 10 +: 10] <= reg_wdata[9:0];
                                 int_ratio[reg_addr[1:0] * 6 +: 6]   <= reg_wdata[15:10];
                             end else begin
@@ -160,10 +165,12 @@ module vmc_regs #(
                         if (reg_addr[5:2] == BACKOFF_BASE[5:2])
                             backoff_run[reg_addr[1:0] * 7 +: 7] <= reg_wdata[6:0];
                         if (reg_addr[5:3] == SCALE_BASE[5:3]) begin
-                            if (scale_legal)
+                            if (scale_legal) begin
+                                table_write <= 1'b1;
                                 band_scale_table[reg_addr[2:0] * 16 +: 16] <= reg_wdata;
-                            else
+                            end else begin
                                 error <= 1'b1;
+                            end
                         end
                     end
                 endcase

@@ -84,8 +84,6 @@ module vmc_search #(
     logic [3:0]           first_band;
     logic [3:0]           first_y;
     logic                 first_fits;
-    logic signed [15:0]   offset_product;
-    logic [14:0]          gain_product;
     logic                 count_valid;
     logic [PULL_BITS-1:0] pull_in_cycles;
     logic [END_BITS-1:0]  end_cycles;
@@ -105,25 +103,53 @@ module vmc_search #(
         return (full > 16'(FINE_MAX)) ? FINE_MAX : full[12:0];
     endfunction
 
-    logic [7:0]         scale;
-    logic [12:0]        point;
+    // Margins of the free range of fine_i, widened by UNIT_SPREAD
+    function automatic logic signed [21:0] low_limit_of(input logic [3:0] b, input logic [7:0] s);
+        return (b == 4'd0) ? $signed(22'(IN_HAND * s)) : $signed(22'((IN_HAND * (64 + UNIT_SPREAD) * s) >> 6));
+    endfunction
+
+    function automatic logic signed [21:0] high_limit_of(input logic [7:0] s);
+        return 22'sd8191 - $signed(22'((RESERVE * (64 + UNIT_SPREAD) * s) >> 6));
+    endfunction
+
     logic [3:0]         band_trial;
     logic [3:0]         band_chosen;
     logic               band_pass;
     logic [3:0]         window_band;
     logic [12:0]        window_point;
+    logic [3:0]         band_a;
+    logic [3:0]         band_b;
+    logic [7:0]         scale_a;
+    logic [7:0]         scale_b;
+    logic [12:0]        point_a;
+    logic [12:0]        point_b;
+    logic [12:0]        point_first;
     logic [6:0]         code_count;
+    logic [14:0]        gain_product;
+
+    // Scale of the band under test, taken from the table when its window opens, and its products,
+    // registered while the window runs
+    logic [7:0]         window_scale;
+    logic signed [21:0] base_point;
+
+    // Products of the count, registered at the end of each code window
     logic signed [21:0] lock_point;
     logic signed [21:0] lock_step;
     logic signed [21:0] centre_twice;
-    logic signed [22:0] from_centre;
-    logic signed [22:0] step_triple;
     logic signed [21:0] low_limit;
     logic signed [21:0] high_limit;
+    logic signed [21:0] low_roomy;
+    logic signed [21:0] high_roomy;
+
+    logic signed [22:0] from_centre;
+    logic signed [22:0] step_triple;
     logic [2:0]         below;
     logic [3:0]         y_pick;
-    logic signed [21:0] pick_point;
-    logic signed [21:0] pick_offset;
+    logic signed [21:0] candidate_offset;
+    logic signed [21:0] candidate_point;
+    logic [4:0]         fits;
+    logic [4:0]         roomy;
+    logic [4:0]         lows;
     logic               pick_fits;
     logic               pick_roomy;
     logic               pick_low;
@@ -148,27 +174,14 @@ module vmc_search #(
     logic               track_window;
 
     always_comb begin
-        scale = scale_of(band);
-        point = point_of(scale);
-
         band_pass   = count >= 9'(BAND_PASS);
         band_chosen = band_pass ? band : band & ~(4'd1 << band_bit);
         band_trial  = band_chosen | (4'd1 << (band_bit - 2'd1));
 
         // Hold the count at 127 for the products, because a higher count only says that the ring is far
         // too fast
-        code_count = (count > 9'd127) ? 7'd127 : count[6:0];
-
-        // Predict the lock point of every y from the count at y = 6. One count at W = 64 is 16 scale
-        // units of fine_i, and each y column scales the count by Y_STEP / 1024.
-        lock_point   = $signed({9'b0, point}) + 22'sd16 * offset_product;
-        lock_step    = $signed(22'((Y_STEP * gain_product) >> 6));
-        centre_twice = 22'sd8191 + 22'(IN_HAND - RESERVE) * $signed({14'b0, scale});
-        // Keep band 0's margin toward faster codes unwidened. Only a ring slower than the tt fit ends in band 0,
-        // and its unit is then larger than the table's, so the plain margin already holds 8 % or more.
-        low_limit    = (band == 4'd0) ? $signed(22'(IN_HAND * scale))
-                                      : $signed(22'((IN_HAND * (64 + UNIT_SPREAD) * scale) >> 6));
-        high_limit   = 22'sd8191 - $signed(22'((RESERVE * (64 + UNIT_SPREAD) * scale) >> 6));
+        code_count   = (count > 9'd127) ? 7'd127 : count[6:0];
+        gain_product = window_scale * code_count;
 
         // Take the y whose lock point lies nearest the middle of the free range, by comparing twice the
         // distance from the middle with the half-way points between neighbouring y
@@ -177,18 +190,24 @@ module vmc_search #(
         below       = 3'(from_centre < step_triple) + 3'(from_centre < 23'(lock_step))
                     + 3'(from_centre < -23'(lock_step)) + 3'(from_centre < -step_triple);
         y_pick      = 4'd4 + 4'(below);
-        case (y_pick)
-            4'd4:    pick_offset = -(lock_step <<< 1);
-            4'd5:    pick_offset = -lock_step;
-            4'd7:    pick_offset = lock_step;
-            4'd8:    pick_offset = lock_step <<< 1;
-            default: pick_offset = '0;
-        endcase
-        pick_point = lock_point + pick_offset;
-        pick_fits  = pick_point >= low_limit && pick_point <= high_limit;
-        pick_roomy = pick_point >= low_limit + 22'(SPARE) * $signed({14'b0, scale})
-                  && pick_point <= high_limit - 22'(SPARE) * $signed({14'b0, scale});
-        pick_low   = 23'(pick_point) * 23'sd2 < 23'(centre_twice);
+
+        // Judge the lock point of every y from 4 to 8 while the choice settles, and pick one
+        for (int i = 0; i < 5; i++) begin
+            case (i)
+                0:       candidate_offset = -(lock_step <<< 1);
+                1:       candidate_offset = -lock_step;
+                3:       candidate_offset = lock_step;
+                4:       candidate_offset = lock_step <<< 1;
+                default: candidate_offset = '0;
+            endcase
+            candidate_point = lock_point + candidate_offset;
+            fits[i]         = candidate_point >= low_limit && candidate_point <= high_limit;
+            roomy[i]        = candidate_point >= low_roomy && candidate_point <= high_roomy;
+            lows[i]         = 23'(candidate_point) * 23'sd2 < 23'(centre_twice);
+        end
+        pick_fits  = fits[below];
+        pick_roomy = roomy[below];
+        pick_low   = lows[below];
 
         // Look at the next band toward the short margin, once, and come back when it is no better
         neighbour    = pick_low ? band - 4'd1 : band + 4'd1;
@@ -218,13 +237,41 @@ module vmc_search #(
         loss         = state == LOCKED && !hold && ((count_done && !count_ok) || fine_at_end);
         track_window = (state == PULL_IN || state == LOCKED) && count_done && !pull_in_fail && !loss;
 
-        // Set fine_i for the band measured next
+        // Set fine_i for the band measured next. The candidate bands come from registers, so their search
+        // points are ready before the count or the choice of y picks one.
         case (state)
-            START:   window_band = 4'b1000;
-            BAND:    window_band = (band_bit == 2'd0) ? band_chosen : band_trial;
-            default: window_band = code_switch ? neighbour : code_back ? first_band : band;
+            START: begin
+                band_a = 4'b1000;
+                band_b = 4'b1000;
+            end
+            BAND: begin
+                band_a = (band_bit == 2'd0) ? band : band | (4'd1 << (band_bit - 2'd1));
+                band_b = (band & ~(4'd1 << band_bit)) | ((band_bit == 2'd0) ? 4'd0 : 4'd1 << (band_bit - 2'd1));
+            end
+            default: begin
+                band_a = band - 4'd1;
+                band_b = band + 4'd1;
+            end
         endcase
-        window_point = point_of(scale_of(window_band));
+        scale_a     = scale_of(band_a);
+        scale_b     = scale_of(band_b);
+        point_a     = point_of(scale_a);
+        point_b     = point_of(scale_b);
+        point_first = point_of(scale_of(first_band));
+        case (state)
+            START: begin
+                window_band  = band_a;
+                window_point = point_a;
+            end
+            BAND: begin
+                window_band  = (band_bit == 2'd0) ? band_chosen : band_trial;
+                window_point = band_pass ? point_a : point_b;
+            end
+            default: begin
+                window_band  = code_switch ? neighbour : code_back ? first_band : band;
+                window_point = (code_switch && pick_low) ? point_a : code_switch ? point_b : point_first;
+            end
+        endcase
 
         // Open the next window at the same edge as the codes it measures. The gate reaches the
         // divider domain two divider edges later, long after the codes have settled.
@@ -251,8 +298,15 @@ module vmc_search #(
             first_band     <= '0;
             first_y        <= '0;
             first_fits     <= 1'b0;
-            offset_product <= '0;
-            gain_product   <= '0;
+            window_scale   <= '0;
+            base_point     <= '0;
+            lock_point     <= '0;
+            lock_step      <= '0;
+            centre_twice   <= '0;
+            low_limit      <= '0;
+            high_limit     <= '0;
+            low_roomy      <= '0;
+            high_roomy     <= '0;
             count_valid    <= 1'b0;
             pull_in_cycles <= '0;
             end_cycles     <= '0;
@@ -268,6 +322,17 @@ module vmc_search #(
             count_abort <= 1'b0;
             load        <= 1'b0;
             deciding    <= 1'b0;
+
+            // Predict the lock point of every y from the count at y = 6. One count at W = 64 is 16 scale units
+            // of fine_i, and each y column scales the count by Y_STEP / 1024. Band 0 keeps its margin toward
+            // faster codes unwidened, because only a ring slower than the tt fit ends there, and its unit is
+            // then larger than the table's.
+            base_point   <= $signed({9'b0, point_of(window_scale)}) - 22'sd1024 * $signed({14'b0, window_scale});
+            centre_twice <= 22'sd8191 + 22'(IN_HAND - RESERVE) * $signed({14'b0, window_scale});
+            low_limit    <= low_limit_of(band, window_scale);
+            high_limit   <= high_limit_of(window_scale);
+            low_roomy    <= low_limit_of(band, window_scale) + 22'(SPARE) * $signed({14'b0, window_scale});
+            high_roomy   <= high_limit_of(window_scale) - 22'(SPARE) * $signed({14'b0, window_scale});
 
             if (restart) begin
                 state       <= START;
@@ -296,18 +361,20 @@ module vmc_search #(
                         end else begin
                             state       <= BAND;
                             band_bit    <= 2'd3;
-                            band        <= window_band;
-                            x           <= X_FULL;
-                            y           <= y_code(Y_SEARCH);
-                            load_fine_i <= window_point;
+                            band         <= window_band;
+                            window_scale <= scale_a;
+                            x            <= X_FULL;
+                            y            <= y_code(Y_SEARCH);
+                            load_fine_i  <= window_point;
                         end
                     end
 
                     // Keep each band bit whose count reaches the pass mark
                     BAND: if (count_done) begin
-                        load        <= 1'b1;
-                        band        <= window_band;
-                        load_fine_i <= window_point;
+                        load         <= 1'b1;
+                        band         <= window_band;
+                        window_scale <= band_pass ? scale_a : scale_b;
+                        load_fine_i  <= window_point;
                         if (band_bit == 2'd0) begin
                             state    <= CODE;
                             confirm  <= 1'b0;
@@ -321,27 +388,29 @@ module vmc_search #(
                     // are short, and preset fine_i from the count at the chosen y
                     CODE: begin
                         if (count_done) begin
-                            deciding       <= 1'b1;
-                            offset_product <= $signed({1'b0, scale}) * ($signed({1'b0, code_count}) - 8'sd64);
-                            gain_product   <= scale * code_count;
+                            deciding   <= 1'b1;
+                            lock_point <= base_point + 22'sd16 * $signed({7'b0, gain_product});
+                            lock_step  <= $signed(22'((Y_STEP * gain_product) >> 6));
                         end
                         if (code_confirm) begin
                             y       <= y_code(y_pick);
                             confirm <= 1'b1;
                         end else if (code_switch) begin
-                            band        <= window_band;
-                            switched    <= 1'b1;
-                            first_band  <= band;
-                            first_y     <= y_pick;
-                            first_fits  <= pick_fits;
-                            load        <= 1'b1;
-                            load_fine_i <= window_point;
+                            band         <= window_band;
+                            window_scale <= pick_low ? scale_a : scale_b;
+                            switched     <= 1'b1;
+                            first_band   <= band;
+                            first_y      <= y_pick;
+                            first_fits   <= pick_fits;
+                            load         <= 1'b1;
+                            load_fine_i  <= window_point;
                         end else if (code_back) begin
-                            band        <= window_band;
-                            y           <= y_code(first_y);
-                            confirm     <= 1'b1;
-                            load        <= 1'b1;
-                            load_fine_i <= window_point;
+                            band         <= window_band;
+                            window_scale <= scale_of(first_band);
+                            y            <= y_code(first_y);
+                            confirm      <= 1'b1;
+                            load         <= 1'b1;
+                            load_fine_i  <= window_point;
                         end else if (code_preset) begin
                             state          <= PULL_IN;
                             load           <= 1'b1;

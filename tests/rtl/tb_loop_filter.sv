@@ -19,11 +19,13 @@ module tb_loop_filter;
     logic [7:0]  band_scale = 8'd32;
     logic        gear_advance = 1'b0;
     logic        gear_backoff = 1'b0;
+    logic        table_write = 1'b0;
 
     logic        early_q;
     logic        update;
     logic [1:0]  gear;
     logic [12:0] kick;
+    logic [51:0] kicks;
     logic [20:0] fine_acc;
     logic        fine_at_end;
     logic [6:0]  fine_ib;

@@ -27,6 +27,7 @@ module tb_regs;
     logic [23:0]  int_ratio;
     logic [27:0]  backoff_run;
     logic [127:0] band_scale_table;
+    logic         table_write;
 
     logic         locked = 1'b1;
     logic         lost = 1'b0;
