@@ -20,4 +20,4 @@ echo "quick_timing: timing at ss_100C_1v60"
 QUICK_LIB=$LIB QUICK_OUT=$OUT QUICK_SDC=$ROOT/flow/constraint.sdc \
     sta -no_splash -exit "$ROOT/scripts/quick_timing.tcl" > "$OUT/sta.rpt"
 grep -E "Chip area" "$OUT/stat.txt" || true
-grep -E "^worst|^tns" "$OUT/sta.rpt"
+grep -E "^worst slack|^tns" "$OUT/sta.rpt"

@@ -13,16 +13,15 @@ proc output_net {instance} {
     return [get_full_name [get_nets -of_objects $pins]]
 }
 foreach path [find_timing_paths -path_delay max -group_path_count 400 -endpoint_path_count 1 -sort_by_slack] {
-    set from [[get_property $path startpoint] instance]
-    set to [[get_property $path endpoint] instance]
-    if {$from == "NULL" || $to == "NULL"} {
+    # Skip paths from or to a port, which have no instance
+    if {[catch {
+        set from [[get_property $path startpoint] instance]
+        set to [[get_property $path endpoint] instance]
+        puts "endpoint [format %.2f [get_property $path slack]] [output_net $from] -> [output_net $to]"
+    }]} {
         continue
     }
-    puts "endpoint [format %.2f [get_property $path slack]] [output_net $from] -> [output_net $to]"
 }
 
-foreach clock {clk_ref clk_div} {
-    set paths [find_timing_paths -path_delay max -group_path_count 1 -path_group $clock]
-    puts "worst $clock [format %.2f [get_property [lindex $paths 0] slack]]"
-}
+report_worst_slack -max -digits 2
 report_tns -digits 2

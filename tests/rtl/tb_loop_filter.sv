@@ -244,6 +244,25 @@ module tb_loop_filter;
         present(1'b0);
         check(fine_acc < acc_start, "second decision acts");
 
+        // A table write holds the filter while the products follow it
+        $display("tb_loop_filter: table write while tracking");
+        preset(1, 4096);
+        present(1'b1);
+        present(1'b1);
+        check(fine_p == 7'd127, "gear 1 kick of 63 before the write");
+        acc_start = fine_acc;
+        gear_kick = {10'd1, 10'd8, 10'd16, 10'd512};
+        table_write = 1'b1;
+        present(1'b0);
+        table_write = 1'b0;
+        check(fine_acc == acc_start && fine_p == 7'd127 && kick == 13'd16, "no update in the write's cycle");
+        present(1'b0);
+        check(fine_acc == acc_start && fine_p == 7'd127, "no update in the next cycle");
+        present(1'b0);
+        check(fine_p == 7'd48 && acc_start - fine_acc == 16 * 32, $sformatf("new kick acts in the third cycle, fine_p %0d", fine_p));
+        gear_kick = {10'd1, 10'd8, 10'd64, 10'd512};
+        preset(1, 4096);
+
         // Both ends of fine_i
         $display("tb_loop_filter: ends of fine_i");
         preset(0, 100);

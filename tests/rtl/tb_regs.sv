@@ -56,9 +56,16 @@ module tb_regs;
         if (restart)
             restarts++;
 
+    // Count the pulses that tell the loop filter about a table write
+    int table_writes = 0;
+    always @(posedge clk_ref)
+        if (table_write)
+            table_writes++;
+
     logic [15:0] value;
     logic [15:0] pattern;
     int          restarts_before;
+    int          table_writes_before;
 
     task automatic expect_read(input logic [5:0] address, input logic [15:0] expected, input string what);
         logic [15:0] data;
@@ -122,6 +129,7 @@ module tb_regs;
         expect_read(6'h05, 16'd1234, "PRESET_FINE_I written");
 
         // Gear, back-off and band tables
+        table_writes_before = table_writes;
         for (int g = 0; g < 4; g++) begin
             write_reg(6'h08 + g[5:0], {6'(20 + g), 10'(1000 + g)});
             write_reg(6'h0c + g[5:0], 16'(30 + g));
@@ -134,6 +142,9 @@ module tb_regs;
         end
         for (int word = 0; word < 8; word++)
             write_reg(6'h10 + word[5:0], {8'(100 + 2 * word + 1), 8'(100 + 2 * word)});
+        @(negedge clk_ref);
+        check(table_writes == table_writes_before + 12, $sformatf("one table pulse for each gear and scale word, %0d",
+                                                                  table_writes - table_writes_before));
         for (int word = 0; word < 8; word++)
             expect_read(6'h10 + word[5:0], {8'(100 + 2 * word + 1), 8'(100 + 2 * word)}, $sformatf("SCALE%0d written", word));
         for (int b = 0; b < 16; b++)
@@ -169,6 +180,7 @@ module tb_regs;
         read_reg(6'h20, value);
         check(value == {4'b0, 4'd5, 1'b0, 1'b1, 2'd2, 1'b0, 1'b1, 1'b0, 1'b1}, "STATUS ignores other writes");
 
+        table_writes_before = table_writes;
         write_reg(6'h0a, {6'd33, 10'd9});
         check(gear_kick[20 +: 10] == 10'd1002 && int_ratio[12 +: 6] == 6'd22, "integral ratio above 32 refused");
         read_reg(6'h20, value);
@@ -183,6 +195,7 @@ module tb_regs;
               "zero scale refused");
         read_reg(6'h20, value);
         check(value[3], "ERROR set by a zero scale");
+        check(table_writes == table_writes_before + 1, "no table pulse for a refused word");
 
         // Writes to read-only words change nothing
         write_reg(6'h23, 16'h1fff);

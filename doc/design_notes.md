@@ -110,6 +110,9 @@ The spec group alone took 79.5 minutes against 66.0, because the `carry` bench i
 | header and bias resistors | The xhigh_po bodies read the same at -40, 27 and 125 C. | The kit writes the body as a voltage-dependent resistance, so ngspice leaves out the card's tc1 and tc2. | None in the kit. The swing is listed under `poly_tempco`. |
 | logic, stock flow | The first flow run of the logic missed setup by 23 ns at the slow corner (ss, 100 C, 1.60 V) and by 2.2 ns at tt. | The loop filter computes the band-scaled kick, the integral step, the accumulator with its clamp and the thermometer code in one reference cycle, and the search predicts the lock point from the count in one cycle. Registering the gear products alone moved the miss to the search (-22 ns) and the counter's control (-15.5 ns). | Not made yet. Both datapaths need pipelining. Listed as `logic_setup_slack`. |
 | logic, stock flow | The flow took 24 minutes on two cores. | repair_timing works on every failing endpoint after the clock tree and after global routing, and detailed routing takes about 10 minutes. | Repairing only the worst 5 % of endpoints without the last-gasp pass (a trial, not committed) took 21 minutes with the same slack (-23.05 ns, hold +0.155 ns, 0 violations). The flow stays out of CI until setup closes, and its rows stand in `signoff/pending`. |
+| logic, registered products | With the gear-0 step and kick folded into one registered operand, every gear-0 case of the cycle trace moved fine_i by the wrong amount from its first decision (`tests/test_logic_trace.py`). | The operand was written as the kick times 64 plus the integral ratio, where the kick sits on the integer bits of fine_i and so counts 256 times. | The operand is the gear-0 step plus the kick shifted by eight bits, and every cycle of every case matches the trace of the logic before the change. |
+| logic, registered products | With the filter's products registered, the flow's synthesis alone, timed in OpenSTA at the slow library without wires, still missed setup by 1.5 ns on the search's lock point. | At the end of a code window the search read the band's scale through the table's multiplexer, multiplied it with the count and added the search point, all in one cycle. | The search takes the scale at the edge that opens the window and registers the search point less 1024 s while the window runs, so the end of the window holds one product and one adder. The search's cycles are unchanged. |
+| logic, stock flow | The setup miss of 23 ns at the slow corner (row above). | One combinational path from the band and gear to the code lines, and the search's prediction in one cycle. | The filter registers the kick, step and move limit of every gear and the sums that the accumulator needs, decodes fine_i's groups by comparison, and the search registers its band products while each window runs. Every output is cycle for cycle as before. The `make flow` run of commit 35c7942 reads +0.82 ns setup at the slow corner (+1.17 ns on `clk_div`) and +4.34 ns at the fast one, hold +0.13 ns, 0 routing and antenna violations, routed with extracted parasitics, at 10036 cells and 220371 um² of core. |
 | flow reports | A clean detailed-route report read as missing. | The router writes an empty report when it finds no violation. | The parser accepts an empty report and checks it against the router's last violation count in its log. |
 | flow padding | set_placement_padding stopped with DPL-0039. | `-masters` takes master names, not Liberty cell objects. | The padding script names the tie cell's master. |
 | `vmc_stage`, `carry` bench | A step of fine_i from 4095 to 4096 or back, through the core's line drivers, moved the divider's clock by up to 9.4 ps at tt, 10.5 ps at ss_hot and 7.8 ps at ff_cold (`signoff sim` of the `carry` bench at commit 313f546, extracted stage), against one final-gear kick of 0.94 ps at ff_cold. The shift changed sign with the ring phase at which the lines switched. | Every line settled to 90 % within 0.50 ns, and in a study run at tt the same step on lines driven through 100 ohm moved the clock about as much, so the drivers' lag is not the cause. The falling binary lines draw charge from node n1 through their 127 units while group 31 pushes charge into n2 through its 128 units, and n1 and n2 are adjacent, inverted nodes, so the two shifts add. The major carry of the binary bits switches 127 and 128 units on one node and moved the clock by at most 1.76 ps. | Not met, listed as `carry_loss`. Three attempts are recorded. First, the drivers were matched in delay (figures above, 9.66, 10.74 and 7.79 ps in the timed CI run of bd2ed19). Second, in study runs of a copy of the carry deck at commit b1d0622 (extracted stage, one run a corner), the binary bits were moved onto the node of group 31 by swapping fine_i's and fine_p's binary lines at the ring's ports, so both sides of the carry sit on one node. The worst step then read 2.14, 3.13 and 1.33 ps at tt, ss_hot and ff_cold, and the large errors came from steps whose lines switched between 0.9 and 0.45 of a period after a clock edge. Third, the same runs read only at the steps whose lines switched between 0.58 and 0.86 of a period after a clock edge gave at most 0.32, 0.34 and 0.45 ps. At ff_cold the clock and the ring node disagreed by 0.33 ps on one step, so those figures were read with the bench's lane check relaxed. The third arrangement meets the row but is not built. It needs a copy of fine_i's binary bits on every stage, driven only on the stage of the next group (stage 1 would carry a second bank beside fine_p's), and a register at the ring that switches the code lines at a fixed ring phase once a reference cycle. |

@@ -53,7 +53,7 @@ The sequencer sets `en_bias` at the first rising edge after the reset release, w
 3. Check of the margins. The margins are widened by `UNIT_SPREAD` / 64 (14 %), to 93.5 s units toward faster codes and 23.9 s units toward slower codes. In band 0 the margin toward faster codes is not widened (82 s units). Only a ring slower than the tt fit ends in band 0, and its unit is then larger than the table's, so 82 s units hold 8 % or more there. When L clears both of them by `SPARE` s more (one count), the band is kept. Otherwise the search looks once at the next band toward the short margin, the faster band when L lies below the middle and the slower band when it lies above. It measures that band at y = 6 and chooses y in the same way. It keeps the new band when its y clears the margins by `SPARE`, or when its y keeps the margins and the first band's did not. It goes back to the first band when only that band's y keeps the margins or when both keep them without `SPARE`. When neither keeps them, or when the first band's y misses them and the next band would lie beyond band 0 or 15, the search ends in `cal_fail`.
 4. Fine preset. When the kept y is 6 in the band just measured, fine_i is preset from the same count to 102 s + 16 s (c - 64). Otherwise one more window of W = 64 is run at the kept band and y, and the preset comes from its count. A preset outside 0 to 8191 ends in `cal_fail`.
 
-The code search therefore takes one, two or three windows. After each code window the products of the count are registered in one cycle, and the next window or the preset follows in the cycle after. The preset is applied together with the chosen y and band.
+The code search therefore takes one, two or three windows. After each code window the products of the count are registered in one cycle, and the next window or the preset follows in the cycle after (see Registered products). The preset is applied together with the chosen y and band.
 
 The margins are widened because the table carries the tt fit at every corner. On the fitted rings the scale at ss_hot is 0.89 to 0.93 times the table's and at ff_cold 1.04 to 1.14 times, so a margin that the table puts at 8 % can be 7 % at ff_cold. The y columns are only about 2.2 % apart on the fitted rings, and in band 15 at ff_cold fine_i covers 11.9 % of the period, which leaves about 2 % between the two margins. N = 6 at ff_cold can only lock there, at y = 5. A choice of the fewest columns that reach the target, or a check that adds a whole count to either margin, misses that window. Choosing y by the predicted margins keeps both margins at every ratio and corner of the fitted laws in the logic bench. The look at the next band moves a lock point that sits close to a margin into a band with more room, for example N = 11 at ff_cold from band 7 (8.9 % in hand) to band 6 (16.9 %). The check is made on the prediction, so a count that reads one off (1.6 %) can still leave a locked code short of a margin when the target falls in such a narrow window, and the logic bench checks both margins at the locked code.
 
@@ -144,6 +144,16 @@ A step of the ring's frequency of 0.1 % rides through without a search at every 
 
 `tb_track` runs the RTL with the behavioural ring through the same steps at three unit sizes, and it checks that the loop is back in final gear and within four final-gear kicks of its band before the step. `locked` stays asserted through every back-off. In the twin a step of 2 % is declared a loss of lock by the counter 88 cycles after the step.
 
+## Registered products
+
+The products of the gear table and the band scale change only with the band or a table, so the loop filter registers them. Every cycle it registers the band-scaled kick of each gear, and one cycle later the integral step of each gear, the gear-0 step with the kick added on the integer bits of fine_i, the steps of gears 2 and 3 with the mean shift of a change to or from gear 3, and, in the lock detector, the move limit of each gear. A decision then adds one registered operand to the accumulator, and the gear change only picks among finished sums, so each path from a flip-flop to a code line holds one adder, the clamp and the decode of the thermometer groups. Each group line is decoded by comparing the group count, fine_i[12:7], with the group's index.
+
+The products follow a new band or table two cycles later. A new band comes only with a load, and neither the load's cycle nor the next one updates the filter, so the first decision after every preset uses the new band's products. A write to a `GEARg` or `SCALEi` word holds the filter for the write's cycle and the next one, and the decisions of those two cycles are dropped, as in hold.
+
+The search takes the scale of each band from the table at the edge that opens the band's window, the same edge that presets fine_i to the band's search point. While the window runs it registers from that scale the lock point of y = 6 at a count of 0 (the search point less 1024 s), the middle of the free range and the margins. At the end of a code window it registers the lock point L(6) and the step of one y column, each one product of the count and one adder, and in the next cycle it judges the lock points of the five y against the margins side by side and picks one. The search points of the bands it may measure next are computed from their table entries before the count or the choice of y selects one. The search therefore takes the same cycles as before.
+
+`tests/test_logic_trace.py` runs `tests/rtl/tb_trace.sv` and compares every output, the gear and the search state at every cycle with a trace of the logic before the products were registered (`tests/cases/logic_trace`, commit 2d1d0a9). Its 22 cases cover tracking from manual presets on pseudo-random decisions in every gear, near both ends of fine_i, with gear words written in hold and new bands, and cold starts through the search with the behavioural ring at three speeds, at three speeds that make the search look at the next band, and two that end in `cal_fail`. Every cycle of every case is identical. Table writes while the loop tracks or a window runs are not in the trace, because their timing changed as described above.
+
 ## Lock detection
 
 The detector judges windows of 32 decisions. A window indicates lock when no run of equal decisions in it is longer than the run limit of the gear, and when the integral part of fine_i moved by less than the move limit between the first and the last decision of the window. A run longer than the limit restarts the window, so a window opens with the first decision after a long run. A run that started before the window is counted in full. The window also restarts at every gear change.
@@ -207,7 +217,7 @@ A write of a legal ratio to `N` restarts the loop, exactly like `RESTART`. A wri
 
 State 3 is not used.
 
-The band scale table resets to `vmc_band_table::BAND_SCALE`. Its entry for a band is round(1 / (1024 u)), where u is the fine unit's share of the period in that band. The committed package is generated by `scripts/make_corner_params.py` from the tt fit of the ring of extracted stages (24 in band 0, rising to 63 in band 15), and the logic uses it at every corner. A table or gear word written while the loop tracks changes the kick at once, so write them in hold or before a restart.
+The band scale table resets to `vmc_band_table::BAND_SCALE`. Its entry for a band is round(1 / (1024 u)), where u is the fine unit's share of the period in that band. The committed package is generated by `scripts/make_corner_params.py` from the tt fit of the ring of extracted stages (24 in band 0, rising to 63 in band 15), and the logic uses it at every corner. A table or gear word written while the loop tracks drops the decisions of the write's cycle and the next one and acts from the third, and a scale written while a search window runs acts from the next window (see Registered products), so write them in hold or before a restart.
 
 ## Manual mode and hold
 
@@ -263,13 +273,34 @@ aadc [div early rst_n clk_ref] [din3 din2 din1 din0] to_digital
 actrl [din3 din2 din1 din0] [d101 d100 ... d1 d0] ctrl
 ```
 
-## Synthesis
+## Synthesis and timing
 
-`yosys -p "read_slang rtl/*.sv; synth -top vmc_ctrl; check -assert"` gives 7634 generic cells, 576 of them flip-flops, with no latch. Mapped to the sky130_fd_sc_hd tt library (`sky130_fd_sc_hd__tt_025C_1v80.lib`) with `dfflibmap` and `abc`, the design has 6260 cells and 50515 um² of cell area. The gear, back-off and band tables alone hold 220 flip-flops. The loop filter, the lock detector with its move-limit multiplier and the search take most of the rest, and the search's prediction of the lock point of every y takes about 12000 um².
+`yosys -p "read_slang rtl/*.sv; synth -top vmc_ctrl; check -assert"` gives 12148 generic cells, 937 of them flip-flops, with no latch. Mapped to the sky130_fd_sc_hd tt library (`sky130_fd_sc_hd__tt_025C_1v80.lib`) with `dfflibmap` and `abc`, the design has 8927 cells and 74812 um² of cell area. Before the products were registered (commit 2d1d0a9) it had 7760 generic cells, 675 flip-flops, and 6204 mapped cells with 52774 um². The gear, back-off and band tables hold 220 flip-flops and the registered products 262. The kick and step of every gear, each with its own multiplier, and the search's five lock points judged side by side take most of the growth.
+
+`scripts/quick_timing.sh` synthesises with Yosys and ABC and times the netlist in OpenSTA at the slow library with the flow's constraints, without placement, wires or repair, in a few seconds. Its slack is only a first estimate, because ABC's mapping differs from the flow's. It reads -1.30 ns on the search's decision at the RTL below, which the flow's own synthesis and repair close.
+
+`make flow` of commit 35c7942 gives these figures for the routed design with extracted parasitics and the 5 % derate. The run before the products were registered (commit 0e98b00, before D = 3) missed setup by 23.09 ns at the slow corner.
+
+| Figure | Slow (ss, 100 C, 1.60 V) | Fast (ff, -40 C, 1.95 V) |
+|---|---|---|
+| `clk_ref` setup slack (20 ns) | +0.82 ns | +7.85 ns |
+| `clk_div` setup slack (6.0 ns) | +1.17 ns | +4.34 ns |
+| `clk_ref` hold slack | +0.31 ns | +0.13 ns |
+| `clk_div` hold slack | +0.60 ns | +0.15 ns |
+
+| Figure | Value |
+|---|---|
+| routing and antenna violations | 0 |
+| cells after the flow, core area | 10036, 220371 um² (8278 and 141586 um² in the run of commit 0e98b00) |
+| synthesis before repair | 9370 cells, 89043 um² of cell area, 935 flip-flops (6353, 59995 um² and 675 at commit 2d1d0a9) |
+| power at tt, 0.1 toggles a cycle on every net, `early` at 0.5 | 5.7 mW, activity assumed |
+| flow time on 2 cores | 25.0 min wall, 45.4 CPU min |
+
+The worst setup path at the slow corner runs from the registered lock point through the choice of y to the fine preset of the search. The per-clock figures come from a timing of the flow's final database and parasitics at each corner, one clock at a time.
 
 ## Tests
 
-`python -m pytest tests/test_rtl.py tests/test_logic_model.py` compiles and runs the Icarus testbenches in `tests/rtl/`, checks that the threshold table is current and that `Y_STEP` and `UNIT_SPREAD` still match the ring fits in `model/corners.json`, synthesises the design with Yosys and fails on a latch, runs the wrapper in ngspice for 200 ns, and compares the twin with the RTL. Every testbench prints its progress and ends with a line `N passed, M failed`.
+`python -m pytest tests/test_rtl.py tests/test_logic_model.py tests/test_logic_trace.py` compiles and runs the Icarus testbenches in `tests/rtl/`, checks that the threshold table is current and that `Y_STEP` and `UNIT_SPREAD` still match the ring fits in `model/corners.json`, synthesises the design with Yosys and fails on a latch, runs the wrapper in ngspice for 200 ns, compares the twin with the RTL, and compares the RTL with the cycle trace of `tests/cases/logic_trace`. Every testbench prints its progress and ends with a line `N passed, M failed`.
 
 | Testbench | Covers |
 |---|---|
@@ -282,6 +313,7 @@ actrl [din3 din2 din1 din0] [d101 d100 ... d1 d0] ctrl
 | `tb_track.sv` | manual preset in final gear, 0.1 % steps at three unit sizes without a search and the recovery into the band before the step plus four kicks, illegal ratio while locked, hold, 2 % step with loss of lock and a new search, write of n, loss at the end of fine_i |
 | `tb_cosim.sv` | wrapper bit map, preset under reset in modes 1 and 2, kick through dout[94], hold mode, enables in mode 0 and the bias wait between them, log |
 | `tb_twin.sv` | replays a decision file for `test_logic_model.py` |
+| `tb_trace.sv` | writes the cycle trace that `test_logic_trace.py` compares with `tests/cases/logic_trace` |
 
 The search testbenches use a behavioural ring in `tests/rtl/ring_model.svh`. Its period is proportional to (1 + 0.11 band + 6.5e-5 units) / (1 + 0.026 y), so one y column near y = 6 adds about 2.2 % of frequency as on the fitted rings. Its speed is scaled to the schematic's f_high at each corner, and the testbench writes the scale table that a fit of it would give. The divider's phase advances at the frequency of the codes in force, so a code change acts inside a divider period as it does in the ring, and the detector samples the divider's level at the reference edge.
 
