@@ -30,14 +30,15 @@ puts [format "core area %.1f um2" [expr { double([$core dx]) * [$core dy] / $dbu
 # Check the antennas
 check_antennas
 
-# Estimate the power at lock
-# At lock the divider output runs at the reference frequency, so clk_div is clocked at 20 ns here. Every
-# net toggles 0.1 a cycle and the decision 0.5, because register outputs get no activity from OpenSTA.
+# Read the tracking run's activity and report the power at lock
+# At lock the divider output runs at the reference frequency, so clk_div is clocked at 20 ns here to
+# match the activity file.
 if { $::env(FLOW_CORNER) == "typical" } {
   create_clock -name clk_div -period 20.0 [get_ports clk_div]
   set_clock_groups -asynchronous -group [get_clocks clk_ref] -group [get_clocks clk_div]
   set_propagated_clock [all_clocks]
-  set_power_activity -global -activity 0.1
-  set_power_activity -input_ports early -activity 0.5
+  read_vcd -scope $::env(FLOW_VCD_SCOPE) $::env(FLOW_VCD)
+  puts "activity annotation"
+  report_activity_annotation
   report_power -digits 4
 }

@@ -65,6 +65,40 @@ def total_power_w(path):
     return value
 
 
+def activity_annotation(path):
+    """Return the pins that the activity file annotated and the pins it left, from report_activity_annotation.
+
+    The count that read_vcd prints must agree with the table, and a warning about the file's clocks or its
+    length is an error.
+    """
+    text = read_text(path)
+    warnings = re.findall(r"^\[WARNING STA-(1450|1452|1453)\].*$", text, re.MULTILINE)
+    if warnings:
+        raise ReportError(f"{path}: read_vcd warned ({len(warnings)} warnings, STA-{warnings[0]} first)")
+    read = re.findall(r"^Annotated (\d+) pin activities\.$", text, re.MULTILINE)
+    if len(read) != 1:
+        raise ReportError(f"{path}: {len(read)} read_vcd summaries, expected exactly one")
+    table = text.split("\nactivity annotation\n")
+    if len(table) != 2:
+        raise ReportError(f"{path}: no activity annotation table")
+    rows = {}
+    for name, count in re.findall(r"^(vcd|saif|input|unannotated) +(\d+)$", table[1], re.MULTILINE):
+        if name in rows:
+            raise ReportError(f"{path}: the activity table lists {name} twice")
+        rows[name] = int(count)
+    if set(rows) != {"vcd", "unannotated"}:
+        raise ReportError(f"{path}: the activity table holds {sorted(rows)}, expected vcd and unannotated")
+    annotated, left = rows["vcd"], rows["unannotated"]
+    if annotated != int(read[0]):
+        raise ReportError(f"{path}: read_vcd annotated {read[0]} pins but the table lists {annotated}")
+    if annotated == 0:
+        raise ReportError(f"{path}: the activity file annotated no pin")
+    # OpenSTA counts the pins left as an unsigned difference, which wraps when the two counts disagree
+    if left >= 2 ** 32:
+        raise ReportError(f"{path}: {left} unannotated pins, a wrapped count")
+    return annotated, left
+
+
 def route_violations(drc_report, route_log):
     """Return the detailed router's violation count, which its report and its last log count must agree on."""
     drc_path = Path(drc_report)

@@ -10,9 +10,14 @@ import sys
 import time
 from pathlib import Path
 
+# Keep every file the bench writes under build/
+sys.dont_write_bytecode = True
+os.environ["PYTHONDONTWRITEBYTECODE"] = "1"
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import activity  # noqa: E402
 import flow_reports  # noqa: E402
+from activity import ActivityError  # noqa: E402
 from flow_reports import ReportError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,12 +74,13 @@ def run_stages(flow_home, cores):
         raise FlowError(f"the flow stopped with exit code {process.returncode}, see {log_path}")
 
 
-def time_corner(results, reports, corner, cores):
+def time_corner(results, reports, corner, cores, vcd=None):
     """Time the routed design at one corner with the extracted parasitics and write its report."""
     print(f"run_flow: timing the {corner} corner", flush=True)
     report = reports / f"final_{corner}.rpt"
     environment = dict(os.environ, FLOW_RESULTS=str(results), FLOW_LIB=str(LIB_DIR / CORNERS[corner]),
-                       FLOW_CORNER=corner, FLOW_SDC=str(FLOW_DIR / "constraint.sdc"))
+                       FLOW_CORNER=corner, FLOW_SDC=str(FLOW_DIR / "constraint.sdc"),
+                       FLOW_VCD=str(vcd or ""), FLOW_VCD_SCOPE=activity.SCOPE)
     with open(report, "w") as output:
         run = subprocess.run(["openroad", "-exit", "-no_splash", "-no_init", "-threads", str(cores),
                               str(FLOW_DIR / "final_timing.tcl")],
@@ -99,15 +105,20 @@ def main():
         results = WORK / "results" / "sky130hd" / "vmc_ctrl" / "base"
         reports = WORK / "reports" / "sky130hd" / "vmc_ctrl" / "base"
         logs = WORK / "logs" / "sky130hd" / "vmc_ctrl" / "base"
-        timed = {corner: time_corner(results, reports, corner, cores) for corner in CORNERS}
+        timed = {corner: time_corner(results, reports, corner, cores) for corner in ("slow", "fast")}
+
+        # Replay the logic bench's tracking run on the routed netlist for the power at tt
+        vcd = activity.make(WORK / "activity", results / "6_final.v")
+        timed["typical"] = time_corner(results, reports, "typical", cores, vcd)
 
         # Read every report before any figure is printed
         corners = [flow_reports.corner_timing(timed[corner]) for corner in ("slow", "fast")]
         typical = flow_reports.corner_timing(timed["typical"])
         power_mw = flow_reports.total_power_w(timed["typical"]) * 1e3
+        annotated, unannotated = flow_reports.activity_annotation(timed["typical"])
         drc = flow_reports.route_violations(reports / "5_route_drc.rpt", logs / "5_2_route.log")
         setup, hold, antenna = flow_reports.worst(corners)
-    except (FlowError, ReportError, OSError) as error:
+    except (FlowError, ReportError, ActivityError, OSError) as error:
         print(f"run_flow: error: {error}", flush=True)
         return 1
 
@@ -118,8 +129,11 @@ def main():
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
     print(f"route_violations = {drc + antenna}")
-    print(f"run_flow: power {power_mw:.3f} mW at the typical corner, {typical['cells']} cells, "
-          f"core area {typical['core_um2']:.0f} um2", flush=True)
+    print(f"run_flow: {typical['cells']} cells, core area {typical['core_um2']:.0f} um2", flush=True)
+    print(f"run_flow: activity of {annotated} pins from the gate-level tracking run, {unannotated} pins "
+          f"propagated by OpenSTA", flush=True)
+    print(f"logic_power_mw = {power_mw:.4f}")
+    print(f"activity_annotated_pct = {100 * annotated / (annotated + unannotated):.2f}")
     print(f"run_flow: {(time.monotonic() - start) / 60:.2f} minutes wall, {cpu_minutes():.2f} CPU minutes", flush=True)
     return 0
 

@@ -69,3 +69,39 @@ def test_route_files_missing():
 def test_no_corner_timed():
     with pytest.raises(ReportError):
         flow_reports.worst([])
+
+
+def test_activity_annotation():
+    print("activity annotation of the typical report")
+    assert flow_reports.activity_annotation(CASES / "final_activity.rpt") == (24880, 412)
+    assert flow_reports.total_power_w(CASES / "final_activity.rpt") == pytest.approx(2.5954e-3)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Annotated 24880 pin", "Annotated 24881 pin"),
+    ("vcd         24880", "vcd         24879"),
+    ("unannotated   412", "unannotated 18446744073709551000"),
+    ("Annotated 24880 pin activities.\n", "Annotated 24880 pin activities.\n[WARNING STA-1452] clock clk_div vcd period "
+                                          "40.000 differs from SDC clock period 20.000\n"),
+    ("Annotated 24880 pin activities.\n", "[WARNING STA-1450] VCD max time is zero.\n"),
+    ("vcd         24880\n", ""),
+    ("unannotated   412\n", ""),
+    ("activity annotation\n", ""),
+    ("vcd         24880\n", "vcd         24880\nsaif           20\n"),
+    ("Annotated 24880 pin activities.\nactivity annotation\nvcd         24880",
+     "Annotated 0 pin activities.\nactivity annotation\nvcd             0"),
+])
+def test_activity_annotation_garbled(tmp_path, old, new):
+    text = (CASES / "final_activity.rpt").read_text()
+    assert old in text
+    report = tmp_path / "final_typical.rpt"
+    report.write_text(text.replace(old, new))
+    with pytest.raises(ReportError):
+        flow_reports.activity_annotation(report)
+
+
+def test_activity_annotation_missing():
+    with pytest.raises(ReportError):
+        flow_reports.activity_annotation(CASES / "no_such_report.rpt")
+    with pytest.raises(ReportError):
+        flow_reports.activity_annotation(CASES / "final_typical.rpt")
