@@ -99,6 +99,12 @@ def main():
         # Start from an empty work folder
         shutil.rmtree(WORK, ignore_errors=True)
         WORK.mkdir(parents=True)
+
+        # Keep the tools' scratch files in the work folder
+        scratch = WORK / "tmp"
+        (scratch / "runtime").mkdir(parents=True, mode=0o700)
+        os.environ["TMPDIR"] = str(scratch)
+        os.environ["XDG_RUNTIME_DIR"] = str(scratch / "runtime")
         print(f"run_flow: running the flow on {cores} cores in {WORK}", flush=True)
         run_stages(flow_home, cores)
 

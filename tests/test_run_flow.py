@@ -1,5 +1,6 @@
 """The flow bench's figures, and its failures that must print none."""
 
+import os
 import re
 import shutil
 import sys
@@ -21,6 +22,10 @@ def stubbed(tmp_path, monkeypatch):
     """run_flow with the flow, the timing and the activity run replaced by the report cases."""
     work = tmp_path / "flow"
     monkeypatch.setattr(run_flow, "WORK", work)
+
+    # Restore the scratch settings that main changes
+    monkeypatch.setenv("TMPDIR", os.environ.get("TMPDIR", "/tmp"))
+    monkeypatch.delenv("XDG_RUNTIME_DIR", raising=False)
     monkeypatch.setattr(run_flow, "check_tools", lambda: tmp_path)
     files = {"slow": CASES / "final_slow.rpt", "fast": CASES / "final_fast.rpt",
              "typical": CASES / "final_activity.rpt", "drc": CASES / "route_two.rpt", "route": CASES / "route_two.log"}
@@ -112,3 +117,9 @@ def test_cores_from_the_affinity(stubbed, capsys, monkeypatch):
     monkeypatch.setattr(run_flow, "run_stages", lambda flow_home, cores: seen.append(cores) or None)
     run_flow.main()
     assert seen == [2]
+
+
+def test_scratch_files_in_the_work_folder(stubbed, capsys):
+    assert run_flow.main() == 0
+    assert os.environ["TMPDIR"] == str(run_flow.WORK / "tmp")
+    assert os.environ["XDG_RUNTIME_DIR"] == str(run_flow.WORK / "tmp" / "runtime")

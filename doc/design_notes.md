@@ -116,6 +116,10 @@ The spec group alone took 79.5 minutes against 66.0, because the `carry` bench i
 | logic at D = 3 | With the output flops added (D = 3), the 2-unit kick and an integral ratio of 1/8 in every gear, the `model` bench at tt read a lock time of 15.15 us (commit a461775, model), and in the twin the worst start took 366 cycles from the preset to lock, 805 cycles after the latest preset that the search allows. | The longer delay stretches every gear's limit cycle. After each advance the transient left runs over the regenerated run limit, which restarted the lock window once in most gears. | Gears 0 to 2 take an integral ratio of 1/16 (gear 3 keeps 1/8 of its kick), the thresholds are regenerated for it and the gear-2 back-off is derived again (13). The twin's worst start now takes 304 cycles, and the `model` bench at tt reads 13.97 us (commit 483b147). |
 | logic bench at D = 3 | The cold start at ss_hot with N = 12 ends in `cal_fail`: the code window in band 0 counts 60, where the version before counted 61, and with 60 no y keeps the widened margin toward faster codes. | The true count lies between 60 and 61, so the divider's phase at the window's start decides it, and the extra flop moves that phase. The start of the counter was tried without retiming and counted 60 as well. Band 0 is the fastest band, so the search has no band to look at next. The margin toward faster codes is widened by 14 % for the ff_cold unit, which is smaller than the table's, while at ss_hot the unit is about 9 % larger than the table's. | In band 0 the margin toward faster codes is no longer widened, because only a ring slower than the tt fit ends there. With the corner parameters generated again from the fits with the core's drivers, the case locks in band 0 at y = 8 with 12.05 % in hand and every case of the logic bench passes (`signoff sim signoff/pll.toml logic` at commit b461890). |
 | `vmc_stage` fine_k cell | With the 4-unit cell (1.68 um) behind the core's drivers the kick read 2.036 units at tt and 1.969 units at 3 sigma over 30 mismatch samples (`signoff sim signoff/pll.toml kick` at commit 06a2173), under the kick rows' lower bound of 2. | The core's drivers hold the kick line stiffer than the kit buf_1 did, which read 2.15 units with the same cell, and the cell had no margin over the bound. | The device is 1.8 um wide, 0.12 um over four units, in the schematic and the drawing. The logic still kicks by `FINE_K_UNITS` = 2 in its arithmetic, so its integral step is about 1/8.8 of the measured kick. |
+| logic power | The logic's power read 3.7 mW at tt with 0.1 toggles a cycle assumed on every net, and 24.9 mW with OpenSTA's default propagation from the inputs. A dump of the RTL over the tracking run's window annotated only the 148 port bits of the routed design's 27761 pins, and with the rest propagated by OpenSTA it read 15.0 mW (diagnostic run on the routed logic of the first flow run of this change). | An RTL dump names the ports and the RTL's registers, and neither the cells' pins nor the synthesised nets carry those names. | The `flow` bench replays the logic bench's tracking run on the routed netlist with the kit's cell models and reads that dump at tt, which annotates every pin but the three antenna diodes. |
+| logic power, gate-level replay | The replay on the synthesised netlist with a 1 ns clock-to-Q on every flop gave band 8 where the RTL gave band 4, at edge 100 of the tracking run. | 825 of the divider's edges in the run fall less than 1 ns after a rising edge of the reference, 683 of them in lock, so a synchroniser can sample a value that the flop delay has moved. With a 1 ps delay the replay matched the RTL at every edge. | The flops take 1 ps, the models' resolution, and the bench compares every output of the routed netlist with the RTL at every edge up to the end of the dump, so a replay that parts from the RTL fails. |
+| logic power, tracking run | A first activity run left its cocotb results file in `benches/logic/`. | The run folder was given as a relative path, and cocotb resolves it from the test folder. | The activity run resolves its folder before it starts. |
+
 ## Drawn stage
 
 `scripts/draw_stage.py` draws `vmc_stage` with gdstk, and `make gds` writes `build/gds/vmc_stage.gds`, which is never committed. The floorplan puts the ring node's wiring first. The main inverter and the tri-state column sit in one block on the left, with the stack's N row, a gap for the input contacts and the stack's P row in the `vring` well, and the X AND Y decode above them in its own `vdd` well. The tri-state cells are mirrored in pairs about a shared output diffusion, and the series devices share a diffusion with a jog, so each device of the schematic is one finger there. Each decode cell's enable runs up from the stack as one poly line. The fine bank is spread under four columns of MIM tiles, and each line rises on met2 to the met3 plate of its own tile. The band switches and the capacitor row sit under the bank.
