@@ -39,6 +39,7 @@ def tracking_run(folder):
 
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stimulus.txt").unlink(missing_ok=True)
     try:
         laws, source = coldstart.read_laws()
         law = laws[CORNER]

@@ -54,3 +54,7 @@ A failing case stays in the bench and is counted.
 ## Cold starts for the model bench
 
 `model/coldstart.py` runs the same cold start for the model bench. `cold_starts(law, runs)` takes a list of ratios and start errors and runs them in one simulation, and `sweep(law)` runs every ratio 6 to 12 with both signs of a 1.5 % start error. The start error moves the ring's frequency at the edge where the search's fine preset reaches the ring, because the W = 64 count can leave up to about 1.5 % in either sign. Each `ColdStart` holds the lock time in us, the final codes, `fine_i`, the status bits and the headroom and reserve in % from the law. A run that ends unlocked or in `cal_fail` returns its reason in `failure` and an infinite lock time, and never raises. `python model/coldstart.py CORNER` prints a sweep.
+
+## Tracking run for the logic's power
+
+`activity_run.py` runs the cold start at tt with N = 10 for 2000 reference cycles, as the cold start case does, and writes every value that the loop drives on the logic's inputs with its time, and every output port at each rising edge of `clk_ref`. The `flow` bench (`flow/activity.py`) checks that the last 500 cycles are locked in the final gear, replays the writes on the routed netlist of `vmc_ctrl` with the kit's cell models in Icarus, dumps that window to a VCD in `build/flow/activity/`, and reads it into OpenSTA for the logic's power at tt. The run fails when any output of the routed netlist differs from the RTL at any edge up to the end of the window.
