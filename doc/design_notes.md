@@ -125,6 +125,7 @@ The group-width fault (`tests/faults/stage_group_width.patch`) is judged on the 
 | logic power | The logic's power read 3.7 mW at tt with 0.1 toggles a cycle assumed on every net, and 24.9 mW with OpenSTA's default propagation from the inputs. A dump of the RTL over the tracking run's window annotated only the 148 port bits of the routed design's 27761 pins, and with the rest propagated by OpenSTA it read 15.0 mW (diagnostic run on the routed logic of the first flow run of this change). | An RTL dump names the ports and the RTL's registers, and neither the cells' pins nor the synthesised nets carry those names. | The `flow` bench replays the logic bench's tracking run on the routed netlist with the kit's cell models and reads that dump at tt, which annotates every pin but the three antenna diodes. |
 | logic power, gate-level replay | The replay on the synthesised netlist with a 1 ns clock-to-Q on every flop gave band 8 where the RTL gave band 4, at edge 100 of the tracking run. | 825 of the divider's edges in the run fall less than 1 ns after a rising edge of the reference, 683 of them in lock, so a synchroniser can sample a value that the flop delay has moved. With a 1 ps delay the replay matched the RTL at every edge. | The flops take 1 ps, the models' resolution, and the bench compares every output of the routed netlist with the RTL at every edge up to the end of the dump, so a replay that parts from the RTL fails. |
 | logic power, tracking run | A first activity run left its cocotb results file in `benches/logic/`. | The run folder was given as a relative path, and cocotb resolves it from the test folder. | The activity run resolves its folder before it starts. |
+| `vmc_header`, `vmc_bias`, range | With the resistors' temperature coefficient applied (an R element beside each xhigh_po body with the combined card's tc1 = -1.47e-3 - 5e-7 Rs and tc2 = 2.7e-6, because ngspice drops them from the kit's behavioural body) the fastest code at ss, 1.71 V, -40 C fell to 576.5 MHz (`stage`, study run). A 480 um header then gave 622.4 MHz there, every row held at the four crossings, and the slowest band's window at ff_cold began at 289.3 MHz (`osc`), all in study runs with the extracted stage. With the corner parameters and band table generated from those fits (beta 0.032, 0.032 and 0.030, `Y_STEP` 27), the `model` bench's three cold starts at N = 6 at ff_cold ended in `cal_fail` in band 14, and `lock_time` read 40 us there. | 300 MHz then sits 3.4 % above the slowest code of band 15 at ff_cold, inside the reserve that the search keeps toward slower codes, so no band passes its margins. | Not taken. The header stays at 320 um and the coefficient is not applied, so `crossing_ss_cold_high` and `poly_tempco` stay open. The next attempt needs more band capacitance at the slow end (a redrawn band row) so that both ends keep the search's reserve, or a search that accepts a smaller reserve at the ends of the range. |
 
 ## Drawn stage
 
