@@ -128,12 +128,12 @@ A test or run marked *later* belongs to a part that is not built yet. Its item s
      - The logic computes its gear products and the search's prediction in one reference cycle, so setup misses by 23 ns at the library's slow corner, the flow is too slow for CI and its power rests on an assumed activity.
      - serious
      - Register the products that change only with the gear or the band, serialise the search's arithmetic, and take the logic's power from its own switching activity.
-     - Not built yet. Stands as ``pll:spec:logic_setup_slack`` and ``logic_power_activity`` in ``signoff/pending``.
+     - The kicks, integral steps and move limits of every gear and the search's band products are registered when the gear or band changes, and a write to a gear or scale register holds the filter for the two cycles the products need. ``tests/test_logic_trace.py`` holds every output of the logic cycle for cycle against a trace of the logic before the change. The ``flow`` bench in CI gives rows ``logic_setup_slack``, ``logic_hold_slack`` and ``logic_route_violations``, and the row ``logic_power`` with the goal ``power_with_logic_mw`` takes the logic's power from a gate-level replay of the logic bench's tracking run on the routed netlist.
    * - 24
      - ngspice drops the temperature coefficient of the kit's xhigh_po resistor from the combined model card, so the bias and header runs at -40 and 125 C miss the resistor's swing, and with it emulated the top of the range at ss, 1.71 V and -40 C falls to 576.7 MHz.
      - serious
      - Apply the kit's coefficient in every deck that holds the bias or the header, then widen the header and rebalance the band capacitance so the range holds with 3 % to spare at every crossing.
-     - Not built yet. Stands as ``poly_tempco`` and ``crossing_ss_cold_high`` in ``signoff/pending``.
+     - Not taken yet. In study runs the coefficient, restored by a resistor beside each body, and a 480 um header held the range with 3 % to spare at every corner and crossing, but the bottom of the range at ff_cold then left the search too little reserve at 300 MHz and the cold starts at N = 6 failed there (see the design notes). Stands as ``poly_tempco`` and ``crossing_ss_cold_high`` in ``signoff/pending``.
    * - 25
      - The matrix's fitted beta is about 0.028, not the 0.08 of the first sizing, so the filled corner spans 1.10 in period and a column moves the period by about 2.4 %. Along x = 5 the jitter's share of the period does not depend on y, and the final gear's deterministic jitter follows the kick's share of the period, so the datasheet's plot across the matrix is flat within a band.
      - moderate

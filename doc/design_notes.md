@@ -111,7 +111,7 @@ The group-width fault (`tests/faults/stage_group_width.patch`) is judged on the 
 | crossing table | The Source column called every cell of the `osc` bench extracted. | signoff's cell list heads each cell's file with a label line, and the first parse stopped at the first definition, while vmc_div's file defines vmc_tspc_dff first. | The parse follows the label lines, and each named cell must be defined in the list. |
 | header and bias resistors | The xhigh_po bodies read the same at -40, 27 and 125 C. | The kit writes the body as a voltage-dependent resistance, so ngspice leaves out the card's tc1 and tc2. | None in the kit. The swing is listed under `poly_tempco`. |
 | logic, stock flow | The first flow run of the logic missed setup by 23 ns at the slow corner (ss, 100 C, 1.60 V) and by 2.2 ns at tt. | The loop filter computes the band-scaled kick, the integral step, the accumulator with its clamp and the thermometer code in one reference cycle, and the search predicts the lock point from the count in one cycle. Registering the gear products alone moved the miss to the search (-22 ns) and the counter's control (-15.5 ns). | Not made yet. Both datapaths need pipelining. Listed as `logic_setup_slack`. |
-| logic, stock flow | The flow took 24 minutes on two cores. | repair_timing works on every failing endpoint after the clock tree and after global routing, and detailed routing takes about 10 minutes. | Repairing only the worst 5 % of endpoints without the last-gasp pass (a trial, not committed) took 21 minutes with the same slack (-23.05 ns, hold +0.155 ns, 0 violations). The flow stays out of CI until setup closes, and its rows stand in `signoff/pending`. |
+| logic, stock flow | The flow took 24 minutes on two cores. | repair_timing works on every failing endpoint after the clock tree and after global routing, and detailed routing takes about 10 minutes. | Repairing only the worst 5 % of endpoints without the last-gasp pass (a trial, not committed) took 21 minutes with the same slack (-23.05 ns, hold +0.155 ns, 0 violations). With the registered datapaths setup closes, and the flow is the `flow` bench of CI. It still takes 23.3 minutes and 41.6 CPU minutes on two cores (`signoff sim signoff/pll.toml flow` of commit f5eb056), 16 of them in detailed routing, which starts from about 6000 violations and needs many iterations. Cores at 30 % and 33 % utilisation (study runs of commit d85c20c's flow, stopped in detailed routing) left about as many violations at the third iteration (3374 against 3441), so the utilisation stays at 40 %. |
 | logic, registered products | With the gear-0 step and kick folded into one registered operand, every gear-0 case of the cycle trace moved fine_i by the wrong amount from its first decision (`tests/test_logic_trace.py`). | The operand was written as the kick times 64 plus the integral ratio, where the kick sits on the integer bits of fine_i and so counts 256 times. | The operand is the gear-0 step plus the kick shifted by eight bits, and every cycle of every case matches the trace of the logic before the change. |
 | logic, registered products | With the filter's products registered, the flow's synthesis alone, timed in OpenSTA at the slow library without wires, still missed setup by 1.5 ns on the search's lock point. | At the end of a code window the search read the band's scale through the table's multiplexer, multiplied it with the count and added the search point, all in one cycle. | The search takes the scale at the edge that opens the window and registers the search point less 1024 s while the window runs, so the end of the window holds one product and one adder. The search's cycles are unchanged. |
 | logic, stock flow | The setup miss of 23 ns at the slow corner (row above). | One combinational path from the band and gear to the code lines, and the search's prediction in one cycle. | The filter registers the kick, step and move limit of every gear and the sums that the accumulator needs, decodes fine_i's groups by comparison, and the search registers its band products while each window runs. Every output is cycle for cycle as before. The `make flow` run of commit 35c7942 reads +0.82 ns setup at the slow corner (+1.17 ns on `clk_div`) and +4.34 ns at the fast one, hold +0.13 ns, 0 routing and antenna violations, routed with extracted parasitics, at 10036 cells and 220371 um² of core. |
