@@ -81,7 +81,7 @@ The bus is synchronous to `clk_ref`. A write takes effect at the rising edge whe
 | 0x24 | `FINE_P` | r | [6:0] fine_p, [8] fine_k | |
 | 0x25 | `COUNT` | r | [8:0] last count of the frequency counter, 0 after a time-out | |
 
-The reset values are parameters of `vmc_ctrl` (`RESET_N`, `RESET_BAND`, `GEAR_KICK`, `BAND_SCALE` and so on), and the table gives their defaults. A write of a legal ratio to `N` restarts the loop, exactly like `RESTART`. A write is refused, and `ERROR` is set, when `N` is outside 6 to 12, when a `GEAR` word holds an integral ratio above 32, or when a `SCALE` word holds a zero byte. A refused write changes nothing, and `ERROR` stays set until you write 1 to bit 3 of `STATUS`. A table or gear word written while the loop tracks changes the kick at once, so write them in hold or before a restart.
+The reset values are parameters of `vmc_ctrl` (`RESET_N`, `RESET_BAND`, `GEAR_KICK`, `BAND_SCALE` and so on), and the table gives their defaults. A write of a legal ratio to `N` restarts the loop, exactly like `RESTART`. A write is refused, and `ERROR` is set, when `N` is outside 6 to 12, when a `GEAR` word holds an integral ratio above 32, or when a `SCALE` word holds a zero byte. A refused write changes nothing, and `ERROR` stays set until you write 1 to bit 3 of `STATUS`. A table or gear word written while the loop tracks drops the decisions of the write's cycle and the next one and acts from the third, and a scale written while a search window runs acts from the next window, so write them in hold or before a restart.
 
 The scale of a band is round(1 / (1024 u)), where u is the fine unit's share of the period in that band. The reset table comes from the tt fit of the ring of extracted stages, and the logic uses it at every corner.
 
