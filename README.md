@@ -50,11 +50,11 @@ A carry still moves the clock. At a step of fine_i from 4095 to 4096, 127 binary
 
 ## Results
 
-Every analog block except the ring stage is simulated from its schematic (transistors of the kit with junction areas and estimated wire loads). The ring stage is drawn (see Drawn stage below), and every bench that holds it simulates its extracted netlist five times. The figures come from the timed CI run of commit bd2ed19 (`.ci/run` on a clean clone pinned to two cores, see `doc/design_notes.md`), and `stage_ring_high` from `signoff run signoff/stage.toml` of commit 5bd5571, which holds the same stage. The `bbpd`, `div`, `bias` and `logic` rows hold no ring stage. Rows marked model come from the `model` bench, whose ring is fitted at that corner to the ring that the bench holds. Limits are the specification's, and the bounds of the kick, carry and settling rows are derived in `signoff/pll.toml`. The figures of the version before, with kit buf_1 cells on the lines, D = 2 and a 3-unit kick, are in the README of commit 69d01fb.
+Every analog block except the ring stage is simulated from its schematic (transistors of the kit with junction areas and estimated wire loads). The ring stage is drawn (see Drawn stage below), and every bench that holds it simulates its extracted netlist five times. The figures come from the timed CI run of commit d85c20c (`.ci/run` on a clean clone pinned to two cores, see `doc/design_notes.md`), and `stage_ring_high` from that run's `signoff/stage.toml`. The `bbpd`, `div`, `bias` and `logic` rows hold no ring stage. Rows marked model come from the `model` bench, whose ring is fitted at that corner to the ring that the bench holds. Limits are the specification's, and the bounds of the kick, carry and settling rows are derived in `signoff/pll.toml`. The figures of the version before, with kit buf_1 cells on the lines, D = 2 and a 3-unit kick, are in the README of commit 69d01fb.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| `stage_ring_high` | at least 600 MHz | 792.2 | 656.1 | 1008.5 | `stage` in `signoff/stage.toml`, five extracted stages with the header (`signoff run` of commit 5bd5571, the same stage as the CI run) |
+| `stage_ring_high` | at least 600 MHz | 792.2 | 656.1 | 1008.5 | `stage` in `signoff/stage.toml`, five extracted stages with the header |
 | `tuning_low` | at most 300 MHz | 219.3 | 182.1 | 267.7 | `osc`, lines driven through 100 ohm |
 | `tuning_high` | at least 600 MHz | 789.6 | 653.2 | 1006.4 | `osc` |
 | `band_overlap` | at least 8 % | 23.6 | 26.2 | 20.0 | `osc` |
@@ -72,10 +72,10 @@ Every analog block except the ring stage is simulated from its schematic (transi
 | `bias_start` | 1 | 1 | 1 | 1 | `bias`, 1 us and 100 us supply ramps |
 | `lock_typical` | 1 | 1 |  |  | `loop`, settling and transistor runs |
 | `lock_every_corner` | 1 | 1 | 1 | 1 | `loop` |
-| `deterministic_jitter` | under 30 ps | 17.4 ps | 19.7 ps | 11.4 ps | `loop`, settling run (behavioural ring and divider, transistor detector) |
-| `spur` | under -30 dBc | -39.3 dBc | -37.8 dBc | -42.3 dBc | `loop`, settling run |
+| `deterministic_jitter` | under 30 ps | 14.3 ps | 19.7 ps | 11.6 ps | `loop`, settling run (behavioural ring and divider, transistor detector) |
+| `spur` | under -30 dBc | -40.9 dBc | -38.1 dBc | -42.4 dBc | `loop`, settling run |
 | `power` | under 16 mW | 10.97 mW |  |  | `loop`, transistor run with the core's line drivers, without the logic |
-| `phase_step_agreement` | at most 20 % | 3.4 | 2.9 | 1.4 | `loop`, model against the transistor run |
+| `phase_step_agreement` | at most 20 % | 3.4 | 2.9 | 1.5 | `loop`, model against the transistor run |
 | `period_law` | at most 10 % | 2.70 | 3.04 | 2.63 | `model`, five codes held out of the fit |
 | `bandwidth_low`, `bandwidth_high` | 2 to 5 MHz | 4.27 | 4.48 | 4.34 | `model`, final gear at N = 10 |
 | `random_jitter` | at most 12 ps | 1.69 ps | 2.05 ps | 1.68 ps | `model`, an estimate |
@@ -83,9 +83,11 @@ Every analog block except the ring stage is simulated from its schematic (transi
 | `drift_headroom` | at least 8 % | 13.6 | 12.0 | 8.7 | `model` |
 | `logic_bench` | 0 failures | 0 |  |  | `logic`, no corner, on the corner parameters of the extracted ring |
 | `logic_reset` | 0 unknown outputs | 0 |  |  | `logic`, no corner |
-| `logic_setup_slack` | at least 0 ns | -23.09 (open) | | | `make flow`, outside CI, routed logic at the library's slow corner (+4.32 ns at its fast corner), logic before D = 3 |
-| `logic_hold_slack` | at least 0 ns | +0.15 | | | `make flow`, outside CI, worst of the slow and fast corners, logic before D = 3 |
-| `logic_route_violations` | 0 | 0 | | | `make flow`, outside CI, routing and antenna violations, logic before D = 3 |
+| `logic_setup_slack` | at least 0 ns | +0.78 ns |  |  | `flow`, no corner, worst of the library's slow and fast corners, 5 % derate, routed with extracted parasitics |
+| `logic_hold_slack` | at least 0 ns | +0.15 ns |  |  | `flow`, no corner, as above |
+| `logic_route_violations` | 0 | 0 |  |  | `flow`, routing and antenna violations |
+| `logic_power` | under 16 mW | 4.28 mW |  |  | `flow`, routed logic at the library's typical corner, switched by a gate-level replay of the logic bench's tracking run |
+| goal `power_with_logic_mw` | under 16 mW | 15.24 | | | `power` plus `logic_power` at tt |
 
 With the core's line drivers the fine bank's lines are stiffer than behind kit buf_1 cells, so the fine unit at the 500 MHz code grew to 0.00358, 0.00461 and 0.00252 % of the period at tt, ss_hot and ff_cold in the `model` bench's fits (0.00311, 0.00430 and 0.00234 % before), and the 500 MHz code moved to band 2 at tt. The band scale table of the logic and the corner parameters of the model were generated again from those fits (`signoff sim` of the `model` bench at commit a64dafe).
 
@@ -97,21 +99,23 @@ The datasheet, `doc/datasheet.md`, is the integrator's guide, with the pins, reg
 
 ## Logic flow
 
-`make flow` takes `vmc_ctrl` through OpenROAD-flow-scripts on sky130hd with `flow/run_flow.py`, from the SystemVerilog through synthesis, floorplan, placement, clock tree, routing and finish, into `build/flow`. `clk_ref` is timed at 20 ns and `clk_div` at 6.0 ns, the fastest divider output that the counter can see (about 1006 MHz over 6). The two clocks are asynchronous, because every crossing passes a two-flop synchroniser. The flow repairs at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, and the routed design is then timed with its extracted parasitics at each of them with a 5 % derate, one corner a session. The flow's LVS step is left out, because it fails as installed.
+`make flow` takes `vmc_ctrl` through OpenROAD-flow-scripts on sky130hd with `flow/run_flow.py`, from the SystemVerilog through synthesis, floorplan, placement, clock tree, routing and finish, into `build/flow`, and the same script is the `flow` bench of `signoff/pll.toml`. `clk_ref` is timed at 20 ns and `clk_div` at 6.0 ns, the fastest divider output that the counter can see (about 1006 MHz over 6). The two clocks are asynchronous, because every crossing passes a two-flop synchroniser. The flow repairs at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, and the routed design is then timed with its extracted parasitics at each of them with a 5 % derate. The flow's LVS step is left out, because it fails as installed.
 
-| Figure | Value | Run |
-|---|---|---|
-| worst setup slack, slow / fast | -23.09 ns / +4.32 ns | `make flow` run of commit 0e98b00, routed layout with extracted parasitics |
-| worst hold slack, slow / fast | +0.43 ns / +0.15 ns | same |
-| `clk_div` setup slack, slow | +1.12 ns | same |
-| routing and antenna violations | 0 | same |
-| cells, core area | 8278, 141586 um^2 | same |
-| power at tt, 0.1 toggles a cycle on every net, `early` at 0.5 | 3.7 mW | same, activity assumed |
-| flow time on 2 cores | 24 min wall, 44 CPU min | same |
+The products that change only with the gear or the band (each gear's band-scaled kick, its integral step and its move limit, and the search's band products) are registered when the gear or band changes, and the thermometer code of fine_i is decoded by comparison. Every output of the logic is the same, cycle for cycle, as before the change (`tests/test_logic_trace.py` against a trace of the earlier logic).
 
-The setup slack at the slow corner misses the specification by 23 ns. The loop filter computes the band-scaled kick, the integral step, the accumulator with its clamp and the thermometer code in one reference cycle, and the search predicts the lock point from the count in one cycle, so both datapaths must be pipelined. The row stays open in `signoff/pending`. While setup fails the flow takes 21 to 24 minutes on two cores, because its timing repair works on every failing endpoint, which is more than CI's time allows, so the flow is not yet a bench of `signoff/pll.toml`. Its three rows stand in `signoff/pending` with the figures above until it is.
+| Figure | Before the registered datapaths | Now | Run |
+|---|---|---|---|
+| worst setup slack, slow / fast | -23.75 / +4.32 ns | +0.78 / +4.31 ns | the `flow` bench in the timed CI run of commit d85c20c, routed layout with extracted parasitics |
+| worst hold slack, slow / fast | +0.39 / +0.14 ns | +0.41 / +0.15 ns | same |
+| routing and antenna violations | 0 | 0 | same |
+| cells after the flow, core area | 8430, 148368 um^2 | 9998, 220371 um^2 | same |
+| flops, from the flow's synthesis | 675 | 935 | `make flow` runs of commits 2d1d0a9 and 35c7942 |
+| logic power at tt, own activity | 3.01 mW | 4.28 mW | the `flow` bench in the timed CI run of commit d85c20c |
+| flow time on 2 cores | 30.0 min wall, 54.4 CPU min | 46.2 min wall (sharing its two cores with the other benches), 57.1 CPU min | before: `signoff sim` of the `flow` bench at commit 6ab4aca, alone on two cores; now: the `flow` bench in the timed CI run of commit d85c20c |
 
-The loop's transistor run draws 11.7 mW at tt without the logic, and the flow's estimate for the logic is 3.7 mW, so the two add up to 15.4 mW against the specification's 16 mW. That estimate rests on an assumed activity. With OpenSTA's default propagation from the inputs the same layout reads 24.9 mW, which would exceed the limit, so the logic's power is listed in `signoff/pending` until a gate-level activity from a tracking run settles it.
+The logic's power is taken at the library's typical corner from its own switching. The flow bench runs the logic bench's cold start at tt with N = 10 for 2000 reference cycles, checks that the last 500 are locked in the final gear, replays the same inputs on the routed netlist with the kit's cell models in Icarus (every output is compared with the RTL at every edge), and reads the 500-cycle window's VCD into OpenSTA. The replay annotates all but 16 of about 36300 pins, which OpenSTA propagates. A dump of the RTL alone annotates only the ports, and then read 15.0 mW on the earlier layout. The row `logic_power` and the goal `power_with_logic_mw` add this figure to the loop's transistor power against the specification's 16 mW at tt (see Results).
+
+The registered products cost area, because each gear keeps its own product and the search judges its five y columns side by side. A gear or scale word written while the loop tracks drops two decisions before it acts, so write them in hold or before a restart (see `rtl/README.md`).
 
 ## Crossings
 

@@ -131,7 +131,7 @@ This version has no spread-spectrum mode. It is planned as a 0.5 % down-spread t
 
 ## Results
 
-Every analog block except the ring stage is simulated from its schematic (kit transistors with junction areas and estimated wire loads). The ring stage is drawn, and every bench that holds it simulates its extracted netlist. The Source column says whether a figure comes from the model, the schematic or the extracted layout, and the Run column names the run. Extracted layout means the ring stage's extracted netlist with the bench's other blocks as schematics. CI means the timed CI run of commit bd2ed19 (`.ci/run` on a clean clone pinned to two cores), with the ring at its fastest code from `signoff run signoff/stage.toml` of commit 5bd5571, the same stage. Model figures come from the `model` bench, whose ring law is fitted at each corner to the ring of extracted stages. Limits are the specification's.
+Every analog block except the ring stage is simulated from its schematic (kit transistors with junction areas and estimated wire loads). The ring stage is drawn, and every bench that holds it simulates its extracted netlist. The Source column says whether a figure comes from the model, the schematic or the extracted layout, and the Run column names the run. Extracted layout means the ring stage's extracted netlist with the bench's other blocks as schematics. CI means the timed CI run of commit d85c20c (`.ci/run` on a clean clone pinned to two cores), with the ring at its fastest code from `signoff run signoff/stage.toml` of commit 5bd5571, the same stage. Model figures come from the `model` bench, whose ring law is fitted at each corner to the ring of extracted stages. Limits are the specification's.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|
@@ -150,21 +150,22 @@ Every analog block except the ring stage is simulated from its schematic (kit tr
 | divider duty error | at most 4 % | 0.64 % | 0.65 % | 0.40 % | schematic | CI, `div` bench |
 | bias start, 1 us and 100 us ramps | starts | yes | yes | yes | schematic | CI, `bias` bench |
 | lock on transistors | locks | yes | yes | yes | extracted layout in the transistor run, behavioural ring and divider in the settling run | CI, `loop` bench |
-| deterministic jitter | under 30 ps | 17.4 ps | 19.7 ps | 11.4 ps | settling run: behavioural ring and divider fitted to the extracted ring, transistor detector | CI, `loop` bench |
-| spur | under -30 dBc | -39.3 dBc | -37.8 dBc | -42.3 dBc | as deterministic jitter | CI, `loop` bench |
+| deterministic jitter | under 30 ps | 14.3 ps | 19.7 ps | 11.6 ps | settling run: behavioural ring and divider fitted to the extracted ring, transistor detector | CI, `loop` bench |
+| spur | under -30 dBc | -40.9 dBc | -38.1 dBc | -42.4 dBc | as deterministic jitter | CI, `loop` bench |
 | power, without the logic | under 16 mW | 10.97 mW |  |  | extracted layout, with the core's line drivers | CI, `loop` bench, transistor run (1 mW is budgeted for the logic) |
-| power of the logic, activity assumed |  | 3.7 mW |  |  | routed logic before D = 3, 0.1 toggles a cycle on every net, `early` at 0.5 | `make flow` run of commit 0e98b00 |
-| model against transistors, phase step | at most 20 % | 3.4 % | 2.9 % | 1.4 % | model against extracted layout | CI, `loop` bench |
+| power of the logic, own activity |  | 4.28 mW |  |  | routed logic with extracted parasitics, library's typical corner, gate-level replay of the logic bench's tracking run at N = 10 | CI, `flow` bench |
+| power of the core and the logic | under 16 mW | 15.24 mW |  |  | sum of the two rows above | CI, goal `power_with_logic_mw` |
+| model against transistors, phase step | at most 20 % | 3.4 % | 2.9 % | 1.5 % | model against extracted layout | CI, `loop` bench |
 | period law error | at most 10 % | 2.70 % | 3.04 % | 2.63 % | model | CI, `model` bench |
 | loop bandwidth | 2 to 5 MHz | 4.27 MHz | 4.48 MHz | 4.34 MHz | model | CI, `model` bench, final gear at N = 10, D = 3 |
 | random jitter, an estimate | at most 12 ps | 1.69 ps | 2.05 ps | 1.68 ps | model | CI, `model` bench |
 | lock time from cold start, N = 6 to 12 | at most 15 us | 14.0 us | 12.5 us | 13.3 us | model | CI, `model` bench |
 | drift headroom | at least 8 % | 13.6 % | 12.0 % | 8.7 % | model | CI, `model` bench |
-| logic setup slack, 5 % derate | at least 0 ns | -23.09 ns (open) at the library's slow corner, +4.32 ns at its fast corner | | | routed logic before D = 3 with extracted parasitics | `make flow` run of commit 0e98b00 |
-| logic hold slack, 5 % derate | at least 0 ns | +0.43 ns at the slow corner, +0.15 ns at the fast corner | | | routed logic before D = 3 with extracted parasitics | `make flow` run of commit 0e98b00 |
-| logic routing and antenna violations | 0 | 0 | | | routed logic before D = 3 | `make flow` run of commit 0e98b00 |
+| logic setup slack, 5 % derate | at least 0 ns | +0.78 ns, worst of the library's slow and fast corners | | | routed logic with extracted parasitics | CI, `flow` bench |
+| logic hold slack, 5 % derate | at least 0 ns | +0.15 ns, worst of the slow and fast corners | | | routed logic with extracted parasitics | CI, `flow` bench |
+| logic routing and antenna violations | 0 | 0 | | | routed logic | CI, `flow` bench |
 
-Rows marked open do not meet their limit yet. The logic's setup slack misses at the library's slow corner by 23 ns, because the loop filter and the search each compute a long chain of products in one reference cycle. The logic's power rests on an assumed activity, and with OpenSTA's default propagation from the inputs the same layout reads 24.9 mW, so the sum with the core's power is not yet known to stay under 16 mW. A carry of fine_i from its binary bits to the next 128-unit group moves the ring's phase by up to the figure above, because its two sides switch on two adjacent ring nodes. Keep this in mind where a lock point sits within a unit or two of a multiple of 128 in fine_i (the `FINE_I` register).
+Rows marked open do not meet their limit yet. A carry of fine_i from its binary bits to the next 128-unit group moves the ring's phase by up to the figure above, because its two sides switch on two adjacent ring nodes. Keep this in mind where a lock point sits within a unit or two of a multiple of 128 in fine_i (the `FINE_I` register).
 
 The plots below, except the matrix plot, come from the version before the core's line drivers and D = 3 (runs of commit bd4245f, kit buf_1 cells on the lines, D = 2, a 3-unit kick) and have not been drawn again.
 
@@ -193,7 +194,7 @@ The matrix's fitted beta is 0.028 at tt and ss_hot and 0.025 at ff_cold (`model/
 |---|---|---|
 | `vmc_stage` | 12176 um² | extracted layout, CI, `signoff/stage.toml` |
 | ring core (five stages and the header) | about 0.067 mm² | estimate from five stages and about 5800 um² of the header's gate and resistor body area, without its wiring |
-| `vmc_ctrl` | 0.142 mm² of core, 8278 cells | routed layout, `make flow` run of commit 0e98b00 (core at 40 % utilisation) |
+| `vmc_ctrl` | 0.220 mm² of core, 9998 cells | routed layout, the `flow` bench in the timed CI run of commit d85c20c (core at 40 % utilisation) |
 | detector, divider, bias, output buffer | not yet measured | not drawn yet |
 
 ## Plots
