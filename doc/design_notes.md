@@ -42,11 +42,11 @@ The spec group alone took 79.5 minutes against 66.0, because the `carry` bench i
 
 The group-width fault (`tests/faults/stage_group_width.patch`) is judged on the `kick` bench's `carry_step_units_corners` instead of the `model` bench's `drift_headroom`, which made it rerun the `model` bench at three corners. With the patch planted in a copy of commit 0436909 and `make gds` run there, the `kick` bench (`signoff sim` at each corner, extracted stage) read a carry step of -124.03, -122.09 and -125.69 units at tt, ss_hot and ff_cold against -3 to 1.5, in 30 to 38 s a corner on one core. In `signoff run signoff/pll.toml --only faults` of commit c07f5c4 the fault's copy, build and three `kick` runs took 115 s on one core and failed the row at every corner. That run was stopped before its clean `spec` group ended, because without the `spec` results of a whole run `--only faults` first runs the whole `spec` group on a clean copy.
 
-For the registered datapaths, the flow bench, the logic's own power, the div pin's load and the counter's first count, the pair was run side by side from clean clones with an empty HOME on the 8-core development machine, this version (commit d85c20c) under `time taskset -c 0,1` and the main before it (commit b1d0622) under `time taskset -c 2,3`, started 90 s later. The other four cores were idle but for document edits and two flow runs that were stopped in their first 25 minutes.
+For the registered datapaths, the flow bench, the logic's own power, the div pin's load and the counter's first count, the pair was run side by side from clean clones with an empty HOME on the 8-core development machine, this version (commit d85c20c) under `time taskset -c 0,1` and the main before it (commit b1d0622) under `time taskset -c 2,3`, started 90 s later. The other four cores were idle but for document edits and a short check of the fault patches.
 
 | Version | Commit | Wall time | CPU time (user and sys) | Verdict |
 |---|---|---|---|---|
-| main before the flow bench | b1d0622 | 106.8 min | 198.3 min | SIGNOFF OPEN for `pll` (spec 28 of 32, every failure on `signoff/pending`), SIGNOFF PASS for `stage`, exit 0 |
+| main before the flow bench | b1d0622 | 106.8 min | 198.3 min | SIGNOFF OPEN for `pll` (spec 28 of 32, every failure on `signoff/pending`, faults 3 of 3 in 1066 s), SIGNOFF PASS for `stage`, exit 0 |
 | this version | d85c20c | 118.7 min | 233.1 min | SIGNOFF OPEN for `pll` (spec 32 of 33, the one failure `carry_loss` on `signoff/pending`, goals 1 of 1, faults 3 of 3), SIGNOFF PASS for `stage`, exit 0 |
 
 The ratio is 1.11 in wall time and 1.18 in CPU time, within 1.3. The faults group fell from about 18 minutes to 100 s with the group-width fault on the `kick` bench, and the `flow` bench added 57.1 CPU minutes. It started 70 minutes into the spec group, after the rows of the locked limits that come before it, and took 46.2 minutes there, sharing its two cores with the `kick` and `carry` benches. The wall time of this version is 18.7 minutes over the 100 minutes that leave a margin under CI's 120, so the next change must win time back, first in the flow's detailed routing (16 minutes alone on two cores). The main before ran 5.8 minutes longer here than in its own timed pair, because both clones ran together on a machine with more load.
