@@ -113,7 +113,7 @@ The products that change only with the gear or the band (each gear's band-scaled
 | logic power at tt, own activity | 3.01 mW | 4.28 mW | the `flow` bench in the timed CI run of commit d85c20c |
 | flow time on 2 cores | 30.0 min wall, 54.4 CPU min | 46.2 min wall (sharing its two cores with the other benches), 57.1 CPU min | before: `signoff sim` of the `flow` bench at commit 6ab4aca, alone on two cores; now: the `flow` bench in the timed CI run of commit d85c20c |
 
-The logic's power is taken at the library's typical corner from its own switching. The flow bench runs the logic bench's cold start at tt with N = 10 for 2000 reference cycles, checks that the last 500 are locked in the final gear, replays the same inputs on the routed netlist with the kit's cell models in Icarus (every output is compared with the RTL at every edge), and reads the 500-cycle window's VCD into OpenSTA. The replay annotates all but 16 of about 36300 pins, which OpenSTA propagates. A dump of the RTL alone annotates only the ports, and then read 15.0 mW on the earlier layout. The row `logic_power` and the goal `power_with_logic_mw` add this figure to the loop's transistor power against the specification's 16 mW at tt (see Results).
+The logic's power is taken at the library's typical corner from its own switching. The flow bench runs the logic bench's cold start at tt with N = 10 for 2000 reference cycles, checks that the last 500 are locked in the final gear, replays the same inputs on the routed netlist with the kit's cell models in Icarus (every output is compared with the RTL at every edge), and reads the 500-cycle window's VCD into OpenSTA. In the timed CI run of commit d85c20c the replay annotated 36236 pins and left 18, which OpenSTA propagates. A dump of the RTL alone annotates only the ports, and then read 15.0 mW on the earlier layout. The row `logic_power` and the goal `power_with_logic_mw` add this figure to the loop's transistor power against the specification's 16 mW at tt (see Results).
 
 The registered products cost area, because each gear keeps its own product and the search judges its five y columns side by side. A gear or scale word written while the loop tracks drops two decisions before it acts, so write them in hold or before a restart (see `rtl/README.md`).
 
