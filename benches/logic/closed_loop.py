@@ -96,13 +96,17 @@ class ModelRing:
     """The plant's ring and divider, started again whenever band, x, y or n change.
 
     The plant's ring follows only the fine codes, so a new ring is built at each change of the matrix,
-    the band or the ratio, placed so that the divider keeps its phase within its cycle.
+    the band or the ratio, placed so that the divider keeps its phase within its cycle. When the ring first
+    starts, its divider is phase (a fraction of its cycle) into a cycle.
     """
 
-    def __init__(self, law, scale=1.0, duty=0.5, seed=1):
+    def __init__(self, law, scale=1.0, duty=0.5, seed=1, phase=0.5):
+        if not 0 <= phase < 1:
+            raise ValueError(f"start phase {phase} is not a fraction of a divider cycle")
         self.law = law
         self.scale = scale
         self.duty = duty
+        self.phase = phase
         self.seed = seed
         self.frequency = 1.0
         self.ring = None
@@ -127,7 +131,7 @@ class ModelRing:
             self._build(time, self.code, self.ratio)
 
     def _build(self, time, code, ratio):
-        fraction = self.duty if self.ring is None else (self.ring.phase(time) / self.ratio) % 1.0
+        fraction = self.phase if self.ring is None else (self.ring.phase(time) / self.ratio) % 1.0
         period = self.law.period(code) * self.scale / self.frequency
         self.rings_built += 1
         self.ring = Ring(self.law, code, scale=self.scale, frequency_step=self.frequency - 1, step_time=-math.inf,
@@ -156,10 +160,10 @@ class ClosedLoop:
     times. Bus cycles are driven on falling edges.
     """
 
-    def __init__(self, dut, law, scale=1.0, stuck=None, seed=1, log=None):
+    def __init__(self, dut, law, scale=1.0, stuck=None, seed=1, log=None, phase=0.5):
         self.dut = dut
         self.origin = math.ceil(now() / REF_PERIOD) * REF_PERIOD + FIRST_EDGE
-        self.ring = ModelRing(law, scale=scale, seed=seed)
+        self.ring = ModelRing(law, scale=scale, seed=seed, phase=phase)
         self.detector = Detector(seed=seed + 100, stuck=stuck)
         self.log = log or dut._log.info
         self.edge = 0

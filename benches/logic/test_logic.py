@@ -2,6 +2,7 @@
 
 import functools
 import json
+import math
 import os
 import traceback
 from pathlib import Path
@@ -10,7 +11,7 @@ import cocotb
 
 from closed_loop import (BAND, CAL_FAIL, CODE, LOCKED, PULL_IN, REF_PERIOD, REGISTERS, STATE_NAMES, ClosedLoop, cold_start,
                          unsigned)
-from model.coldstart import lock_cycle, read_laws, summarise
+from model.coldstart import headroom_pct, lock_cycle, read_laws, summarise
 from model.logic import FINE_K_UNITS
 from model.ring import Code
 
@@ -33,6 +34,13 @@ COUNT_WINDOW = 128
 
 # The ring is slowed until its fastest code runs at this frequency, so N = 12 (600 MHz) is out of reach
 UNREACHABLE_HZ = 550e6
+
+# The fitted ss_hot law runs about 3 % fast at the fastest code, where the top of the range sets the margin
+# toward faster codes at N = 12. The top cases slow it until band 0, x = 5, y = 8, fine_i = 0 runs at the top
+# of the ring on transistors at ss_hot: 653.2 MHz on the osc bench and 656.1 MHz on the stage bench in the
+# timed CI run of commit d85c20c, taken here from 652 to 656 MHz.
+TRANSISTOR_TOPS_MHZ = (652.0, 653.2, 656.0)
+TOP_PHASES = 8
 
 # Floors of the two start-up waits, from the schematic: the slowest bias start (ss, 1.71 V, -40 C) and the top
 # of the header's one-shot range
@@ -194,6 +202,43 @@ async def cold_start_case(dut, case, corner, ratio):
     case.check(not any(record.lost for record in records), "no loss of lock")
     start_up(case, records)
     lock_run(case, loop, records, ratio)
+
+
+def slowed_to_top(law, top_mhz):
+    """The scale of the law's periods that puts its fastest code at top_mhz."""
+    fastest = law.period(Code(band=0, x=5, y=8, fine_i=0, fine_p=64, fine_k=1))
+    return 1 / (top_mhz * 1e6 * fastest)
+
+
+async def top_starts(dut, case, top_mhz, ratios, phases):
+    """Cold starts around the ss_hot law slowed to top_mhz, each checked as a lock; print the worst of them."""
+    law = LAWS["ss_hot"]
+    scale = slowed_to_top(law, top_mhz)
+    case.figure(f"ss_hot law slowed by {scale:.4f}, fastest code at {top_mhz:g} MHz")
+    times, headrooms = [], []
+    for ratio in ratios:
+        for phase in phases:
+            loop = ClosedLoop(dut, law, scale=scale, phase=phase)
+            records = await cold_start(loop, ratio, cycles=COLD_CYCLES, scale_table=SCALE_TABLE)
+            case.check(not any(record.lost for record in records), f"N = {ratio}, ring phase {phase:.3f}: no loss of lock")
+            lock_edge = lock_run(case, loop, records, ratio, f"ring phase {phase:.3f}: lock")
+            final = records[-1]
+            times.append(math.inf if lock_edge is None else us(lock_edge - records[0].edge + 0.5))
+            headrooms.append(headroom_pct(law, final.band, final.x, final.y, final.fine_i))
+    case.figure(f"{len(times)} starts, lock at most {max(times):.2f} us, headroom at least {min(headrooms):.2f} %")
+
+
+@cocotb.test()
+@cocotb.parametrize(top=TRANSISTOR_TOPS_MHZ)
+@bench_case("cold start ss_hot N = 12 with the fastest code at {top} MHz")
+async def transistor_top_case(dut, case, top):
+    await top_starts(dut, case, top, [12], [index / TOP_PHASES for index in range(TOP_PHASES)])
+
+
+@cocotb.test()
+@bench_case("cold start ss_hot N = 6 to 11 with the fastest code at 653.2 MHz")
+async def transistor_top_ratios_case(dut, case):
+    await top_starts(dut, case, 653.2, range(6, 12), [0.5])
 
 
 @cocotb.test()

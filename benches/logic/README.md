@@ -15,6 +15,8 @@ A compile error, a simulator that stops, a case that reports no counts or a rese
 
 The laws come from `model/corners.json`, the fits of the ring at tt, ss_hot and ff_cold. Until that file exists, the bench reads the stand-in in `tests/cases/ring_law_standin.json`, and its output names the file it used. Every cold start writes the band scale table of the tt law through the bus during the start-up wait, because the product carries the tt fit in its reset values at every corner.
 
+The fitted ss_hot law runs about 3 % fast at the fastest code against the osc bench, and at N = 12 that code sets the margin toward faster codes. The two top cases therefore slow the law until its fastest code runs where the ring's own top lies on transistors at ss_hot, 653.2 MHz on the osc bench and 656.1 MHz on the stage bench in the timed CI run of commit d85c20c.
+
 The plant's ring follows the fine codes only, so the bench builds a new ring whenever `band`, `x`, `y` or `n` change, placed so that the divider keeps its phase within its cycle. The ring stops while `en_bias` or `en_ring` is low.
 
 ## Cases
@@ -36,6 +38,8 @@ A cold start holds reset for four cycles, releases it on a falling edge, writes 
 | Case | Corners | What it checks |
 |---|---|---|
 | cold start, N = 6 to 12 | tt, ss_hot, ff_cold | a lock |
+| cold start at the ring's top on transistors, N = 12 | ss_hot | a lock in each of 8 starts with the ring's divider started at 8 phases spread over its cycle, around the ss_hot law slowed until its fastest code (band 0, x = 5, y = 8, fine_i = 0) runs at 652, 653.2 or 656 MHz; prints the longest lock time and the least headroom |
+| cold start at the ring's top on transistors, N = 6 to 11 | ss_hot | a lock at each ratio around the ss_hot law slowed until its fastest code runs at 653.2 MHz |
 | 0.1 % step | tt, ss_hot, ff_cold | the ring 0.1 % fast in lock: `locked` held, no search, no loss, back in the final gear and inside the settled band (the band before the step plus four kicks) before the end; prints the peak time error and the recovery time |
 | 2 % step | tt, ss_hot, ff_cold | the ring 2 % fast in lock: loss declared by a count outside 127 to 129 (not by fine_i at an end), `locked` cleared, the search run again, then a lock, with `lost` still set |
 | ratio write in lock | tt | a write of N = 8: `locked` cleared, the search run again, a lock at N = 8 with `lost` clear |
