@@ -153,6 +153,8 @@ module vmc_search #(
     logic               pick_fits;
     logic               pick_roomy;
     logic               pick_low;
+    logic               fastest_reached;
+    logic               keep_fastest;
     logic               take_here;
     logic [3:0]         neighbour;
     logic               neighbour_ok;
@@ -209,10 +211,17 @@ module vmc_search #(
         pick_roomy = roomy[below];
         pick_low   = lows[below];
 
+        // Keep y = 8 in band 0 when its lock point lies inside fine_i, whatever its margin toward faster codes.
+        // No faster code exists there, and that margin, in units of the tt table and predicted from one count,
+        // fails a ring whose top still holds 8 % (ss_hot at N = 12). A look from band 1 still goes back when
+        // band 1 kept both margins.
+        fastest_reached = lock_point + (lock_step <<< 1) >= 0;
+        keep_fastest    = band == 4'd0 && below == 3'd4 && pick_low && fastest_reached && !(switched && first_fits);
+
         // Look at the next band toward the short margin, once, and come back when it is no better
         neighbour    = pick_low ? band - 4'd1 : band + 4'd1;
         neighbour_ok = !switched && (pick_low ? band != 4'd0 : band != 4'd15);
-        take_here    = pick_roomy || (pick_fits && (switched ? !first_fits : !neighbour_ok));
+        take_here    = pick_roomy || (pick_fits && (switched ? !first_fits : !neighbour_ok)) || keep_fastest;
 
         // Preset fine_i from the last count
         preset_fits = lock_point >= 0 && lock_point <= $signed({9'b0, FINE_MAX});
