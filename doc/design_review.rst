@@ -139,3 +139,8 @@ A test or run marked *later* belongs to a part that is not built yet. Its item s
      - moderate
      - The stage's comment gives the fitted beta (0.025 to 0.028), and the README's period control and the datasheet explain what the filled corner buys: the period, its jitter and its step fall together, and the spread in the plot comes from the band and the code's frequency residue.
      - ``model/corners.json`` against the stage's comment, the README's period control and the datasheet's matrix table, read when they were written.
+   * - 26
+     - With the ring's top at 652 to 656 MHz at ss_hot, N = 12 cold starts ended in ``cal_fail`` on band 0's margin toward faster codes.
+     - serious
+     - Band 0 keeps y = 8 whenever fine_i reaches the target.
+     - Logic bench, top cases.

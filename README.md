@@ -89,6 +89,8 @@ Every analog block except the ring stage is simulated from its schematic (transi
 | `logic_power` | under 16 mW | 4.28 mW |  |  | `flow`, routed logic at the library's typical corner, switched by a gate-level replay of the logic bench's tracking run |
 | goal `power_with_logic_mw` | under 16 mW | 15.24 | | | `power` plus `logic_power` at tt |
 
+The `model` bench's ss_hot law runs about 3 % fast at the ring's fastest code, which sets the margin toward faster codes at N = 12, so its `drift_headroom` at ss_hot reads high. The `logic` bench's top cases slow that law to the ring's top on transistors, and the datasheet's results give their headroom and lock time.
+
 With the core's line drivers the fine bank's lines are stiffer than behind kit buf_1 cells, so the fine unit at the 500 MHz code grew to 0.00358, 0.00461 and 0.00252 % of the period at tt, ss_hot and ff_cold in the `model` bench's fits (0.00311, 0.00430 and 0.00234 % before), and the 500 MHz code moved to band 2 at tt. The band scale table of the logic and the corner parameters of the model were generated again from those fits (`signoff sim` of the `model` bench at commit a64dafe).
 
 In the transistor runs of the `loop` bench every divider cycle held ten output cycles, and every decision and code step had the right sign. The run takes a phase step of two gear-1 kicks (about 78 ps) for the model to follow. Behind kit buf_1 cells the lines of the proportional path rose several nanoseconds late and the model missed the run by up to 79 % of the step. With the core's drivers every line settles within 0.5 ns, and the model at D = 3 follows the run within the figures above, although it still applies each code change in full at the reference edge (`model_line_settling` in `signoff/pending`). A 0.1 % step of the ring in lock rides through without a search (`model`).

@@ -100,17 +100,17 @@ Hold `rst_n` low while the supply and the reference come up, then release it. Yo
 
 1. The logic sets `en_bias` at the first rising edge after the release and `en_ring` `BIAS_CYCLES` (8, 160 ns) later. It waits `RING_CYCLES` (48, 0.96 us) more while the header's start-up pulse ends and its gate settles.
 2. Band search: with x = 5 and y = 6 a binary search over the four band bits, one window of 32 reference cycles a bit, counts divider edges and keeps the slowest band that runs at most about 6 % slow.
-3. Code search: one to three windows of 64 cycles choose y from 4 to 8 so that the predicted lock point of fine_i keeps its margins, at least 8 % of the period in hand toward faster codes and about 2 % toward slower ones. When a margin is short the search looks once at the next band.
+3. Code search: one to three windows of 64 cycles choose y from 4 to 8 so that the predicted lock point of fine_i keeps its margins, at least 8 % of the period in hand toward faster codes and about 2 % toward slower ones. When a margin is short the search looks once at the next band. Band 0 at y = 8 is the ring's fastest code, so the search keeps it whenever the ring reaches the target there, and the margin toward faster codes is then the range's own (8.9 % at 600 MHz at ss_hot, see Results).
 4. Fine preset: fine_i is preset from the last count, which leaves the ring within one count (1.6 %) of its frequency.
 5. Pull-in and lock: the loop filter runs from gear 0 to gear 3, each gear with a smaller kick, and `locked` is set when gear 3 indicates lock and the frequency count is within one of its target.
 
-Lock from the reset release takes at most 13.3 us over every ratio and corner in the model (see Results), against 15 us allowed. The cold start plot under Plots shows one start at tt.
+Lock from the reset release takes at most 14.0 us over every ratio and corner in the model (see Results), against 15 us allowed. The cold start plot under Plots shows one start at tt.
 
 | Status | Meaning | What to do |
 |---|---|---|
 | `locked` | The loop is in final gear and on frequency. It stays set through gear back-offs. | Use `clk_out`. |
 | `lost` | A frequency count more than one away from its target, or fine_i at an end of its range, cleared `locked`. The logic reruns the search from the band search with both enables on. | Wait for `locked` again. `lost` stays set until a restart or a reset, so you can see that it happened. |
-| `cal_fail` | No band and y keep both margins, the preset fell outside fine_i's range, the accumulator rested at an end of fine_i for 64 cycles, or the loop did not lock within 2048 cycles of pull-in. The codes hold and the loop is stopped. | Check the ratio and the reference, then write `N` or set `RESTART`, or reset the logic. |
+| `cal_fail` | No band and y keep both margins (band 0 at y = 8 is kept whenever the ring reaches the target there), the preset fell outside fine_i's range, the accumulator rested at an end of fine_i for 64 cycles, or the loop did not lock within 2048 cycles of pull-in. The codes hold and the loop is stopped. | Check the ratio and the reference, then write `N` or set `RESTART`, or reset the logic. |
 | `ERROR` | A register write was refused. | Correct the write, and clear the bit by writing 1 to bit 3 of `STATUS`. |
 
 A ratio that the ring cannot reach at the corner ends in `cal_fail` within about 420 reference cycles, and so does a dead ring, because its counts read 0.
@@ -161,9 +161,12 @@ Every analog block except the ring stage is simulated from its schematic (kit tr
 | random jitter, an estimate | at most 12 ps | 1.69 ps | 2.05 ps | 1.68 ps | model | CI, `model` bench |
 | lock time from cold start, N = 6 to 12 | at most 15 us | 14.0 us | 12.5 us | 13.3 us | model | CI, `model` bench |
 | drift headroom | at least 8 % | 13.6 % | 12.0 % | 8.7 % | model | CI, `model` bench |
+| drift headroom and lock time at N = 6 to 12, ring's top as on transistors | at least 8 %, at most 15 us |  | 8.87 %, 12.19 us |  | model, the ss_hot law slowed until its fastest code runs at the `osc` bench's 653.2 MHz | `logic` bench, run of commit 5488398 |
 | logic setup slack, 5 % derate | at least 0 ns | +0.78 ns, worst of the library's slow and fast corners | | | routed logic with extracted parasitics | CI, `flow` bench |
 | logic hold slack, 5 % derate | at least 0 ns | +0.15 ns, worst of the slow and fast corners | | | routed logic with extracted parasitics | CI, `flow` bench |
 | logic routing and antenna violations | 0 | 0 | | | routed logic | CI, `flow` bench |
+
+The fitted ss_hot law runs about 3 % fast at the ring's fastest code, so the `model` bench's drift headroom at ss_hot (12.0 %) is larger than the ring gives. Slowed until that code runs at the `osc` bench's 653.2 MHz, the law leaves 8.87 % in hand at N = 12, in band 0 at y = 8, and every ratio locks within 12.19 us without a start error (the row after drift headroom). With the top at 652 and 656 MHz and the ring's divider started at eight phases, N = 12 keeps 8.67 to 9.35 % and locks within 12.63 us.
 
 Rows marked open do not meet their limit yet. A carry of fine_i from its binary bits to the next 128-unit group moves the ring's phase by up to the figure above, because its two sides switch on two adjacent ring nodes. Keep this in mind where a lock point sits within a unit or two of a multiple of 128 in fine_i (the `FINE_I` register).
 

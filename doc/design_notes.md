@@ -135,6 +135,7 @@ The ratio is 1.11 in wall time and 1.18 in CPU time, within 1.3. The faults grou
 | logic power, gate-level replay | The replay on the synthesised netlist with a 1 ns clock-to-Q on every flop gave band 8 where the RTL gave band 4, at edge 100 of the tracking run. | 825 of the divider's edges in the run fall less than 1 ns after a rising edge of the reference, 683 of them in lock, so a synchroniser can sample a value that the flop delay has moved. With a 1 ps delay the replay matched the RTL at every edge. | The flops take 1 ps, the models' resolution, and the bench compares every output of the routed netlist with the RTL at every edge up to the end of the dump, so a replay that parts from the RTL fails. |
 | logic power, tracking run | A first activity run left its cocotb results file in `benches/logic/`. | The run folder was given as a relative path, and cocotb resolves it from the test folder. | The activity run resolves its folder before it starts. |
 | `vmc_header`, `vmc_bias`, range | With the resistors' temperature coefficient applied (an R element beside each xhigh_po body with the combined card's tc1 = -1.47e-3 - 5e-7 Rs and tc2 = 2.7e-6, because ngspice drops them from the kit's behavioural body) the fastest code at ss, 1.71 V, -40 C fell to 576.5 MHz (`stage`, study run). A 480 um header then gave 622.4 MHz there, every row held at the four crossings, and the slowest band's window at ff_cold began at 289.3 MHz (`osc`), all in study runs with the extracted stage. With the corner parameters and band table generated from those fits (beta 0.032, 0.032 and 0.030, `Y_STEP` 27), the `model` bench's three cold starts at N = 6 at ff_cold ended in `cal_fail` in band 14, and `lock_time` read 40 us there. | 300 MHz then sits 3.4 % above the slowest code of band 15 at ff_cold, inside the reserve that the search keeps toward slower codes, so no band passes its margins. | Not taken. The header stays at 320 um and the coefficient is not applied, so `crossing_ss_cold_high` and `poly_tempco` stay open. The next attempt needs more band capacitance at the slow end (a redrawn band row) so that both ends keep the search's reserve, or a search that accepts a smaller reserve at the ends of the range. |
+| logic, search in band 0 | With the ss_hot law slowed until its fastest code (band 0, y = 8, fine_i 0) runs at the top of the ring on transistors, 652 to 656 MHz (653.2 MHz on the `osc` bench), every cold start at N = 12 ended in `cal_fail`, 24 of 24 over eight ring phases (logic bench, commit 5f7922d). The fitted ss_hot law runs about 3 % fast at that code, so the `model` and `logic` benches never came near it. | The lock point of y = 8 lies 8.7 to 9.3 % from the top there, about 1500 to 1620 units. The search predicts it from the count at y = 6, which reads 58 or 59 by the ring's phase, in units of the tt table taken at fine_i 4096, and so put it 350 to 750 units under the band-0 margin of 82 table units. No faster band exists, so the search failed. | Band 0 at y = 8 is the ring's fastest code, so the search keeps it whenever its predicted lock point lies inside fine_i, goes to the confirming window at y = 8 and presets from its count. Every start then locks, within 12.63 us with 8.67 to 9.35 % in hand, and N = 6 to 11 at 653.2 MHz lock within 12.19 us (logic bench, commit 5488398). |
 
 ## Drawn stage
 

@@ -50,12 +50,13 @@ The sequencer sets `en_bias` at the first rising edge after the reset release, w
 
 1. Band search. With x = 5 and y = 6, a binary search over the four band bits keeps each bit whose count at W = 32 reaches 31. The search ends in the slowest band that runs at most about 6 % slow at y = 6.
 2. Code search. One window of W = 64 at y = 6 gives the count c. A count is 16 s units of fine_i, and one more y column raises the count by `Y_STEP` / 1024 (2.34 %), so the lock point of each y from 4 to 8 is predicted as L(y) = 102 s + 16 s (c (1 + 24 (y - 6) / 1024) - 64). The search takes the y whose L lies nearest the middle of the free range, which runs from `IN_HAND` s (8.0 %) to 8191 - `RESERVE` s (2.05 % below the top).
-3. Check of the margins. The margins are widened by `UNIT_SPREAD` / 64 (14 %), to 93.5 s units toward faster codes and 23.9 s units toward slower codes. In band 0 the margin toward faster codes is not widened (82 s units). Only a ring slower than the tt fit ends in band 0, and its unit is then larger than the table's, so 82 s units hold 8 % or more there. When L clears both of them by `SPARE` s more (one count), the band is kept. Otherwise the search looks once at the next band toward the short margin, the faster band when L lies below the middle and the slower band when it lies above. It measures that band at y = 6 and chooses y in the same way. It keeps the new band when its y clears the margins by `SPARE`, or when its y keeps the margins and the first band's did not. It goes back to the first band when only that band's y keeps the margins or when both keep them without `SPARE`. When neither keeps them, or when the first band's y misses them and the next band would lie beyond band 0 or 15, the search ends in `cal_fail`.
+3. Check of the margins. The margins are widened by `UNIT_SPREAD` / 64 (14 %), to 93.5 s units toward faster codes and 23.9 s units toward slower codes. In band 0 the margin toward faster codes is not widened (82 s units), because only a ring slower than the tt fit ends there and its unit is then larger than the table's. When L clears both of them by `SPARE` s more (one count), the band is kept. Otherwise the search looks once at the next band toward the short margin, the faster band when L lies below the middle and the slower band when it lies above. It measures that band at y = 6 and chooses y in the same way. It keeps the new band when its y clears the margins by `SPARE`, or when its y keeps the margins and the first band's did not. It goes back to the first band when only that band's y keeps the margins or when both keep them without `SPARE`. When neither keeps them, or when the first band's y misses them and the next band would lie beyond band 15, the search ends in `cal_fail`.
+   Band 0 at y = 8 is the ring's fastest code, so there the margin toward faster codes can only fail a start, never move its lock point. In band 0 the search therefore keeps y = 8 whenever its predicted lock point lies inside fine_i (L(8) at least 0), whatever its margin toward faster codes, unless it came from band 1 and that band's y kept both margins. The margin left there is the range's own. A ring that needs fine_i below 0 even at y = 8 ends in `cal_fail`.
 4. Fine preset. When the kept y is 6 in the band just measured, fine_i is preset from the same count to 102 s + 16 s (c - 64). Otherwise one more window of W = 64 is run at the kept band and y, and the preset comes from its count. A preset outside 0 to 8191 ends in `cal_fail`.
 
 The code search therefore takes one, two or three windows. After each code window the products of the count are registered in one cycle, and the next window or the preset follows in the cycle after (see Registered products). The preset is applied together with the chosen y and band.
 
-The margins are widened because the table carries the tt fit at every corner. On the fitted rings the scale at ss_hot is 0.89 to 0.93 times the table's and at ff_cold 1.04 to 1.14 times, so a margin that the table puts at 8 % can be 7 % at ff_cold. The y columns are only about 2.2 % apart on the fitted rings, and in band 15 at ff_cold fine_i covers 11.9 % of the period, which leaves about 2 % between the two margins. N = 6 at ff_cold can only lock there, at y = 5. A choice of the fewest columns that reach the target, or a check that adds a whole count to either margin, misses that window. Choosing y by the predicted margins keeps both margins at every ratio and corner of the fitted laws in the logic bench. The look at the next band moves a lock point that sits close to a margin into a band with more room, for example N = 11 at ff_cold from band 7 (8.9 % in hand) to band 6 (16.9 %). The check is made on the prediction, so a count that reads one off (1.6 %) can still leave a locked code short of a margin when the target falls in such a narrow window, and the logic bench checks both margins at the locked code.
+The margins are widened because the table carries the tt fit at every corner. On the fitted rings the scale at ss_hot is 0.89 to 0.93 times the table's and at ff_cold 1.04 to 1.14 times, so a margin that the table puts at 8 % can be 7 % at ff_cold. The y columns are only about 2.2 % apart on the fitted rings, and in band 15 at ff_cold fine_i covers 11.9 % of the period, which leaves about 2 % between the two margins. N = 6 at ff_cold can only lock there, at y = 5. A choice of the fewest columns that reach the target, or a check that adds a whole count to either margin, misses that window. Choosing y by the predicted margins keeps both margins at every ratio and corner of the fitted laws in the logic bench. The look at the next band moves a lock point that sits close to a margin into a band with more room, for example N = 11 at ff_cold from band 7 (8.9 % in hand) to band 6 (16.9 %). The check is made on the prediction, so a count that reads one off (1.6 %) can still leave a locked code short of a margin when the target falls in such a narrow window, and the logic bench checks both margins at the locked code. Band 0 is the other narrow place. At ss_hot, with the ring's top where the osc bench puts it (653.2 MHz), the lock point of y = 8 at N = 12 lies 8.7 to 9.3 % from the top, about 1500 to 1620 units, but the count at y = 6 predicts it 350 to 750 units under the 82 table units of the margin, by the ring's phase. The logic bench cold-starts that case at eight ring phases.
 
 `Y_STEP` comes from the tt fit of the ring's beta (0.0278, ring of extracted stages). The other corners' fits give 2.21 to 2.39 % a column, close enough for the choice. If the ring's matrix changes, update `Y_STEP` with it.
 
@@ -275,9 +276,9 @@ actrl [din3 din2 din1 din0] [d101 d100 ... d1 d0] ctrl
 
 ## Synthesis and timing
 
-`yosys -p "read_slang rtl/*.sv; synth -top vmc_ctrl; check -assert"` gives 12148 generic cells, 937 of them flip-flops, with no latch. Mapped to the sky130_fd_sc_hd tt library (`sky130_fd_sc_hd__tt_025C_1v80.lib`) with `dfflibmap` and `abc`, the design has 8927 cells and 74812 um² of cell area. Before the products were registered (commit 2d1d0a9) it had 7760 generic cells, 675 flip-flops, and 6204 mapped cells with 52774 um². The gear, back-off and band tables hold 220 flip-flops and the registered products 262. The kick and step of every gear, each with its own multiplier, and the search's five lock points judged side by side take most of the growth.
+`yosys -p "read_slang rtl/*.sv; synth -top vmc_ctrl; check -assert"` gives 12200 generic cells, 935 of them flip-flops, with no latch. Mapped to the sky130_fd_sc_hd tt library (`sky130_fd_sc_hd__tt_025C_1v80.lib`) with `dfflibmap` and `abc`, the design has 8900 cells and 74373 um² of cell area. Before the products were registered (commit 2d1d0a9) it had 7760 generic cells, 675 flip-flops, and 6204 mapped cells with 52774 um². The gear, back-off and band tables hold 220 flip-flops and the registered products 262. The kick and step of every gear, each with its own multiplier, and the search's five lock points judged side by side take most of the growth.
 
-`scripts/quick_timing.sh` synthesises with Yosys and ABC and times the netlist in OpenSTA at the slow library with the flow's constraints, without placement, wires or repair, in a few seconds. Its slack is only a first estimate, because ABC's mapping differs from the flow's. It reads -1.30 ns on the search's decision at the RTL below, which the flow's own synthesis and repair close.
+`scripts/quick_timing.sh` synthesises with Yosys and ABC and times the netlist in OpenSTA at the slow library with the flow's constraints, without placement, wires or repair, in a few seconds. Its slack is only a first estimate, because ABC's mapping differs from the flow's. It reads +0.12 ns at the slow library on the RTL below.
 
 `make flow` of commit 35c7942 gives these figures for the routed design with extracted parasitics and the 5 % derate. The run before the products were registered (commit 0e98b00, before D = 3) missed setup by 23.09 ns at the slow corner.
 

@@ -2,7 +2,7 @@
 
 The logic bench runs `vmc_ctrl` in Icarus under cocotb and closes its loop around the model's ring, divider and detector (`model/plant.py`). The ring follows the period law of a corner, the divider's rising and falling edges are driven on `clk_div` at the model's times, and the detector samples the level of div at each rising edge of `clk_ref` and drives its decision on `early` 0.2 ns after the falling edge, as the retime flop does. The logic's codes reach the ring at the rising edge of its output flops, so a decision moves the codes three reference cycles after the edge that sampled it (D = 3). Every case runs without noise, and every seed is fixed.
 
-You run it with `.venv/bin/python benches/logic_bench.py`, or through the sign-off as the `logic` bench (`signoff sim signoff/pll.toml logic`). It takes about 20 s. It prints each failed check as it happens, one line for each case, and then the two figures of the sign-off:
+You run it with `.venv/bin/python benches/logic_bench.py`, or through the sign-off as the `logic` bench (`signoff sim signoff/pll.toml logic`). It takes about 2 minutes on one core. It prints each failed check as it happens, one line for each case, and then the two figures of the sign-off:
 
 | Figure | Meaning |
 |---|---|
