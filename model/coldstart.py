@@ -122,6 +122,15 @@ def reserve_pct(law, band, x, y, fine_i):
     return 100 * (slowest / period - 1)
 
 
+def slowed_to_top(law, top_hz):
+    """The factor on the law's periods that puts its fastest code (band 0, x = 5, y = 8, fine_i = 0) at top_hz."""
+    if law is None or not callable(getattr(law, "period", None)):
+        raise ColdStartError(f"no usable law given: {law!r}")
+    if isinstance(top_hz, bool) or not isinstance(top_hz, (int, float)) or not math.isfinite(top_hz) or top_hz <= 0:
+        raise ColdStartError(f"top frequency {top_hz!r} is not a positive number")
+    return 1 / (top_hz * law.period(_code(law, 0, 5, 8, 0)))
+
+
 def lock_cycle(locked):
     """First cycle of the last run of `locked` that reaches the end of the record, or None."""
     flags = [int(flag) for flag in locked]

@@ -48,6 +48,22 @@ def test_measurements_need_a_law():
         coldstart.reserve_pct(None, 0, 5, 6, 1000)
 
 
+def test_slowed_to_top_known_answer():
+    print("checking the factor that puts the fastest code at a given top")
+    # band 0, x = 5, y = 8, fine_i 0: 10 tau_p0 (1 + 68e-4) = 1.0068 ns, because the matrix term is 10 at y = 8
+    assert coldstart.slowed_to_top(PLAIN, 600e6) == pytest.approx(1 / (600e6 * 1.0068e-9), rel=1e-9)
+    assert coldstart.slowed_to_top(PLAIN, 1 / 1.0068e-9) == pytest.approx(1.0, rel=1e-9)
+    assert coldstart.slowed_to_top(PLAIN, 300e6) == pytest.approx(2 * coldstart.slowed_to_top(PLAIN, 600e6), rel=1e-9)
+
+
+def test_slowed_to_top_garbled_inputs_fail():
+    for top in (0, -652e6, math.nan, math.inf, "652e6", None, True):
+        with pytest.raises(ColdStartError):
+            coldstart.slowed_to_top(PLAIN, top)
+    with pytest.raises(ColdStartError):
+        coldstart.slowed_to_top(None, 652e6)
+
+
 # Lock time
 
 def test_lock_time_known_answer():

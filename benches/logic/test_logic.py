@@ -11,7 +11,7 @@ import cocotb
 
 from closed_loop import (BAND, CAL_FAIL, CODE, LOCKED, PULL_IN, REF_PERIOD, REGISTERS, STATE_NAMES, ClosedLoop, cold_start,
                          unsigned)
-from model.coldstart import headroom_pct, lock_cycle, read_laws, summarise
+from model.coldstart import headroom_pct, lock_cycle, read_laws, slowed_to_top, summarise
 from model.logic import FINE_K_UNITS
 from model.ring import Code
 
@@ -204,16 +204,10 @@ async def cold_start_case(dut, case, corner, ratio):
     lock_run(case, loop, records, ratio)
 
 
-def slowed_to_top(law, top_mhz):
-    """The scale of the law's periods that puts its fastest code at top_mhz."""
-    fastest = law.period(Code(band=0, x=5, y=8, fine_i=0, fine_p=64, fine_k=1))
-    return 1 / (top_mhz * 1e6 * fastest)
-
-
 async def top_starts(dut, case, top_mhz, ratios, phases):
     """Cold starts around the ss_hot law slowed to top_mhz, each checked as a lock; print the worst of them."""
     law = LAWS["ss_hot"]
-    scale = slowed_to_top(law, top_mhz)
+    scale = slowed_to_top(law, top_mhz * 1e6)
     case.figure(f"ss_hot law slowed by {scale:.4f}, fastest code at {top_mhz:g} MHz")
     times, headrooms = [], []
     for ratio in ratios:
