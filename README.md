@@ -50,7 +50,7 @@ A carry still moves the clock. At a step of fine_i from 4095 to 4096, 127 binary
 
 ## Results
 
-Every analog block except the ring stage is simulated from its schematic (transistors of the kit with junction areas and estimated wire loads). The ring stage is drawn (see Drawn stage below), and every bench that holds it simulates its extracted netlist five times. The figures come from the timed CI run of commit d85c20c (`.ci/run` on a clean clone pinned to two cores, see `doc/design_notes.md`), and `stage_ring_high` from that run's `signoff/stage.toml`. The `bbpd`, `div`, `bias` and `logic` rows hold no ring stage. Rows marked model come from the `model` bench, whose ring is fitted at that corner to the ring that the bench holds. Limits are the specification's, and the bounds of the kick, carry and settling rows are derived in `signoff/pll.toml`. The figures of the version before, with kit buf_1 cells on the lines, D = 2 and a 3-unit kick, are in the README of commit 69d01fb.
+Every analog block except the ring stage is simulated from its schematic (transistors of the kit with junction areas and estimated wire loads). The ring stage is drawn (see Drawn stage below), and every bench that holds it simulates its extracted netlist five times. The figures come from the timed CI run of commit 004e161 (`.ci/run` on a clean clone pinned to two cores, see `doc/design_notes.md`), and `stage_ring_high` from that run's `signoff/stage.toml`. Every figure but those of the logic's flow is the same as in the timed CI run of commit d85c20c. The `bbpd`, `div`, `bias` and `logic` rows hold no ring stage. Rows marked model come from the `model` bench, whose ring is fitted at that corner to the ring that the bench holds. Limits are the specification's, and the bounds of the kick, carry and settling rows are derived in `signoff/pll.toml`. The figures of the version before, with kit buf_1 cells on the lines, D = 2 and a 3-unit kick, are in the README of commit 69d01fb.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -83,11 +83,11 @@ Every analog block except the ring stage is simulated from its schematic (transi
 | `drift_headroom` | at least 8 % | 13.6 | 12.0 | 8.7 | `model` |
 | `logic_bench` | 0 failures | 0 |  |  | `logic`, no corner, on the corner parameters of the extracted ring |
 | `logic_reset` | 0 unknown outputs | 0 |  |  | `logic`, no corner |
-| `logic_setup_slack` | at least 0 ns | +0.78 ns |  |  | `flow`, no corner, worst of the library's slow and fast corners, 5 % derate, routed with extracted parasitics |
-| `logic_hold_slack` | at least 0 ns | +0.15 ns |  |  | `flow`, no corner, as above |
+| `logic_setup_slack` | at least 0 ns | +0.63 ns |  |  | `flow`, no corner, worst of the library's slow and fast corners, 5 % derate, routed with extracted parasitics |
+| `logic_hold_slack` | at least 0 ns | +0.14 ns |  |  | `flow`, no corner, as above |
 | `logic_route_violations` | 0 | 0 |  |  | `flow`, routing and antenna violations |
-| `logic_power` | under 16 mW | 4.28 mW |  |  | `flow`, routed logic at the library's typical corner, switched by a gate-level replay of the logic bench's tracking run |
-| goal `power_with_logic_mw` | under 16 mW | 15.24 | | | `power` plus `logic_power` at tt |
+| `logic_power` | under 16 mW | 4.44 mW |  |  | `flow`, routed logic at the library's typical corner, switched by a gate-level replay of the logic bench's tracking run |
+| goal `power_with_logic_mw` | under 16 mW | 15.40 | | | `power` plus `logic_power` at tt |
 
 The `model` bench's ss_hot law runs about 3 % fast at the ring's fastest code, which sets the margin toward faster codes at N = 12, so its `drift_headroom` at ss_hot reads high. The `logic` bench's top cases slow that law to the ring's top on transistors, and the datasheet's results give their headroom and lock time.
 
@@ -107,15 +107,15 @@ The products that change only with the gear or the band (each gear's band-scaled
 
 | Figure | Before the registered datapaths | Now | Run |
 |---|---|---|---|
-| worst setup slack, slow / fast | -23.75 / +4.32 ns | +0.78 / +4.31 ns | the `flow` bench in the timed CI run of commit d85c20c, routed layout with extracted parasitics |
-| worst hold slack, slow / fast | +0.39 / +0.14 ns | +0.41 / +0.15 ns | same |
+| worst setup slack, slow / fast | -23.75 / +4.32 ns | +0.63 / +4.26 ns | the `flow` bench in the timed CI run of commit 004e161, routed layout with extracted parasitics |
+| worst hold slack, slow / fast | +0.39 / +0.14 ns | +0.55 / +0.14 ns | same |
 | routing and antenna violations | 0 | 0 | same |
-| cells after the flow, core area | 8430, 148368 um^2 | 9998, 220371 um^2 | same |
+| cells after the flow, core area | 8430, 148368 um^2 | 10148, 220371 um^2 | same |
 | flops, from the flow's synthesis | 675 | 935 | `make flow` runs of commits 2d1d0a9 and 35c7942 |
-| logic power at tt, own activity | 3.01 mW | 4.28 mW | the `flow` bench in the timed CI run of commit d85c20c |
-| flow time on 2 cores | 30.0 min wall, 54.4 CPU min | 46.2 min wall (sharing its two cores with the other benches), 57.1 CPU min | before: `signoff sim` of the `flow` bench at commit 6ab4aca, alone on two cores; now: the `flow` bench in the timed CI run of commit d85c20c |
+| logic power at tt, own activity | 3.01 mW | 4.44 mW | the `flow` bench in the timed CI run of commit 004e161 |
+| flow time on 2 cores | 30.0 min wall, 54.4 CPU min | 76.4 min wall (sharing its two cores with the other benches), 99.4 CPU min | before: `signoff sim` of the `flow` bench at commit 6ab4aca, alone on two cores; now: the `flow` bench in the timed CI run of commit 004e161, on a machine that ran the whole CI about twice as slowly as for the run of commit d85c20c (46.2 min, 57.1 CPU min) |
 
-The logic's power is taken at the library's typical corner from its own switching. The flow bench runs the logic bench's cold start at tt with N = 10 for 2000 reference cycles, checks that the last 500 are locked in the final gear, replays the same inputs on the routed netlist with the kit's cell models in Icarus (every output is compared with the RTL at every edge), and reads the 500-cycle window's VCD into OpenSTA. In the timed CI run of commit d85c20c the replay annotated 36236 pins and left 18, which OpenSTA propagates. A dump of the RTL alone annotates only the ports, and then read 15.0 mW on the earlier layout. The row `logic_power` and the goal `power_with_logic_mw` add this figure to the loop's transistor power against the specification's 16 mW at tt (see Results).
+The logic's power is taken at the library's typical corner from its own switching. The flow bench runs the logic bench's cold start at tt with N = 10 for 2000 reference cycles, checks that the last 500 are locked in the final gear, replays the same inputs on the routed netlist with the kit's cell models in Icarus (every output is compared with the RTL at every edge), and reads the 500-cycle window's VCD into OpenSTA. In the timed CI run of commit 004e161 the replay annotated 36510 pins and left 7, which OpenSTA propagates. A dump of the RTL alone annotates only the ports, and then read 15.0 mW on the earlier layout. The row `logic_power` and the goal `power_with_logic_mw` add this figure to the loop's transistor power against the specification's 16 mW at tt (see Results).
 
 The registered products cost area, because each gear keeps its own product and the search judges its five y columns side by side. A gear or scale word written while the loop tracks drops two decisions before it acts, so write them in hold or before a restart (see `rtl/README.md`).
 

@@ -131,7 +131,7 @@ This version has no spread-spectrum mode. It is planned as a 0.5 % down-spread t
 
 ## Results
 
-Every analog block except the ring stage is simulated from its schematic (kit transistors with junction areas and estimated wire loads). The ring stage is drawn, and every bench that holds it simulates its extracted netlist. The Source column says whether a figure comes from the model, the schematic or the extracted layout, and the Run column names the run. Extracted layout means the ring stage's extracted netlist with the bench's other blocks as schematics. CI means the timed CI run of commit d85c20c (`.ci/run` on a clean clone pinned to two cores), with the ring at its fastest code from `signoff run signoff/stage.toml` of commit 5bd5571, the same stage. Model figures come from the `model` bench, whose ring law is fitted at each corner to the ring of extracted stages. Limits are the specification's.
+Every analog block except the ring stage is simulated from its schematic (kit transistors with junction areas and estimated wire loads). The ring stage is drawn, and every bench that holds it simulates its extracted netlist. The Source column says whether a figure comes from the model, the schematic or the extracted layout, and the Run column names the run. Extracted layout means the ring stage's extracted netlist with the bench's other blocks as schematics. CI means the timed CI run of commit 004e161 (`.ci/run` on a clean clone pinned to two cores), with the ring at its fastest code from that run's `signoff run signoff/stage.toml`. Model figures come from the `model` bench, whose ring law is fitted at each corner to the ring of extracted stages. Limits are the specification's.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|
@@ -153,17 +153,17 @@ Every analog block except the ring stage is simulated from its schematic (kit tr
 | deterministic jitter | under 30 ps | 14.3 ps | 19.7 ps | 11.6 ps | settling run: behavioural ring and divider fitted to the extracted ring, transistor detector | CI, `loop` bench |
 | spur | under -30 dBc | -40.9 dBc | -38.1 dBc | -42.4 dBc | as deterministic jitter | CI, `loop` bench |
 | power, without the logic | under 16 mW | 10.97 mW |  |  | extracted layout, with the core's line drivers | CI, `loop` bench, transistor run (1 mW is budgeted for the logic) |
-| power of the logic, own activity |  | 4.28 mW |  |  | routed logic with extracted parasitics, library's typical corner, gate-level replay of the logic bench's tracking run at N = 10 | CI, `flow` bench |
-| power of the core and the logic | under 16 mW | 15.24 mW |  |  | sum of the two rows above | CI, goal `power_with_logic_mw` |
+| power of the logic, own activity |  | 4.44 mW |  |  | routed logic with extracted parasitics, library's typical corner, gate-level replay of the logic bench's tracking run at N = 10 | CI, `flow` bench |
+| power of the core and the logic | under 16 mW | 15.40 mW |  |  | sum of the two rows above | CI, goal `power_with_logic_mw` |
 | model against transistors, phase step | at most 20 % | 3.4 % | 2.9 % | 1.5 % | model against extracted layout | CI, `loop` bench |
 | period law error | at most 10 % | 2.70 % | 3.04 % | 2.63 % | model | CI, `model` bench |
 | loop bandwidth | 2 to 5 MHz | 4.27 MHz | 4.48 MHz | 4.34 MHz | model | CI, `model` bench, final gear at N = 10, D = 3 |
 | random jitter, an estimate | at most 12 ps | 1.69 ps | 2.05 ps | 1.68 ps | model | CI, `model` bench |
 | lock time from cold start, N = 6 to 12 | at most 15 us | 14.0 us | 12.5 us | 13.3 us | model | CI, `model` bench |
 | drift headroom | at least 8 % | 13.6 % | 12.0 % | 8.7 % | model | CI, `model` bench |
-| drift headroom and lock time at N = 6 to 12, ring's top as on transistors | at least 8 %, at most 15 us |  | 8.87 %, 12.19 us |  | model, the ss_hot law slowed until its fastest code runs at the `osc` bench's 653.2 MHz | `logic` bench, run of commit 5488398 |
-| logic setup slack, 5 % derate | at least 0 ns | +0.78 ns, worst of the library's slow and fast corners | | | routed logic with extracted parasitics | CI, `flow` bench |
-| logic hold slack, 5 % derate | at least 0 ns | +0.15 ns, worst of the slow and fast corners | | | routed logic with extracted parasitics | CI, `flow` bench |
+| drift headroom and lock time at N = 6 to 12, ring's top as on transistors | at least 8 %, at most 15 us |  | 8.87 %, 12.19 us |  | model, the ss_hot law slowed until its fastest code runs at the `osc` bench's 653.2 MHz | CI, `logic` bench, top cases |
+| logic setup slack, 5 % derate | at least 0 ns | +0.63 ns, worst of the library's slow and fast corners | | | routed logic with extracted parasitics | CI, `flow` bench |
+| logic hold slack, 5 % derate | at least 0 ns | +0.14 ns, worst of the slow and fast corners | | | routed logic with extracted parasitics | CI, `flow` bench |
 | logic routing and antenna violations | 0 | 0 | | | routed logic | CI, `flow` bench |
 
 The fitted ss_hot law runs about 3 % fast at the ring's fastest code, so the `model` bench's drift headroom at ss_hot (12.0 %) is larger than the ring gives. Slowed until that code runs at the `osc` bench's 653.2 MHz, the law leaves 8.87 % in hand at N = 12, in band 0 at y = 8, and every ratio locks within 12.19 us without a start error (the row after drift headroom). With the top at 652 and 656 MHz and the ring's divider started at eight phases, N = 12 keeps 8.67 to 9.35 % and locks within 12.63 us.
@@ -197,7 +197,7 @@ The matrix's fitted beta is 0.028 at tt and ss_hot and 0.025 at ff_cold (`model/
 |---|---|---|
 | `vmc_stage` | 12176 um² | extracted layout, CI, `signoff/stage.toml` |
 | ring core (five stages and the header) | about 0.067 mm² | estimate from five stages and about 5800 um² of the header's gate and resistor body area, without its wiring |
-| `vmc_ctrl` | 0.220 mm² of core, 9998 cells | routed layout, the `flow` bench in the timed CI run of commit d85c20c (core at 40 % utilisation) |
+| `vmc_ctrl` | 0.220 mm² of core, 10148 cells | routed layout, the `flow` bench in the timed CI run of commit 004e161 (core at 40 % utilisation) |
 | detector, divider, bias, output buffer | not yet measured | not drawn yet |
 
 ## Plots

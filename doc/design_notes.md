@@ -51,6 +51,15 @@ For the registered datapaths, the flow bench, the logic's own power, the div pin
 
 The ratio is 1.11 in wall time and 1.18 in CPU time, within 1.3. The faults group fell from about 18 minutes to 100 s with the group-width fault on the `kick` bench, and the `flow` bench added 57.1 CPU minutes. It started 70 minutes into the spec group, after the rows of the locked limits that come before it, and took 46.2 minutes there, sharing its two cores with the `kick` and `carry` benches. The wall time of this version is 18.7 minutes over the 100 minutes that leave a margin under CI's 120, so the next change must win time back, first in the flow's detailed routing (16 minutes alone on two cores). The main before ran 5.8 minutes longer here than in its own timed pair, because both clones ran together on a machine with more load.
 
+For the search's rule in band 0 and the logic bench's top cases, the pair was run side by side from clean clones with an empty HOME on the 8-core development machine, this version (commit 004e161) under `time taskset -c 0,1` and the main before it (commit 2c046af) under `time taskset -c 2,3`, started 90 s later. For their first 34 minutes a `make loop` of this version ran on cores 6 and 7 (exit 0, every row it prints met). The other cores were idle but for document edits.
+
+| Version | Commit | Wall time | CPU time (user and sys) | Verdict |
+|---|---|---|---|---|
+| main before the band-0 rule | 2c046af | 240.7 min | 349.1 min | SIGNOFF FAIL for `pll` (spec 27 of 33: the `flow` bench had not finished within its 90 minutes, which left its four rows and the goal without a figure, and the `carry` bench at tt had not finished within its 10 minutes; faults 3 of 3 in 252 s), SIGNOFF PASS for `stage`, exit 1 |
+| this version | 004e161 | 232.1 min | 449.9 min | SIGNOFF OPEN for `pll` (spec 32 of 33, the one failure `carry_loss` on `signoff/pending`, goals 1 of 1, faults 3 of 3 in 216 s), SIGNOFF PASS for `stage`, exit 0 |
+
+Both runs took about twice the wall time of the pair of commit d85c20c, and this version repeated every figure of that run but those of the logic's flow, so the machine ran about twice as slowly as then. The ratio is 0.96 in wall time. In CPU time it is 1.29, but that compares a whole run with one whose `flow` and `carry` benches were stopped at their limits, so it does not measure this change. The top cases add 30 cold starts, about 1.5 CPU minutes, to the `logic` bench and to its fault. In this version the `flow` bench took 76.4 of its 90 minutes, and its detailed routing cleared its violations in four passes, where the main before needed six. On a machine this slow two cores are far from enough: the whole run takes about four hours against CI's 120 minutes.
+
 ## Failures and fixes
 
 | Block | What failed | Cause | Fix |
