@@ -50,7 +50,7 @@ A carry still moves the clock. At a step of fine_i from 4095 to 4096, 127 binary
 
 ## Results
 
-Every analog block except the ring stage is simulated from its schematic (transistors of the kit with junction areas and estimated wire loads). The ring stage is drawn (see Drawn stage below), and every bench that holds it simulates its extracted netlist five times. The figures come from the timed CI run of commit 004e161 (`.ci/run` on a clean clone pinned to two cores, see `doc/design_notes.md`), and `stage_ring_high` from that run's `signoff/stage.toml`. Every figure but those of the logic's flow is the same as in the timed CI run of commit d85c20c. The `bbpd`, `div`, `bias` and `logic` rows hold no ring stage. Rows marked model come from the `model` bench, whose ring is fitted at that corner to the ring that the bench holds. Limits are the specification's, and the bounds of the kick, carry and settling rows are derived in `signoff/pll.toml`. The figures of the version before, with kit buf_1 cells on the lines, D = 2 and a 3-unit kick, are in the README of commit 69d01fb.
+Every analog block except the ring stage is simulated from its schematic (transistors of the kit with junction areas and estimated wire loads). The ring stage is drawn (see Drawn stage below), and every bench that holds it simulates its extracted netlist five times. The figures come from the timed CI run of commit 004e161 (`.ci/run` on a clean clone pinned to two cores, see `doc/design_notes.md`), and `stage_ring_high` from that run's `signoff/stage.toml`. Every figure is the same as in the timed CI run of commit d85c20c but those of the logic's flow and two of the `model` bench at ff_cold, the bandwidth (4.34 MHz then) and the random jitter (1.68 ps then), whose change was not traced. The `bbpd`, `div`, `bias` and `logic` rows hold no ring stage. Rows marked model come from the `model` bench, whose ring is fitted at that corner to the ring that the bench holds. Limits are the specification's, and the bounds of the kick, carry and settling rows are derived in `signoff/pll.toml`. The figures of the version before, with kit buf_1 cells on the lines, D = 2 and a 3-unit kick, are in the README of commit 69d01fb.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -77,8 +77,8 @@ Every analog block except the ring stage is simulated from its schematic (transi
 | `power` | under 16 mW | 10.97 mW |  |  | `loop`, transistor run with the core's line drivers, without the logic |
 | `phase_step_agreement` | at most 20 % | 3.4 | 2.9 | 1.5 | `loop`, model against the transistor run |
 | `period_law` | at most 10 % | 2.70 | 3.04 | 2.63 | `model`, five codes held out of the fit |
-| `bandwidth_low`, `bandwidth_high` | 2 to 5 MHz | 4.27 | 4.48 | 4.34 | `model`, final gear at N = 10 |
-| `random_jitter` | at most 12 ps | 1.69 ps | 2.05 ps | 1.68 ps | `model`, an estimate |
+| `bandwidth_low`, `bandwidth_high` | 2 to 5 MHz | 4.27 | 4.48 | 4.37 | `model`, final gear at N = 10 |
+| `random_jitter` | at most 12 ps | 1.69 ps | 2.05 ps | 1.69 ps | `model`, an estimate |
 | `lock_time` | at most 15 us | 14.0 us | 12.5 us | 13.3 us | `model`, cold starts through the logic, N = 6 to 12 |
 | `drift_headroom` | at least 8 % | 13.6 | 12.0 | 8.7 | `model` |
 | `logic_bench` | 0 failures | 0 |  |  | `logic`, no corner, on the corner parameters of the extracted ring |

@@ -157,8 +157,8 @@ Every analog block except the ring stage is simulated from its schematic (kit tr
 | power of the core and the logic | under 16 mW | 15.40 mW |  |  | sum of the two rows above | CI, goal `power_with_logic_mw` |
 | model against transistors, phase step | at most 20 % | 3.4 % | 2.9 % | 1.5 % | model against extracted layout | CI, `loop` bench |
 | period law error | at most 10 % | 2.70 % | 3.04 % | 2.63 % | model | CI, `model` bench |
-| loop bandwidth | 2 to 5 MHz | 4.27 MHz | 4.48 MHz | 4.34 MHz | model | CI, `model` bench, final gear at N = 10, D = 3 |
-| random jitter, an estimate | at most 12 ps | 1.69 ps | 2.05 ps | 1.68 ps | model | CI, `model` bench |
+| loop bandwidth | 2 to 5 MHz | 4.27 MHz | 4.48 MHz | 4.37 MHz | model | CI, `model` bench, final gear at N = 10, D = 3 |
+| random jitter, an estimate | at most 12 ps | 1.69 ps | 2.05 ps | 1.69 ps | model | CI, `model` bench |
 | lock time from cold start, N = 6 to 12 | at most 15 us | 14.0 us | 12.5 us | 13.3 us | model | CI, `model` bench |
 | drift headroom | at least 8 % | 13.6 % | 12.0 % | 8.7 % | model | CI, `model` bench |
 | drift headroom and lock time at N = 6 to 12, ring's top as on transistors | at least 8 %, at most 15 us |  | 8.87 %, 12.19 us |  | model, the ss_hot law slowed until its fastest code runs at the `osc` bench's 653.2 MHz | CI, `logic` bench, top cases |

@@ -58,7 +58,7 @@ For the search's rule in band 0 and the logic bench's top cases, the pair was ru
 | main before the band-0 rule | 2c046af | 240.7 min | 349.1 min | SIGNOFF FAIL for `pll` (spec 27 of 33: the `flow` bench had not finished within its 90 minutes, which left its four rows and the goal without a figure, and the `carry` bench at tt had not finished within its 10 minutes; faults 3 of 3 in 252 s), SIGNOFF PASS for `stage`, exit 1 |
 | this version | 004e161 | 232.1 min | 449.9 min | SIGNOFF OPEN for `pll` (spec 32 of 33, the one failure `carry_loss` on `signoff/pending`, goals 1 of 1, faults 3 of 3 in 216 s), SIGNOFF PASS for `stage`, exit 0 |
 
-Both runs took about twice the wall time of the pair of commit d85c20c, and this version repeated every figure of that run but those of the logic's flow, so the machine ran about twice as slowly as then. The ratio is 0.96 in wall time. In CPU time it is 1.29, but that compares a whole run with one whose `flow` and `carry` benches were stopped at their limits, so it does not measure this change. The top cases add 30 cold starts, about 1.5 CPU minutes, to the `logic` bench and to its fault. In this version the `flow` bench took 76.4 of its 90 minutes, and its detailed routing cleared its violations in four passes, where the main before needed six. On a machine this slow two cores are far from enough: the whole run takes about four hours against CI's 120 minutes.
+Both runs took about twice the wall time of the pair of commit d85c20c, and this version repeated every figure of that run but those of the logic's flow and, at ff_cold, the `model` bench's bandwidth (4.37 against 4.34 MHz) and random jitter (1.689 against 1.68 ps), so the machine ran about twice as slowly as then. The change at ff_cold was not traced: the search's new rule acts only in band 0, and the N = 10 start there locks in band 6, but the folder of the main's run was removed before its model figures were read. The ratio is 0.96 in wall time. In CPU time it is 1.29, but that compares a whole run with one whose `flow` and `carry` benches were stopped at their limits, so it does not measure this change. The top cases add 30 cold starts, about 1.5 CPU minutes, to the `logic` bench and to its fault. In this version the `flow` bench took 76.4 of its 90 minutes, and its detailed routing cleared its violations in four passes, where the main before needed six. On a machine this slow two cores are far from enough: the whole run takes about four hours against CI's 120 minutes.
 
 ## Failures and fixes
 
