@@ -173,7 +173,7 @@ The Python packages are listed in `requirements.txt` and are installed into `.ve
 
 The `loop` bench first fits the period law to the transistor ring at its corner and takes the law's code for 500 MHz. It then holds that code with the logic in a preset run of the whole core, and measures once more at a code 64 units away when the first preset missed by more than a few kicks, which also gives the fine unit at that code. The whole transistor loop would take about 2.7 CPU hours for 70 reference cycles (see `doc/design_notes.md`), so the bench then makes two runs, as the specification allows. The settling run starts in final gear from the preset code with a 20 ps phase step and runs 300 reference cycles to settle and 60 to measure, with a ring and divider that follow the fitted law anchored at the preset's measured period, and with the detector and the logic real. The transistor run holds every analog block as transistors, every control line behind the core's own line driver, fed from the logic's output through 2 kohm, and the logic in closed loop for ten reference cycles. Each logic output starts at its preset level through a latch until the logic's first values arrive, `vring` and the header gate start at their levels in the preset run, and the first reference edge comes 40 ns in, after the ring has settled. The run takes a phase step of two gear-1 kicks (78 ps at tt), whose response stands well clear of the final gear's limit cycle, and `phase_step_error_pct` is the largest difference between the model's time error and the run's over the edges that follow, in per cent of the step. With the extracted stage and the core's drivers the bench took 19.8 CPU minutes at tt in a `signoff sim` run of commit b461890, and 22.1 and 29.7 at ss_hot and ff_cold in one of commit a64dafe.
 
-`locked` is 1 only when the logic's lock flag is set and held over the measured cycles of the settling run, the time error stays within six kicks of its mean there, and the transistor run shows ten output cycles in every divider cycle and a correction of the right sign. The sign is checked link by link: one detector threshold within 40 ps of zero must explain every decision taken more than 1 ps from it (early when div leads), every code step must follow the decision before it (early adds capacitance), the time error must answer the phase step by crossing zero with both decisions seen, so a stuck detector fails, and the calibration runs at the same corner must show that added capacitance lengthens the period. `dj_pp_ps` and `spur_dbc` come from the settling run, and `power_mw` from the transistor run. The logic runs in `d_cosim`, so `power_mw` holds no logic power (1 mW is budgeted for it).
+`locked` is 1 only when the logic's lock flag is set and held over the measured cycles of the settling run, the time error stays within six kicks of its mean there, and the transistor run shows ten output cycles in every divider cycle and a correction of the right sign. The sign is checked link by link: one detector threshold within 40 ps of zero must explain every decision taken more than 1 ps from it (early when div leads), every code step must follow the decision before it (early adds capacitance), the time error must answer the phase step by crossing zero with both decisions seen, so a stuck detector fails, and the calibration runs at the same corner must show that added capacitance lengthens the period. `dj_pp_ps` and `spur_dbc` come from the settling run, and `power_mw` from the transistor run. The logic runs in `d_cosim`, so `power_mw` holds no logic power.
 
 ## Faults
 

@@ -20,7 +20,7 @@ The oscillator is a five-stage ring. Each stage carries a main inverter and eigh
 | Pin | Width | Direction | Function |
 |---|---|---|---|
 | `vdd`, `vss` | 1, 1 | supply | 1.8 V ±5 % and ground |
-| `ref` | 1 | in | 50 MHz reference, full swing |
+| `ref` | 1 | in | 50 MHz reference, full swing, with an edge as from a kit buf_2 through 100 ohm and no wire (about 30 ps, 10 to 90 %). The static phase error rows hold for this drive. A slower edge moves the static phase error: 5 fF of wire on `ref` slows its rise to 67 ps and moves it by about 10 ps. |
 | `clk_out` | 1 | out | output clock, from a tapered buffer on a ring node |
 | `div` | 1 | out | divided clock, to `clk_div` of the logic |
 | `early` | 1 | out | detector decision, to `early` of the logic, 1 when `div` led `ref` |
@@ -144,15 +144,15 @@ Every analog block except the ring stage is simulated from its schematic (kit tr
 | final-gear kick, 30 mismatch samples | 2 to 3.5 units, mean and 3 sigma | 2.11 to 2.26 |  |  | extracted layout | CI, `kick` bench |
 | code-line settling to 90 % | at most 1 ns | 0.36 ns | 0.46 ns | 0.27 ns | extracted layout, schematic drivers | CI, `carry` bench |
 | phase hit of a carry of fine_i | at most 0.93 ps | 9.66 ps (open) | 10.73 ps (open) | 7.79 ps (open) | extracted layout, schematic drivers | CI, `carry` bench |
-| static phase error | within 40 ps | -0.50 ps | +1.52 ps | -3.42 ps | schematic | CI, `bbpd` bench |
-| static phase error, 30 mismatch samples | within 40 ps, mean and 3 sigma | -15.2 to +12.7 ps |  |  | schematic | CI, `bbpd` bench |
+| static phase error | within 40 ps | -0.50 ps | +1.52 ps | -3.42 ps | schematic | CI, `bbpd` bench, `ref` from a kit buf_2 through 100 ohm and no wire (about 30 ps rise) |
+| static phase error, 30 mismatch samples | within 40 ps, mean and 3 sigma | -15.2 to +12.7 ps |  |  | schematic | CI, `bbpd` bench, `ref` from a kit buf_2 through 100 ohm and no wire (about 30 ps rise) |
 | divider miscounts, ratios 5 to 12 | 0 | 0 | 0 | 0 | schematic, driven by the extracted ring | CI, `div` bench |
 | divider duty error | at most 4 % | 0.64 % | 0.65 % | 0.40 % | schematic | CI, `div` bench |
 | bias start, 1 us and 100 us ramps | starts | yes | yes | yes | schematic | CI, `bias` bench |
 | lock on transistors | locks | yes | yes | yes | extracted layout in the transistor run, behavioural ring and divider in the settling run | CI, `loop` bench |
-| deterministic jitter | under 30 ps | 14.3 ps | 19.7 ps | 11.6 ps | settling run: behavioural ring and divider fitted to the extracted ring, transistor detector | CI, `loop` bench |
-| spur | under -30 dBc | -40.9 dBc | -38.1 dBc | -42.4 dBc | as deterministic jitter | CI, `loop` bench |
-| power, without the logic | under 16 mW | 10.97 mW |  |  | extracted layout, with the core's line drivers | CI, `loop` bench, transistor run (1 mW is budgeted for the logic) |
+| deterministic jitter | under 30 ps | 14.3 ps | 19.7 ps | 11.6 ps | settling run: behavioural ring and divider fitted to the extracted ring, transistor detector, with the lock point away from a carry of fine_i | CI, `loop` bench |
+| spur | under -30 dBc | -40.9 dBc | -38.1 dBc | -42.4 dBc | as deterministic jitter, with the lock point away from a carry of fine_i | CI, `loop` bench |
+| power, without the logic | under 16 mW | 10.97 mW |  |  | extracted layout, with the core's line drivers | CI, `loop` bench, transistor run |
 | power of the logic, own activity |  | 4.44 mW |  |  | routed logic with extracted parasitics, library's typical corner, gate-level replay of the logic bench's tracking run at N = 10 | CI, `flow` bench |
 | power of the core and the logic | under 16 mW | 15.40 mW |  |  | sum of the two rows above | CI, goal `power_with_logic_mw` |
 | model against transistors, phase step | at most 20 % | 3.4 % | 2.9 % | 1.5 % | model against extracted layout | CI, `loop` bench |
@@ -168,13 +168,13 @@ Every analog block except the ring stage is simulated from its schematic (kit tr
 
 The fitted ss_hot law runs about 3 % fast at the ring's fastest code, so the `model` bench's drift headroom at ss_hot (12.0 %) is larger than the ring gives. Slowed until that code runs at the `osc` bench's 653.2 MHz, the law leaves 8.87 % in hand at N = 12, in band 0 at y = 8, and every ratio locks within 12.19 us without a start error (the row after drift headroom). With the top at 652 and 656 MHz and the ring's divider started at eight phases, N = 12 keeps 8.67 to 9.35 % and locks within 12.63 us.
 
-Rows marked open do not meet their limit yet. A carry of fine_i from its binary bits to the next 128-unit group moves the ring's phase by up to the figure above, because its two sides switch on two adjacent ring nodes. Keep this in mind where a lock point sits within a unit or two of a multiple of 128 in fine_i (the `FINE_I` register).
+Rows marked open do not meet their limit yet. A carry of fine_i from its binary bits to the next 128-unit group moves the ring's phase by up to the figure above, because its two sides switch on two adjacent ring nodes. The deterministic jitter and spur rows hold with the lock point away from such a carry, because the settling run's behavioural ring has none. Where the lock point sits within a unit or two of a multiple of 128 in fine_i (the `FINE_I` register), the carry's phase hit (the carry row) adds to the limit cycle.
 
 The plots below, except the matrix plot, come from the version before the core's line drivers and D = 3 (runs of commit bd4245f, kit buf_1 cells on the lines, D = 2, a 3-unit kick) and have not been drawn again.
 
 ## Deterministic jitter across the matrix
 
-The limit cycle of the final gear moves the time error by two fine units a cycle with a loop delay of three cycles, so the deterministic jitter follows the unit's share of the period at the locked code. The table gives the model's peak-to-peak time error of the noiseless final gear at the 500 MHz code of each filled corner of the matrix, x columns by y rows, with the fine unit and the period at that code taken from the fitted law of the corner. These are model figures (the law fits of the extracted ring with the core's line drivers at commit a64dafe, in `model/corners.json`, and the logic's twin at D = 3), drawn by the matrix part of `scripts/plot_datasheet.py` on commit bd2ed19.
+The limit cycle of the final gear moves the time error by two fine units a cycle with a loop delay of three cycles, so the deterministic jitter follows the unit's share of the period at the locked code. The table gives the model's peak-to-peak time error of the noiseless final gear at the 500 MHz code of each filled corner of the matrix, x columns by y rows, with the fine unit and the period at that code taken from the fitted law of the corner. These are model figures (the law fits of the extracted ring with the core's line drivers at commit a64dafe, in `model/corners.json`, and the logic's twin at D = 3), drawn by the matrix part of `scripts/plot_datasheet.py` on commit bd2ed19. The model's ring has no carry of fine_i, so these figures, like the deterministic jitter row, hold with the lock point away from a carry.
 
 | x, y | tt | ss_hot | ff_cold |
 |---|---|---|---|
