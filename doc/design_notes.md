@@ -60,6 +60,15 @@ For the search's rule in band 0 and the logic bench's top cases, the pair was ru
 
 Both runs took about twice the wall time of the pair of commit d85c20c, and this version repeated every figure of that run but those of the logic's flow and, at ff_cold, the `model` bench's bandwidth (4.37 against 4.34 MHz) and random jitter (1.689 against 1.68 ps), so the machine ran about twice as slowly as then. The change at ff_cold was not traced: the search's new rule acts only in band 0, and the N = 10 start there locks in band 6, but the folder of the main's run was removed before its model figures were read. The ratio is 0.96 in wall time. In CPU time it is 1.29, but that compares a whole run with one whose `flow` and `carry` benches were stopped at their limits, so it does not measure this change. The top cases add 30 cold starts, about 1.5 CPU minutes, to the `logic` bench and to its fault. In this version the `flow` bench took 76.4 of its 90 minutes, and its detailed routing cleared its violations in four passes, where the main before needed six. On a machine this slow two cores are far from enough: the whole run takes about four hours against CI's 120 minutes.
 
+For the documents' drive of `ref`, the deterministic jitter and spur rows at a carry of fine_i and the dropped logic budget, a change to the README and the datasheet alone, the pair was run side by side from clean clones with an empty HOME on the 8-core development machine, this version (commit fcb75f5) under `time taskset -c 0,1` and the main before it (commit c14dff4) under `time taskset -c 2,3`, started 90 s later. The other cores were idle but for document edits.
+
+| Version | Commit | Wall time | CPU time (user and sys) | Verdict |
+|---|---|---|---|---|
+| main before the documents' change | c14dff4 | 205.6 min | 401.9 min | SIGNOFF OPEN for `pll` (spec 32 of 33, the one failure `carry_loss` on `signoff/pending`, goals 1 of 1, faults 3 of 3 in 186 s), SIGNOFF PASS for `stage`, exit 0 |
+| this version | fcb75f5 | 203.5 min | 397.5 min | SIGNOFF OPEN for `pll` (spec 32 of 33, the one failure `carry_loss` on `signoff/pending`, goals 1 of 1, faults 3 of 3 in 178 s), SIGNOFF PASS for `stage`, exit 0 |
+
+The ratio is 0.99 in wall time and in CPU time, as a change to the documents alone should give, and both runs printed the same figures as the timed run of commit 004e161 (goal `power_with_logic_mw` 15.402 mW). On this machine two cores still take about three and a half hours against CI's 120 minutes.
+
 ## Failures and fixes
 
 | Block | What failed | Cause | Fix |
