@@ -67,7 +67,7 @@ For the documents' drive of `ref`, the deterministic jitter and spur rows at a c
 | main before the documents' change | c14dff4 | 205.6 min | 401.9 min | SIGNOFF OPEN for `pll` (spec 32 of 33, the one failure `carry_loss` on `signoff/pending`, goals 1 of 1, faults 3 of 3 in 186 s), SIGNOFF PASS for `stage`, exit 0 |
 | this version | fcb75f5 | 203.5 min | 397.5 min | SIGNOFF OPEN for `pll` (spec 32 of 33, the one failure `carry_loss` on `signoff/pending`, goals 1 of 1, faults 3 of 3 in 178 s), SIGNOFF PASS for `stage`, exit 0 |
 
-The ratio is 0.99 in wall time and in CPU time, as a change to the documents alone should give, and both runs printed the same figures as the timed run of commit 004e161 (goal `power_with_logic_mw` 15.402 mW). On this machine two cores still take about three and a half hours against CI's 120 minutes.
+The ratio is 0.99 in wall time and in CPU time, as a change to the documents alone should give, and in both reports the worst figure of every row, and the goal `power_with_logic_mw` of 15.402 mW, match the figures that the datasheet gives from the timed run of commit 004e161 (the per-corner figures were not compared). On this machine two cores still take about three and a half hours against CI's 120 minutes.
 
 ## Failures and fixes
 
