@@ -20,7 +20,7 @@ The oscillator is a five-stage ring. Each stage carries a main inverter and eigh
 | Pin | Width | Direction | Function |
 |---|---|---|---|
 | `vdd`, `vss` | 1, 1 | supply | 1.8 V ±5 % and ground |
-| `ref` | 1 | in | 50 MHz reference, full swing, with an edge as from a kit buf_2 through 100 ohm and no wire (about 30 ps, 10 to 90 %). The static phase error rows hold for this drive. A slower edge moves the static phase error: 5 fF of wire on `ref` slows its rise to 67 ps and moves it by about 10 ps. |
+| `ref` | 1 | in | 50 MHz reference, full swing, with an edge as from a kit buf_2 through 100 ohm and no wire (about 30 ps, 10 to 90 %). The static phase error rows were measured with this drive. A slower edge moves the static phase error: 5 fF of wire on `ref` slows its rise to 67 ps and moves it by about 10 ps (schematic, runs of the `bbpd` deck made with commit 773476c and recorded in the deck's comment). |
 | `clk_out` | 1 | out | output clock, from a tapered buffer on a ring node |
 | `div` | 1 | out | divided clock, to `clk_div` of the logic |
 | `early` | 1 | out | detector decision, to `early` of the logic, 1 when `div` led `ref` |
@@ -168,7 +168,7 @@ Every analog block except the ring stage is simulated from its schematic (kit tr
 
 The fitted ss_hot law runs about 3 % fast at the ring's fastest code, so the `model` bench's drift headroom at ss_hot (12.0 %) is larger than the ring gives. Slowed until that code runs at the `osc` bench's 653.2 MHz, the law leaves 8.87 % in hand at N = 12, in band 0 at y = 8, and every ratio locks within 12.19 us without a start error (the row after drift headroom). With the top at 652 and 656 MHz and the ring's divider started at eight phases, N = 12 keeps 8.67 to 9.35 % and locks within 12.63 us.
 
-Rows marked open do not meet their limit yet. A carry of fine_i from its binary bits to the next 128-unit group moves the ring's phase by up to the figure above, because its two sides switch on two adjacent ring nodes. The deterministic jitter and spur rows hold with the lock point away from such a carry, because the settling run's behavioural ring has none. Where the lock point sits within a unit or two of a multiple of 128 in fine_i (the `FINE_I` register), the carry's phase hit (the carry row) adds to the limit cycle.
+Rows marked open do not meet their limit yet. A carry of fine_i from its binary bits to the next 128-unit group moves the ring's phase by up to the figure above, because its two sides switch on two adjacent ring nodes. The deterministic jitter and spur rows hold with the lock point away from such a carry, because the settling run's behavioural ring has none. Where fine_i crosses a multiple of 128 as it moves in lock (the `FINE_I` register), the carry's phase hit (the carry row) adds to the limit cycle.
 
 The plots below, except the matrix plot, come from the version before the core's line drivers and D = 3 (runs of commit bd4245f, kit buf_1 cells on the lines, D = 2, a 3-unit kick) and have not been drawn again.
 
